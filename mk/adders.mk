@@ -1,0 +1,13 @@
+# Kogge-Stone adders at gate level (issue 4): netlists, cell models, static
+# reference, and the logic report.  Included from the main Makefile, which
+# defines PY.  PDK and TMPDIR are set for Yosys/ABC (abc writes temp files).
+
+ADDERS_ENV := PDK=ihp-sg13g2 TMPDIR=/tmp
+
+.PHONY: adders logic-report
+
+adders:
+	$(ADDERS_ENV) $(PY) -m wuprefix.tree.build build/adders
+
+logic-report:
+	$(ADDERS_ENV) $(PY) -m wuprefix.tree.report --build build/adders --out reports/logic.md

@@ -1,0 +1,107 @@
+"""Every path into the IHP SG13G2 kit and every environment setting, in one place.
+
+Other modules ask this one; none builds a kit path itself.  A missing kit or
+file fails with ``KitError`` naming the path and the variable that led to it.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK_NAME = "ihp-sg13g2"
+REPO = Path(__file__).resolve().parents[2]
+BUILD = Path(os.environ.get("WUPREFIX_BUILD", REPO / "build"))
+
+
+class KitError(RuntimeError):
+    """The kit, or a file the project needs from it, is not where it should be."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A simulation corner: ngspice model section, supply and temperature.
+
+    ``liberty`` is the kit's name for the same corner, used to read its
+    standard-cell Liberty (e.g. for the flip-flop load).
+    """
+    name: str
+    section: str
+    vdd: float
+    temp: float
+    liberty: str
+
+
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25.0, "typ_1p20V_25C"),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
+}
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2")
+    kit = Path(root) / PDK_NAME
+    if not kit.is_dir():
+        raise KitError(f"kit not found: {kit} (from PDK_ROOT={root})")
+    return kit
+
+
+def _need(path: Path) -> Path:
+    if not path.exists():
+        raise KitError(f"kit file missing: {path} (kit at PDK_ROOT={os.environ.get('PDK_ROOT')})")
+    return path
+
+
+def drc_rule_decks() -> Path:
+    return _need(pdk_root() / "libs.tech/klayout/tech/drc/rule_decks")
+
+
+def drc_rule_values() -> Path:
+    return _need(drc_rule_decks() / "sg13g2_tech_default.json")
+
+
+def layer_properties() -> Path:
+    return _need(pdk_root() / "libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def spiceinit() -> Path:
+    return _need(pdk_root() / "libs.tech/ngspice/.spiceinit")
+
+
+def ngspice_models() -> Path:
+    return _need(pdk_root() / "libs.tech/ngspice/models")
+
+
+def stdcell_liberty(corner: Corner) -> Path:
+    return _need(pdk_root() / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner.liberty}.lib")
+
+
+def stdcell_verilog() -> list[Path]:
+    folder = pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
+    return [_need(folder / "sg13g2_stdcell.v"), _need(folder / "sg13g2_udp.v")]
+
+
+def tool_env() -> dict[str, str]:
+    """Environment for ngspice and the kit's scripts.
+
+    The shell's default PDK=sky130A breaks the OSDI model loading, so PDK is
+    always forced to this kit.
+    """
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(pdk_root().parent)
+    env["PDK"] = PDK_NAME
+    # ngspice's OpenMP threads spin while waiting; two ngspice runs on two
+    # cores then take 16 s instead of 0.25 s (measured).  Passive waiting fixes it.
+    env["OMP_NUM_THREADS"] = "1"
+    env["OMP_WAIT_POLICY"] = "passive"
+    return env
+
+
+def tool(name: str) -> str:
+    found = shutil.which(name)
+    if not found:
+        raise KitError(f"tool not on PATH: {name}")
+    return found

@@ -1,0 +1,1 @@
+"""Hdl21 cell generators: the LVS reference and the simulation netlists."""

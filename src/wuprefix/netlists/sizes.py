@@ -1,0 +1,54 @@
+"""Transistor widths of the cells, always with units.
+
+These are the starting widths, before the sizing issue's sweeps: the paper's
+relations (equal-resistance evaluation paths, minimum keeper, skewed output
+inverter PMOS/NMOS = 4) at SG13G2's minimum-friendly values.  Series devices
+are widened by the generator (``cells.leaves``), not here.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, fields, replace
+from decimal import Decimal
+
+import hdl21 as h
+from hdl21.prefix import µ, n
+
+L = 130 * n
+INV_RATIO = 4          # output inverter PMOS/NMOS of every dynamic cell
+
+
+class WidthUnitsError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sizes:
+    wn: h.Prefixed = 0.30 * µ        # reference evaluation NMOS (one device's resistance)
+    wclk_p: h.Prefixed = 0.30 * µ    # domino clocked precharge PMOS
+    wpre: h.Prefixed = 0.50 * µ      # each PMOS of a data-driven pull-up network
+    wkeep: h.Prefixed = 0.15 * µ     # keeper: the kit's minimum width
+    winv_n: h.Prefixed = 0.30 * µ    # output inverter NMOS (PMOS = INV_RATIO x)
+    wst_n: h.Prefixed = 0.74 * µ     # static gates, per series device
+    wst_p: h.Prefixed = 1.12 * µ
+
+    def __post_init__(self):
+        for f in fields(self):
+            require_units(f.name, getattr(self, f.name))
+
+    def scaled(self, drive: int) -> "Sizes":
+        return replace(self, wst_n=self.wst_n * drive, wst_p=self.wst_p * drive)
+
+
+def require_units(name: str, value) -> h.Prefixed:
+    """A width must carry its unit: a bare 0.5 would be 0.5 metres."""
+    if not isinstance(value, h.Prefixed):
+        raise WidthUnitsError(
+            f"width '{name}' = {value!r} has no units; write it as e.g. 0.5*µ or 500*n")
+    metres = Decimal(str(value.number)) * Decimal(10) ** value.prefix.value
+    if not Decimal("1e-7") <= metres <= Decimal("1e-4"):
+        raise WidthUnitsError(f"width '{name}' = {value} is outside 0.1 µm .. 100 µm")
+    return value
+
+
+def microns(value: h.Prefixed) -> float:
+    return float(Decimal(str(value.number)) * Decimal(10) ** (value.prefix.value + 6))

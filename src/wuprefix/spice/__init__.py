@@ -1,0 +1,1 @@
+"""ngspice benches, characterisation and Liberty."""

@@ -1,0 +1,134 @@
+"""Structural checks recomputed from an emitted netlist, not from the tree.
+
+Depth of a net: 0 unless a dot-operator cell (function gg/gp) drives it, then
+1 + the deepest net on that cell's logic inputs.  Precharge chain of a dot
+cell: 1 + the chain of the dot cell driving its precharge pins (0 if none
+does, e.g. g/p outputs or a clock buffer), i.e. how many dot levels a
+precharge wave must ripple through before that cell's node is high.
+"""
+from __future__ import annotations
+
+import functools
+import re
+from collections import Counter
+from dataclasses import dataclass
+
+from ..cells import Cell, cell
+
+_INST = re.compile(r"^\s*(wp_\w+|sg13g2_\w+)\s+(\S+)\s*\(([^;]*)\);", re.M)
+_PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
+
+
+@dataclass(frozen=True)
+class Instance:
+    cell: str
+    name: str
+    pins: dict[str, str]
+
+
+def parse(text: str) -> list[Instance]:
+    return [Instance(c, n, dict(_PIN.findall(body))) for c, n, body in _INST.findall(text)]
+
+
+def cell_counts(text: str) -> Counter:
+    return Counter(inst.cell for inst in parse(text))
+
+
+def logic_inputs(c: Cell) -> tuple[str, ...]:
+    """Inputs the cell's function reads (the evaluation inputs), found by asking it."""
+    read: list[str] = []
+
+    class Probe(dict):
+        def __getitem__(self, key):
+            read.append(key)
+            return 0
+
+    c.logic(Probe())
+    return tuple(dict.fromkeys(read))
+
+
+def precharge_pins(c: Cell) -> tuple[str, ...]:
+    return ("CLK",) if c.clocked else c.precharge_inputs
+
+
+def _is_dot(c: Cell) -> bool:
+    return c.function in ("gg", "gp")
+
+
+class Netlist:
+    def __init__(self, text: str):
+        self.insts = [i for i in parse(text) if i.cell.startswith("wp_")]
+        self.driver: dict[str, Instance] = {}
+        for inst in self.insts:
+            for pin in cell(inst.cell).outputs:
+                self.driver[inst.pins[pin]] = inst
+
+    def dots(self) -> list[Instance]:
+        return [i for i in self.insts if _is_dot(cell(i.cell))]
+
+    def _dot_driver(self, net: str) -> Instance | None:
+        inst = self.driver.get(net)
+        return inst if inst is not None and _is_dot(cell(inst.cell)) else None
+
+    @functools.cache
+    def depth(self, net: str) -> int:
+        inst = self._dot_driver(net)
+        if inst is None:
+            return 0
+        return 1 + max(self.depth(inst.pins[p]) for p in logic_inputs(cell(inst.cell)))
+
+    def cell_depth(self, inst: Instance) -> int:
+        return self.depth(inst.pins[cell(inst.cell).outputs[0]])
+
+    @functools.cache
+    def _chain(self, net: str) -> int:
+        inst = self._dot_driver(net)
+        if inst is None:
+            return 0
+        return 1 + max(self._chain(inst.pins[p]) for p in precharge_pins(cell(inst.cell)))
+
+    def precharge_chain(self) -> int:
+        """Longest precharge ripple, in dot-operator levels."""
+        return max((self._chain(i.pins[cell(i.cell).outputs[0]]) for i in self.dots()),
+                   default=0)
+
+    def column_chain(self, net: str, pin: str) -> list[str]:
+        """``net`` and the nets reached by following ``pin`` (GIK or PIK) upward."""
+        chain = [net]
+        inst = self._dot_driver(net)
+        while inst is not None and pin in inst.pins:
+            chain.append(inst.pins[pin])
+            inst = self._dot_driver(chain[-1])
+        return chain
+
+    def levels(self) -> int:
+        return max((self.cell_depth(i) for i in self.dots()), default=0)
+
+
+# A precharge pin must carry an upstream signal of the same column as its
+# evaluation pin, or the cell's legal-input domain (cells.py) does not hold.
+_UPSTREAM = {"GIX": "GIK", "PIX": "PIK", "GIK": "GIK", "PIK": "PIK"}
+
+
+def level_errors(nl: Netlist) -> list[str]:
+    """Odd/even rule: precharge pins at depth m-2 of the same column; first nodes
+    (m=1) from depth 0."""
+    errors = []
+    for inst in nl.dots():
+        c = cell(inst.cell)
+        if c.style != "oe":
+            continue
+        m = nl.cell_depth(inst)
+        want = 0 if c.variant == "first" else m - 2
+        if c.variant == "first" and m != 1:
+            errors.append(f"{inst.name}: first-node cell at depth {m}")
+        for pin in precharge_pins(c):
+            got = nl.depth(inst.pins[pin])
+            if got != want:
+                errors.append(f"{inst.name} ({inst.cell}, depth {m}): precharge pin {pin} "
+                              f"on {inst.pins[pin]} is at depth {got}, want {want}")
+            ev = _UPSTREAM[pin]
+            if inst.pins[pin] not in nl.column_chain(inst.pins[ev], ev):
+                errors.append(f"{inst.name}: precharge pin {pin} on {inst.pins[pin]} is not "
+                              f"upstream of {ev} on {inst.pins[ev]}")
+    return errors

@@ -1,0 +1,139 @@
+"""Structural Verilog of a prefix adder built from the project cells.
+
+Stages: dual-rail input buffers (wp_st_bufdual_1), g/p cells, dot operators
+(gg always, gp only where ``prefix.needs_p`` says a later level reads P),
+static XOR2 sums s_i = p_i ^ G_{i-1,0} (carry-in 0, s_0 = p_0 through a
+buffer), carry-out G_{n-1,0} through a buffer.  Domino cells get their clock
+from ``clock.clock_tree``.  Ports: [CLK,] A[n-1:0], B[n-1:0], S[n-1:0], COUT.
+Instances are written one per line, connected by port name; no supply pins.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ..cells import cell
+from .clock import clock_tree
+from .prefix import Node, Signal, Tree, needs_p, variant
+
+
+@dataclass
+class Inst:
+    cell: str
+    name: str
+    pins: dict[str, str]
+    level: int | None = None   # depth level whose clock net this cell takes
+
+    def line(self) -> str:
+        conns = ", ".join(f".{p}({n})" for p, n in self.pins.items())
+        return f"  {self.cell} {self.name} ({conns});"
+
+
+def module_name(n: int, style: str) -> str:
+    return f"ks{n}_{style}"
+
+
+def g_net(sig: Signal) -> str:
+    return f"g_{sig.column}" if sig.depth == 0 else f"G{sig.depth}_{sig.column}"
+
+
+def p_net(sig: Signal) -> str:
+    return f"p_{sig.column}" if sig.depth == 0 else f"P{sig.depth}_{sig.column}"
+
+
+def _cell_name(style: str, function: str, var: str = "") -> str:
+    name = f"wp_{style}_{function}{'_' + var if var else ''}_1"
+    cell(name)  # fails with the catalogue's list if the cell does not exist
+    return name
+
+
+def _inputs(n: int) -> list[Inst]:
+    out = []
+    for i in range(n):
+        for bus, net in (("A", "a"), ("B", "b")):
+            out.append(Inst("wp_st_bufdual_1", f"ubuf_{net}{i}",
+                            {"A": f"{bus}[{i}]", "X": f"{net}_{i}", "XN": f"{net}_{i}_n"}))
+    return out
+
+
+def _preprocess(tree: Tree) -> list[Inst]:
+    out = []
+    for i in range(tree.n):
+        out.append(Inst(_cell_name(tree.style, "g"), f"ug_{i}",
+                        {"A": f"a_{i}", "B": f"b_{i}", "G": f"g_{i}"}, 0))
+        out.append(Inst(_cell_name(tree.style, "p"), f"up_{i}",
+                        {"A": f"a_{i}", "AN": f"a_{i}_n", "B": f"b_{i}", "BN": f"b_{i}_n",
+                         "P": f"p_{i}"}, 0))
+    return out
+
+
+def _dot(tree: Tree, nd: Node, with_p: bool) -> list[Inst]:
+    var, tag = variant(nd, tree.style), f"{nd.depth}_{nd.column}"
+    gg = {"GIK": g_net(nd.upper), "PIK": p_net(nd.upper), "GKJ": g_net(nd.lower)}
+    gp = {"PIK": p_net(nd.upper), "PKJ": p_net(nd.lower)}
+    if var in ("odd", "even"):
+        gg |= {"GIX": g_net(nd.precharge), "PIX": p_net(nd.precharge)}
+        gp |= {"PIX": p_net(nd.precharge)}
+    out = [Inst(_cell_name(tree.style, "gg", var), f"ugg_{tag}", gg | {"G": g_net(nd.out)},
+                nd.depth)]
+    if with_p:
+        out.append(Inst(_cell_name(tree.style, "gp", var), f"ugp_{tag}",
+                        gp | {"P": p_net(nd.out)}, nd.depth))
+    return out
+
+
+def _dots(tree: Tree) -> list[Inst]:
+    need = needs_p(tree)
+    out = []
+    for nd in tree.nodes:
+        out += _dot(tree, nd, nd.out in need)
+    return out
+
+
+def _outputs(tree: Tree) -> list[Inst]:
+    out = [Inst("wp_st_buf_1", "us_0", {"A": "p_0", "X": "S[0]"})]
+    for i in range(1, tree.n):
+        out.append(Inst("wp_st_xor2_1", f"us_{i}",
+                        {"A": f"p_{i}", "B": g_net(tree.carry(i - 1)), "Y": f"S[{i}]"}))
+    out.append(Inst("wp_st_buf_1", "ucout", {"A": g_net(tree.carry(tree.n - 1)), "X": "COUT"}))
+    return out
+
+
+def _clock(insts: list[Inst]) -> list[Inst]:
+    """Give every clocked cell its level's clock net; return the buffer cells."""
+    clocked = [i for i in insts if "CLK" in cell(i.cell).inputs]
+    loads: dict[int, int] = {}
+    for inst in clocked:
+        loads[inst.level] = loads.get(inst.level, 0) + 1
+    tree = clock_tree(loads)
+    seen: dict[int, int] = {}
+    for inst in clocked:
+        index = seen.get(inst.level, 0)
+        seen[inst.level] = index + 1
+        inst.pins = {"CLK": tree.net_for(inst.level, index)} | inst.pins
+    return [Inst(inv.cell, inv.name, {"A": inv.a, "Y": inv.y}) for inv in tree.inverters]
+
+
+def instances(tree: Tree) -> list[Inst]:
+    insts = _inputs(tree.n) + _preprocess(tree) + _dots(tree) + _outputs(tree)
+    if tree.style == "dom":
+        insts = _clock(insts) + insts
+    return insts
+
+
+def _wires(insts: list[Inst], ports: set[str]) -> list[str]:
+    nets = {n for inst in insts for n in inst.pins.values()}
+    return sorted(n for n in nets if "[" not in n and n not in ports)
+
+
+def adder_verilog(tree: Tree) -> str:
+    insts = instances(tree)
+    n, ports = tree.n, ["A", "B", "S", "COUT"]
+    decl = [f"  input [{n - 1}:0] A, B;", f"  output [{n - 1}:0] S;", "  output COUT;"]
+    if tree.style == "dom":
+        ports, decl = ["CLK"] + ports, ["  input CLK;"] + decl
+    wires = _wires(insts, set(ports))
+    lines = [f"// Kogge-Stone {n}-bit adder, style {tree.style}; generated by wuprefix.tree.verilog",
+             f"module {module_name(n, tree.style)} ({', '.join(ports)});", *decl]
+    lines += [f"  wire {w};" for w in wires]
+    lines += [inst.line() for inst in insts] + ["endmodule", ""]
+    return "\n".join(lines)

@@ -1,0 +1,66 @@
+# wuprefix-dynamic-study
+
+Is data-precharged dynamic logic worth using for a fast adder on IHP SG13G2,
+and does its extra precharge wiring still route cleanly?  This project builds
+the Kogge–Stone prefix cells in three styles — clock-precharged **domino**,
+conventional **D3L**, and the **odd/even** data-precharged scheme of Frustaci
+et al. (the paper is in `../shared/seeds/`) — and takes them through netlists,
+simulation, layout, extraction and place-and-route.  1.2 V `sg13_lv_nmos` /
+`sg13_lv_pmos`, L = 0.13 µm.
+
+```
+make          # set up (own venv), build and report
+make test     # every check
+```
+
+Needs, as on the `chip` machine: `PDK_ROOT` holding `ihp-sg13g2`, ngspice 45,
+iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
+`/root/.pyenv/versions/3.11.7/bin/python3.11`).  The Makefile forces
+`PDK=ihp-sg13g2`.
+
+## Map of the flow
+
+| stage | where | make target | output |
+|---|---|---|---|
+| kit paths, corners, tool environment | `src/wuprefix/kit.py` | — | — |
+| rule table from the kit's DRC deck | `src/wuprefix/rules.py` | `rules` | `build/rules.json` |
+| cell catalogue (networks, logic, protocol) | `src/wuprefix/cells.py` | — | — |
+| Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
+| schematic simulation, both corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
+| prefix trees, Verilog, Icarus, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
+| tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
+
+Later stages (layout from `sticks/`, verification, sizing, views, place and
+route) follow the issues and get their own folders.
+
+## Cells
+
+Named `wp_<style>_<function>[_variant]_<drive>`.  Every dynamic cell: dynamic
+node `X` discharged by an NMOS pull-down network, a minimum keeper (0.15 µm
+PMOS) and a skewed output inverter (PMOS/NMOS = 4), so outputs are
+non-inverting and low after precharge.
+
+| cell | function | pull-up |
+|---|---|---|
+| `wp_dom_{gg,gp,g,p}_1` | G = GIK + PIK·GKJ, P = PIK·PKJ, g = a·b, p = a⊕b | clocked PMOS; clocked foot NMOS |
+| `wp_d3l_{gg,gp,g,p}_1` | same | data-driven: GIK,PIK / PIK / A / XOR pull-up |
+| `wp_oe_{g,p}_1` | g, p of the odd/even adder | as D3L (sized apart) |
+| `wp_oe_{gg,gp}_first_1` | first node of a column (depth 1) | precharge inputs = evaluation inputs |
+| `wp_oe_{gg,gp}_odd_1` | odd depth ≥ 3 | precharge inputs GIX, PIX from depth m−2 |
+| `wp_oe_{gg,gp}_even_1` | even depth | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
+| `wp_st_xor2_1`, `wp_st_buf_1`, `wp_st_bufdual_1` | sum XOR, input buffers (X, and X/XN) | static CMOS |
+| `wp_dom_clkinv_{1,2,4,8}` | domino clock-tree inverters | static CMOS |
+
+The propagate cell's hazard: with data precharge, A = B = 0 before every
+evaluation, so the complement inputs fall while A and B rise.  Domino
+applies its data while CLK is low (footed), so skew cannot discharge it.  The
+data-driven XOR's pull-up conducts for A = B = 0 *and* for A = B = 1, so a
+discharge during a skew window is restored; `reports/cells.md` gives the
+skew up to which there is no glitch at all.
+
+Widths always carry units (`0.3*µ`; a bare number is refused), start from
+`src/wuprefix/netlists/sizes.py`, and series devices are widened so every
+evaluation path has the resistance of one reference NMOS.
+
+Hdl21 7.0 and ihp-hdl21 7.0 load in the project's venv; had they not, a
+plain SPICE writer would stand in (it has not been needed).
