@@ -191,4 +191,5 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    from wuprefix import cli
+    cli.run(main)

@@ -13,9 +13,9 @@ from .generate import write
 def main(argv: list[str]) -> int:
     names = argv[1:] or sorted(CELLS)
     folder = kit.BUILD / "netlists"
+    cells = [cell(n) for n in names]     # refuse unknown names before writing any
     bad = 0
-    for name in names:
-        c = cell(name)
+    for name, c in zip(names, cells):
         paths = write(name, folder)
         for form, path in paths.items():
             found = problems(c, path.read_text())
@@ -27,8 +27,5 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv))
-    except KeyError as err:   # unknown cell
-        print(f"error: {err}", file=sys.stderr)
-        sys.exit(2)
+    from wuprefix import cli
+    cli.run(main)

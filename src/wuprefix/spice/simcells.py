@@ -15,7 +15,7 @@ from dataclasses import asdict
 from pathlib import Path
 
 from .. import kit
-from ..cells import CELLS
+from ..cells import CELLS, cell
 from .bench import simulate
 from .liberty import flop_load
 from .skew import sweep
@@ -98,9 +98,8 @@ def report(res: dict, seconds: float) -> str:
 def main(argv: list[str]) -> int:
     names = argv[1:] or sorted(CELLS)
     for n in names:
-        if n not in CELLS:
-            print(f"unknown cell '{n}'", file=sys.stderr)
-            return 2
+        cell(n)              # unknown names fail here, before any run
+    kit.pdk_root()
     t0 = time.time()
     res = run(names, int(os.environ.get("JOBS", os.cpu_count() or 2)))
     seconds = time.time() - t0
@@ -121,4 +120,5 @@ def main(argv: list[str]) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    from wuprefix import cli
+    cli.run(main)

@@ -1,0 +1,1 @@
+"""Layout: kit layers, stick-diagram parser, double-height template, compiler."""
