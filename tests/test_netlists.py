@@ -9,14 +9,15 @@ from wuprefix.netlists.check import parse, problems
 from wuprefix.netlists.generate import module, netlist_text, write
 from wuprefix.netlists.sizes import Sizes, WidthUnitsError, microns
 
-# Transistor counts from the cell schematics (PDN + pull-up + keeper + inverter).
+# Device lines per cell: the schematic's transistors, wide ones split into the
+# parallel fingers the layout template holds (NMOS <= 0.90 µm, PMOS <= 0.98 µm).
 DEVICES = {
-    "wp_dom_gg_1": 8, "wp_dom_gp_1": 7, "wp_dom_g_1": 7, "wp_dom_p_1": 9,
-    "wp_d3l_gg_1": 8, "wp_d3l_gp_1": 6, "wp_d3l_g_1": 6, "wp_d3l_p_1": 11,
-    "wp_oe_g_1": 6, "wp_oe_p_1": 11, "wp_oe_gg_first_1": 8, "wp_oe_gp_first_1": 6,
-    "wp_oe_gg_odd_1": 8, "wp_oe_gg_even_1": 10, "wp_oe_gp_odd_1": 6, "wp_oe_gp_even_1": 7,
-    "wp_st_xor2_1": 12, "wp_st_buf_1": 4, "wp_st_bufdual_1": 4,
-    "wp_dom_clkinv_1": 2, "wp_dom_clkinv_2": 2, "wp_dom_clkinv_4": 2, "wp_dom_clkinv_8": 2,
+    "wp_dom_gg_1": 9, "wp_dom_gp_1": 8, "wp_dom_g_1": 8, "wp_dom_p_1": 10,
+    "wp_d3l_gg_1": 9, "wp_d3l_gp_1": 7, "wp_d3l_g_1": 7, "wp_d3l_p_1": 12,
+    "wp_oe_g_1": 7, "wp_oe_p_1": 12, "wp_oe_gg_first_1": 9, "wp_oe_gp_first_1": 7,
+    "wp_oe_gg_odd_1": 9, "wp_oe_gg_even_1": 11, "wp_oe_gp_odd_1": 7, "wp_oe_gp_even_1": 8,
+    "wp_st_xor2_1": 20, "wp_st_buf_1": 4, "wp_st_bufdual_1": 4,
+    "wp_dom_clkinv_1": 2, "wp_dom_clkinv_2": 4, "wp_dom_clkinv_4": 8, "wp_dom_clkinv_8": 15,
 }
 
 
@@ -54,7 +55,10 @@ def test_dynamic_cells_have_keeper_and_skewed_inverter():
         _, _, devs = parse(netlist_text(c))
         keeper = [d for d in devs if d.kind == "p" and d.g == c.outputs[0] and d.d == "X"]
         assert len(keeper) == 1 and keeper[0].w == pytest.approx(0.15)
-        inv = {d.kind: d.w for d in devs if d.g == "X" and d.d == c.outputs[0]}
+        inv = {"n": 0.0, "p": 0.0}
+        for d in devs:
+            if d.g == "X" and d.d == c.outputs[0]:
+                inv[d.kind] += d.w
         assert inv["p"] == pytest.approx(4 * inv["n"])
 
 
@@ -77,12 +81,22 @@ def test_series_devices_are_widened_to_one_reference_path():
     widths = {g: k * wn for g, k in leaves(cell("wp_dom_gg_1").stages[0].pdn)}
     assert widths == pytest.approx({"GIK": 2 * wn, "PIK": 3 * wn, "GKJ": 3 * wn, "CLK": 3 * wn})
     _, _, devs = parse(netlist_text("wp_dom_gg_1"))
-    assert {d.g: d.w for d in devs if d.kind == "n" and d.g != "X"} == pytest.approx(widths)
+    total = {}
+    for d in devs:
+        if d.kind == "n" and d.g != "X":
+            total[d.g] = total.get(d.g, 0) + d.w
+    assert total == pytest.approx(widths)
+
+
+def test_wide_devices_become_equal_fingers():
+    _, _, devs = parse(netlist_text("wp_dom_clkinv_8"))
+    n = [d.w for d in devs if d.kind == "n"]
+    assert len(n) == 7 and sum(n) == pytest.approx(8 * 0.74, abs=0.02) and max(n) <= 0.90
 
 
 def test_resizing_redraws_the_netlist():
     _, _, devs = parse(netlist_text("wp_d3l_gp_1", Sizes(wpre=1.4 * µ)))
-    assert [d.w for d in devs if d.g == "PIK" and d.kind == "p"] == [1.4]
+    assert [d.w for d in devs if d.g == "PIK" and d.kind == "p"] == pytest.approx([0.7, 0.7])
 
 
 # ---- planted faults: a damaged copy must fail --------------------------------
@@ -90,7 +104,7 @@ def test_even_node_without_extra_nmos_fails():
     text = remove_devices_gated_by(netlist_text("wp_oe_gg_even_1"), {"GIX", "PIX"})
     found = problems(cell("wp_oe_gg_even_1"), text, DEVICES["wp_oe_gg_even_1"])
     assert any("no extra NMOS driven by precharge input GIX" in p for p in found)
-    assert any("8 devices, expected 10" in p for p in found)
+    assert any("9 devices, expected 11" in p for p in found)
 
 
 @pytest.mark.parametrize("name,a,b", [("wp_d3l_gg_1", "GIK", "GKJ"),
@@ -102,7 +116,7 @@ def test_swapped_inputs_fail(name, a, b):
 
 
 def test_wrong_inverter_ratio_fails():
-    text = netlist_text("wp_d3l_g_1").replace("w='1.2u'", "w='0.9u'")
+    text = netlist_text("wp_d3l_g_1").replace("w='0.6u'", "w='0.45u'")
     assert any("PMOS/NMOS = 3" in p for p in problems(cell("wp_d3l_g_1"), text))
 
 

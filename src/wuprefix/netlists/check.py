@@ -88,11 +88,13 @@ def _stage_problems(c: Cell, st: DynamicStage, devs: list[Mos]) -> list[str]:
     problems = []
     inv_n = [d for d in devs if d.kind == "n" and d.g == st.node and d.d == st.out]
     inv_p = [d for d in devs if d.kind == "p" and d.g == st.node and d.d == st.out]
-    if len(inv_n) != 1 or len(inv_p) != 1:
+    if not inv_n or not inv_p:
         problems.append(f"output inverter {st.node}->{st.out} missing")
-    elif abs(inv_p[0].w / inv_n[0].w - INV_RATIO) > 1e-6:
-        problems.append(f"output inverter PMOS/NMOS = {inv_p[0].w / inv_n[0].w:.3g}, "
-                        f"not {INV_RATIO}")
+    else:
+        # Wide devices come as parallel fingers: compare total widths.
+        ratio = sum(d.w for d in inv_p) / sum(d.w for d in inv_n)
+        if abs(ratio - INV_RATIO) > 1e-6:
+            problems.append(f"output inverter PMOS/NMOS = {ratio:.3g}, not {INV_RATIO}")
     keeper = [d for d in devs if d.kind == "p" and d.g == st.out and d.d == st.node
               and d.s == "VDD"]
     if len(keeper) != 1:

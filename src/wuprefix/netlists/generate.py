@@ -15,7 +15,9 @@ from ihp_hdl21.pdk_data import IhpMosParams
 import ihp_hdl21.primitives as ihp
 
 from ..cells import Cell, DynamicStage, Net, Parallel, Series, StaticStage, cell, dual, leaves
-from .sizes import INV_RATIO, L, Sizes, require_units
+from hdl21.prefix import µ
+
+from .sizes import INV_RATIO, L, Sizes, fingers, microns, require_units
 
 FORMS = ("sim", "lvs")
 
@@ -56,10 +58,12 @@ class _Builder:
     def mos(self, kind: str, d: str, g: str, s: str, w: h.Prefixed) -> None:
         require_units(f"{self.m.name} M{kind.upper()}{self.count[kind]}", w)
         body = "VSS" if kind == "n" else "VDD"
-        dev = _DEVICES[self.form][kind](IhpMosParams(w=w, l=L, ng=1, m=1))
-        inst = dev(d=self.net(d), g=self.net(g), s=self.net(s), b=self.net(body))
-        self.m.add(inst, name=f"M{kind.upper()}{self.count[kind]}")
-        self.count[kind] += 1
+        count, each = fingers(kind, microns(w))
+        for _ in range(count):
+            dev = _DEVICES[self.form][kind](IhpMosParams(w=each * µ, l=L, ng=1, m=1))
+            inst = dev(d=self.net(d), g=self.net(g), s=self.net(s), b=self.net(body))
+            self.m.add(inst, name=f"M{kind.upper()}{self.count[kind]}")
+            self.count[kind] += 1
 
     def network(self, kind: str, net: Net, top: str, bottom: str, width, prefix: str) -> None:
         """Place a series/parallel network between ``top`` and ``bottom``.

@@ -17,6 +17,18 @@ L = 130 * n
 INV_RATIO = 4          # output inverter PMOS/NMOS of every dynamic cell
 
 
+# The tallest single finger the layout template's diffusion bands hold (µm);
+# a wider device is drawn, simulated and LVS-compared as equal parallel fingers.
+FINGER_MAX = {"n": 0.90, "p": 0.98}
+GRID = 0.005
+
+
+def fingers(kind: str, w_um: float) -> tuple[int, float]:
+    """(count, width of each) for a device of ``w_um`` µm, widths on the 0.005 grid."""
+    k = -(-round(w_um / GRID) // round(FINGER_MAX[kind] / GRID))
+    return k, round(w_um / k / GRID) * GRID
+
+
 class WidthUnitsError(ValueError):
     pass
 
@@ -29,7 +41,7 @@ class Sizes:
     wkeep: h.Prefixed = 0.15 * µ     # keeper: the kit's minimum width
     winv_n: h.Prefixed = 0.30 * µ    # output inverter NMOS (PMOS = INV_RATIO x)
     wst_n: h.Prefixed = 0.74 * µ     # static gates, per series device
-    wst_p: h.Prefixed = 1.12 * µ
+    wst_p: h.Prefixed = 0.98 * µ     # fits the template PMOS band (kit inv_1 has 1.12)
 
     def __post_init__(self):
         for f in fields(self):

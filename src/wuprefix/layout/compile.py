@@ -1,0 +1,623 @@
+"""Stick compiler: a stick file plus the cell's netlist become a GDS cell.
+
+Geometry: a column grid of pitch ``COL`` (even columns diffusion, odd
+columns gates) and, per half, six Metal1 rows: two in the NMOS band, two
+in the channel (gate contacts), two in the PMOS band.  Every Metal1 piece
+is one Metal1 width wide and centred on the grid, so two different nets on
+two different grid points always keep the Metal1 space; the column and row
+pitches are derived from the rule table below and checked against it.
+Transistor widths come from the netlist (re-sizing re-draws); the stick
+gives only the order of diffusion and gates.  Intra-cell wiring is routed
+on that Metal1 grid by a maze router; gates connect through poly, and a
+gate column whose PMOS gates in both halves are the same net runs its poly
+under the middle rail (the ntap is broken there) to join the halves.
+"""
+from __future__ import annotations
+
+import math
+from collections import deque
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..cells import Cell, cell as lookup
+from ..netlists.check import Mos, parse as parse_netlist
+from ..netlists.generate import netlist_text
+from ..netlists.sizes import Sizes
+from ..rules import RuleTable
+from . import template as T
+from .layers import gds
+from ..netlists.sizes import FINGER_MAX
+from .stick import EMPTY, POLY_ONLY, Stick, StickError, parse as parse_stick
+
+# Template bands (µm, lower half; the upper half mirrors about the middle rail).
+N_BOTTOM = 0.50           # NMOS Activ starts here (pSD.j from the ptap's pSD)
+P_TOP = 3.30              # PMOS Activ ends here (pSD.i inside the band's pSD)
+PSD_BAND = (1.76, 3.60)   # pSD over the PMOS band, as the kit cells draw it
+ROWS_LOWER = {"n0": 0.65, "n1": 1.09, "c0": 1.62, "c1": 2.10, "p1": 2.71, "p0": 3.15}
+ROW_ORDER = ("n0", "n1", "c0", "c1", "p1", "p0")
+EDGE_MARGIN = 0.45        # first column centre from the cell edge
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Geometry:
+    """Dimensions derived from the rule table (µm)."""
+    rules: RuleTable
+
+    @property
+    def m1(self) -> float:
+        return self.rules["M1_a"]
+
+    @property
+    def cont(self) -> float:
+        return self.rules["Cnt_a"]
+
+    @property
+    def endcap(self) -> float:            # Metal1 end-cap over Cont
+        return self.rules["M1_c1"]
+
+    @property
+    def pad(self) -> float:               # GatPoly pad around a gate contact
+        return self.cont + 2 * self.rules["Cnt_d"]
+
+    @property
+    def col(self) -> float:
+        """Column pitch: Metal1 width + space, and contact-to-gate clearance."""
+        need = max(self.m1 + self.rules["M1_b"],
+                   self.cont / 2 + self.rules["Cnt_f"] + self.rules["Gat_a"] / 2)
+        return _grid_up(need, self.rules["grid"])
+
+    def check_rows(self) -> None:
+        ys = [ROWS_LOWER[r] for r in ROW_ORDER]
+        need = self.m1 + 2 * self.endcap + self.rules["M1_b"]
+        for a, b in zip(ys, ys[1:]):
+            if b - a < need - 1e-9:
+                raise LayoutError(f"template rows {a} and {b} closer than {need:.3f} µm")
+
+
+def _grid_up(x: float, grid: float) -> float:
+    return math.ceil(round(x / grid, 6)) * grid
+
+
+def _y(half: str, row: str) -> float:
+    y = ROWS_LOWER[row]
+    return y if half == "lower" else T.CELL_H - y
+
+
+# ------------------------------------------------------------------ devices
+@dataclass
+class Placed:
+    dev: Mos
+    half: str
+    pol: str           # "n" / "p"
+    col: int           # gate column
+    pseudo: bool = False   # poly-only crossing ('^net'): no transistor, no Activ
+
+
+def place_devices(st: Stick, devs: list[Mos]) -> list[Placed]:
+    free = list(devs)
+    out = []
+    for row, tokens in st.rows.items():
+        half, pol = row.split(".")
+        for k in range(1, len(tokens), 2):
+            gate = tokens[k]
+            if gate == EMPTY:
+                continue
+            if gate.startswith(POLY_ONLY):
+                w = FINGER_MAX[pol]
+                model = "sg13_lv_nmos" if pol == "n" else "sg13_lv_pmos"
+                out.append(Placed(Mos("poly", EMPTY, gate[1:], EMPTY, "", model, w, 130),
+                                  half, pol, k, pseudo=True))
+                continue
+            ends = {tokens[k - 1], tokens[k + 1]}
+            match = next((d for d in free if d.kind == pol and d.g == gate
+                          and {d.d, d.s} == ends), None)
+            if match is None:
+                raise StickError(f"{st.path}:{st.row_lines[row]}: no unplaced {pol}MOS with gate "
+                                 f"{gate} between {tokens[k - 1]} and {tokens[k + 1]} in the "
+                                 f"netlist of {st.cell}")
+            free.remove(match)
+            out.append(Placed(match, half, pol, k))
+    if free:
+        names = ", ".join(f"{d.name}(g={d.g} {d.d}-{d.s})" for d in free)
+        raise StickError(f"{st.path}: devices of {st.cell} not placed: {names}")
+    return out
+
+
+# ---------------------------------------------------------------- the cell
+@dataclass
+class Build:
+    stick: Stick
+    cell: Cell
+    geo: Geometry
+    placed: list[Placed]
+    width: float = 0.0
+    x0: float = EDGE_MARGIN
+    shapes: dict[str, list[kdb.Box]] = field(default_factory=dict)
+    # grid point (half, col, row) -> net
+    used: dict[tuple[str, int, str], str] = field(default_factory=dict)
+    terminals: dict[str, list[set]] = field(default_factory=dict)
+    wires: dict[str, set] = field(default_factory=dict)
+    gate_pads: dict[tuple[str, int, str], str] = field(default_factory=dict)
+    through_cols: set = field(default_factory=set)
+
+    def x(self, col: int) -> float:
+        return self.x0 + col * self.geo.col
+
+    def add(self, layer: str, box: kdb.Box) -> None:
+        self.shapes.setdefault(layer, []).append(box)
+
+    def rect(self, layer: str, x0, y0, x1, y1) -> None:
+        self.add(layer, T._box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def _device_at(b: Build, half: str, pol: str, col: int) -> Placed | None:
+    return next((p for p in b.placed if (p.half, p.pol, p.col) == (half, pol, col)), None)
+
+
+def _band(half: str, pol: str, w: float) -> tuple[float, float]:
+    lo, hi = (N_BOTTOM, N_BOTTOM + w) if pol == "n" else (P_TOP - w, P_TOP)
+    return (lo, hi) if half == "lower" else (T.CELL_H - hi, T.CELL_H - lo)
+
+
+def _contact_rows(b: Build, half: str, pol: str, lo: float, hi: float) -> list[str]:
+    need = b.geo.cont / 2 + b.geo.rules["Cnt_c"]
+    rows = ("n0", "n1") if pol == "n" else ("p0", "p1")
+    return [r for r in rows if lo + need <= _y(half, r) + 1e-9 and _y(half, r) + need <= hi + 1e-9]
+
+
+def _net_uses(st: Stick) -> dict[str, int]:
+    uses: dict[str, int] = {}
+    for tokens in st.rows.values():
+        for t in tokens:
+            if t != EMPTY:
+                uses[t] = uses.get(t, 0) + 1
+    return uses
+
+
+# --------------------------------------------------------------- diffusion
+def draw_diffusion(b: Build) -> None:
+    g, uses = b.geo, _net_uses(b.stick)
+    ports = set(b.cell.ports)
+    for row, tokens in b.stick.rows.items():
+        half, pol = row.split(".")
+        for k in range(0, len(tokens), 2):
+            net = tokens[k]
+            if net == EMPTY:
+                continue
+            nbrs = [p.dev.w for c in (k - 1, k + 1)
+                    if (p := _device_at(b, half, pol, c)) and not p.pseudo]
+            contacted = uses[net] > 1 or net in ports or net in ("VDD", "VSS") or \
+                any(net == p.dev.g for p in b.placed)
+            need = g.cont + 2 * g.rules["Cnt_c"] + (0.05 if pol == "p" else 0.0)
+            w = max(nbrs + ([need + 0.1] if contacted else []))
+            lo, hi = _band(half, pol, w)
+            half_w = g.cont / 2 + g.rules["Cnt_c"]
+            b.rect("Activ", b.x(k) - half_w, lo, b.x(k) + half_w, hi)
+            if contacted:
+                rows = _contact_rows(b, half, pol, lo, hi)
+                # One contact: the row nearest the rail for supplies, nearest the
+                # channel otherwise, leaving the other row free for wiring.
+                rows = rows[:1] if net in ("VDD", "VSS") else rows[-1:]
+                if not rows:
+                    raise LayoutError(f"{b.stick.path}: no contact row fits diffusion {net}")
+                b.terminals.setdefault(net, []).append({(half, k, r) for r in rows})
+                for r in rows:
+                    _contact(b, "Cont", b.x(k), _y(half, r))
+                    b.used[(half, k, r)] = net
+        for p in b.placed:
+            if (p.half, p.pol) == (half, pol) and not p.pseudo:
+                lo, hi = _band(half, pol, p.dev.w)
+                b.rect("Activ", b.x(p.col - 1), lo, b.x(p.col + 1), hi)
+
+
+def _contact(b: Build, layer: str, x: float, y: float) -> None:
+    h = b.geo.cont / 2
+    b.rect(layer, x - h, y - h, x + h, y + h)
+
+
+# -------------------------------------------------------------------- poly
+@dataclass
+class PolyPiece:
+    net: str
+    col: int
+    devices: list[Placed]
+    candidates: list[tuple[str, int, str]]
+    bars: list[tuple[str, int, int, str]] = field(default_factory=list)  # half, col0, col1, row
+
+
+def join_neighbours(pieces: list[PolyPiece]) -> list[PolyPiece]:
+    """Join same-net gates in neighbouring gate columns with a poly bar.
+
+    Only a diffusion column lies between them, so the bar (at a channel row
+    both can reach) crosses no other poly; Metal1 of other nets passes over it.
+    """
+    out: list[PolyPiece] = []
+    for pc in sorted(pieces, key=lambda p: p.col):
+        mate = next((q for q in out if q.net == pc.net and _bar_row(q, pc)), None)
+        if mate is None:
+            out.append(pc)
+            continue
+        half, row = _bar_row(mate, pc)
+        mate.bars.append((half, max(q[1] for q in mate.candidates if q[0] == half
+                                    and q[1] < pc.col), pc.col, row))
+        mate.devices += pc.devices
+        mate.candidates += [c for c in pc.candidates if c not in mate.candidates]
+        mate.bars += pc.bars
+    return out
+
+
+def _bar_row(a: PolyPiece, b: PolyPiece):
+    for half, col, row in b.candidates:
+        if (half, col - 2, row) in a.candidates:
+            return half, row
+    return None
+
+
+def poly_pieces(b: Build) -> list[PolyPiece]:
+    pieces = []
+    cols = sorted({p.col for p in b.placed})
+    for col in cols:
+        at = {(p.half, p.pol): p for p in b.placed if p.col == col}
+        groups: list[list[Placed]] = []
+        order = [("lower", "n"), ("lower", "p"), ("upper", "p"), ("upper", "n")]
+        for key in order:
+            p = at.get(key)
+            if p is None:
+                continue
+            prev = groups[-1][-1] if groups else None
+            if prev and prev.dev.g == p.dev.g and _adjacent(prev, p, at):
+                groups[-1].append(p)
+            else:
+                groups.append([p])
+        for grp in groups:
+            pieces.append(PolyPiece(grp[0].dev.g, col, grp, _pad_candidates(grp, at, col)))
+            if {q.half for q in grp} == {"lower", "upper"}:
+                b.through_cols.add(col)
+    return pieces
+
+
+def _adjacent(a: Placed, b: Placed, at) -> bool:
+    if a.half == b.half:
+        return True                      # n and p of one half: through the channel
+    return a.pol == "p" and b.pol == "p"  # p of both halves: under the middle rail
+
+
+def _pad_candidates(grp: list[Placed], at, col: int) -> list[tuple[str, int, str]]:
+    out = []
+    for half in ("lower", "upper"):
+        mine = {p.pol for p in grp if p.half == half}
+        if not mine:
+            continue
+        other = {"n", "p"} - mine
+        has_other = any(at.get((half, o)) for o in other)
+        if mine == {"n", "p"} or not has_other:
+            out += [(half, col, "c0"), (half, col, "c1")]
+        else:
+            out.append((half, col, "c0" if "n" in mine else "c1"))
+    return out
+
+
+def draw_poly(b: Build, piece: PolyPiece, pads: list[tuple[str, int, str]]) -> None:
+    """Gate lines per column (device bands, pads, bars), pads with contacts, bars."""
+    g = b.geo
+    extent: dict[int, list[float]] = {}
+    for p in piece.devices:
+        lo, hi = _band(p.half, p.pol, p.dev.w)
+        extent.setdefault(p.col, []).extend([lo - g.rules["Gat_c"], hi + g.rules["Gat_c"]])
+    for half, c0, c1, row in piece.bars:
+        y = _y(half, row)
+        for col in (c0, c1):
+            extent.setdefault(col, []).append(y)
+        b.rect("GatPoly", b.x(c0) - g.pad / 2, y - g.pad / 2, b.x(c1) + g.pad / 2, y + g.pad / 2)
+    for half, col, row in pads:
+        y = _y(half, row)
+        extent.setdefault(col, []).append(y)
+        b.rect("GatPoly", b.x(col) - g.pad / 2, y - g.pad / 2, b.x(col) + g.pad / 2, y + g.pad / 2)
+        _contact(b, "Cont", b.x(col), y)
+    for col, ys in extent.items():
+        x = b.x(col)
+        b.rect("GatPoly", x - g.rules["Gat_a"] / 2, min(ys), x + g.rules["Gat_a"] / 2, max(ys))
+
+
+# ------------------------------------------------------------------ router
+def _neighbours(node, ncols: int):
+    half, col, row = node
+    i = ROW_ORDER.index(row)
+    for dc in (-1, 1):
+        if 0 <= col + dc < ncols:
+            yield (half, col + dc, row)
+    for di in (-1, 1):
+        if 0 <= i + di < len(ROW_ORDER):
+            yield (half, col, ROW_ORDER[i + di])
+
+
+def _bfs(b: Build, net: str, tree: set, targets: set, ncols: int) -> list | None:
+    prev = {n: None for n in tree}
+    todo = deque(tree)
+    while todo:
+        node = todo.popleft()
+        if node in targets:
+            path = []
+            while node is not None:
+                path.append(node)
+                node = prev[node]
+            return path
+        for nb in _neighbours(node, ncols):
+            if nb in prev or b.used.get(nb, net) != net:
+                continue
+            prev[nb] = node
+            todo.append(nb)
+    return None
+
+
+def route(b: Build, pieces: list[PolyPiece], pins: set[str]) -> dict[int, list]:
+    """Route every net; if one order of nets fails, try others (seeded, repeatable)."""
+    import random
+    groups = _groups(b, pieces)
+    nets = [n for n in groups if n not in ("VDD", "VSS")]
+    orders = [sorted(nets, key=lambda n: -len(groups[n])), sorted(nets, key=lambda n: len(groups[n]))]
+    rng = random.Random(1)
+    for _ in range(400):
+        orders.append(rng.sample(nets, len(nets)))
+    base_used = dict(b.used)
+    for pc in pieces:                      # a gate with one pad spot keeps it
+        if len(pc.candidates) == 1:
+            base_used.setdefault(pc.candidates[0], pc.net)
+    failed = None
+    for order in orders:
+        b.used, b.wires = dict(base_used), {}
+        try:
+            pads = _route_order(b, pieces, pins, groups, order)
+            grow_small_nets(b)
+            return pads
+        except LayoutError as err:
+            failed = err
+    raise failed
+
+
+def _groups(b: Build, pieces: list[PolyPiece]) -> dict[str, list]:
+    groups: dict[str, list[tuple[set, PolyPiece | None]]] = {}
+    for net, terms in b.terminals.items():
+        groups.setdefault(net, []).extend((t, None) for t in terms)
+    for pc in pieces:
+        groups.setdefault(pc.net, []).append((set(pc.candidates), pc))
+    return groups
+
+
+def _route_order(b: Build, pieces, pins, groups, order) -> dict[int, list]:
+    ncols = b.stick.columns
+    pads: dict[int, list] = {id(pc): [] for pc in pieces}
+    for net in order:
+        terms = groups[net]
+        if len(terms) == 1 and net not in pins:
+            if terms[0][1] is None:
+                b.wires[net] = set(terms[0][0])
+            continue
+        tree = _start(b, net, terms[0])
+        virtual: dict = {}            # pad spots of connected poly: reachable through the poly
+        _claim(b, net, tree, terms[0][1], pads)
+        _poly_reach(b, net, terms[0][1], virtual)
+        for points, pc in terms[1:]:
+            hit = points & (tree | set(virtual))
+            if not hit:
+                path = _bfs(b, net, tree | set(virtual), points, ncols)
+                if path is None:
+                    raise LayoutError(f"{b.stick.path}: cannot route net {net} of {b.stick.cell}")
+                hit = {path[0]}
+                if path[-1] in virtual:
+                    _claim(b, net, {path[-1]}, virtual.pop(path[-1]), pads)
+                tree |= set(path)
+                _claim(b, net, set(path), None, pads)
+            for h in hit & set(virtual):
+                _claim(b, net, {h}, virtual.pop(h), pads)
+                tree.add(h)
+            if pc is None:
+                tree |= points            # every contact of a diffusion gets Metal1
+                _claim(b, net, points, None, pads)
+            else:
+                _claim(b, net, hit, pc, pads)
+                _poly_reach(b, net, pc, virtual)
+        grow_net(b, net, tree)           # at once, before other nets box it in
+        b.wires[net] = tree
+    for pc in pieces:
+        if not pads[id(pc)]:
+            node = next((n for n in pc.candidates if b.used.get(n, pc.net) == pc.net), None)
+            if node is None:
+                raise LayoutError(f"{b.stick.path}: no free pad spot for gate {pc.net}")
+            pads[id(pc)].append(node)
+            b.used[node] = pc.net
+            b.wires.setdefault(pc.net, set()).add(node)
+    return pads
+
+
+def _poly_reach(b: Build, net: str, pc, virtual: dict) -> None:
+    if pc is None:
+        return
+    for node in pc.candidates:
+        if b.used.get(node, net) == net and node not in virtual:
+            virtual[node] = pc
+
+
+def _start(b: Build, net: str, term) -> set:
+    points, pc = term
+    if pc is None:
+        return set(points)
+    free = [n for n in pc.candidates if b.used.get(n, net) == net]
+    if not free:
+        raise LayoutError(f"{b.stick.path}: no free pad spot for gate {net}")
+    return {free[0]}
+
+
+def _claim(b: Build, net: str, nodes: set, pc, pads) -> None:
+    for n in nodes:
+        b.used[n] = net
+        if pc is not None and n in pc.candidates and n not in pads[id(pc)]:
+            pads[id(pc)].append(n)
+
+
+def grow_small_nets(b: Build) -> None:
+    for net, nodes in b.wires.items():
+        grow_net(b, net, nodes)
+
+
+def grow_net(b: Build, net: str, nodes: set) -> None:
+    """Extend a net whose Metal1 is below the minimum area (M1.d) along free grid points.
+
+    A lone gate contact is one grid point of Metal1; growing it along its row
+    (then its column) over points no other net uses keeps every spacing.
+    """
+    g = b.geo
+    point = g.m1 * (g.m1 + 2 * g.endcap)
+    if True:
+        while len(nodes) * point < g.rules["M1_d"] + 1e-9 or len(nodes) < 2:
+            grow = next((nb for n in sorted(nodes) for nb in _neighbours(n, b.stick.columns)
+                         if nb not in b.used and nb[2] == n[2]), None) or \
+                next((nb for n in sorted(nodes) for nb in _neighbours(n, b.stick.columns)
+                      if nb not in b.used), None)
+            if grow is None:
+                raise LayoutError(f"{b.stick.path}: net {net} too small and boxed in (M1.d)")
+            nodes.add(grow)
+            b.used[grow] = net
+
+
+def draw_wires(b: Build) -> None:
+    g = b.geo
+    for net, nodes in b.wires.items():
+        for node in nodes:
+            half, col, row = node
+            x, y = b.x(col), _y(half, row)
+            b.rect("Metal1", x - g.m1 / 2, y - g.m1 / 2 - g.endcap, x + g.m1 / 2,
+                   y + g.m1 / 2 + g.endcap)
+            for nb in _neighbours(node, b.stick.columns):
+                if nb in nodes and nb > node:
+                    x2, y2 = b.x(nb[1]), _y(nb[0], nb[2])
+                    b.rect("Metal1", min(x, x2) - g.m1 / 2, min(y, y2) - g.m1 / 2,
+                           max(x, x2) + g.m1 / 2, max(y, y2) + g.m1 / 2)
+
+
+def draw_rail_straps(b: Build) -> None:
+    g = b.geo
+    for net in ("VSS", "VDD"):
+        for points in b.terminals.get(net, []):
+            for half, col, row in points:
+                y = _y(half, row)
+                rail = _rail_y(half, net)
+                b.rect("Metal1", b.x(col) - g.m1 / 2, y, b.x(col) + g.m1 / 2, rail)
+                b.rect("Metal1", b.x(col) - g.m1 / 2, y - g.m1 / 2 - g.endcap,
+                       b.x(col) + g.m1 / 2, y + g.m1 / 2 + g.endcap)
+
+
+def _rail_y(half: str, net: str) -> float:
+    if net == "VDD":
+        return T.ROW_H
+    return 0.0 if half == "lower" else T.CELL_H
+
+
+def draw_wells(b: Build) -> None:
+    lo, hi = PSD_BAND
+    o = T.PSD_TAP_OVERHANG
+    b.rect("pSD", -o, lo, b.width + o, hi)
+    b.rect("pSD", -o, T.CELL_H - hi, b.width + o, T.CELL_H - lo)
+
+
+def draw_labels(b: Build, layout: kdb.Layout, top: kdb.Cell) -> None:
+    for pin in b.cell.inputs + b.cell.outputs:
+        nodes = sorted(b.wires.get(pin, ()), key=lambda n: (n[2] not in ("c0", "c1"), n))
+        if not nodes:
+            raise LayoutError(f"{b.stick.path}: pin {pin} has no Metal1")
+        half, col, row = nodes[0]
+        x, y = b.x(col), _y(half, row)
+        layer = layout.layer(*gds("Metal1.text"))
+        top.shapes(layer).insert(kdb.Text(pin, kdb.Trans(round(x / T.DBU), round(y / T.DBU))))
+        pin_layer = layout.layer(*gds("Metal1.pin"))
+        for node in b.wires[pin]:
+            hx, hc, hr = node
+            px, py = b.x(hc), _y(hx, hr)
+            top.shapes(pin_layer).insert(T._box(px - b.geo.m1 / 2, py - b.geo.m1 / 2,
+                                                px + b.geo.m1 / 2, py + b.geo.m1 / 2))
+
+
+def cut_ntap(layout: kdb.Layout, top: kdb.Cell, b: Build) -> None:
+    """Break the ntap (and its contacts) where poly passes under the middle rail."""
+    if not b.through_cols:
+        return
+    g = b.geo
+    activ = layout.layer(*gds("Activ"))
+    cont = layout.layer(*gds("Cont"))
+    keep = g.rules["Gat_a"] / 2 + g.rules["Gat_d"]
+    cuts = kdb.Region()
+    for col in b.through_cols:
+        cuts.insert(T._box(b.x(col) - keep, T.ROW_H - 0.5, b.x(col) + keep, T.ROW_H + 0.5))
+    tap = kdb.Region(top.shapes(activ)) & kdb.Region(T._box(0, T.ROW_H - 0.2, b.width, T.ROW_H + 0.2))
+    rest = kdb.Region(top.shapes(activ)) - tap
+    tap -= cuts
+    top.shapes(activ).clear()
+    top.shapes(activ).insert(rest + tap)
+    clear = cuts.sized(round((g.cont + g.rules["Cnt_c"]) / T.DBU))
+    conts = kdb.Region(top.shapes(cont))
+    bad = conts.interacting(clear) & kdb.Region(T._box(0, T.ROW_H - 0.2, b.width, T.ROW_H + 0.2))
+    top.shapes(cont).clear()
+    top.shapes(cont).insert(conts - bad)
+
+
+# -------------------------------------------------------------------- main
+def compile_stick(stick_path: Path, rules: RuleTable, sizes: Sizes | None = None,
+                  layout: kdb.Layout | None = None) -> tuple[kdb.Layout, kdb.Cell, Build]:
+    st = parse_stick(stick_path)
+    c = lookup(st.cell)
+    for pin in st.pins:
+        if pin not in c.ports:
+            raise StickError(f"{stick_path}:{st.pins[pin]}: '{pin}' is not a port of {c.name}")
+    geo = Geometry(rules)
+    geo.check_rows()
+    _, _, devs = parse_netlist(netlist_text(c, sizes, "lvs"))
+    b = Build(st, c, geo, place_devices(st, devs))
+    span = (st.columns - 1) * geo.col + 2 * EDGE_MARGIN
+    sites = math.ceil(round(span / T.SITE_W, 6))
+    b.width = sites * T.SITE_W
+    b.x0 = (b.width - (st.columns - 1) * geo.col) / 2
+    draw_diffusion(b)
+    pieces = join_neighbours(poly_pieces(b))
+    pads = route(b, pieces, set(c.inputs + c.outputs))
+    for pc in pieces:
+        draw_poly(b, pc, pads[id(pc)])
+    draw_wires(b)
+    draw_rail_straps(b)
+    draw_wells(b)
+    layout = layout or kdb.Layout()
+    layout.dbu = T.DBU
+    top = layout.create_cell(c.name)
+    T.draw_frame(layout, top, sites, rules)
+    for name, boxes in b.shapes.items():
+        li = layout.layer(*gds(name))
+        region = kdb.Region()
+        for box in boxes:
+            region.insert(box)
+        top.shapes(li).insert(region.merged())
+    _merge(layout, top)
+    cut_ntap(layout, top, b)
+    draw_labels(b, layout, top)
+    return layout, top, b
+
+
+def _merge(layout: kdb.Layout, top: kdb.Cell) -> None:
+    for name in ("Activ", "GatPoly", "Metal1", "pSD", "Cont"):
+        li = layout.layer(*gds(name))
+        merged = kdb.Region(top.shapes(li)).merged()
+        top.shapes(li).clear()
+        top.shapes(li).insert(merged)
+
+
+def cell_width(name: str) -> float:
+    """Width (µm) of a built cell, from its GDS boundary."""
+    from .. import kit
+    layout = kdb.Layout()
+    layout.read(str(kit.BUILD / "cells" / f"{name}.gds"))
+    box = layout.cell(name).dbbox_per_layer(layout.layer(*gds("prBoundary.boundary")))
+    return round(box.width(), 3)

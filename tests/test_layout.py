@@ -1,0 +1,163 @@
+"""Stick parser and compiler (fast), and the kit's checks on every cell (tools)."""
+import os
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from wuprefix import kit
+from wuprefix.layout import template as T
+from wuprefix.layout.__main__ import STICKS, build_cell
+from wuprefix.layout.compile import LayoutError, compile_stick
+from wuprefix.layout.layers import gds
+from wuprefix.layout.stick import StickError, parse
+from wuprefix.rules import RuleTable, build
+from wuprefix.verify import library
+
+CASES = Path(__file__).parent / "cases"
+STICK_FILES = sorted(STICKS.glob("*.stick"))
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return RuleTable(build())
+
+
+# ---- parser: a malformed file names its file and line ---------------------------
+@pytest.mark.parametrize("case,line,words", [
+    ("stick_even_tokens", 2, "has 4 tokens"),
+    ("stick_no_cell", 2, "expected 'cell <name>' first"),
+    ("stick_gate_on_break", 2, "gate 'A' (token 2) needs diffusion on both sides"),
+    ("stick_unknown_row", 2, "unknown statement 'lower.x'"),
+    ("stick_duplicate_row", 3, "given twice (first on line 2)"),
+    ("stick_poly_only_needs_gap", 2, "poly-only '^X' (token 4) needs '.' on both sides"),
+])
+def test_malformed_stick_names_file_and_line(case, line, words):
+    path = CASES / f"{case}.stick"
+    with pytest.raises(StickError) as err:
+        parse(path)
+    assert str(err.value).startswith(f"{path}:{line}: ")
+    assert words in str(err.value)
+
+
+@pytest.mark.parametrize("case,words", [
+    ("stick_bad_pin", ":4: 'Q' is not a port of wp_d3l_g_1"),
+    ("stick_wrong_device", ":2: no unplaced nMOS with gate B between X and X_n0"),
+    ("stick_missing_device", "devices of wp_d3l_g_1 not placed: mMP3"),
+])
+def test_stick_must_match_the_netlist(rules, case, words):
+    with pytest.raises(StickError, match=words.replace("(", r"\(")):
+        compile_stick(CASES / f"{case}.stick", rules)
+
+
+def test_missing_stick_file_is_named(rules, tmp_path):
+    with pytest.raises(StickError, match=f"{tmp_path}/none.stick: cannot read"):
+        compile_stick(tmp_path / "none.stick", rules)
+
+
+# ---- compiler: template and sizes ---------------------------------------------------
+@pytest.mark.parametrize("path", STICK_FILES, ids=lambda p: p.stem)
+def test_cell_compiles_on_the_template(rules, path):
+    layout, top, b = compile_stick(path, rules)
+    box = top.dbbox_per_layer(layout.layer(*gds("prBoundary.boundary")))
+    assert box.height() == pytest.approx(T.CELL_H)
+    assert round(box.width() / T.SITE_W, 6) == round(box.width() / T.SITE_W)
+    rails = kdb.Region(top.shapes(layout.layer(*gds("Metal1")))) & kdb.Region(
+        T._box(0, -0.22, box.width(), 0.22))
+    assert rails.area() == pytest.approx(box.width() * 0.44 / T.DBU ** 2, rel=1e-6)
+
+
+def test_resizing_redraws_the_layout(rules):
+    from hdl21.prefix import µ
+    from wuprefix.netlists.sizes import Sizes
+    path = STICKS / "wp_d3l_gp_1.stick"
+    def activ_area(sizes):
+        layout, cell, _ = compile_stick(path, rules, sizes)
+        return kdb.Region(cell.shapes(layout.layer(*gds("Activ")))).area()
+    assert activ_area(Sizes(wpre=0.8 * µ)) > activ_area(None)
+
+
+def test_row_pitch_is_checked_against_the_rules(rules, monkeypatch):
+    from wuprefix.layout import compile as C
+    monkeypatch.setitem(C.ROWS_LOWER, "c1", C.ROWS_LOWER["c0"] + 0.3)
+    with pytest.raises(LayoutError, match="closer than"):
+        compile_stick(STICKS / "wp_d3l_g_1.stick", rules)
+
+
+# ---- the kit's checks on every cell, and damaged copies -------------------------
+@pytest.fixture(scope="module")
+def checked(rules):
+    names = [build_cell(p, rules) and p.stem for p in STICK_FILES]
+    return library.run(names, library.CHECKS, int(os.environ.get("JOBS", os.cpu_count() or 2)))
+
+
+@pytest.mark.tools
+def test_every_cell_is_drc_and_lvs_clean_and_not_a_kit_copy(checked):
+    assert len(checked["cells"]) == len(STICK_FILES) >= 17
+    assert library.failures(checked) == []
+    for rec in checked["cells"]:
+        assert rec["drc"]["errors"] == 0 and rec["lvs"]["match"] and rec["xor"] == []
+
+
+@pytest.mark.tools
+def test_abutment_with_kit_cells_is_clean(checked):
+    assert checked["abutment"] == {"errors": 0, "by_rule": {}}
+
+
+# ---- planted faults on a copy of a built cell ----------------------------------
+DAMAGED = "wp_d3l_g_1"
+
+
+def _damage(rules, folder: Path, kind: str) -> Path:
+    from wuprefix.layout.compile import _y
+    layout, top, b = compile_stick(STICKS / f"{DAMAGED}.stick", rules)
+    m1 = layout.layer(*gds("Metal1"))
+    if kind == "spacing":
+        # Metal1 one step closer to the top VSS rail than M1.b allows.
+        gap = rules["M1_b"] - 0.03
+        top.shapes(m1).insert(T._box(1.0, T.CELL_H - 0.22 - gap - 0.4, 1.4, T.CELL_H - 0.22 - gap))
+    elif kind == "contact":
+        (half, col, row), = b.terminals["G"][0]        # the output's NMOS drain contact
+        x, y = b.x(col), _y(half, row)
+        cont = layout.layer(*gds("Cont"))
+        hit = kdb.Region(top.shapes(cont)).interacting(kdb.Region(T._box(x - .01, y - .01, x + .01, y + .01)))
+        rest = kdb.Region(top.shapes(cont)) - hit
+        top.shapes(cont).clear()
+        top.shapes(cont).insert(rest)
+    elif kind == "swap":
+        text = layout.layer(*gds("Metal1.text"))
+        for s in list(top.shapes(text).each()):
+            t = s.text
+            if t.string in ("A", "B"):
+                s.text = kdb.Text("B" if t.string == "A" else "A", t.trans)
+    path = folder / f"{kind}" / f"{DAMAGED}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def damaged(rules, tmp_path_factory):
+    from concurrent.futures import ThreadPoolExecutor
+    from wuprefix.netlists.generate import write
+    from wuprefix.verify.drc import run_drc
+    from wuprefix.verify.lvs import run_lvs
+    folder = tmp_path_factory.mktemp("damaged")
+    cdl = write(DAMAGED, folder)["lvs"]
+    paths = {k: _damage(rules, folder, k) for k in ("spacing", "contact", "swap")}
+    with ThreadPoolExecutor(3) as pool:
+        drc = pool.submit(run_drc, paths["spacing"], DAMAGED, folder / "drc")
+        lvs = {k: pool.submit(run_lvs, paths[k], cdl, DAMAGED, folder / f"lvs_{k}")
+               for k in ("contact", "swap")}
+        return {"spacing": drc.result(), **{k: f.result() for k, f in lvs.items()}}
+
+
+@pytest.mark.tools
+def test_spacing_below_rule_fails_drc(damaged):
+    assert damaged["spacing"].by_rule.get("M1.b", 0) >= 1
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("kind", ["contact", "swap"])
+def test_lvs_catches_damage(damaged, kind):
+    assert not damaged[kind].match

@@ -1,0 +1,241 @@
+"""Verification runners, tested on kit cells and on small GDS written here.
+
+Kit-tool runs (DRC ~15 s, LVS ~5 s each) all start together in one
+session fixture, so the whole file costs about one DRC run.
+"""
+import json
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from wuprefix.verify import abut, access, drc, layer, lvs, stdcell_gds, xor
+
+os.environ["PDK"] = "ihp-sg13g2"   # the shell's sky130A default must not reach the kit
+CASES = Path(__file__).parent / "cases"
+INV = "sg13g2_inv_1"
+CDL = """* {name}: kit W/L
+.SUBCKT {name} A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w={wn} l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130n ng=1
+.ENDS
+"""
+
+
+def _kit() -> db.Layout:
+    ly = db.Layout()
+    ly.read(str(stdcell_gds()))
+    return ly
+
+
+def _new(dbu: float) -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = dbu
+    return ly
+
+
+def write_kit_cell(path: Path, name: str = INV, shift: tuple[int, int] | None = None) -> Path:
+    """A GDS holding one kit cell (optionally its shapes moved, boundary kept)."""
+    kit = _kit()
+    ly = _new(kit.dbu)
+    c = ly.create_cell(name)
+    c.copy_tree(kit.cell(name))
+    if shift:
+        bnd = ly.layer(layer("prBoundary.boundary"))
+        for li in ly.layer_indexes():
+            if li != bnd:
+                c.shapes(li).transform(db.Trans(*shift))
+    ly.write(str(path))
+    return path
+
+
+def write_standin(path: Path) -> Path:
+    """Double-height stand-in: inv_1 R0 at y=0 and inv_1 MX on top (VSS at 0 and 7.56)."""
+    kit = _kit()
+    ly = _new(kit.dbu)
+    inv = ly.create_cell(INV)
+    inv.copy_tree(kit.cell(INV))
+    top = ly.create_cell("standin")
+    h = inv.bbox_per_layer(ly.layer(layer("prBoundary.boundary"))).height()
+    top.insert(db.CellInstArray(inv.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(inv.cell_index(), db.Trans(db.Trans.M0, 0, 2 * h)))
+    ly.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="session")
+def tool_runs(tmp_path_factory):
+    """Every kit-tool run of this file, started in parallel."""
+    d = tmp_path_factory.mktemp("verify")
+    inv = write_kit_cell(d / "inv.gds")
+    standin = [(write_standin(d / "standin.gds"), "standin")] * 2
+    clean = abut.build(standin, d / "abut/abut_array.gds")
+    gapped = abut.build(standin, d / "gap/abut_array.gds", gap=0.1)
+    (d / "good.cdl").write_text(CDL.format(name=INV, wn="740n"))
+    (d / "bad.cdl").write_text(CDL.format(name=INV, wn="600n"))
+    jobs = {
+        "drc_inv": lambda: drc.run_drc(inv, INV, d / "drc_inv"),
+        "drc_abut": lambda: drc.run_drc(clean, abut.TOP, d / "abut"),
+        "drc_gap": lambda: drc.run_drc(gapped, abut.TOP, d / "gap"),
+        "drc_nocell": lambda: _caught(drc.run_drc, inv, "no_such_cell", d / "drc_nocell"),
+        "lvs_good": lambda: lvs.run_lvs(inv, d / "good.cdl", INV, d / "lvs_good"),
+        "lvs_bad": lambda: lvs.run_lvs(inv, d / "bad.cdl", INV, d / "lvs_bad"),
+    }
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {k: pool.submit(f) for k, f in jobs.items()}
+        return {k: f.result() for k, f in futures.items()}
+
+
+def _caught(f, *args):
+    try:
+        return f(*args)
+    except Exception as err:       # the test inspects the error type
+        return err
+
+
+# --- DRC ---------------------------------------------------------------
+
+@pytest.mark.tools
+def test_drc_kit_cell_clean(tool_runs):
+    r = tool_runs["drc_inv"]
+    assert r.errors == 0 and r.by_rule == {}
+    assert r.report.exists() and (r.report.parent / "run_drc.log").exists()
+
+
+@pytest.mark.tools
+def test_drc_crash_is_an_error_not_clean(tool_runs):
+    assert isinstance(tool_runs["drc_nocell"], drc.DrcError)
+
+
+# --- abutment ----------------------------------------------------------
+
+@pytest.mark.tools
+def test_abutment_array_of_standin_is_clean(tool_runs):
+    r = tool_runs["drc_abut"]
+    assert r.errors == 0, drc.summary(r)
+
+
+@pytest.mark.tools
+def test_abutment_gap_gives_space_violations(tool_runs):
+    r = tool_runs["drc_gap"]
+    assert r.by_rule.get("Act.b", 0) > 0 and r.by_rule.get("M1.b", 0) > 0, drc.summary(r)
+
+
+def test_abutment_array_shares_rails(tmp_path):
+    """Every kit half-row sits with VSS on an even multiple of 3.78 (rails shared)."""
+    gds = abut.build([(write_standin(tmp_path / "s.gds"), "standin")], tmp_path / "a.gds")
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(abut.TOP)
+    bnd = ly.layer(layer("prBoundary.boundary"))
+    rows = {}
+    for inst in top.each_inst():
+        if inst.cell.name.startswith("sg13g2_"):
+            box = inst.cell.bbox_per_layer(bnd).transformed(inst.trans)
+            rows.setdefault(box.bottom, set()).add(inst.trans.is_mirror())
+    h = 3780
+    assert sorted(rows) == [-h, 0, h, 2 * h, 3 * h, 4 * h]
+    for y, mirrors in rows.items():
+        assert mirrors == {(y // h) % 2 == 1}, y
+
+
+def test_abutment_rejects_single_height(tmp_path):
+    with pytest.raises(ValueError, match="double height"):
+        abut.build([(write_kit_cell(tmp_path / "inv.gds"), INV)], tmp_path / "a.gds")
+
+
+# --- LVS ---------------------------------------------------------------
+
+@pytest.mark.tools
+def test_lvs_kit_cell_matches(tool_runs):
+    r = tool_runs["lvs_good"]
+    assert r.match, r.detail
+
+
+@pytest.mark.tools
+def test_lvs_wrong_width_does_not_match(tool_runs):
+    r = tool_runs["lvs_bad"]
+    assert not r.match
+    assert "NoMatch" in r.detail or "Mismatch" in r.detail
+
+
+def test_lvs_missing_database_is_no_match(tmp_path):
+    assert lvs.judge(tmp_path / "none.lvsdb", lvs.MATCH_LINE) == (False, "no none.lvsdb written")
+
+
+# --- XOR ---------------------------------------------------------------
+
+def test_xor_kit_cell_equals_itself(tmp_path):
+    copies = xor.kit_copies(write_kit_cell(tmp_path / "inv.gds"), INV)
+    assert xor.Copy(INV, "whole", "R0") in copies
+
+
+def test_xor_shifted_copy_is_distinct(tmp_path):
+    gds = write_kit_cell(tmp_path / "inv.gds", shift=(10, 0))
+    assert xor.kit_copies(gds, INV) == []
+
+
+def test_xor_double_height_halves(tmp_path):
+    copies = xor.kit_copies(write_standin(tmp_path / "s.gds"), "standin")
+    assert {(c.kit_cell, c.part) for c in copies} == {(INV, "lower half"), (INV, "upper half")}
+
+
+# --- pin access --------------------------------------------------------
+
+def write_pins(path: Path) -> tuple[Path, dict]:
+    case = json.loads((CASES / "verify_access_pins.json").read_text())
+    ly = _new(0.001)
+    c = ly.create_cell("pins")
+    um = lambda v: round(v / ly.dbu)
+    c.shapes(ly.layer(layer("prBoundary.boundary"))).insert(db.Box(0, 0, um(case["cell_width"]), um(7.56)))
+    for p in case["pins"]:
+        box = db.Box(*(um(v) for v in p["box"]))
+        c.shapes(ly.layer(layer("Metal1.drawing"))).insert(box)
+        if p["pin"]:
+            c.shapes(ly.layer(layer("Metal1.pin"))).insert(box)
+        c.shapes(ly.layer(layer("Metal1.text"))).insert(db.Text(p["name"], db.Trans(box.center())))
+    ly.write(str(path))
+    return path, case
+
+
+def test_access_cases(tmp_path):
+    gds, case = write_pins(tmp_path / "pins.gds")
+    got = access.pin_access(gds, "pins")
+    for p in case["pins"]:
+        r = got.get(p["name"])
+        if p["expect"] == "absent":
+            assert r is None
+        elif p["expect"] == "pass":
+            assert r.ok and r.min >= access.NEED, r
+        elif p["expect"] == "fail":
+            assert not r.ok and r.max == 0, r
+        else:
+            assert not r.ok and r.min == 0 and r.max >= access.NEED, r
+
+
+def test_access_phases_from_flow_files():
+    g = access.grid(0.001)
+    assert (g.via, g.enc, g.endcap) == (190, 10, 50)
+    assert access.x_phases(g) == [0, 60, 120, 180, 240, 300, 360]     # k*0.48 mod 0.42
+    assert access.y_phases(g, 7560) == [0, 120, 240, 360]             # m*7.56 mod 0.48
+
+
+def test_access_kit_inverter_pins_found(tmp_path):
+    got = access.pin_access(write_kit_cell(tmp_path / "inv.gds"), INV)
+    assert set(got) == {"A", "Y", "VDD", "VSS"}
+    assert all(p.max >= p.min for p in got.values())
+    assert got["VSS"].ok and got["VDD"].ok       # supply rails are exempt
+
+
+# --- command lines -----------------------------------------------------
+
+def test_cli_exit_codes(tmp_path, capsys):
+    standin = str(write_standin(tmp_path / "s.gds"))
+    shifted = str(write_kit_cell(tmp_path / "inv.gds", shift=(10, 0)))
+    pins, _ = write_pins(tmp_path / "pins.gds")
+    assert xor.main([standin, "standin"]) == 1
+    assert xor.main([shifted, INV]) == 0
+    assert access.main([str(pins), "pins"]) == 1
+    assert "XOR FAILED" in capsys.readouterr().err
