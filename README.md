@@ -28,10 +28,29 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
 | schematic simulation, both corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
 | prefix trees, Verilog, Icarus, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
+| stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
+| layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
+| kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
 | tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
 
-Later stages (layout from `sticks/`, verification, sizing, views, place and
-route) follow the issues and get their own folders.
+Later stages (sizing, extraction, views, place and route) follow the issues
+and get their own folders.
+
+## Layout
+
+Double-height cells (7.56 µm, two kit rows, width in 0.48 µm sites): VSS
+rails on both edges, VDD in the middle, taps under the rails as in the kit
+cells, so kit cells abut above, below and beside.  Each cell is compiled
+from its hand-written stick file: diffusion and gate order only; widths come
+from the netlist, all spacings from the rule table; Metal1 is routed on a
+grid whose pitches are derived from (and checked against) the rules, so any
+two nets on different grid points keep the Metal1 space.  Devices wider
+than a template band (NMOS 0.90 µm, PMOS 0.98 µm) are parallel fingers in
+the netlist too, so LVS compares like with like.  Status in
+`reports/layout.md`: 17 of 23 cells built, DRC-clean and LVS-matched; the
+six whose nets cross in one Metal1 layer (the XOR cells, `wp_dom_gg_1`,
+`wp_oe_gg_even_1`) have sticks in `sticks/wip/`; the upper half of each cell
+is still unused and pins are single grid lines, too narrow for a Via1.
 
 ## Cells
 
