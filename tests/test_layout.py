@@ -93,7 +93,7 @@ def checked(rules):
 
 @pytest.mark.tools
 def test_every_cell_is_drc_and_lvs_clean_and_not_a_kit_copy(checked):
-    assert len(checked["cells"]) == len(STICK_FILES) >= 17
+    assert len(checked["cells"]) == len(STICK_FILES) >= 20
     assert library.failures(checked) == []
     for rec in checked["cells"]:
         assert rec["drc"]["errors"] == 0 and rec["lvs"]["match"] and rec["xor"] == []

@@ -403,26 +403,14 @@ def _route_order(b: Build, pieces, pins, groups, order) -> dict[int, list]:
         virtual: dict = {}            # pad spots of connected poly: reachable through the poly
         _claim(b, net, tree, terms[0][1], pads)
         _poly_reach(b, net, terms[0][1], virtual)
-        for points, pc in terms[1:]:
-            hit = points & (tree | set(virtual))
-            if not hit:
-                path = _bfs(b, net, tree | set(virtual), points, ncols)
-                if path is None:
-                    raise LayoutError(f"{b.stick.path}: cannot route net {net} of {b.stick.cell}")
-                hit = {path[0]}
-                if path[-1] in virtual:
-                    _claim(b, net, {path[-1]}, virtual.pop(path[-1]), pads)
-                tree |= set(path)
-                _claim(b, net, set(path), None, pads)
-            for h in hit & set(virtual):
-                _claim(b, net, {h}, virtual.pop(h), pads)
-                tree.add(h)
-            if pc is None:
-                tree |= points            # every contact of a diffusion gets Metal1
-                _claim(b, net, points, None, pads)
-            else:
-                _claim(b, net, hit, pc, pads)
-                _poly_reach(b, net, pc, virtual)
+        pending = list(terms[1:])
+        while pending:
+            # A terminal in the other half is reachable only once the poly
+            # that crosses the rail has joined the tree: retry until no progress.
+            done = [t for t in pending if _connect(b, net, t, tree, virtual, pads, ncols)]
+            if not done:
+                raise LayoutError(f"{b.stick.path}: cannot route net {net} of {b.stick.cell}")
+            pending = [t for t in pending if t not in done]
         grow_net(b, net, tree)           # at once, before other nets box it in
         b.wires[net] = tree
     for pc in pieces:
@@ -434,6 +422,30 @@ def _route_order(b: Build, pieces, pins, groups, order) -> dict[int, list]:
             b.used[node] = pc.net
             b.wires.setdefault(pc.net, set()).add(node)
     return pads
+
+
+def _connect(b: Build, net: str, term, tree: set, virtual: dict, pads, ncols: int) -> bool:
+    points, pc = term
+    hit = points & (tree | set(virtual))
+    if not hit:
+        path = _bfs(b, net, tree | set(virtual), points, ncols)
+        if path is None:
+            return False
+        hit = {path[0]}
+        if path[-1] in virtual:
+            _claim(b, net, {path[-1]}, virtual.pop(path[-1]), pads)
+        tree |= set(path)
+        _claim(b, net, set(path), None, pads)
+    for h in hit & set(virtual):
+        _claim(b, net, {h}, virtual.pop(h), pads)
+        tree.add(h)
+    if pc is None:
+        tree |= points            # every contact of a diffusion gets Metal1
+        _claim(b, net, points, None, pads)
+    else:
+        _claim(b, net, hit, pc, pads)
+        _poly_reach(b, net, pc, virtual)
+    return True
 
 
 def _poly_reach(b: Build, net: str, pc, virtual: dict) -> None:
@@ -475,9 +487,13 @@ def grow_net(b: Build, net: str, nodes: set) -> None:
     g = b.geo
     point = g.m1 * (g.m1 + 2 * g.endcap)
     if True:
-        while len(nodes) * point < g.rules["M1_d"] + 1e-9 or len(nodes) < 2:
+        # Lower bound of a connected chain's area: its pads plus the joins.
+        while (len(nodes) * point + (len(nodes) - 1) * (g.col - g.m1) * g.m1
+               < g.rules["M1_d"] + 1e-9):
+            # Along the column first (into the device band), where it blocks
+            # the fewest channel tracks; then along the row.
             grow = next((nb for n in sorted(nodes) for nb in _neighbours(n, b.stick.columns)
-                         if nb not in b.used and nb[2] == n[2]), None) or \
+                         if nb not in b.used and nb[1] == n[1]), None) or \
                 next((nb for n in sorted(nodes) for nb in _neighbours(n, b.stick.columns)
                       if nb not in b.used), None)
             if grow is None:

@@ -47,10 +47,14 @@ grid whose pitches are derived from (and checked against) the rules, so any
 two nets on different grid points keep the Metal1 space.  Devices wider
 than a template band (NMOS 0.90 µm, PMOS 0.98 µm) are parallel fingers in
 the netlist too, so LVS compares like with like.  Status in
-`reports/layout.md`: 17 of 23 cells built, DRC-clean and LVS-matched; the
-six whose nets cross in one Metal1 layer (the XOR cells, `wp_dom_gg_1`,
-`wp_oe_gg_even_1`) have sticks in `sticks/wip/`; the upper half of each cell
-is still unused and pins are single grid lines, too narrow for a Via1.
+`reports/layout.md`: 20 of 23 cells built, DRC-clean and LVS-matched, and
+clean in an abutment array with kit cells.  Where one half is too crowded
+(`wp_dom_gg_1`, `wp_dom_p_1`, `wp_oe_gg_even_1`), the output inverter and
+keeper sit in the upper half and X crosses under the VDD rail on poly (the
+ntap is broken there).  The three XOR-type cells (`wp_d3l_p_1`, `wp_oe_p_1`,
+`wp_st_xor2_1`), whose input nets cross, do not route yet: their sticks are
+in `sticks/wip/`.  Pins are single Metal1 grid lines, too narrow for a Via1,
+so the pin-access check fails for every pin (open work).
 
 ## Cells
 
