@@ -108,13 +108,25 @@ def deck(c: Cell, corner: kit.Corner, sch: Schedule, sizes: Sizes | None, data: 
              body,
              f"VVDD VDD 0 {corner.vdd}", "VVSS VSS 0 0",
              *pwl_sources(c, sch, corner.vdd),
-             f"X1 {' '.join(c.ports)} {c.name}",
+             f"X1 {' '.join(_port_order(body, c))} {c.name}",
              *[f"C{o} {o} 0 {load:.5e}" for o in c.outputs],
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {STEP:.2e} {sch.end:.4e}",
              f"wrdata {data} {' '.join([f'v({p})' for p in c.inputs + c.outputs] + list(probes))}",
              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def _port_order(netlist: str, c: Cell) -> list[str]:
+    """The subcircuit's own port order (an extracted netlist orders ports by layout)."""
+    import re
+    m = re.search(rf"^\.subckt\s+{re.escape(c.name)}\s+(.*?)\n(?!\+)", netlist, re.I | re.M | re.S)
+    if not m:
+        raise SimError(f"netlist has no .subckt {c.name}")
+    ports = [t for t in m.group(1).split() if t != "+"]
+    if sorted(ports) != sorted(c.ports):
+        raise SimError(f"{c.name}: netlist ports {ports} differ from the cell's {list(c.ports)}")
+    return ports
 
 
 def run_deck(text: str, folder: Path, name: str) -> np.ndarray:

@@ -31,10 +31,11 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
+| Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
 | tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
 
-Later stages (sizing, extraction, views, place and route) follow the issues
-and get their own folders.
+Later stages (sizing, views, place and route) follow the issues and get
+their own folders.
 
 ## Layout
 
