@@ -29,3 +29,8 @@ pictures: cells
 .PHONY: extract
 extract: cells
 	$(PY) -m wuprefix.verify.extract
+
+# Even-node contention at the precharge transition (issue 5, part 4).
+.PHONY: contention
+contention: setup
+	$(PY) -m wuprefix.spice.contention

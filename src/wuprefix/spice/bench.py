@@ -98,8 +98,11 @@ def pwl_sources(c: Cell, sch: Schedule, vdd: float) -> list[str]:
 
 
 def deck(c: Cell, corner: kit.Corner, sch: Schedule, sizes: Sizes | None, data: str,
-         netlist: str | None = None, probes: tuple[str, ...] = ()) -> str:
-    """``probes``: extra vectors to write after the pins, e.g. ``v(x1.x)``."""
+         netlist: str | None = None, probes: tuple[str, ...] = (),
+         extra_ports: tuple[str, ...] = ()) -> str:
+    """``probes``: extra vectors to write after the pins, e.g. ``v(x1.x)``;
+    ``extra_ports``: subcircuit pins beyond the cell's (separate supplies), wired
+    to nodes of the same name that the caller drives."""
     load = flop_load(corner.name)
     body = netlist if netlist is not None else netlist_text(c, sizes, "sim")
     lines = [f"* {c.name} at {corner.name}: truth table under its protocol",
@@ -108,7 +111,7 @@ def deck(c: Cell, corner: kit.Corner, sch: Schedule, sizes: Sizes | None, data: 
              body,
              f"VVDD VDD 0 {corner.vdd}", "VVSS VSS 0 0",
              *pwl_sources(c, sch, corner.vdd),
-             f"X1 {' '.join(_port_order(body, c))} {c.name}",
+             f"X1 {' '.join(_port_order(body, c, extra_ports))} {c.name}",
              *[f"C{o} {o} 0 {load:.5e}" for o in c.outputs],
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {STEP:.2e} {sch.end:.4e}",
@@ -117,14 +120,14 @@ def deck(c: Cell, corner: kit.Corner, sch: Schedule, sizes: Sizes | None, data: 
     return "\n".join(lines) + "\n"
 
 
-def _port_order(netlist: str, c: Cell) -> list[str]:
+def _port_order(netlist: str, c: Cell, extra: tuple[str, ...] = ()) -> list[str]:
     """The subcircuit's own port order (an extracted netlist orders ports by layout)."""
     import re
     m = re.search(rf"^\.subckt\s+{re.escape(c.name)}\s+(.*?)\n(?!\+)", netlist, re.I | re.M | re.S)
     if not m:
         raise SimError(f"netlist has no .subckt {c.name}")
     ports = [t for t in m.group(1).split() if t != "+"]
-    if sorted(ports) != sorted(c.ports):
+    if sorted(ports) != sorted(c.ports + extra):
         raise SimError(f"{c.name}: netlist ports {ports} differ from the cell's {list(c.ports)}")
     return ports
 

@@ -1,0 +1,40 @@
+"""Even nodes: no pull-down current while the early precharge inputs hold the pull-up on."""
+import re
+
+import pytest
+
+from netlist_damage import remove_devices_gated_by
+from wuprefix import kit
+from wuprefix.netlists.generate import netlist_text
+from wuprefix.spice import contention
+
+pytestmark = pytest.mark.tools
+
+
+@pytest.mark.parametrize("name", ["wp_oe_gg_even_1", "wp_oe_gp_even_1"])
+@pytest.mark.parametrize("corner", sorted(kit.CORNERS))
+def test_even_node_has_no_contention(tmp_path, name, corner):
+    r = contention.measure(name, corner, tmp_path)
+    assert r.passed
+    assert r.pun_peak < 0.05 * r.keeper_peak
+
+
+def test_odd_node_is_measured_and_conducts_when_led(tmp_path):
+    """The measurement sees real contention where the scheme allows none by timing."""
+    r = contention.measure("wp_oe_gg_odd_1", "typ", tmp_path)
+    assert r.pun_peak > 0.5 * r.keeper_peak
+
+
+def test_even_node_without_extra_nmos_fails(tmp_path):
+    """Planted fault: the extra NMOS replaced by a wire (foot node tied to ground).
+
+    The check covers both corners; without the extra NMOS the pull-down
+    current while the pull-up is on is of the keeper's order (typ 49 vs 51 µA,
+    slow 28 vs 27 µA), a factor 10^4 above the intact node.
+    """
+    text = remove_devices_gated_by(netlist_text("wp_oe_gg_even_1"), {"GIX", "PIX"})
+    text = re.sub(r"\bX_n0\b", "VSS", text)
+    runs = [contention.measure("wp_oe_gg_even_1", k, tmp_path, netlist=text) for k in kit.CORNERS]
+    intact = contention.measure("wp_oe_gg_even_1", "typ", tmp_path)
+    assert not all(r.passed for r in runs)
+    assert min(r.pun_peak for r in runs) > 1000 * intact.pun_peak

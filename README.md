@@ -32,10 +32,14 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
 | Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
+| sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
+| even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
 | tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
 
-Later stages (sizing, views, place and route) follow the issues and get
-their own folders.
+Later stages (views, place and route) follow the issues and get their own
+folders.  The widths chosen by `make size` are in `sizing.json` (read by
+`wuprefix.spice.sizing.load_sizes`) but not yet used by the netlists and
+layouts, which still draw the starting sizes of `src/wuprefix/netlists/sizes.py`.
 
 ## Layout
 
