@@ -161,3 +161,21 @@ def test_spacing_below_rule_fails_drc(damaged):
 @pytest.mark.parametrize("kind", ["contact", "swap"])
 def test_lvs_catches_damage(damaged, kind):
     assert not damaged[kind].match
+
+
+def test_layout_does_not_depend_on_hash_seed():
+    """Routing ties are broken in a fixed order: same shapes in every process."""
+    import subprocess
+    import sys
+    code = ("import hashlib; from pathlib import Path; from wuprefix.layout.compile import compile_stick;"
+            "from wuprefix.rules import RuleTable, build; r = RuleTable(build()); h = hashlib.sha256()\n"
+            "for p in sorted(Path('sticks').glob('*.stick')):\n"
+            "    ly, top, b = compile_stick(p, r)\n"
+            "    for li in ly.layer_indexes():\n"
+            "        h.update(''.join(sorted(str(x) for x in top.shapes(li).each())).encode())\n"
+            "print(h.hexdigest())")
+    digests = {subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True,
+                              cwd=kit.REPO, env={**os.environ, "PYTHONHASHSEED": seed,
+                                                 "PYTHONPATH": str(kit.REPO / "src")}).stdout
+               for seed in ("1", "2")}
+    assert len(digests) == 1

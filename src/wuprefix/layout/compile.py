@@ -338,8 +338,10 @@ def _neighbours(node, ncols: int):
 
 
 def _bfs(b: Build, net: str, tree: set, targets: set, ncols: int) -> list | None:
-    prev = {n: None for n in tree}
-    todo = deque(tree)
+    # Sorted: set order follows string hashing, which changes per process;
+    # the layout must not.
+    prev = {n: None for n in sorted(tree)}
+    todo = deque(sorted(tree))
     while todo:
         node = todo.popleft()
         if node in targets:
@@ -436,7 +438,7 @@ def _connect(b: Build, net: str, term, tree: set, virtual: dict, pads, ncols: in
             _claim(b, net, {path[-1]}, virtual.pop(path[-1]), pads)
         tree |= set(path)
         _claim(b, net, set(path), None, pads)
-    for h in hit & set(virtual):
+    for h in sorted(hit & set(virtual)):
         _claim(b, net, {h}, virtual.pop(h), pads)
         tree.add(h)
     if pc is None:

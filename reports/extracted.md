@@ -6,8 +6,8 @@ Each cell's layout extracted by Magic (kit magicrc, `ext2spice` with R and C), s
 |---|---|---|---|---|
 | wp_d3l_g_1 | slow | pass | 110.9 / 139.7 | 125.0 / 161.2 |
 | wp_d3l_g_1 | typ | pass | 71.5 / 89.2 | 80.9 / 103.2 |
-| wp_d3l_gg_1 | slow | pass | 128.8 / 163.5 | 221.5 / 287.9 |
-| wp_d3l_gg_1 | typ | pass | 80.8 / 101.8 | 140.9 / 181.5 |
+| wp_d3l_gg_1 | slow | pass | 128.8 / 158.4 | 221.5 / 278.7 |
+| wp_d3l_gg_1 | typ | pass | 80.8 / 98.8 | 140.9 / 175.8 |
 | wp_d3l_gp_1 | slow | pass | 110.9 / 139.7 | 125.0 / 161.2 |
 | wp_d3l_gp_1 | typ | pass | 71.5 / 89.2 | 80.9 / 103.2 |
 | wp_dom_clkinv_1 | slow | pass | 25.7 / 29.7 | 30.3 / 35.6 |
@@ -20,20 +20,20 @@ Each cell's layout extracted by Magic (kit magicrc, `ext2spice` with R and C), s
 | wp_dom_clkinv_8 | typ | pass | 15.2 / 16.1 | 17.2 / 18.5 |
 | wp_dom_g_1 | slow | pass | 113.7 / 144.7 | 191.0 / 254.7 |
 | wp_dom_g_1 | typ | pass | 74.1 / 93.5 | 121.1 / 159.4 |
-| wp_dom_gg_1 | slow | pass | 123.2 / 165.5 | 225.0 / 304.6 |
-| wp_dom_gg_1 | typ | pass | 79.7 / 105.5 | 141.0 / 188.9 |
+| wp_dom_gg_1 | slow | pass | 123.2 / 165.5 | 225.0 / 304.7 |
+| wp_dom_gg_1 | typ | pass | 79.7 / 105.5 | 141.0 / 189.0 |
 | wp_dom_gp_1 | slow | pass | 113.7 / 144.7 | 191.0 / 254.7 |
 | wp_dom_gp_1 | typ | pass | 74.1 / 93.5 | 121.1 / 159.4 |
 | wp_dom_p_1 | slow | pass | 127.6 / 163.6 | 239.8 / 301.2 |
 | wp_dom_p_1 | typ | pass | 82.4 / 105.0 | 150.6 / 188.0 |
 | wp_oe_g_1 | slow | pass | 110.9 / 139.7 | 125.0 / 161.2 |
 | wp_oe_g_1 | typ | pass | 71.5 / 89.2 | 80.9 / 103.2 |
-| wp_oe_gg_even_1 | slow | pass | 128.7 / 170.2 | 274.7 / 369.0 |
-| wp_oe_gg_even_1 | typ | pass | 83.0 / 108.6 | 173.0 / 230.6 |
-| wp_oe_gg_first_1 | slow | pass | 128.8 / 163.5 | 221.5 / 287.9 |
-| wp_oe_gg_first_1 | typ | pass | 80.8 / 101.8 | 140.9 / 181.5 |
-| wp_oe_gg_odd_1 | slow | pass | 128.8 / 166.6 | 221.5 / 293.5 |
-| wp_oe_gg_odd_1 | typ | pass | 80.8 / 103.6 | 140.9 / 184.9 |
+| wp_oe_gg_even_1 | slow | pass | 128.7 / 170.3 | 274.7 / 369.1 |
+| wp_oe_gg_even_1 | typ | pass | 83.0 / 108.7 | 173.0 / 230.7 |
+| wp_oe_gg_first_1 | slow | pass | 128.8 / 158.4 | 221.5 / 278.7 |
+| wp_oe_gg_first_1 | typ | pass | 80.8 / 98.8 | 140.9 / 175.8 |
+| wp_oe_gg_odd_1 | slow | pass | 128.8 / 161.5 | 221.5 / 284.3 |
+| wp_oe_gg_odd_1 | typ | pass | 80.8 / 100.6 | 140.9 / 179.3 |
 | wp_oe_gp_even_1 | slow | pass | 120.9 / 153.0 | 139.8 / 185.0 |
 | wp_oe_gp_even_1 | typ | pass | 78.7 / 98.5 | 90.6 / 118.3 |
 | wp_oe_gp_first_1 | slow | pass | 110.9 / 139.7 | 125.0 / 161.2 |
@@ -45,4 +45,4 @@ Each cell's layout extracted by Magic (kit magicrc, `ext2spice` with R and C), s
 | wp_st_bufdual_1 | slow | pass | 72.7 / 87.5 | 82.7 / 100.4 |
 | wp_st_bufdual_1 | typ | pass | 48.3 / 57.2 | 55.4 / 66.4 |
 
-Run time: 6 s.
+Run time: 18 s.
