@@ -79,6 +79,47 @@ def stdcell_liberty(corner: Corner) -> Path:
     return _need(pdk_root() / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner.liberty}.lib")
 
 
+STDCELL_LIB = "sg13g2_stdcell"
+
+
+def klayout_tech() -> Path:
+    return _need(pdk_root() / "libs.tech/klayout/tech")
+
+
+def drc_script() -> Path:
+    return _need(klayout_tech() / "drc/run_drc.py")
+
+
+def lvs_script() -> Path:
+    return _need(klayout_tech() / "lvs/run_lvs.py")
+
+
+def stdcell_gds() -> Path:
+    return _need(pdk_root() / f"libs.ref/{STDCELL_LIB}/gds/{STDCELL_LIB}.gds")
+
+
+def stdcell_lef() -> Path:
+    return _need(pdk_root() / f"libs.ref/{STDCELL_LIB}/lef/{STDCELL_LIB}.lef")
+
+
+def tracks_file() -> Path:
+    """ORFS routing tracks of the platform (make_tracks.tcl)."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise KitError("FLOW_HOME is not set: it must name the ORFS flow folder (make_tracks.tcl)")
+    return _need(Path(home) / "platforms/ihp-sg13g2/make_tracks.tcl")
+
+
+def magicrc() -> Path:
+    return _need(pdk_root() / "libs.tech/magic/ihp-sg13g2.magicrc")
+
+
+def python_exe() -> str:
+    # The kit's run_drc.py/run_lvs.py run under $PYTHON_EXE; the venv also has klayout.db.
+    import sys
+    return os.environ.get("PYTHON_EXE") or sys.executable
+
+
 def stdcell_verilog() -> list[Path]:
     folder = pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
     return [_need(folder / "sg13g2_stdcell.v"), _need(folder / "sg13g2_udp.v")]

@@ -1,16 +1,11 @@
 """Verification runners: DRC, LVS, XOR against kit cells, pin access, abutment.
 
-This module holds the few kit look-ups the runners share.  They build on
-``kit.pdk_root()`` (kit.py has no accessor for these files yet); ORFS files
-come from ``$FLOW_HOME``.  Layer numbers, the site width and the routing
-tracks are read from the kit / flow files, never typed in.
+This module holds the few look-ups the runners share; kit and flow paths come
+from ``kit.py`` and layer numbers from ``layout.layers`` (the kit's lyp).
 """
 from __future__ import annotations
 
-import os
 import re
-import sys
-import xml.etree.ElementTree as ET
 from functools import lru_cache
 from pathlib import Path
 
@@ -18,61 +13,10 @@ import klayout.db as db
 
 from .. import kit
 
-STDCELL_LIB = "sg13g2_stdcell"
-
-
-def klayout_tech() -> Path:
-    return kit.pdk_root() / "libs.tech/klayout/tech"
-
-
-def _need(path: Path) -> Path:
-    if not path.exists():
-        raise kit.KitError(f"kit file missing: {path} (kit at PDK_ROOT={os.environ.get('PDK_ROOT')})")
-    return path
-
-
-def drc_script() -> Path:
-    return _need(klayout_tech() / "drc/run_drc.py")
-
-
-def lvs_script() -> Path:
-    return _need(klayout_tech() / "lvs/run_lvs.py")
-
-
-def stdcell_gds() -> Path:
-    return _need(kit.pdk_root() / f"libs.ref/{STDCELL_LIB}/gds/{STDCELL_LIB}.gds")
-
-
-def stdcell_lef() -> Path:
-    return _need(kit.pdk_root() / f"libs.ref/{STDCELL_LIB}/lef/{STDCELL_LIB}.lef")
-
-
-def tracks_file() -> Path:
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise kit.KitError("FLOW_HOME is not set: it must name the ORFS flow folder (make_tracks.tcl)")
-    return _need(Path(home) / "platforms/ihp-sg13g2/make_tracks.tcl")
-
-
-def python_exe() -> str:
-    # The kit scripts import klayout.db and call the klayout binary; the
-    # kit's own interpreter is $PYTHON_EXE, the venv also has klayout.db.
-    return os.environ.get("PYTHON_EXE") or sys.executable
-
-
-def tool_env() -> dict[str, str]:
-    return kit.tool_env()
-
-
-@lru_cache(maxsize=None)
-def _lyp_layers() -> dict[str, tuple[int, int]]:
-    out = {}
-    for props in ET.parse(kit.layer_properties()).getroot().iter("properties"):
-        name, src = props.findtext("name"), props.findtext("source") or ""
-        m = re.match(r"\s*(\d+)/(\d+)", src)
-        if name and m:
-            out[name] = (int(m[1]), int(m[2]))
-    return out
+# Kit and flow paths live in kit.py; re-exported for the runners.
+from ..kit import (drc_script, lvs_script, python_exe, stdcell_gds,  # noqa: E402,F401
+                   stdcell_lef, tool_env, tracks_file)
+from ..layout.layers import table as _lyp_layers  # noqa: E402
 
 
 def layer(name: str) -> db.LayerInfo:

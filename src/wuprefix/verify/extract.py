@@ -42,13 +42,6 @@ class ExtractError(RuntimeError):
     pass
 
 
-def magicrc() -> Path:
-    path = kit.pdk_root() / "libs.tech/magic/ihp-sg13g2.magicrc"
-    if not path.exists():
-        raise kit.KitError(f"kit file missing: {path}")
-    return path
-
-
 def extract(cell: str) -> Path:
     """RC netlist of one built cell: ``build/extract/<cell>/<cell>_rc.spice``."""
     folder = OUT / cell
@@ -57,7 +50,7 @@ def extract(cell: str) -> Path:
     out.unlink(missing_ok=True)
     script = folder / "extract.tcl"
     script.write_text(_SCRIPT.format(gds=CELLS / f"{cell}.gds", cell=cell, out=out.name))
-    proc = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(magicrc()),
+    proc = subprocess.run([kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()),
                            str(script)], cwd=folder, env=kit.tool_env(), capture_output=True,
                           text=True, timeout=300)
     (folder / "magic.log").write_text(proc.stdout + proc.stderr)
