@@ -30,6 +30,7 @@ from . import template as T
 from .layers import gds
 from ..netlists.sizes import FINGER_MAX
 from .stick import EMPTY, POLY_ONLY, Stick, StickError, parse as parse_stick
+from . import pads as P
 
 # Template bands (µm, lower half; the upper half mirrors about the middle rail).
 N_BOTTOM = 0.50           # NMOS Activ starts here (pSD.j from the ptap's pSD)
@@ -145,6 +146,7 @@ class Build:
     wires: dict[str, set] = field(default_factory=dict)
     gate_pads: dict[tuple[str, int, str], str] = field(default_factory=dict)
     through_cols: set = field(default_factory=set)
+    pin_pads: list = field(default_factory=list)
 
     def x(self, col: int) -> float:
         return self.x0 + col * self.geo.col
@@ -544,16 +546,67 @@ def draw_wells(b: Build) -> None:
     b.rect("pSD", -o, T.CELL_H - hi, b.width + o, T.CELL_H - lo)
 
 
+def _gate_columns(st: Stick) -> dict[str, list[tuple[str, int]]]:
+    out: dict[str, list[tuple[str, int]]] = {}
+    for row, tokens in st.rows.items():
+        for k in range(1, len(tokens), 2):
+            net = tokens[k].lstrip(POLY_ONLY)
+            if net != EMPTY:
+                out.setdefault(net, []).append((row, k))
+    return out
+
+
+def _point_box(b: Build, node) -> tuple[float, float, float, float]:
+    half, col, row = node
+    x, y, g = b.x(col), _y(half, row), b.geo
+    return (x - g.m1 / 2, y - g.m1 / 2 - g.endcap, x + g.m1 / 2, y + g.m1 / 2 + g.endcap)
+
+
+def _upper_points(b: Build):
+    return [("upper", col, row) for col in range(b.stick.columns) for row in ROW_ORDER]
+
+
+def add_pin_pads(b: Build, cols: dict[str, int]) -> None:
+    """Place the pin pads (see ``pads.py``) and hand them to the router.
+
+    The grid points a pad covers in its own column become a terminal of its
+    net, the others it touches are free for that net only, and every other
+    grid point within the Metal1 space of it is closed.
+    """
+    space, c1 = b.geo.rules["M1_b"], ROWS_LOWER["c1"]
+
+    def blocked(net, box):
+        return any(P._near(_point_box(b, n), box, space) for n in _upper_points(b)
+                   if b.used.get(n, net) != net)
+
+    b.pin_pads = P.place(cols, b.stick.columns, b.x, b.geo.rules, c1, blocked)
+    for pad in b.pin_pads:
+        touch = {n for n in _upper_points(b) if P._near(_point_box(b, n), pad.box, 0.0)}
+        own = {n for n in touch if n[1] == pad.col}
+        for n in _upper_points(b):
+            if n not in touch and n not in b.used and P._near(_point_box(b, n), pad.box, space):
+                b.used[n] = "#pad"
+        for n in touch:             # the net may leave its pad sideways
+            b.used[n] = pad.net
+        b.terminals.setdefault(pad.net, []).append(own)
+        b.rect("Metal1", *pad.box)
+
+
 def draw_labels(b: Build, layout: kdb.Layout, top: kdb.Cell) -> None:
+    pads = {p.net: p for p in b.pin_pads}
     for pin in b.cell.inputs + b.cell.outputs:
         nodes = sorted(b.wires.get(pin, ()), key=lambda n: (n[2] not in ("c0", "c1"), n))
         if not nodes:
             raise LayoutError(f"{b.stick.path}: pin {pin} has no Metal1")
         half, col, row = nodes[0]
         x, y = b.x(col), _y(half, row)
+        pin_layer = layout.layer(*gds("Metal1.pin"))
+        if pin in pads:          # the label sits on the pad, where the router lands
+            x0, y0, x1, y1 = pads[pin].box
+            x, y = round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)
+            top.shapes(pin_layer).insert(T._box(x0, y0, x1, y1))
         layer = layout.layer(*gds("Metal1.text"))
         top.shapes(layer).insert(kdb.Text(pin, kdb.Trans(round(x / T.DBU), round(y / T.DBU))))
-        pin_layer = layout.layer(*gds("Metal1.pin"))
         for node in b.wires[pin]:
             hx, hc, hr = node
             px, py = b.x(hc), _y(hx, hr)
@@ -587,22 +640,40 @@ def cut_ntap(layout: kdb.Layout, top: kdb.Cell, b: Build) -> None:
 # -------------------------------------------------------------------- main
 def compile_stick(stick_path: Path, rules: RuleTable, sizes: Sizes | None = None,
                   layout: kdb.Layout | None = None) -> tuple[kdb.Layout, kdb.Cell, Build]:
+    """Compile one stick; pins that need an escape column try each side in turn."""
     st = parse_stick(stick_path)
     c = lookup(st.cell)
     for pin in st.pins:
         if pin not in c.ports:
             raise StickError(f"{stick_path}:{st.pins[pin]}: '{pin}' is not a port of {c.name}")
+    pins = list(c.inputs + c.outputs)
+    probe = parse_stick(stick_path)
+    escaping = sorted(set(pins) - set(P.extend_gates(probe, pins, _gate_columns(probe))))
+    failed = None
+    for n in range(2 ** len(escaping)):
+        left = frozenset(p for i, p in enumerate(escaping) if n >> i & 1)
+        try:
+            return _compile(parse_stick(stick_path), c, rules, sizes, layout, left)
+        except LayoutError as err:
+            failed = err
+    raise failed
+
+
+def _compile(st: Stick, c: Cell, rules: RuleTable, sizes, layout, left):
     geo = Geometry(rules)
     geo.check_rows()
     _, _, devs = parse_netlist(netlist_text(c, sizes, "lvs"))
+    pins = list(c.inputs + c.outputs)
+    escape_cols = P.escape(st, pins, _gate_columns(st), left)
     b = Build(st, c, geo, place_devices(st, devs))
     span = (st.columns - 1) * geo.col + 2 * EDGE_MARGIN
     sites = math.ceil(round(span / T.SITE_W, 6))
     b.width = sites * T.SITE_W
     b.x0 = (b.width - (st.columns - 1) * geo.col) / 2
     draw_diffusion(b)
+    add_pin_pads(b, escape_cols)
     pieces = join_neighbours(poly_pieces(b))
-    pads = route(b, pieces, set(c.inputs + c.outputs))
+    pads = route(b, pieces, set(pins))
     for pc in pieces:
         draw_poly(b, pc, pads[id(pc)])
     draw_wires(b)

@@ -67,3 +67,26 @@ def read_cell(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
     if not ly.has_cell(top):
         raise ValueError(f"{gds}: no cell '{top}'")
     return ly, ly.cell(top)
+
+
+# Pin labels: texts on these layers that sit on a Metal1.pin shape.
+LABEL_LAYERS = ("Metal1.text", "Metal1.label")
+
+
+def pin_regions(ly: db.Layout, cell: db.Cell) -> dict[str, db.Region]:
+    """Pin name -> its Metal1 (merged drawing polygons under the pin label).
+
+    A pin is the merged Metal1.drawing polygon(s) under a text on Metal1.text
+    or Metal1.label that lies on a Metal1.pin shape; texts with the same name
+    form one pin.  Shared by the pin-access check and the LEF writer/checker.
+    """
+    metal = db.Region(cell.begin_shapes_rec(layer_index(ly, "Metal1.drawing"))).merged()
+    pin = db.Region(cell.begin_shapes_rec(layer_index(ly, "Metal1.pin"))).merged()
+    out: dict[str, db.Region] = {}
+    for lname in LABEL_LAYERS:
+        for text in db.Texts(cell.begin_shapes_rec(layer_index(ly, lname))).each():
+            spot = db.Region(text.bbox().enlarged(1, 1))
+            if pin.interacting(spot).is_empty():
+                continue          # a text off the pin purpose is no pin label
+            out.setdefault(text.string, db.Region()).insert(metal.interacting(spot))
+    return {n: r.merged() for n, r in out.items()}

@@ -38,13 +38,13 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import rules
-from . import cell_box, layer_index, read_cell, site_size, tracks
+from . import LABEL_LAYERS, cell_box, read_cell, site_size, tracks  # noqa: F401 (LABEL_LAYERS re-exported)
+from . import pin_regions as pins
 
 NEED = 2
 # Rails are reached by the power grid (followpins), not by Via1 on routing
 # tracks: they are counted and reported, but do not fail the check.
 SUPPLIES = frozenset({"VDD", "VSS"})
-LABEL_LAYERS = ("Metal1.text", "Metal1.label")
 
 
 @dataclass(frozen=True)
@@ -91,20 +91,6 @@ def x_phases(g: Grid) -> list[int]:
 def y_phases(g: Grid, height: int) -> list[int]:
     n = math.lcm(height, g.y_pitch) // height
     return sorted({(m * height) % g.y_pitch for m in range(n)})
-
-
-def pins(ly: db.Layout, cell: db.Cell) -> dict[str, db.Region]:
-    """Pin name -> its Metal1 (merged drawing polygons under the pin label)."""
-    metal = db.Region(cell.begin_shapes_rec(layer_index(ly, "Metal1.drawing"))).merged()
-    pin = db.Region(cell.begin_shapes_rec(layer_index(ly, "Metal1.pin"))).merged()
-    out: dict[str, db.Region] = {}
-    for lname in LABEL_LAYERS:
-        for text in db.Texts(cell.begin_shapes_rec(layer_index(ly, lname))).each():
-            spot = db.Region(text.bbox().enlarged(1, 1))
-            if pin.interacting(spot).is_empty():
-                continue          # a text off the pin purpose is no pin label
-            out.setdefault(text.string, db.Region()).insert(metal.interacting(spot))
-    return {n: r.merged() for n, r in out.items()}
 
 
 def _centres(lo: int, hi: int, pitch: int, off: int) -> range:

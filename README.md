@@ -31,6 +31,7 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
+| LEF views (SITE DoubleSite, one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
 | Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
 | sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
 | even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
@@ -53,13 +54,15 @@ two nets on different grid points keep the Metal1 space.  Devices wider
 than a template band (NMOS 0.90 µm, PMOS 0.98 µm) are parallel fingers in
 the netlist too, so LVS compares like with like.  Status in
 `reports/layout.md`: 20 of 23 cells built, DRC-clean and LVS-matched, and
-clean in an abutment array with kit cells.  Where one half is too crowded
-(`wp_dom_gg_1`, `wp_dom_p_1`, `wp_oe_gg_even_1`), the output inverter and
-keeper sit in the upper half and X crosses under the VDD rail on poly (the
-ntap is broken there).  The three XOR-type cells (`wp_d3l_p_1`, `wp_oe_p_1`,
-`wp_st_xor2_1`), whose input nets cross, do not route yet: their sticks are
-in `sticks/wip/`.  Pins are single Metal1 grid lines, too narrow for a Via1,
-so the pin-access check fails for every pin (open work).
+clean in an abutment array with kit cells.  Every signal pin has a Metal1 pad in the upper half (0.57 × 1.13 µm, two
+rows of pads), sized and placed from the Via1 rules and the ORFS tracks so
+that it offers two Via1 access points in every one of the 56 placement
+phases (7 Metal2 x-phases × 4 Metal1 y-phases × R0/MX); the pin reaches it
+on poly under the VDD rail (the ntap is broken there).  In `wp_dom_gg_1`,
+`wp_dom_p_1` and `wp_oe_gg_even_1` the output inverter and keeper also sit
+in the upper half, X crossing on poly.  The three XOR-type
+cells (`wp_d3l_p_1`, `wp_oe_p_1`, `wp_st_xor2_1`), whose input nets cross,
+do not route yet: their sticks are in `sticks/wip/`.
 
 ## Cells
 

@@ -66,4 +66,4 @@ Output peak during evaluation / lowest dynamic-node voltage, volts. "Ends low": 
 
 Domino applies its data while CLK is low (footed), so skew inside the setup window cannot discharge the node. The data-driven propagate cells have no clock: with single-rail inputs that are low in precharge, one XOR path conducts while the later input is still low, so a large skew discharges the node; their pull-up also conducts when A = B = 1 and restores it, so the cell always ends right. Downstream, a transient p = 1 occurs only where g = 1, which leaves every carry unchanged (p acts as the transmit a + b).
 
-Run time: 11 s.
+Run time: 8 s.

@@ -31,4 +31,12 @@ compiler's (`src/wuprefix/layout/compile.py`), from the rule table.
 Errors name the file and line: e.g.
 `sticks/x.stick:4: row 'lower.n' has 6 tokens; a row alternates diffusion and gate and starts and ends on diffusion (odd count)`.
 
+Pin pads are the compiler's too (`src/wuprefix/layout/pads.py`): every
+signal pin gets a Metal1 pad in the upper half, sized so that a Via1 lands on
+two Metal2/Metal1 track crossings in every placement.  A pin reaches its pad
+on poly under the VDD rail: an input gate whose column has no other poly
+above it rises in place (write the pull-down where no PMOS sits above it);
+any other pin gets an escape column (`^net` in both PMOS rows) at the left
+or right edge, whichever routes.
+
 `sticks/wip/` holds sticks whose cells do not route yet; `make cells` does not build them.
