@@ -43,7 +43,7 @@ def test_malformed_stick_names_file_and_line(case, line, words):
 @pytest.mark.parametrize("case,words", [
     ("stick_bad_pin", ":4: 'Q' is not a port of wp_d3l_g_1"),
     ("stick_wrong_device", ":2: no unplaced nMOS with gate B between X and X_n0"),
-    ("stick_missing_device", "devices of wp_d3l_g_1 not placed: mMP3"),
+    ("stick_missing_device", "devices of wp_d3l_g_1 not placed: mMP4"),
 ])
 def test_stick_must_match_the_netlist(rules, case, words):
     with pytest.raises(StickError, match=words.replace("(", r"\(")):
@@ -74,7 +74,8 @@ def test_resizing_redraws_the_layout(rules):
     def activ_area(sizes):
         layout, cell, _ = compile_stick(path, rules, sizes)
         return kdb.Region(cell.shapes(layout.layer(*gds("Activ")))).area()
-    assert activ_area(Sizes(wpre=0.8 * µ)) > activ_area(None)
+    # wp_d3l_gp_1's stick draws its pull-up as two fingers, as sizing.json's 1.00 µm needs.
+    assert activ_area(Sizes(wpre=1.9 * µ)) > activ_area(None)
 
 
 def test_row_pitch_is_checked_against_the_rules(rules, monkeypatch):

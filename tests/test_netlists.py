@@ -11,9 +11,10 @@ from wuprefix.netlists.sizes import Sizes, WidthUnitsError, microns
 
 # Device lines per cell: the schematic's transistors, wide ones split into the
 # parallel fingers the layout template holds (NMOS <= 0.90 µm, PMOS <= 0.98 µm).
+# D3L pull-up PMOS are 1.00 µm (sizing.json), two fingers each in the 0.98 µm band.
 DEVICES = {
     "wp_dom_gg_1": 9, "wp_dom_gp_1": 8, "wp_dom_g_1": 8, "wp_dom_p_1": 10,
-    "wp_d3l_gg_1": 9, "wp_d3l_gp_1": 7, "wp_d3l_g_1": 7, "wp_d3l_p_1": 12,
+    "wp_d3l_gg_1": 11, "wp_d3l_gp_1": 8, "wp_d3l_g_1": 8, "wp_d3l_p_1": 16,
     "wp_oe_g_1": 7, "wp_oe_p_1": 12, "wp_oe_gg_first_1": 9, "wp_oe_gp_first_1": 7,
     "wp_oe_gg_odd_1": 9, "wp_oe_gg_even_1": 11, "wp_oe_gp_odd_1": 7, "wp_oe_gp_even_1": 8,
     "wp_st_xor2_1": 20, "wp_st_buf_1": 4, "wp_st_bufdual_1": 4,

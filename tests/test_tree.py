@@ -1,15 +1,17 @@
 """Kogge–Stone trees and their netlists: structure, levels, precharge wiring."""
 from __future__ import annotations
 
+import json
 import math
 import random
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
 from wuprefix.cells import cell
-from wuprefix.tree.clock import FANOUT
+from wuprefix.tree import clock
 from wuprefix.tree.kogge_stone import kogge_stone
 from wuprefix.tree.netcheck import Netlist, cell_counts, level_errors
 from wuprefix.tree.prefix import STYLES, Signal, Tree
@@ -138,18 +140,46 @@ def test_netlist_uses_only_catalogue_cells_and_ports():
 
 # ------------------------------------------------------------ domino clock
 @pytest.mark.parametrize("n", [8, 64])
-def test_domino_clock_is_two_inverter_levels_within_fanout(n):
+def test_domino_clock_is_four_inverting_stages(n):
     text = adder_verilog(kogge_stone(n, "dom"))
     nl = Netlist(text)
     for inst in nl.insts:
         c = cell(inst.cell)
         if "CLK" in c.inputs and c.function != "clkinv":
-            leaf = nl.driver[inst.pins["CLK"]]
-            root = nl.driver[leaf.pins["A"]]
-            assert cell(leaf.cell).function == cell(root.cell).function == "clkinv"
-            assert root.pins["A"] == "CLK"
-    for inv in (i for i in nl.insts if cell(i.cell).function == "clkinv"):
-        loads = [i for i in nl.insts if inv.pins["Y"] in i.pins.values() and i is not inv]
-        units = sum(cell(i.cell).drive if cell(i.cell).function == "clkinv" else 1 for i in loads)
-        assert 0 < units <= FANOUT * cell(inv.cell).drive, inv.name
+            net, stages = inst.pins["CLK"], 0
+            while net != "CLK":
+                drv = nl.driver[net]
+                assert cell(drv.cell).function == "clkinv", inst.name
+                net, stages = drv.pins["A"], stages + 1
+            assert stages == 4, inst.name          # four inversions keep CLK's polarity
     assert re.search(r"module ks\d+_dom \(CLK,", text)
+
+
+@pytest.mark.parametrize("n", [8, 64])
+def test_clock_tree_is_the_eq4_table_of_make_size(n):
+    """tree/clock.py builds what reports/sizing.md tabulates (sizing.json)."""
+    record = json.loads((Path(__file__).parents[1] / "sizing.json").read_text())["clock_tree"][str(n)]
+    nl = Netlist(adder_verilog(kogge_stone(n, "dom")))
+    bank = lambda y: sorted((cell(i.cell).drive for i in nl.insts if i.pins.get("Y") == y),
+                            reverse=True)
+    assert bank("clk_s2") == record["stage2_drive"]
+    for m, lv in record["levels"].items():
+        assert bank(f"clkb_l{m}") == lv["stage3_drive"]
+        assert bank(f"clk_l{m}") == lv["stage4_drive"]
+
+
+def test_eq4_with_six_equal_levels_is_the_papers_form():
+    caps = {clock.UNIT: 3.0, "wp_dom_gg_1": 1.5}
+    s = clock.eq4({m: {"wp_dom_gg_1": 40} for m in range(6)}, caps)
+    c1, c2 = 3.0, s.drive2 * 3.0
+    c3 = s.levels[0][1] * c1
+    c4 = s.levels[0][2] * c1
+    cl = s.levels[0][0]
+    f = c2 / c1
+    for ratio in (6 * c3 / c2, c4 / c3, cl / c4):
+        assert ratio == pytest.approx(f)
+
+
+def test_eq4_needs_every_clock_pin_capacitance():
+    with pytest.raises(clock.ClockError, match="wp_dom_p_1"):
+        clock.eq4({0: {"wp_dom_p_1": 8}}, {clock.UNIT: 3.0})

@@ -105,9 +105,16 @@ def _static(b: _Builder, st: StaticStage, sz: Sizes) -> None:
     b.network("p", dual(st.pdn), "VDD", st.out, lambda g, k: sz.wst_p * k, f"{st.out}_p")
 
 
+def chosen_sizes(style: str) -> Sizes:
+    """The widths ``make size`` chose (committed ``sizing.json``): what every
+    netlist, and so every layout, is drawn with unless a sweep passes its own."""
+    from ..spice.sizing import load_sizes     # spice.sizing builds on this module
+    return load_sizes(style)
+
+
 def module(name_or_cell, sizes: Sizes | None = None, form: str = "sim") -> h.Module:
     c = cell(name_or_cell) if isinstance(name_or_cell, str) else name_or_cell
-    sz = (sizes or Sizes()).scaled(c.drive)
+    sz = (sizes or chosen_sizes(c.style)).scaled(c.drive)
     b = _Builder(c, form)
     for st in c.stages:
         (_dynamic if isinstance(st, DynamicStage) else _static)(b, st, sz)

@@ -1,6 +1,8 @@
 """Transistor widths of the cells, always with units.
 
-These are the starting widths, before the sizing issue's sweeps: the paper's
+``Sizes()`` holds the starting widths from which ``make size`` sweeps; the
+cells themselves are drawn with the widths it chose (``sizing.json``, read by
+``generate.chosen_sizes``).  The starting widths follow the paper's
 relations (equal-resistance evaluation paths, minimum keeper, skewed output
 inverter PMOS/NMOS = 4) at SG13G2's minimum-friendly values.  Series devices
 are widened by the generator (``cells.leaves``), not here.

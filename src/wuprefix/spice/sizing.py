@@ -50,6 +50,7 @@ from hdl21.prefix import Prefix
 
 from .. import kit
 from ..cells import CELLS
+from ..tree import clock
 from ..netlists.sizes import INV_RATIO, Sizes, microns
 from . import sizing_chain as chains
 from .bench import simulate
@@ -311,7 +312,7 @@ def clocked_loads(n: int) -> dict[int, dict[str, int]]:
     from ..tree.kogge_stone import kogge_stone
     from ..tree.verilog import instances
     loads: dict[int, dict[str, int]] = {}
-    for inst in instances(kogge_stone(n, "dom")):
+    for inst in instances(kogge_stone(n, "dom"), clock=False):
         if "CLK" in CELLS[inst.cell].inputs and inst.level is not None:
             lv = loads.setdefault(inst.level, {})
             lv[inst.cell] = lv.get(inst.cell, 0) + 1
@@ -327,44 +328,22 @@ def clock_caps(sz: Sizes, jobs: int) -> dict[str, float]:
 
 
 def clock_tree(n: int, caps: dict[str, float]) -> dict:
-    """Eq. 4 generalised: four inverters, equal stage effort f, stages 1-2 shared.
-
-    Cg2/Cg1 = sum_m Cg3^m / Cg2 = Cg4^m/Cg3^m = CL^m/Cg4^m = f, so
-    f = (sum_m CL^m / Cg1)^(1/4); with equal CL^m over six levels this is
-    the paper's eq. 4 (its factor 6 is the branching at stage 2).
-    """
+    """Eq. 4 for the n-bit adder (``tree.clock.eq4``), with its realised ratios."""
     loads = clocked_loads(n)
-    c1 = caps["wp_dom_clkinv_1"]
-    cl = {m: sum(k * caps[c] for c, k in cells.items()) for m, cells in sorted(loads.items())}
-    total = sum(cl.values())
-    f = (total / c1) ** 0.25
-    c2 = f * c1
-    levels = {}
-    for m, c in cl.items():
-        c3, c4 = c / f ** 2, c / f
-        levels[m] = {"cells": loads[m], "CL_fF": c * 1e15, "Cg3_fF": c3 * 1e15,
-                     "Cg4_fF": c4 * 1e15, "drive3": c3 / c1, "drive4": c4 / c1,
-                     "map3": drives(c3 / c1), "map4": drives(c4 / c1)}
-    real = {}
-    d2 = drives(c2 / c1)
-    c2r = sum(d2) * c1
+    ff = {c: v * 1e15 for c, v in caps.items()}
+    s = clock.eq4(loads, ff)
+    c1 = ff[clock.UNIT]
+    levels = {m: {"cells": loads[m], "CL_fF": cl, "Cg3_fF": d3 * c1, "Cg4_fF": d4 * c1,
+                  "drive3": d3, "drive4": d4, "map3": s.map3(m), "map4": s.map4(m)}
+              for m, (cl, d3, d4) in s.levels.items()}
+    c2r = sum(s.map2) * c1
     c3r = sum(sum(lv["map3"]) for lv in levels.values()) * c1
-    for m, lv in levels.items():
-        a3, a4 = sum(lv["map3"]) * c1, sum(lv["map4"]) * c1
-        real[m] = {"Cg4/Cg3": a4 / a3, "CL/Cg4": cl[m] / a4}
-    return {"n": n, "Cg1_fF": c1 * 1e15, "f": f, "Cg2_fF": c2 * 1e15, "drive2": c2 / c1,
-            "map2": d2, "total_CL_fF": total * 1e15, "levels": levels,
+    real = {m: {"Cg4/Cg3": sum(lv["map4"]) / sum(lv["map3"]),
+                "CL/Cg4": lv["CL_fF"] / (sum(lv["map4"]) * c1)} for m, lv in levels.items()}
+    return {"n": n, "Cg1_fF": c1, "f": s.f, "Cg2_fF": s.drive2 * c1, "drive2": s.drive2,
+            "map2": s.map2, "total_CL_fF": sum(lv["CL_fF"] for lv in levels.values()),
+            "levels": levels, "caps_fF": ff,
             "realised": {"Cg2/Cg1": c2r / c1, "sumCg3/Cg2": c3r / c2r, "per_level": real}}
-
-
-def drives(x: float) -> list[int]:
-    """Nearest whole drive (at least 1), as parallel clkinv cells of 8, 4, 2, 1."""
-    left, out = max(1, round(x)), []
-    for d in (8, 4, 2, 1):
-        while left >= d:
-            out.append(d)
-            left -= d
-    return out
 
 
 # ------------------------------------------------------------------- main
@@ -423,6 +402,8 @@ def sizing_record(r: Runner, sweep, dom, clocks, wn: Decimal, wpre: dict) -> dic
         "widths": widths,
         "ratios": {"inv_ratio": {"value": INV_RATIO, "unit": "1",
                                  "why": "output inverter PMOS/NMOS (paper: skew ratio 4)"}},
+        # Read by tree/clock.py, which builds every adder's tree by eq. 4.
+        "clock_pin_fF": {c: round(v, 4) for c, v in sorted(clocks[0]["caps_fF"].items())},
         "clock_tree": {str(c["n"]): {"stage_effort": round(c["f"], 3),
                                      "stage2_drive": c["map2"],
                                      "levels": {str(m): {"stage3_drive": lv["map3"],

@@ -364,10 +364,10 @@ def _clock(raw) -> list[str]:
                        f"{_drv(lv['map3'])} | {lv['drive4']:.2f} | {_drv(lv['map4'])} | "
                        f"{r['Cg4/Cg3']:.2f} | {r['CL/Cg4']:.2f} |")
         out.append("")
-    out += ["`tree/clock.py` today builds a two-inverter tree by a fan-out-of-4 rule; the "
-            "table above is the eq. 4 sizing it would take (stage 2 and the per-level stages "
-            "3/4 become parallel clkinv cells, or continuous sizes if clkinv cells of other "
-            "drives are drawn). Not wired here.", ""]
+    out += ["`tree/clock.py` builds every domino adder's clock tree by this eq. 4 sizing "
+            "(stage 2 and the per-level stages 3/4 as parallel clkinv cells), from the pin "
+            "capacitances recorded in `sizing.json` (`clock_pin_fF`); a test checks that it "
+            "reproduces these tables.", ""]
     return out
 
 
@@ -377,8 +377,5 @@ def _drv(ds: list[int]) -> str:
 
 def _remains() -> list[str]:
     return ["## What remains", "",
-            "- Wiring `load_sizes(style)` into `netlists/generate.py` (each cell by its "
-            "style; static cells use `load_sizes('st')`).",
-            "- The clock tree of `tree/clock.py` by the eq. 4 table above.",
             "- Post-layout re-check (the paper's figures are post-layout); plots need "
             "matplotlib, which is not installed — the tables above carry the data.", ""]

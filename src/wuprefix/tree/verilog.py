@@ -101,21 +101,21 @@ def _outputs(tree: Tree) -> list[Inst]:
 def _clock(insts: list[Inst]) -> list[Inst]:
     """Give every clocked cell its level's clock net; return the buffer cells."""
     clocked = [i for i in insts if "CLK" in cell(i.cell).inputs]
-    loads: dict[int, int] = {}
+    loads: dict[int, dict[str, int]] = {}
     for inst in clocked:
-        loads[inst.level] = loads.get(inst.level, 0) + 1
+        level = loads.setdefault(inst.level, {})
+        level[inst.cell] = level.get(inst.cell, 0) + 1
     tree = clock_tree(loads)
-    seen: dict[int, int] = {}
     for inst in clocked:
-        index = seen.get(inst.level, 0)
-        seen[inst.level] = index + 1
-        inst.pins = {"CLK": tree.net_for(inst.level, index)} | inst.pins
+        inst.pins = {"CLK": tree.net_for(inst.level)} | inst.pins
     return [Inst(inv.cell, inv.name, {"A": inv.a, "Y": inv.y}) for inv in tree.inverters]
 
 
-def instances(tree: Tree) -> list[Inst]:
+def instances(tree: Tree, clock: bool = True) -> list[Inst]:
+    """Every cell of the adder; ``clock=False`` leaves out the domino clock tree
+    (its sizing needs the clocked cells first)."""
     insts = _inputs(tree.n) + _preprocess(tree) + _dots(tree) + _outputs(tree)
-    if tree.style == "dom":
+    if tree.style == "dom" and clock:
         insts = _clock(insts) + insts
     return insts
 

@@ -37,10 +37,11 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
 | tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
 
-Later stages (views, place and route) follow the issues and get their own
-folders.  The widths chosen by `make size` are in `sizing.json` (read by
-`wuprefix.spice.sizing.load_sizes`) but not yet used by the netlists and
-layouts, which still draw the starting sizes of `src/wuprefix/netlists/sizes.py`.
+Later stages (place and route) follow the issues and get their own folders.
+The widths chosen by `make size` are in the committed `sizing.json`; every
+netlist, and so every layout, simulation and extraction, is drawn with them
+(`netlists.generate.chosen_sizes`).  The starting sizes in
+`src/wuprefix/netlists/sizes.py` are only the sweeps' starting point.
 
 ## Layout
 

@@ -4,14 +4,14 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 
 | cell | corner | vectors | truth table | evaluate (ps) | precharge (ps) |
 |---|---|---|---|---|---|
-| wp_d3l_g_1 | slow | 4 | pass | 110.9 | 125.0 |
-| wp_d3l_g_1 | typ | 4 | pass | 71.5 | 80.9 |
-| wp_d3l_gg_1 | slow | 8 | pass | 128.8 | 221.5 |
-| wp_d3l_gg_1 | typ | 8 | pass | 80.8 | 140.9 |
-| wp_d3l_gp_1 | slow | 4 | pass | 110.9 | 125.0 |
-| wp_d3l_gp_1 | typ | 4 | pass | 71.5 | 80.9 |
-| wp_d3l_p_1 | slow | 4 | pass | 129.7 | 249.2 |
-| wp_d3l_p_1 | typ | 4 | pass | 82.5 | 157.5 |
+| wp_d3l_g_1 | slow | 4 | pass | 119.7 | 94.6 |
+| wp_d3l_g_1 | typ | 4 | pass | 76.5 | 61.5 |
+| wp_d3l_gg_1 | slow | 8 | pass | 153.9 | 153.8 |
+| wp_d3l_gg_1 | typ | 8 | pass | 95.5 | 98.8 |
+| wp_d3l_gp_1 | slow | 4 | pass | 119.7 | 94.6 |
+| wp_d3l_gp_1 | typ | 4 | pass | 76.5 | 61.5 |
+| wp_d3l_p_1 | slow | 4 | pass | 153.9 | 167.8 |
+| wp_d3l_p_1 | typ | 4 | pass | 96.6 | 106.3 |
 | wp_dom_clkinv_1 | slow | 2 | pass | 25.7 | 30.3 |
 | wp_dom_clkinv_1 | typ | 2 | pass | 18.7 | 21.9 |
 | wp_dom_clkinv_2 | slow | 2 | pass | 22.7 | 26.2 |
@@ -20,30 +20,30 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 | wp_dom_clkinv_4 | typ | 2 | pass | 15.8 | 17.9 |
 | wp_dom_clkinv_8 | slow | 2 | pass | 20.1 | 23.1 |
 | wp_dom_clkinv_8 | typ | 2 | pass | 15.2 | 17.2 |
-| wp_dom_g_1 | slow | 4 | pass | 113.7 | 191.0 |
-| wp_dom_g_1 | typ | 4 | pass | 74.1 | 121.1 |
-| wp_dom_gg_1 | slow | 8 | pass | 123.2 | 225.0 |
-| wp_dom_gg_1 | typ | 8 | pass | 79.7 | 141.0 |
-| wp_dom_gp_1 | slow | 4 | pass | 113.7 | 191.0 |
-| wp_dom_gp_1 | typ | 4 | pass | 74.1 | 121.1 |
-| wp_dom_p_1 | slow | 4 | pass | 127.6 | 239.8 |
-| wp_dom_p_1 | typ | 4 | pass | 82.4 | 150.6 |
-| wp_oe_g_1 | slow | 4 | pass | 110.9 | 125.0 |
-| wp_oe_g_1 | typ | 4 | pass | 71.5 | 80.9 |
-| wp_oe_gg_even_1 | slow | 16 | pass | 128.7 | 274.7 |
-| wp_oe_gg_even_1 | typ | 16 | pass | 83.0 | 173.0 |
-| wp_oe_gg_first_1 | slow | 8 | pass | 128.8 | 221.5 |
-| wp_oe_gg_first_1 | typ | 8 | pass | 80.8 | 140.9 |
-| wp_oe_gg_odd_1 | slow | 16 | pass | 128.8 | 221.5 |
-| wp_oe_gg_odd_1 | typ | 16 | pass | 80.8 | 140.9 |
-| wp_oe_gp_even_1 | slow | 6 | pass | 120.9 | 139.8 |
-| wp_oe_gp_even_1 | typ | 6 | pass | 78.7 | 90.6 |
-| wp_oe_gp_first_1 | slow | 4 | pass | 110.9 | 125.0 |
-| wp_oe_gp_first_1 | typ | 4 | pass | 71.5 | 80.9 |
-| wp_oe_gp_odd_1 | slow | 6 | pass | 110.9 | 125.0 |
-| wp_oe_gp_odd_1 | typ | 6 | pass | 71.5 | 80.9 |
-| wp_oe_p_1 | slow | 4 | pass | 129.7 | 249.2 |
-| wp_oe_p_1 | typ | 4 | pass | 82.5 | 157.5 |
+| wp_dom_g_1 | slow | 4 | pass | 111.3 | 250.5 |
+| wp_dom_g_1 | typ | 4 | pass | 72.8 | 144.9 |
+| wp_dom_gg_1 | slow | 8 | pass | 120.8 | 301.1 |
+| wp_dom_gg_1 | typ | 8 | pass | 78.4 | 171.4 |
+| wp_dom_gp_1 | slow | 4 | pass | 111.3 | 250.5 |
+| wp_dom_gp_1 | typ | 4 | pass | 72.8 | 144.9 |
+| wp_dom_p_1 | slow | 4 | pass | 125.2 | 321.5 |
+| wp_dom_p_1 | typ | 4 | pass | 81.0 | 183.5 |
+| wp_oe_g_1 | slow | 4 | pass | 115.2 | 104.6 |
+| wp_oe_g_1 | typ | 4 | pass | 74.0 | 68.1 |
+| wp_oe_gg_even_1 | slow | 16 | pass | 132.6 | 212.1 |
+| wp_oe_gg_even_1 | typ | 16 | pass | 85.2 | 135.2 |
+| wp_oe_gg_first_1 | slow | 8 | pass | 141.3 | 176.8 |
+| wp_oe_gg_first_1 | typ | 8 | pass | 88.1 | 113.7 |
+| wp_oe_gg_odd_1 | slow | 16 | pass | 141.3 | 176.8 |
+| wp_oe_gg_odd_1 | typ | 16 | pass | 88.1 | 113.7 |
+| wp_oe_gp_even_1 | slow | 6 | pass | 124.6 | 114.3 |
+| wp_oe_gp_even_1 | typ | 6 | pass | 80.7 | 74.6 |
+| wp_oe_gp_first_1 | slow | 4 | pass | 115.2 | 104.6 |
+| wp_oe_gp_first_1 | typ | 4 | pass | 74.0 | 68.1 |
+| wp_oe_gp_odd_1 | slow | 6 | pass | 115.2 | 104.6 |
+| wp_oe_gp_odd_1 | typ | 6 | pass | 74.0 | 68.1 |
+| wp_oe_p_1 | slow | 4 | pass | 139.4 | 195.1 |
+| wp_oe_p_1 | typ | 4 | pass | 88.0 | 124.1 |
 | wp_st_buf_1 | slow | 2 | pass | 63.5 | 70.7 |
 | wp_st_buf_1 | typ | 2 | pass | 42.6 | 47.5 |
 | wp_st_bufdual_1 | slow | 2 | pass | 72.7 | 82.7 |
@@ -57,13 +57,13 @@ Output peak during evaluation / lowest dynamic-node voltage, volts. "Ends low": 
 
 | cell | corner | ends low | no glitch for abs(skew) up to (ps) | -300 ps | -150 ps | -60 ps | -20 ps | 0 ps | 20 ps | 60 ps | 150 ps | 300 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| wp_d3l_p_1 | slow | yes | 60 | 1.11/-0.03 | 1.11/0.14 | 0.02/0.73 | 0.00/0.97 | 0.00/0.97 | 0.01/0.95 | 0.03/0.61 | 1.11/0.10 | 1.11/-0.04 |
-| wp_d3l_p_1 | typ | yes | 60 | 1.23/-0.03 | 1.23/-0.03 | 0.13/0.58 | 0.01/1.08 | 0.01/1.08 | 0.01/1.04 | 0.36/0.47 | 1.23/-0.03 | 1.23/-0.03 |
-| wp_dom_p_1 | slow | yes | 300 | 0.00/0.99 | 0.01/0.99 | 0.01/0.99 | 0.01/0.99 | 0.01/0.99 | 0.01/0.98 | 0.01/0.99 | 0.01/0.99 | 0.01/0.99 |
-| wp_dom_p_1 | typ | yes | 300 | 0.00/1.14 | 0.01/1.14 | 0.01/1.13 | 0.01/1.14 | 0.01/1.12 | 0.01/1.11 | 0.01/1.13 | 0.01/1.13 | 0.01/1.13 |
-| wp_oe_p_1 | slow | yes | 60 | 1.11/-0.03 | 1.11/0.14 | 0.02/0.73 | 0.00/0.97 | 0.00/0.97 | 0.01/0.95 | 0.03/0.61 | 1.11/0.10 | 1.11/-0.04 |
-| wp_oe_p_1 | typ | yes | 60 | 1.23/-0.03 | 1.23/-0.03 | 0.13/0.58 | 0.01/1.08 | 0.01/1.08 | 0.01/1.04 | 0.36/0.47 | 1.23/-0.03 | 1.23/-0.03 |
+| wp_d3l_p_1 | slow | yes | 60 | 1.13/-0.02 | 1.01/0.27 | 0.02/0.78 | 0.01/0.97 | 0.01/0.98 | 0.00/1.00 | 0.02/0.76 | 1.00/0.23 | 1.13/-0.03 |
+| wp_d3l_p_1 | typ | yes | 60 | 1.25/-0.03 | 1.25/-0.01 | 0.05/0.69 | 0.01/1.08 | 0.01/1.09 | 0.01/1.10 | 0.07/0.64 | 1.25/-0.00 | 1.25/-0.02 |
+| wp_dom_p_1 | slow | yes | 300 | 0.00/0.98 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 |
+| wp_dom_p_1 | typ | yes | 300 | 0.00/1.13 | 0.01/1.13 | 0.01/1.13 | 0.01/1.13 | 0.01/1.11 | 0.01/1.10 | 0.01/1.12 | 0.01/1.12 | 0.01/1.12 |
+| wp_oe_p_1 | slow | yes | 60 | 1.12/-0.03 | 1.12/0.20 | 0.02/0.76 | 0.01/0.97 | 0.01/0.98 | 0.00/0.98 | 0.02/0.69 | 1.12/0.16 | 1.12/-0.03 |
+| wp_oe_p_1 | typ | yes | 60 | 1.24/-0.03 | 1.24/-0.02 | 0.07/0.64 | 0.01/1.08 | 0.01/1.09 | 0.01/1.08 | 0.15/0.56 | 1.24/-0.02 | 1.24/-0.03 |
 
 Domino applies its data while CLK is low (footed), so skew inside the setup window cannot discharge the node. The data-driven propagate cells have no clock: with single-rail inputs that are low in precharge, one XOR path conducts while the later input is still low, so a large skew discharges the node; their pull-up also conducts when A = B = 1 and restores it, so the cell always ends right. Downstream, a transient p = 1 occurs only where g = 1, which leaves every carry unchanged (p acts as the transmit a + b).
 
-Run time: 8 s.
+Run time: 12 s.

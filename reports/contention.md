@@ -4,11 +4,11 @@ Precharge inputs (depth m-2) fall `lead` ps before the evaluation inputs (depth 
 
 | cell | corner | keeper peak (µA) | 0 ps | 25 ps | 50 ps | 75 ps | 100 ps | 150 ps | 200 ps | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
-| wp_oe_gg_even_1 | typ | 46.4 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | pass |
-| wp_oe_gg_even_1 | slow | 24.4 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | pass |
-| wp_oe_gg_odd_1 | typ | 44.3 | — | — | — | 46.94 | 48.50 | 48.86 | 48.87 | exceeds keeper |
-| wp_oe_gg_odd_1 | slow | 23.1 | — | — | — | 23.31 | 26.08 | 27.37 | 27.55 | exceeds keeper |
-| wp_oe_gp_even_1 | typ | 47.4 | — | — | — | 0.01 | 0.01 | 0.01 | 0.01 | pass |
-| wp_oe_gp_even_1 | slow | 25.1 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | pass |
-| wp_oe_gp_odd_1 | typ | 47.3 | — | — | — | 91.89 | 95.08 | 96.69 | 96.95 | exceeds keeper |
-| wp_oe_gp_odd_1 | slow | 25.1 | — | — | — | 47.77 | 51.15 | 53.52 | 54.26 | exceeds keeper |
+| wp_oe_gg_even_1 | typ | 45.6 | — | — | — | 0.00 | 0.01 | 0.01 | 0.01 | pass |
+| wp_oe_gg_even_1 | slow | 23.9 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | pass |
+| wp_oe_gg_odd_1 | typ | 43.5 | — | — | — | 66.29 | 69.82 | 71.42 | 71.64 | exceeds keeper |
+| wp_oe_gg_odd_1 | slow | 22.6 | — | — | — | 32.33 | 36.56 | 39.38 | 40.21 | exceeds keeper |
+| wp_oe_gp_even_1 | typ | 47.1 | — | — | — | 0.01 | 0.01 | 0.01 | 0.01 | pass |
+| wp_oe_gp_even_1 | slow | 24.9 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | pass |
+| wp_oe_gp_odd_1 | typ | 47.0 | — | — | — | 111.00 | 113.35 | 114.35 | 114.50 | exceeds keeper |
+| wp_oe_gp_odd_1 | slow | 24.8 | — | — | — | 57.96 | 60.43 | 61.92 | 62.20 | exceeds keeper |

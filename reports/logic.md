@@ -10,16 +10,16 @@ Cell models against the catalogue's logic functions: PASS (226 checks, 0 wrong).
 
 | style | n | cells | levels | precharge chain | simulation |
 |---|---|---|---|---|---|
-| domino | 8 | 73 | 3 | 1 | PASS |
+| domino | 8 | 79 | 3 | 1 | PASS |
 | conventional D3L | 8 | 68 | 3 | 3 | PASS |
 | odd/even D3L | 8 | 68 | 3 | 2 | PASS |
-| domino | 16 | 171 | 4 | 1 | PASS |
+| domino | 16 | 180 | 4 | 1 | PASS |
 | conventional D3L | 16 | 164 | 4 | 4 | PASS |
 | odd/even D3L | 16 | 164 | 4 | 2 | PASS |
-| domino | 32 | 402 | 5 | 1 | PASS |
+| domino | 32 | 409 | 5 | 1 | PASS |
 | conventional D3L | 32 | 388 | 5 | 5 | PASS |
 | odd/even D3L | 32 | 388 | 5 | 3 | PASS |
-| domino | 64 | 930 | 6 | 1 | PASS |
+| domino | 64 | 932 | 6 | 1 | PASS |
 | conventional D3L | 64 | 900 | 6 | 6 | PASS |
 | odd/even D3L | 64 | 900 | 6 | 3 | PASS |
 
@@ -44,12 +44,13 @@ The same flow with `-script "+strash;dch,-f;map;topo"` gives 9 a21o, 13 and2, 14
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even level check: not applicable
 - simulation: PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges)
-- cells: 73 total
+- cells: 79 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 1 |
-| wp_dom_clkinv_4 | 4 |
+| wp_dom_clkinv_1 | 6 |
+| wp_dom_clkinv_2 | 4 |
+| wp_dom_clkinv_4 | 1 |
 | wp_dom_g_1 | 8 |
 | wp_dom_gg_1 | 17 |
 | wp_dom_gp_1 | 10 |
@@ -103,13 +104,13 @@ The same flow with `-script "+strash;dch,-f;map;topo"` gives 9 a21o, 13 and2, 14
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even level check: not applicable
 - simulation: PASS (random + corner: 3060 vectors, 0 wrong, 0 with X, 0 bad precharges)
-- cells: 171 total
+- cells: 180 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 1 |
-| wp_dom_clkinv_2 | 1 |
-| wp_dom_clkinv_8 | 5 |
+| wp_dom_clkinv_1 | 7 |
+| wp_dom_clkinv_2 | 5 |
+| wp_dom_clkinv_4 | 4 |
 | wp_dom_g_1 | 16 |
 | wp_dom_gg_1 | 49 |
 | wp_dom_gp_1 | 34 |
@@ -164,13 +165,14 @@ The same flow with `-script "+strash;dch,-f;map;topo"` gives 9 a21o, 13 and2, 14
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even level check: not applicable
 - simulation: PASS (random + corner: 3108 vectors, 0 wrong, 0 with X, 0 bad precharges)
-- cells: 402 total
+- cells: 409 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_2 | 1 |
+| wp_dom_clkinv_1 | 7 |
+| wp_dom_clkinv_2 | 9 |
 | wp_dom_clkinv_4 | 2 |
-| wp_dom_clkinv_8 | 11 |
+| wp_dom_clkinv_8 | 3 |
 | wp_dom_g_1 | 32 |
 | wp_dom_gg_1 | 129 |
 | wp_dom_gp_1 | 98 |
@@ -225,13 +227,14 @@ The same flow with `-script "+strash;dch,-f;map;topo"` gives 9 a21o, 13 and2, 14
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even level check: not applicable
 - simulation: PASS (random + corner: 3204 vectors, 0 wrong, 0 with X, 0 bad precharges)
-- cells: 930 total
+- cells: 932 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_2 | 1 |
-| wp_dom_clkinv_4 | 1 |
-| wp_dom_clkinv_8 | 28 |
+| wp_dom_clkinv_1 | 10 |
+| wp_dom_clkinv_2 | 9 |
+| wp_dom_clkinv_4 | 7 |
+| wp_dom_clkinv_8 | 6 |
 | wp_dom_g_1 | 64 |
 | wp_dom_gg_1 | 321 |
 | wp_dom_gp_1 | 258 |

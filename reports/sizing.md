@@ -390,11 +390,9 @@ Eq. 4, C_g2/C_g1 = 6 C_g3/C_g2 = C_g4/C_g3 = C_L^m/C_g4, is a four-inverter chai
 | 5 | 48 gg, 32 gp | 134.4 | 2.09 | 2 = 2 | 8.97 | 9 = 8+1 | 4.50 | 4.28 |
 | 6 | 32 gg | 53.9 | 0.84 | 1 = 1 | 3.60 | 4 = 4 | 4.00 | 3.87 |
 
-`tree/clock.py` today builds a two-inverter tree by a fan-out-of-4 rule; the table above is the eq. 4 sizing it would take (stage 2 and the per-level stages 3/4 become parallel clkinv cells, or continuous sizes if clkinv cells of other drives are drawn). Not wired here.
+`tree/clock.py` builds every domino adder's clock tree by this eq. 4 sizing (stage 2 and the per-level stages 3/4 as parallel clkinv cells), from the pin capacitances recorded in `sizing.json` (`clock_pin_fF`); a test checks that it reproduces these tables.
 
 ## What remains
 
-- Wiring `load_sizes(style)` into `netlists/generate.py` (each cell by its style; static cells use `load_sizes('st')`).
-- The clock tree of `tree/clock.py` by the eq. 4 table above.
 - Post-layout re-check (the paper's figures are post-layout); plots need matplotlib, which is not installed — the tables above carry the data.
 
