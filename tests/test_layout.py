@@ -31,6 +31,7 @@ def rules():
     ("stick_unknown_row", 2, "unknown statement 'lower.x'"),
     ("stick_duplicate_row", 3, "given twice (first on line 2)"),
     ("stick_poly_only_needs_gap", 2, "poly-only '^X' (token 4) needs '.' on both sides"),
+    ("stick_rise_supply", 2, "expected 'rise <net>' (a signal net)"),
 ])
 def test_malformed_stick_names_file_and_line(case, line, words):
     path = CASES / f"{case}.stick"
@@ -44,6 +45,7 @@ def test_malformed_stick_names_file_and_line(case, line, words):
     ("stick_bad_pin", ":4: 'Q' is not a port of wp_d3l_g_1"),
     ("stick_wrong_device", ":2: no unplaced nMOS with gate B between X and X_n0"),
     ("stick_missing_device", "devices of wp_d3l_g_1 not placed: mMP4"),
+    ("stick_rise_blocked", ":4: no gate of B can rise"),
 ])
 def test_stick_must_match_the_netlist(rules, case, words):
     with pytest.raises(StickError, match=words.replace("(", r"\(")):

@@ -57,5 +57,5 @@ def test_escape_rises_free_gates_and_appends_columns(tmp_path):
 
 
 def test_no_room_for_a_pad_names_the_pin():
-    with pytest.raises(pads.StickError, match="pin pad of A"):
+    with pytest.raises(pads.PadError, match="pin pad of A"):
         pads.place({"A": 1}, 3, lambda k: 0.5 + 0.34 * k, TABLE, C1, lambda net, box: True)

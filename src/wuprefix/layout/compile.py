@@ -566,7 +566,11 @@ def _upper_points(b: Build):
     return [("upper", col, row) for col in range(b.stick.columns) for row in ROW_ORDER]
 
 
-def add_pin_pads(b: Build, cols: dict[str, int]) -> None:
+def _within_y(box, pad) -> bool:
+    return pad[1] - 1e-9 <= box[1] and box[3] <= pad[3] + 1e-9
+
+
+def add_pin_pads(b: Build, cols: dict[str, int], rows_first: bool = True) -> None:
     """Place the pin pads (see ``pads.py``) and hand them to the router.
 
     The grid points a pad covers in its own column become a terminal of its
@@ -579,9 +583,12 @@ def add_pin_pads(b: Build, cols: dict[str, int]) -> None:
         return any(P._near(_point_box(b, n), box, space) for n in _upper_points(b)
                    if b.used.get(n, net) != net)
 
-    b.pin_pads = P.place(cols, b.stick.columns, b.x, b.geo.rules, c1, blocked)
+    b.pin_pads = P.place(cols, b.stick.columns, b.x, b.geo.rules, c1, blocked, rows_first)
     for pad in b.pin_pads:
-        touch = {n for n in _upper_points(b) if P._near(_point_box(b, n), pad.box, 0.0)}
+        # Beside its column a point joins the pad only if it lies within the pad's
+        # height: one that straddles the pad's edge would leave a sliver notch.
+        touch = {n for n in _upper_points(b) if P._near(_point_box(b, n), pad.box, 0.0)
+                 and (n[1] == pad.col or _within_y(_point_box(b, n), pad.box))}
         own = {n for n in touch if n[1] == pad.col}
         for n in _upper_points(b):
             if n not in touch and n not in b.used and P._near(_point_box(b, n), pad.box, space):
@@ -648,31 +655,52 @@ def compile_stick(stick_path: Path, rules: RuleTable, sizes: Sizes | None = None
             raise StickError(f"{stick_path}:{st.pins[pin]}: '{pin}' is not a port of {c.name}")
     pins = list(c.inputs + c.outputs)
     probe = parse_stick(stick_path)
-    escaping = sorted(set(pins) - set(P.extend_gates(probe, pins, _gate_columns(probe))))
+    escaping = sorted(set(pins) - set(P.extend_gates(probe, pins, _apply_rises(probe))))
     failed = None
-    for n in range(2 ** len(escaping)):
-        left = frozenset(p for i, p in enumerate(escaping) if n >> i & 1)
-        try:
-            return _compile(parse_stick(stick_path), c, rules, sizes, layout, left)
-        except LayoutError as err:
-            failed = err
+    for rows_first in (True, False):
+        for n in range(2 ** len(escaping)):
+            left = frozenset(p for i, p in enumerate(escaping) if n >> i & 1)
+            try:
+                return _compile(parse_stick(stick_path), c, rules, sizes, layout, left,
+                                rows_first)
+            except LayoutError as err:
+                failed = err
+            except P.PadError as err:
+                failed = LayoutError(f"{stick_path}: {err}")
     raise failed
 
 
-def _compile(st: Stick, c: Cell, rules: RuleTable, sizes, layout, left):
+def _apply_rises(st: Stick) -> dict[str, list[tuple[str, int]]]:
+    """Raise the gates of every ``rise`` net; return the stick's gate columns."""
+    gates = _gate_columns(st)
+    for net, line in st.rises.items():
+        # The upper half as a second wiring plane: the net's gates rise and join there.
+        if not P.extend_gates(st, [net], gates):
+            raise StickError(f"{st.path}:{line}: no gate of {net} can rise (other poly above it)")
+    return gates
+
+
+def _compile(st: Stick, c: Cell, rules: RuleTable, sizes, layout, left, rows_first=True):
     geo = Geometry(rules)
     geo.check_rows()
     _, _, devs = parse_netlist(netlist_text(c, sizes, "lvs"))
     pins = list(c.inputs + c.outputs)
-    escape_cols = P.escape(st, pins, _gate_columns(st), left)
+    gates = _apply_rises(st)
+    escape_cols = P.escape(st, pins, gates, left)
     b = Build(st, c, geo, place_devices(st, devs))
     span = (st.columns - 1) * geo.col + 2 * EDGE_MARGIN
     sites = math.ceil(round(span / T.SITE_W, 6))
     b.width = sites * T.SITE_W
     b.x0 = (b.width - (st.columns - 1) * geo.col) / 2
     draw_diffusion(b)
-    add_pin_pads(b, escape_cols)
+    add_pin_pads(b, escape_cols, rows_first)
     pieces = join_neighbours(poly_pieces(b))
+    for pc in pieces:
+        # A rising net is joined in the upper half; its gates leave the lower channel free.
+        # (A poly-only riser, the stick's own escape, keeps its lower contact.)
+        if pc.net in st.rises and any(h == "upper" for h, _, _ in pc.candidates) \
+                and not all(d.pseudo for d in pc.devices):
+            pc.candidates = [c for c in pc.candidates if c[0] == "upper"]
     pads = route(b, pieces, set(pins))
     for pc in pieces:
         draw_poly(b, pc, pads[id(pc)])

@@ -26,7 +26,11 @@ from dataclasses import dataclass
 
 from ..rules import RuleTable
 from . import template as T
-from .stick import EMPTY, POLY_ONLY, Stick, StickError
+from .stick import EMPTY, POLY_ONLY, Stick
+
+
+class PadError(ValueError):
+    """No room for a pad: the compiler tries its other pad order before failing."""
 
 # Placement facts of the flow (ORFS make_tracks.tcl, kit CoreSite): x phase
 # step = gcd(site, M2 pitch), y phase step = gcd(cell height, M1 pitch).
@@ -154,28 +158,37 @@ def _escape_column(st: Stick) -> int:
 
 
 def place(cols: dict[str, int], ncols: int, x_of, rules: RuleTable, c1_lower: float,
-          blocked) -> list[Pad]:
+          blocked, rows_first: bool = True) -> list[Pad]:
     """One pad per pin, left to right, alternating rows where neighbours are close.
 
     ``blocked(box)`` says whether a pad box would touch another net's Metal1.
     """
     pads: list[Pad] = []
     for pin, col in sorted(cols.items(), key=lambda kv: (kv[1], kv[0])):
-        pad = _first_fit(pin, col, ncols, x_of, rules, c1_lower, blocked, pads)
+        pad = _first_fit(pin, col, ncols, x_of, rules, c1_lower, blocked, pads, rows_first)
         if pad is None:
-            raise StickError(f"no room for the pin pad of {pin} near column {col}")
+            raise PadError(f"no room for the pin pad of {pin} near column {col}")
         pads.append(pad)
     return pads
 
 
-def _first_fit(pin, col, ncols, x_of, rules, c1_lower, blocked, pads) -> Pad | None:
-    """Own column first, then outwards: the router joins a pad beside its poly."""
-    for k in sorted(range(ncols), key=lambda k: (abs(k - col), k)):
-        for row in ("low", "high"):
-            box = pad_box(x_of(k), row, rules, c1_lower)
-            clash = any(_near(p.box, box, rules["M1_b"]) for p in pads)
-            if not clash and not blocked(pin, box):
-                return Pad(pin, k, row, box)
+def _spots(col: int, ncols: int, rows_first: bool):
+    near = sorted(range(ncols), key=lambda k: (abs(k - col), k))
+    if rows_first:
+        return [(k, row) for row in ("high", "low") for k in near]
+    return [(k, row) for k in near for row in ("low", "high")]
+
+
+def _first_fit(pin, col, ncols, x_of, rules, c1_lower, blocked, pads,
+               rows_first) -> Pad | None:
+    """``rows_first``: the high row first, at the nearest free column (pads in
+    one row leave the rows below free for wiring across the upper half);
+    otherwise the nearest column first, low row then high."""
+    for k, row in _spots(col, ncols, rows_first):
+        box = pad_box(x_of(k), row, rules, c1_lower)
+        clash = any(_near(p.box, box, rules["M1_b"]) for p in pads)
+        if not clash and not blocked(pin, box):
+            return Pad(pin, k, row, box)
     return None
 
 

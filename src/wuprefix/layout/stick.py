@@ -26,6 +26,7 @@ class Stick:
     rows: dict[str, list[str]] = field(default_factory=dict)
     row_lines: dict[str, int] = field(default_factory=dict)
     pins: dict[str, int] = field(default_factory=dict)     # pin -> line
+    rises: dict[str, int] = field(default_factory=dict)    # net routed through the upper half -> line
 
     @property
     def columns(self) -> int:
@@ -72,8 +73,12 @@ def _statement(st: Stick, no: int, key: str, words: list[str]) -> None:
         if len(words) != 1 or not _NAME.match(words[0]):
             _fail(st.path, no, "expected 'pin <net>'")
         st.pins[words[0]] = no
+    elif key == "rise":
+        if len(words) != 1 or not _NAME.match(words[0]) or words[0] in ("VDD", "VSS"):
+            _fail(st.path, no, "expected 'rise <net>' (a signal net)")
+        st.rises[words[0]] = no
     else:
-        _fail(st.path, no, f"unknown statement '{key}'; expected cell, pin or one of "
+        _fail(st.path, no, f"unknown statement '{key}'; expected cell, pin, rise or one of "
                             f"{', '.join(ROWS)}")
 
 

@@ -53,17 +53,18 @@ from the netlist, all spacings from the rule table; Metal1 is routed on a
 grid whose pitches are derived from (and checked against) the rules, so any
 two nets on different grid points keep the Metal1 space.  Devices wider
 than a template band (NMOS 0.90 µm, PMOS 0.98 µm) are parallel fingers in
-the netlist too, so LVS compares like with like.  Status in
-`reports/layout.md`: 20 of 23 cells built, DRC-clean and LVS-matched, and
+the netlist too, so LVS compares like with like.  DRC-clean, LVS-matched and
 clean in an abutment array with kit cells.  Every signal pin has a Metal1 pad in the upper half (0.57 × 1.13 µm, two
 rows of pads), sized and placed from the Via1 rules and the ORFS tracks so
 that it offers two Via1 access points in every one of the 56 placement
 phases (7 Metal2 x-phases × 4 Metal1 y-phases × R0/MX); the pin reaches it
 on poly under the VDD rail (the ntap is broken there).  In `wp_dom_gg_1`,
 `wp_dom_p_1` and `wp_oe_gg_even_1` the output inverter and keeper also sit
-in the upper half, X crossing on poly.  The three XOR-type
-cells (`wp_d3l_p_1`, `wp_oe_p_1`, `wp_st_xor2_1`), whose input nets cross,
-do not route yet: their sticks are in `sticks/wip/`.
+in the upper half, X crossing on poly.  Where one Metal1 plane cannot hold a
+cell's nets (the XOR-type cells `wp_d3l_p_1`, `wp_oe_p_1`, `wp_st_xor2_1`,
+whose input nets cross), the upper half is the second wiring plane: a net's
+gates rise there on poly and are joined on its Metal1 (`rise` in the stick).
+Status in `reports/layout.md`: all 23 cells.
 
 ## Cells
 

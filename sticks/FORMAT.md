@@ -10,6 +10,7 @@ One file per cell, hand-written.  `#` starts a comment.  Statements, one per lin
 | `upper.p: <tokens>` | PMOS row of the upper half (mirrored: next to the VDD rail) |
 | `upper.n: <tokens>` | NMOS row of the upper half (next to the top VSS rail) |
 | `pin <net>` | the net is a pin (label on its Metal1) |
+| `rise <net>` | route the net through the upper half (below) |
 
 A row alternates diffusion and gate tokens, starting and ending on diffusion
 (odd count).  Token *k* sits in grid column *k* in every row, so gates written
@@ -39,4 +40,8 @@ above it rises in place (write the pull-down where no PMOS sits above it);
 any other pin gets an escape column (`^net` in both PMOS rows) at the left
 or right edge, whichever routes.
 
-`sticks/wip/` holds sticks whose cells do not route yet; `make cells` does not build them.
+When one Metal1 plane cannot hold a cell's nets, `rise <net>` sends every
+gate of that net up through the rail and joins them on the upper half's
+Metal1 (its gates then take no contact in the lower channel); a diffusion
+of that net reaches the upper half through a `^net` riser written in the
+stick (see `wp_st_xor2_1.stick`).
