@@ -10,3 +10,9 @@
 .PHONY: verify-selftest
 verify-selftest: setup
 	$(PY) -m pytest -q tests/test_verify.py
+
+# Planted faults on copies of the final cell and LEF, each caught by its named
+# check, with undamaged controls; writes reports/damage.md (issue 6, part 4).
+.PHONY: damage
+damage: cells
+	$(PY) -m wuprefix.verify.damage

@@ -107,63 +107,7 @@ def test_abutment_with_kit_cells_is_clean(checked):
     assert checked["abutment"] == {"errors": 0, "by_rule": {}}
 
 
-# ---- planted faults on a copy of a built cell ----------------------------------
-DAMAGED = "wp_d3l_g_1"
-
-
-def _damage(rules, folder: Path, kind: str) -> Path:
-    from wuprefix.layout.compile import _y
-    layout, top, b = compile_stick(STICKS / f"{DAMAGED}.stick", rules)
-    m1 = layout.layer(*gds("Metal1"))
-    if kind == "spacing":
-        # Metal1 one step closer to the top VSS rail than M1.b allows.
-        gap = rules["M1_b"] - 0.03
-        top.shapes(m1).insert(T._box(1.0, T.CELL_H - 0.22 - gap - 0.4, 1.4, T.CELL_H - 0.22 - gap))
-    elif kind == "contact":
-        (half, col, row), = b.terminals["G"][0]        # the output's NMOS drain contact
-        x, y = b.x(col), _y(half, row)
-        cont = layout.layer(*gds("Cont"))
-        hit = kdb.Region(top.shapes(cont)).interacting(kdb.Region(T._box(x - .01, y - .01, x + .01, y + .01)))
-        rest = kdb.Region(top.shapes(cont)) - hit
-        top.shapes(cont).clear()
-        top.shapes(cont).insert(rest)
-    elif kind == "swap":
-        text = layout.layer(*gds("Metal1.text"))
-        for s in list(top.shapes(text).each()):
-            t = s.text
-            if t.string in ("A", "B"):
-                s.text = kdb.Text("B" if t.string == "A" else "A", t.trans)
-    path = folder / f"{kind}" / f"{DAMAGED}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
-
-
-@pytest.fixture(scope="module")
-def damaged(rules, tmp_path_factory):
-    from concurrent.futures import ThreadPoolExecutor
-    from wuprefix.netlists.generate import write
-    from wuprefix.verify.drc import run_drc
-    from wuprefix.verify.lvs import run_lvs
-    folder = tmp_path_factory.mktemp("damaged")
-    cdl = write(DAMAGED, folder)["lvs"]
-    paths = {k: _damage(rules, folder, k) for k in ("spacing", "contact", "swap")}
-    with ThreadPoolExecutor(3) as pool:
-        drc = pool.submit(run_drc, paths["spacing"], DAMAGED, folder / "drc")
-        lvs = {k: pool.submit(run_lvs, paths[k], cdl, DAMAGED, folder / f"lvs_{k}")
-               for k in ("contact", "swap")}
-        return {"spacing": drc.result(), **{k: f.result() for k, f in lvs.items()}}
-
-
-@pytest.mark.tools
-def test_spacing_below_rule_fails_drc(damaged):
-    assert damaged["spacing"].by_rule.get("M1.b", 0) >= 1
-
-
-@pytest.mark.tools
-@pytest.mark.parametrize("kind", ["contact", "swap"])
-def test_lvs_catches_damage(damaged, kind):
-    assert not damaged[kind].match
+# ---- planted faults: tests/test_damage.py (verify/damage.py) ---------------------
 
 
 def test_layout_does_not_depend_on_hash_seed():

@@ -35,6 +35,7 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
 | sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
 | even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
+| damage suite: planted faults on copies, each caught by its check, with controls | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
 | tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
 
 Later stages (place and route) follow the issues and get their own folders.
