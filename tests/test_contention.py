@@ -28,13 +28,20 @@ def test_odd_node_is_measured_and_conducts_when_led(tmp_path):
 def test_even_node_without_extra_nmos_fails(tmp_path):
     """Planted fault: the extra NMOS replaced by a wire (foot node tied to ground).
 
-    The check covers both corners; without the extra NMOS the pull-down
-    current while the pull-up is on is of the keeper's order (typ 49 vs 51 µA,
-    slow 28 vs 27 µA), a factor 10^4 above the intact node.
+    Without the extra NMOS the pull-down current while the pull-up is on
+    exceeds the keeper's peak at both corners (with the widths of sizing.json:
+    typ 73 vs 50 µA, slow 42 vs 26 µA), a factor 10^4 above the intact node.
     """
     text = remove_devices_gated_by(netlist_text("wp_oe_gg_even_1"), {"GIX", "PIX"})
     text = re.sub(r"\bX_n0\b", "VSS", text)
     runs = [contention.measure("wp_oe_gg_even_1", k, tmp_path, netlist=text) for k in kit.CORNERS]
     intact = contention.measure("wp_oe_gg_even_1", "typ", tmp_path)
-    assert not all(r.passed for r in runs)
+    assert not any(r.passed for r in runs)
     assert min(r.pun_peak for r in runs) > 1000 * intact.pun_peak
+
+
+@pytest.mark.parametrize("corner", sorted(kit.CORNERS))
+def test_sweep_reaches_the_64_bit_tree_lead_and_one_gate_delay(corner):
+    t = contention.tree_lead(corner)
+    assert 0 < t.lead_ps < t.gate_ps
+    assert max(contention.LEADS_PS) >= t.needed_ps

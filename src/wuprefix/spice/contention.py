@@ -27,7 +27,7 @@ from ..netlists.generate import netlist_text
 from ..netlists.sizes import Sizes
 from .bench import EDGE, PHASE, Event, Schedule, deck, run_deck
 
-LEADS_PS = (0, 25, 50, 75, 100, 150, 200)
+LEADS_PS = (0, 25, 50, 75, 100, 150, 200, 250, 300)
 # Sample after the precharge inputs' edge has settled (two edge times), so the
 # gate-capacitance feedthrough of that edge is not counted as contention.
 SETTLE = 2 * EDGE
@@ -130,6 +130,38 @@ def measure(name: str, corner_name: str, folder: Path, sizes: Sizes | None = Non
                             per_lead)
 
 
+@dataclass
+class TreeLead:
+    """Measured in the 64-bit odd/even critical-path chain (schematic, chosen sizes)."""
+    corner: str
+    lead_ps: float        # max over depths m >= 3 of fall(depth m-1) - fall(depth m-2)
+    gate_ps: float        # max evaluation delay of one dot level (rise(m) - rise(m-1))
+
+    @property
+    def needed_ps(self) -> float:
+        """The sweep must reach the larger of one gate delay and the tree's lead."""
+        return max(self.lead_ps, self.gate_ps)
+
+
+def tree_lead(corner: str, n: int = 64) -> TreeLead:
+    from ..netlists.generate import chosen_sizes
+    from . import sizing_chain as chains
+    res = chains.run(chains.build(n, "oe"), chosen_sizes("oe"), corner,
+                     kit.BUILD / "sim" / "contention", f"lead_ks{n}_{corner}")
+    by: dict[str, dict[int, tuple]] = {}
+    for net, times in res.per_net.items():
+        cls = chains.net_class(net)
+        if cls:
+            by.setdefault(cls[0], {})[cls[1]] = times
+    leads, gates = [], []
+    for depth in by.values():
+        # From depth 3 on, a node's precharge inputs come from depth m-2 (earlier
+        # depths are first nodes, precharged by their evaluation inputs).
+        leads += [depth[m - 1][1] - depth[m - 2][1] for m in depth if m >= 3 and m - 1 in depth]
+        gates += [depth[m][0] - depth[m - 1][0] for m in depth if m >= 1 and m - 1 in depth]
+    return TreeLead(corner, max(leads) * 1e12, max(gates) * 1e12)
+
+
 def lead_cells() -> list[str]:
     """Nodes whose precharge inputs are not their evaluation inputs (odd/even)."""
     from ..cells import CELLS
@@ -137,7 +169,7 @@ def lead_cells() -> list[str]:
                   if c.function in ("gg", "gp") and c.variant in ("odd", "even"))
 
 
-def report(results: list[ContentionResult]) -> str:
+def report(results: list[ContentionResult], tree: list[TreeLead]) -> str:
     leads = [l for l, _ in results[0].per_lead]
     lines = ["# Contention at the precharge transition (odd/even nodes)", "",
              "Precharge inputs (depth m-2) fall `lead` ps before the evaluation inputs (depth "
@@ -154,6 +186,14 @@ def report(results: list[ContentionResult]) -> str:
         vals = " | ".join("—" if p is None else f"{p * 1e6:.2f}" for _, p in r.per_lead)
         lines.append(f"| {r.cell} | {r.corner} | {r.keeper_peak * 1e6:.1f} | {vals} | "
                      f"{'pass' if r.passed else 'exceeds keeper'} |")
+    lines += ["", "Sweep range: the lead between the two input sets, measured in the 64-bit "
+              "odd/even critical-path chain (schematic, widths of `sizing.json`) as the largest "
+              "fall(depth m-1) - fall(depth m-2) for m >= 3, against one dot level's evaluation "
+              f"delay; the sweep reaches {max(LEADS_PS)} ps.", "",
+              "| corner | tree lead (ps) | one gate delay (ps) | sweep must reach (ps) |",
+              "|---|---|---|---|"]
+    lines += [f"| {t.corner} | {t.lead_ps:.1f} | {t.gate_ps:.1f} | {t.needed_ps:.1f} |"
+              for t in tree]
     return "\n".join(lines) + "\n"
 
 
@@ -166,14 +206,20 @@ def main(argv: list[str]) -> int:
     folder = kit.BUILD / "sim" / "contention"
     with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count() or 2))) as pool:
         results = list(pool.map(_measure_job, [(c, k, folder) for c, k in jobs]))
+        tree = list(pool.map(tree_lead, kit.CORNERS))
+    short = [t.corner for t in tree if t.needed_ps > max(LEADS_PS)]
+    if short:
+        print(f"FAIL contention sweep stops at {max(LEADS_PS)} ps, short of the tree lead or "
+              f"gate delay at {', '.join(short)}", file=sys.stderr)
     if not argv[1:]:
-        (kit.REPO / "reports" / "contention.md").write_text(report(results))
+        (kit.REPO / "reports" / "contention.md").write_text(report(results, tree))
     bad = [f"{r.cell}/{r.corner}" for r in results if lookup(r.cell).variant == "even"
            and not r.passed]
     for b in bad:
         print("FAIL contention", b, file=sys.stderr)
-    print(f"{len(results)} contention runs, {len(bad)} even-node failures")
-    return 1 if bad else 0
+    print(f"{len(results)} contention runs, {len(bad)} even-node failures; tree lead "
+          + ", ".join(f"{t.corner} {t.lead_ps:.0f} ps (gate {t.gate_ps:.0f} ps)" for t in tree))
+    return 1 if bad or short else 0
 
 
 def _measure_job(args):
