@@ -14,5 +14,5 @@ verify-selftest: setup
 # Planted faults on copies of the final cell and LEF, each caught by its named
 # check, with undamaged controls; writes reports/damage.md (issue 6, part 4).
 .PHONY: damage
-damage: cells
+damage: cells extract
 	$(PY) -m wuprefix.verify.damage

@@ -2,7 +2,8 @@
 must be caught by the check named beside it; writes ``reports/damage.md``.
 
 Every damage is made at run time on a copy (``build/damage/``), never on the
-views themselves.  A damage that its check passes is a failure of the suite.
+views themselves.  The arc re-simulation runs on the extracted netlist
+(``make extract``).  A damage that its check passes is a failure of the suite.
 """
 from __future__ import annotations
 
@@ -125,6 +126,27 @@ def undamaged_lef(folder: Path) -> Path:
     return path
 
 
+LIB_CELL = "wp_d3l_gg_1"
+
+
+def _lib_committed() -> Path:
+    from ..spice import arccheck, characterise
+    return characterise.liberty_path(VIEWS, arccheck.choice(LIB_CELL)["corner"])
+
+
+def liberty_halved(folder: Path) -> Path:
+    """The delay table of the arc the re-simulation picks for wp_d3l_gg_1 halved."""
+    from ..spice import arccheck
+    out = folder / "damaged.lib"
+    arccheck.halve(_lib_committed(), LIB_CELL, out)
+    return out
+
+
+def undamaged_lib(folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(shutil.copy(_lib_committed(), folder / "committed.lib"))
+
+
 def lef_pin_moved(folder: Path) -> Path:
     """One rectangle of pin A in the committed LEF moved up, clear of A's metal."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -161,6 +183,12 @@ def _lefcheck(path: Path) -> tuple[bool, str]:
     return bool(bad), bad[0] if bad else "LEF check clean"
 
 
+def _arc(path: Path) -> tuple[bool, str]:
+    from ..spice import arccheck
+    bad = arccheck.recheck(path, LIB_CELL, path.parent / "sim")
+    return bool(bad), bad[0] if bad else f"{LIB_CELL}: table within 10 % of re-simulation"
+
+
 DAMAGES: list[tuple[str, Callable[[Path], Path], str, Callable[[Path], tuple[bool, str]]]] = [
     ("Metal1 spacing cut below M1.b", spacing_cut, "kit DRC", _drc),
     ("only contact of the output drain removed", contact_removed, "kit LVS", _lvs),
@@ -168,6 +196,7 @@ DAMAGES: list[tuple[str, Callable[[Path], Path], str, Callable[[Path], tuple[boo
     ("inner node X cut (Metal1 on one contact)", inner_node_cut, "kit LVS", _lvs),
     ("pin pad of A removed", pad_removed, "pin access", _access),
     ("LEF pin rectangle of A moved off its metal", lef_pin_moved, "LEF-vs-GDS", _lefcheck),
+    (f"Liberty delay table of {LIB_CELL} halved", liberty_halved, "arc re-simulation", _arc),
 ]
 
 
@@ -176,7 +205,8 @@ CONTROL = "none (control)"
 CONTROLS = [(CONTROL, undamaged, "kit DRC", _drc),
             (CONTROL, undamaged, "kit LVS", _lvs),
             (CONTROL, undamaged, "pin access", _access),
-            (CONTROL, undamaged_lef, "LEF-vs-GDS", _lefcheck)]
+            (CONTROL, undamaged_lef, "LEF-vs-GDS", _lefcheck),
+            (CONTROL, undamaged_lib, "arc re-simulation", _arc)]
 ALL = DAMAGES + CONTROLS
 
 
@@ -207,8 +237,10 @@ def _verdict(o: Outcome) -> str:
 def report(outcomes: list[Outcome], seconds: float) -> str:
     lines = ["# Damage suite", "",
              f"Written by `make damage` (`wuprefix.verify.damage`). Each damage is planted on a "
-             f"copy of `{CELL}` (its layout recompiled from its stick, or its committed LEF) and "
-             "must be caught by the check named; a damage that passes is a failure.", "",
+             f"copy of `{CELL}` (its layout recompiled from its stick, or its committed LEF) or "
+             f"of the committed Liberty (`{LIB_CELL}`), and must be caught by the check named; "
+             "a damage that passes is a failure. Each control runs the same check on the "
+             "undamaged copy, which must pass.", "",
              "| damage | check | caught | what the check said | time (s) |",
              "|---|---|---|---|---|"]
     for o in outcomes:

@@ -33,6 +33,9 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
 | LEF views (SITE DoubleSite, one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
 | Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
+| Liberty (NLDM 4×4, both corners) by ngspice on the extracted netlists; dynamic arcs and protocol in the file header (3.5 min) | `src/wuprefix/spice/characterise.py`, `src/wuprefix/spice/libwrite.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C}.lib` |
+| arc re-simulation (one arc per cell vs its table) | `src/wuprefix/spice/arccheck.py` | `test` | — |
+| project cells against kit cells (area, delay, leakage) | `src/wuprefix/spice/compare.py` | `views-report` | `reports/views.md` |
 | sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
 | even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies, each caught by its check, with controls | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
