@@ -37,3 +37,13 @@ def test_extraction_carries_parasitics(extracted, tmp_path):
     rec = next(r for r in extracted["sims"] if r["cell"] == name and r["corner"] == "typ")
     schematic = simulate(name, "typ", tmp_path, netlist=netlist_text(name))
     assert rec["eval_delay"] > 1.05 * schematic.eval_delay
+
+
+def test_canonical_parasitics_do_not_depend_on_magics_order():
+    from wuprefix.verify.extract import canonical
+    head = "* x\n.subckt c A Y VDD\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+    one = head + "R0 A A.t0 15.4\nC0 A VDD 0.86f\nC1 Y A 0.04f\n.ends\n"
+    two = head + "R0 A.t0 A 15.4\nC0 A Y 0.04f\nC1 VDD A 0.86f\n.ends\n"
+    assert canonical(one) == canonical(two)
+    assert "C0 A VDD 0.86f" in canonical(one) and "C1 A Y 0.04f" in canonical(one)
+    assert canonical(one).count("\n") == one.count("\n")

@@ -56,7 +56,27 @@ def extract(cell: str) -> Path:
     (folder / "magic.log").write_text(proc.stdout + proc.stderr)
     if not out.exists() or f".subckt {cell}" not in out.read_text():
         raise ExtractError(f"Magic did not extract {cell}; see {folder / 'magic.log'}")
+    out.write_text(canonical(out.read_text()))
     return out
+
+
+def canonical(text: str) -> str:
+    """Parasitics in a fixed order, renumbered.
+
+    Magic writes the same R and C elements in a different order from run to
+    run; ngspice then orders its matrix differently and the last digit of a
+    delay moves, which would make the Liberty regenerated from a clean clone
+    differ from the committed one.  Sorting fixes the order, not the values.
+    """
+    lines = text.splitlines()
+    body = [i for i, l in enumerate(lines) if l[:1] in ("R", "C")]
+    for kind in ("R", "C"):
+        idx = [i for i in body if lines[i][0] == kind]
+        # Two-terminal elements: the terminals in a fixed order too.
+        rest = sorted(" ".join(sorted(w[1:3]) + w[3:]) for w in (lines[i].split() for i in idx))
+        for n, (i, r) in enumerate(zip(idx, rest)):
+            lines[i] = f"{kind}{n} {r}"
+    return "\n".join(lines) + "\n"
 
 
 def _job(args):

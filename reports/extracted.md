@@ -51,4 +51,4 @@ Each cell's layout extracted by Magic (kit magicrc, `ext2spice` with R and C), s
 | wp_st_xor2_1 | slow | pass | 121.7 / 166.8 | 123.3 / 165.2 |
 | wp_st_xor2_1 | typ | pass | 79.1 / 108.0 | 80.3 / 107.0 |
 
-Run time: 12 s.
+Run time: 10 s.
