@@ -59,3 +59,9 @@ def test_escape_rises_free_gates_and_appends_columns(tmp_path):
 def test_no_room_for_a_pad_names_the_pin():
     with pytest.raises(pads.PadError, match="pin pad of A"):
         pads.place({"A": 1}, 3, lambda k: 0.5 + 0.34 * k, TABLE, C1, lambda net, box: True)
+
+
+def test_track_grid_is_read_from_the_flow_and_kit():
+    g = pads.track_grid()
+    assert (g.x_step, g.y_step) == (0.06, 0.12)        # gcd(0.48, 0.42), gcd(7.56, 0.48)
+    assert (g.x_span, g.y_span) == (0.36, 0.84)

@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
+from functools import lru_cache
 
 from ..rules import RuleTable
 from . import template as T
@@ -32,13 +33,24 @@ from .stick import EMPTY, POLY_ONLY, Stick
 class PadError(ValueError):
     """No room for a pad: the compiler tries its other pad order before failing."""
 
-# Placement facts of the flow (ORFS make_tracks.tcl, kit CoreSite): x phase
-# step = gcd(site, M2 pitch), y phase step = gcd(cell height, M1 pitch).
-M2_PITCH, M1_PITCH = 0.42, 0.48
-X_STEP = 0.06
-Y_STEP = 0.12
-X_SPAN = M2_PITCH - X_STEP               # via-centre range covering every x phase
-Y_SPAN = M1_PITCH + (M1_PITCH - Y_STEP)  # two tracks in every y phase
+@dataclass(frozen=True)
+class TrackGrid:
+    """Via-centre spans a pad needs, from the flow's tracks and the kit's site
+    (the same readers the access check uses).  Phase steps: x = gcd(site, M2
+    pitch), y = gcd(cell height, M1 pitch)."""
+    x_step: float
+    y_step: float
+    x_span: float      # covers every x phase once
+    y_span: float      # two M1 tracks in every y phase
+
+
+@lru_cache(maxsize=None)
+def track_grid() -> TrackGrid:
+    from ..verify import site_size, tracks     # the flow's files, read once
+    nm = lambda v: round(v * 1000)              # noqa: E731
+    m2, m1, site = nm(tracks("Metal2")["x_pitch"]), nm(tracks("Metal1")["y_pitch"]), nm(site_size()[0])
+    xs, ys = math.gcd(site, m2), math.gcd(nm(T.CELL_H), m1)
+    return TrackGrid(xs / 1000, ys / 1000, (m2 - xs) / 1000, (2 * m1 - ys) / 1000)
 
 
 @dataclass(frozen=True)
@@ -62,10 +74,11 @@ def pad_rows(rules: RuleTable, c1_lower: float) -> dict[str, tuple[float, float]
     """
     h = rules["V1_a"] / 2 + rules["V1_c1"]
     c1_top = T.CELL_H - c1_lower + rules["M1_a"] / 2 + rules["M1_c1"]
-    s_low = _snap(c1_top - Y_SPAN - h, Y_STEP, up=True)
-    low = (round(s_low - h, 6), round(s_low + Y_SPAN + h, 6))
-    s_high = _snap(low[1] + rules["M1_b"] + h, Y_STEP, up=True)
-    high = (round(s_high - h, 6), round(s_high + Y_SPAN + h, 6))
+    g = track_grid()
+    s_low = _snap(c1_top - g.y_span - h, g.y_step, up=True)
+    low = (round(s_low - h, 6), round(s_low + g.y_span + h, 6))
+    s_high = _snap(low[1] + rules["M1_b"] + h, g.y_step, up=True)
+    high = (round(s_high - h, 6), round(s_high + g.y_span + h, 6))
     if high[1] > T.CELL_H - T.RAIL_HALF - rules["M1_b"] + 1e-9:
         raise ValueError("pad rows do not fit under the top VSS rail")
     return {"low": low, "high": high}
@@ -74,9 +87,10 @@ def pad_rows(rules: RuleTable, c1_lower: float) -> dict[str, tuple[float, float]
 def pad_box(x_centre: float, row: str, rules: RuleTable,
             c1_lower: float) -> tuple[float, float, float, float]:
     hx = rules["V1_a"] / 2 + rules["V1_c"]
-    a = _snap(x_centre - X_SPAN / 2, X_STEP, up=False)
+    g = track_grid()
+    a = _snap(x_centre - g.x_span / 2, g.x_step, up=False)
     y0, y1 = pad_rows(rules, c1_lower)[row]
-    return (round(a - hx, 6), y0, round(a + X_SPAN + hx, 6), y1)
+    return (round(a - hx, 6), y0, round(a + g.x_span + hx, 6), y1)
 
 
 # ---------------------------------------------------------- stick rewriting
