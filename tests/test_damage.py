@@ -4,12 +4,16 @@ import pytest
 
 from wuprefix.layout.__main__ import build_cell
 from wuprefix.rules import RuleTable, build
-from wuprefix.verify import damage
+from wuprefix.verify import damage, extract
 
 
 @pytest.fixture(scope="module")
 def outcomes():
-    build_cell(damage.STICK, RuleTable(build()))      # the LEF check compares with the built GDS
+    rules = RuleTable(build())
+    build_cell(damage.STICK, rules)                   # the LEF check compares with the built GDS
+    # The arc re-simulation of the Liberty damage runs on the extracted netlist.
+    build_cell(damage.STICK.with_name(f"{damage.LIB_CELL}.stick"), rules)
+    extract.extract(damage.LIB_CELL)
     return damage.run(2)
 
 
