@@ -22,10 +22,7 @@ import itertools
 from dataclasses import dataclass, field
 from typing import Callable, Union
 
-
-class UnknownCellError(KeyError):
-    def __str__(self) -> str:  # KeyError quotes its message; this one reads as prose
-        return self.args[0]
+from .errors import UnknownCellError  # noqa: F401  (raised here; re-exported for callers)
 
 
 # ---------------------------------------------------------------- networks

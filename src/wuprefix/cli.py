@@ -1,13 +1,14 @@
-"""Entry-point wrapper: expected errors print one clear line and exit 2."""
+"""Entry-point wrapper: expected errors print one clear line and exit 2.
+
+It imports only ``errors``: the modules whose ``main`` it wraps import it,
+never the reverse.
+"""
 from __future__ import annotations
 
 import sys
 from typing import Callable
 
-from .cells import UnknownCellError
-from .kit import KitError
-from .netlists.sizes import WidthUnitsError
-from .rules import RuleError
+from .errors import KitError, RuleError, UnknownCellError, WidthUnitsError
 
 EXPECTED = (KitError, UnknownCellError, WidthUnitsError, RuleError, FileNotFoundError)
 

@@ -10,13 +10,11 @@ import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import KitError  # noqa: F401  (raised here; re-exported for callers)
+
 PDK_NAME = "ihp-sg13g2"
 REPO = Path(__file__).resolve().parents[2]
 BUILD = Path(os.environ.get("WUPREFIX_BUILD", REPO / "build"))
-
-
-class KitError(RuntimeError):
-    """The kit, or a file the project needs from it, is not where it should be."""
 
 
 @dataclass(frozen=True)

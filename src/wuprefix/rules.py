@@ -19,6 +19,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import kit
+from .errors import RuleError  # noqa: F401  (raised here; re-exported for callers)
 
 # Rule families a standard cell touches (FEOL, Metal1, Via1, Metal2 = Mn,
 # latch-up tap distances).
@@ -34,11 +35,6 @@ _KINDS = (("area", "area"), ("extension", "extension"), ("enclosure", "enclosure
 _VAR = re.compile(r"(\w+)\s*=\s*drc_rules\[['\"](\w+)['\"]\]\.to_f")
 _OUTPUT = re.compile(r"\.output\(\s*(['\"])(.+?)\1\s*,\s*\"((?:[^\"\\]|\\.)*)\"", re.S)
 _INLINE_VALUE = re.compile(r"=\s*(-?[0-9.]+)\s*$")
-
-
-class RuleError(KeyError):
-    def __str__(self) -> str:
-        return self.args[0]
 
 
 @dataclass

@@ -15,6 +15,8 @@ from decimal import Decimal
 import hdl21 as h
 from hdl21.prefix import µ, n
 
+from ..errors import WidthUnitsError  # noqa: F401  (raised here; re-exported for callers)
+
 L = 130 * n
 INV_RATIO = 4          # output inverter PMOS/NMOS of every dynamic cell
 
@@ -29,10 +31,6 @@ def fingers(kind: str, w_um: float) -> tuple[int, float]:
     """(count, width of each) for a device of ``w_um`` µm, widths on the 0.005 grid."""
     k = -(-round(w_um / GRID) // round(FINGER_MAX[kind] / GRID))
     return k, round(w_um / k / GRID) * GRID
-
-
-class WidthUnitsError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
