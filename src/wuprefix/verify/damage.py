@@ -1,6 +1,13 @@
 """``make damage``: planted faults on copies of the final views, each of which
 must be caught by the check named beside it; writes ``reports/damage.md``.
 
+The damages are spread over cells of all three styles, each on a cell where
+it means something: the input swap on a cell whose function is asymmetric in
+the two inputs, the inner-node cut on a node between series transistors.
+Both are asserted from the cell's own logic and netlist before planting.
+Every (cell, check) pair that carries a damage also runs on the undamaged
+copy as its control, which must pass.
+
 Every damage is made at run time on a copy (``build/damage/``), never on the
 views themselves.  The arc re-simulation runs on the extracted netlist
 (``make extract``).  A damage that its check passes is a failure of the suite.
@@ -9,7 +16,6 @@ from __future__ import annotations
 
 import re
 import shutil
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -19,6 +25,7 @@ from typing import Callable
 import klayout.db as kdb
 
 from .. import kit
+from ..cells import cell as lookup
 from ..layout import template as T
 from ..layout.compile import _y, compile_stick
 from ..layout.layers import gds
@@ -29,23 +36,26 @@ from .drc import run_drc
 from .lvs import run_lvs
 
 OUT = kit.BUILD / "damage"
-CELL = "wp_d3l_g_1"          # asymmetric: A drives the pull-up and the top NMOS, B the foot
-STICK = kit.REPO / "sticks" / f"{CELL}.stick"
+STICKS = kit.REPO / "sticks"
 VIEWS = kit.REPO / "views"
+
+
+class DamageError(ValueError):
+    """A damage planted where it cannot show what it is meant to show."""
 
 
 @dataclass
 class Outcome:
     damage: str
+    cell: str
     check: str
     caught: bool
     detail: str
     seconds: float
 
 
-def _layout():
-    layout, top, b = compile_stick(STICK, RuleTable(build()))
-    return layout, top, b
+def _layout(cell: str):
+    return compile_stick(STICKS / f"{cell}.stick", RuleTable(build()))
 
 
 def _replace(top: kdb.Cell, layer: int, keep: kdb.Region) -> None:
@@ -59,164 +69,216 @@ def _spot(b, node, half_w: float) -> kdb.Box:
     return T._box(x - half_w, y - half_w, x + half_w, y + half_w)
 
 
-def _save(layout, folder: Path) -> Path:
+def _save(layout, cell: str, folder: Path) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{CELL}.gds"
+    path = folder / f"{cell}.gds"
     layout.write(str(path))
     return path
 
 
+# ---------------------------------------------------- where a damage belongs
+def swap_changes_function(cell: str, a: str, b: str) -> bool:
+    """True if exchanging inputs a and b changes an output for some legal vector."""
+    c = lookup(cell)
+    return any(c.logic(v) != c.logic({**v, a: v[b], b: v[a]}) for v in c.vectors())
+
+
+def series_node(b, net: str) -> bool:
+    """True if ``net`` is an inner node of a series stack: no port, no gate,
+    only source/drain terminals of at least two transistors of one polarity."""
+    devs = [p.dev for p in b.placed if not p.pseudo]
+    if net in b.cell.ports or any(d.g == net for d in devs):
+        return False
+    on = [d for d in devs if net in (d.d, d.s)]
+    return len(on) >= 2 and len({d.model for d in on}) == 1
+
+
 # ------------------------------------------------------------------ damages
-def spacing_cut(folder: Path) -> Path:
+def spacing_cut(cell: str, folder: Path) -> Path:
     """A Metal1 block 0.03 µm closer to the top VSS rail than M1.b allows."""
-    layout, top, b = _layout()
+    layout, top, b = _layout(cell)
     gap = b.geo.rules["M1_b"] - 0.03
     y1 = T.CELL_H - T.RAIL_HALF - gap
     top.shapes(layout.layer(*gds("Metal1"))).insert(T._box(0.5, y1 - 0.4, 0.9, y1))
-    return _save(layout, folder)
+    return _save(layout, cell, folder)
 
 
-def contact_removed(folder: Path) -> Path:
-    """The only contact of the output G's NMOS drain removed."""
-    layout, top, b = _layout()
+def contact_removed(cell: str, folder: Path) -> Path:
+    """The only contact of the output's NMOS drain removed."""
+    layout, top, b = _layout(cell)
+    out = lookup(cell).outputs[0]
     cont = layout.layer(*gds("Cont"))
-    spot = kdb.Region(_spot(b, next(iter(b.terminals["G"][0])), 0.01))
+    spot = kdb.Region(_spot(b, next(iter(b.terminals[out][0])), 0.01))
     _replace(top, cont, kdb.Region(top.shapes(cont)) - kdb.Region(top.shapes(cont)).interacting(spot))
-    return _save(layout, folder)
+    return _save(layout, cell, folder)
 
 
-def inputs_swapped(folder: Path) -> Path:
-    """The labels of inputs A and B exchanged."""
-    layout, top, _ = _layout()
+def _cut_metal1(layout, top: kdb.Cell, box: kdb.Box) -> None:
+    m1 = layout.layer(*gds("Metal1"))
+    _replace(top, m1, kdb.Region(top.shapes(m1)) - kdb.Region(box))
+
+
+def inputs_swapped(cell: str, folder: Path, a: str, b: str) -> Path:
+    """The labels of inputs a and b exchanged, where that changes the function."""
+    if not swap_changes_function(cell, a, b):
+        raise DamageError(f"{cell}: swapping {a} and {b} leaves its function unchanged")
+    layout, top, _ = _layout(cell)
     for s in list(top.shapes(layout.layer(*gds("Metal1.text"))).each()):
-        if s.text.string in ("A", "B"):
-            s.text = kdb.Text("B" if s.text.string == "A" else "A", s.text.trans)
-    return _save(layout, folder)
+        if s.text.string in (a, b):
+            s.text = kdb.Text(b if s.text.string == a else a, s.text.trans)
+    return _save(layout, cell, folder)
 
 
-def inner_node_cut(folder: Path) -> Path:
-    """The Metal1 on one contact of the dynamic node X cut away."""
-    layout, top, b = _layout()
-    m1 = layout.layer(*gds("Metal1"))
-    node = sorted(next(t for t in b.terminals["X"]))[0]
-    cut = kdb.Region(_spot(b, node, b.geo.col / 2))
-    _replace(top, m1, kdb.Region(top.shapes(m1)) - cut)
-    return _save(layout, folder)
+def inner_node_cut(cell: str, folder: Path, net: str) -> Path:
+    """The Metal1 on one contact of a series-stack node cut away."""
+    layout, top, b = _layout(cell)
+    if not series_node(b, net):
+        raise DamageError(f"{cell}: {net} is not an inner node of a series stack")
+    terms = b.terminals.get(net, [])
+    if len(terms) < 2:
+        raise DamageError(f"{cell}: {net} has {len(terms)} contacted diffusion(s); "
+                          "cutting one leaves nothing to disconnect")
+    _cut_metal1(layout, top, _spot(b, sorted(terms[0])[0], b.geo.col / 2))
+    return _save(layout, cell, folder)
 
 
-def pad_removed(folder: Path) -> Path:
-    """Input A's pin pad removed: A keeps only single Metal1 lines."""
-    layout, top, b = _layout()
-    m1 = layout.layer(*gds("Metal1"))
-    pad = next(p for p in b.pin_pads if p.net == "A")
-    _replace(top, m1, kdb.Region(top.shapes(m1)) - kdb.Region(T._box(*pad.box)))
-    return _save(layout, folder)
+def pad_removed(cell: str, folder: Path, pin: str) -> Path:
+    """A pin's pad removed: the pin keeps only single Metal1 lines."""
+    layout, top, b = _layout(cell)
+    pad = next(p for p in b.pin_pads if p.net == pin)
+    _cut_metal1(layout, top, T._box(*pad.box))
+    return _save(layout, cell, folder)
 
 
-def undamaged(folder: Path) -> Path:
-    """The cell as built: every check must pass it, or a catch proves nothing."""
-    layout, _, _ = _layout()
-    return _save(layout, folder)
-
-
-def undamaged_lef(folder: Path) -> Path:
+def lef_pin_moved(cell: str, folder: Path, pin: str) -> Path:
+    """One rectangle of the pin in the committed LEF moved a cell height up."""
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{CELL}.lef"
-    shutil.copy(VIEWS / CELL / f"{CELL}.lef", path)
-    return path
-
-
-LIB_CELL = "wp_d3l_gg_1"
-
-
-def _lib_committed() -> Path:
-    from ..spice import arccheck, characterise
-    return characterise.liberty_path(VIEWS, arccheck.choice(LIB_CELL)["corner"])
-
-
-def liberty_halved(folder: Path) -> Path:
-    """The delay table of the arc the re-simulation picks for wp_d3l_gg_1 halved."""
-    from ..spice import arccheck
-    out = folder / "damaged.lib"
-    arccheck.halve(_lib_committed(), LIB_CELL, out)
-    return out
-
-
-def undamaged_lib(folder: Path) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    return Path(shutil.copy(_lib_committed(), folder / "committed.lib"))
-
-
-def lef_pin_moved(folder: Path) -> Path:
-    """One rectangle of pin A in the committed LEF moved up, clear of A's metal."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{CELL}.lef"
-    text = (VIEWS / CELL / f"{CELL}.lef").read_text()
-    block = re.search(r"  PIN A\n.*?  END A\n", text, re.S)[0]
+    path = folder / f"{cell}.lef"
+    text = (VIEWS / cell / f"{cell}.lef").read_text()
+    block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", text, re.S)[0]
     rect = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", block)
     x0, y0, x1, y1 = map(float, rect.groups())
-    dy = T.CELL_H             # a whole cell height: no metal of A can be there
+    dy = T.CELL_H             # a whole cell height: no metal of the pin can be there
     moved = f"RECT {x0:g} {y0 + dy:g} {x1:g} {y1 + dy:g} ;"
     path.write_text(text.replace(block, block.replace(rect[0], moved, 1)))
     return path
 
 
+def _lib_committed(cell: str) -> Path:
+    from ..spice import arccheck, characterise
+    return characterise.liberty_path(VIEWS, arccheck.choice(cell)["corner"])
+
+
+def liberty_halved(cell: str, folder: Path) -> Path:
+    """The delay table of the arc the re-simulation picks for the cell halved."""
+    from ..spice import arccheck
+    out = folder / "damaged.lib"
+    arccheck.halve(_lib_committed(cell), cell, out)
+    return out
+
+
+# ----------------------------------------------------------------- controls
+def undamaged(cell: str, folder: Path) -> Path:
+    """The cell as built: every check must pass it, or a catch proves nothing."""
+    layout, _, _ = _layout(cell)
+    return _save(layout, cell, folder)
+
+
+def undamaged_lef(cell: str, folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(shutil.copy(VIEWS / cell / f"{cell}.lef", folder / f"{cell}.lef"))
+
+
+def undamaged_lib(cell: str, folder: Path) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(shutil.copy(_lib_committed(cell), folder / "committed.lib"))
+
+
 # ------------------------------------------------------------------- checks
-def _drc(path: Path) -> tuple[bool, str]:
-    r = run_drc(path, CELL, path.parent / "drc")
+def _drc(path: Path, cell: str) -> tuple[bool, str]:
+    r = run_drc(path, cell, path.parent / "drc")
     return r.errors > 0, f"{r.errors} DRC errors {r.by_rule}"
 
 
-def _lvs(path: Path) -> tuple[bool, str]:
-    r = run_lvs(path, write(CELL, path.parent)["lvs"], CELL, path.parent / "lvs")
-    return not r.match, "LVS match" if r.match else "LVS mismatch"
+def _lvs(path: Path, cell: str) -> tuple[bool, str]:
+    r = run_lvs(path, write(cell, path.parent)["lvs"], cell, path.parent / "lvs")
+    return not r.match, "LVS match" if r.match else "LVS mismatch: " + "; ".join(
+        line.strip() for line in r.detail.splitlines())
 
 
-def _access(path: Path) -> tuple[bool, str]:
-    got = access.pin_access(path, CELL)
+def _access(path: Path, cell: str) -> tuple[bool, str]:
+    got = access.pin_access(path, cell)
     bad = sorted(p.name for p in got.values() if not p.ok)
     return bool(bad), f"pins short of access points: {', '.join(bad) or 'none'}"
 
 
-def _lefcheck(path: Path) -> tuple[bool, str]:
-    bad = lefcheck.check(path, kit.BUILD / "cells" / f"{CELL}.gds", CELL)
+def _lefcheck(path: Path, cell: str) -> tuple[bool, str]:
+    bad = lefcheck.check(path, kit.BUILD / "cells" / f"{cell}.gds", cell)
     return bool(bad), bad[0] if bad else "LEF check clean"
 
 
-def _arc(path: Path) -> tuple[bool, str]:
+def _arc(path: Path, cell: str) -> tuple[bool, str]:
     from ..spice import arccheck
-    bad = arccheck.recheck(path, LIB_CELL, path.parent / "sim")
-    return bool(bad), bad[0] if bad else f"{LIB_CELL}: table within 10 % of re-simulation"
+    bad = arccheck.recheck(path, cell, path.parent / "sim")
+    return bool(bad), bad[0] if bad else f"{cell}: table within 10 % of re-simulation"
 
 
-DAMAGES: list[tuple[str, Callable[[Path], Path], str, Callable[[Path], tuple[bool, str]]]] = [
-    ("Metal1 spacing cut below M1.b", spacing_cut, "kit DRC", _drc),
-    ("only contact of the output drain removed", contact_removed, "kit LVS", _lvs),
-    ("inputs A and B swapped", inputs_swapped, "kit LVS", _lvs),
-    ("inner node X cut (Metal1 on one contact)", inner_node_cut, "kit LVS", _lvs),
-    ("pin pad of A removed", pad_removed, "pin access", _access),
-    ("LEF pin rectangle of A moved off its metal", lef_pin_moved, "LEF-vs-GDS", _lefcheck),
-    (f"Liberty delay table of {LIB_CELL} halved", liberty_halved, "arc re-simulation", _arc),
-]
+@dataclass(frozen=True)
+class Check:
+    name: str
+    judge: Callable[[Path, str], tuple[bool, str]]
+    control: Callable[[str, Path], Path]      # the undamaged copy it must pass
+
+
+DRC = Check("kit DRC", _drc, undamaged)
+LVS = Check("kit LVS", _lvs, undamaged)
+ACCESS = Check("pin access", _access, undamaged)
+LEF = Check("LEF-vs-GDS", _lefcheck, undamaged_lef)
+ARC = Check("arc re-simulation", _arc, undamaged_lib)
+
+
+@dataclass(frozen=True)
+class Damage:
+    what: str
+    cell: str
+    plant: Callable[..., Path]          # plant(cell, folder, **args) -> the damaged copy
+    check: Check
+    args: tuple = ()                    # (name, value) pairs for plant
 
 
 CONTROL = "none (control)"
-# The controls: the same checks on the undamaged cell and LEF must pass.
-CONTROLS = [(CONTROL, undamaged, "kit DRC", _drc),
-            (CONTROL, undamaged, "kit LVS", _lvs),
-            (CONTROL, undamaged, "pin access", _access),
-            (CONTROL, undamaged_lef, "LEF-vs-GDS", _lefcheck),
-            (CONTROL, undamaged_lib, "arc re-simulation", _arc)]
+# Spread over the three styles: domino (dom), D3L (d3l), odd/even (oe).
+DAMAGES = [
+    Damage("Metal1 spacing cut below M1.b", "wp_d3l_p_1", spacing_cut, DRC),
+    Damage("only contact of the output drain removed", "wp_oe_gp_odd_1", contact_removed, LVS),
+    Damage("inputs GIK and GKJ swapped", "wp_d3l_gg_1", inputs_swapped, LVS,
+           (("a", "GIK"), ("b", "GKJ"))),
+    Damage("inputs GIK and GKJ swapped", "wp_oe_gg_odd_1", inputs_swapped, LVS,
+           (("a", "GIK"), ("b", "GKJ"))),
+    Damage("series-stack node X_n0 cut (Metal1 on one contact)", "wp_dom_gg_1",
+           inner_node_cut, LVS, (("net", "X_n0"),)),
+    Damage("series-stack node X_n0 cut (Metal1 on one contact)", "wp_oe_gg_even_1",
+           inner_node_cut, LVS, (("net", "X_n0"),)),
+    Damage("pin pad of GIX removed", "wp_oe_gg_even_1", pad_removed, ACCESS,
+           (("pin", "GIX"),)),
+    Damage("LEF pin rectangle of B moved off its metal", "wp_dom_g_1", lef_pin_moved, LEF,
+           (("pin", "B"),)),
+    Damage("Liberty delay table halved", "wp_oe_gg_odd_1", liberty_halved, ARC),
+]
+CONTROLS = [Damage(CONTROL, cell, check.control, check)
+            for cell, check in dict.fromkeys((d.cell, d.check) for d in DAMAGES)]
 ALL = DAMAGES + CONTROLS
+CELLS = sorted({d.cell for d in DAMAGES})
+LIB_CELLS = sorted({d.cell for d in DAMAGES if d.check is ARC})
 
 
 def run_one(index: int) -> Outcome:
-    name, make, check, judge = ALL[index]
-    folder = OUT / f"{index}_{make.__name__}_{judge.__name__.strip('_')}"
+    d = ALL[index]
+    folder = OUT / f"{index}_{d.cell}_{d.plant.__name__}_{d.check.judge.__name__.strip('_')}"
     shutil.rmtree(folder, ignore_errors=True)
     start = time.time()
-    caught, detail = judge(make(folder))
-    return Outcome(name, check, caught, detail, round(time.time() - start, 1))
+    caught, detail = d.check.judge(d.plant(d.cell, folder, **dict(d.args)), d.cell)
+    return Outcome(d.what, d.cell, d.check.name, caught, detail, round(time.time() - start, 1))
 
 
 def run(jobs: int = 2) -> list[Outcome]:
@@ -236,16 +298,21 @@ def _verdict(o: Outcome) -> str:
 
 def report(outcomes: list[Outcome], seconds: float) -> str:
     lines = ["# Damage suite", "",
-             f"Written by `make damage` (`wuprefix.verify.damage`). Each damage is planted on a "
-             f"copy of `{CELL}` (its layout recompiled from its stick, or its committed LEF) or "
-             f"of the committed Liberty (`{LIB_CELL}`), and must be caught by the check named; "
-             "a damage that passes is a failure. Each control runs the same check on the "
-             "undamaged copy, which must pass.", "",
-             "| damage | check | caught | what the check said | time (s) |",
-             "|---|---|---|---|---|"]
+             "Written by `make damage` (`wuprefix.verify.damage`). Each damage is planted on a "
+             "copy of one cell (its layout recompiled from its stick, its committed LEF, or the "
+             "committed Liberty) and must be caught by the check named; a damage that passes is "
+             "a failure. The damages are spread over the three styles (domino `wp_dom_*`, D3L "
+             "`wp_d3l_*`, odd/even `wp_oe_*`). The input swap is planted only where the code "
+             "finds that the swap changes the cell's function (GIK and GKJ of a "
+             "grouped-generate dot), the node cut only on a node that the cell's netlist shows "
+             "between series transistors (no port, no gate). Each control runs the same check "
+             "on the undamaged copy of the same cell, which must pass.", "",
+             "| damage | cell | check | caught | what the check said | time (s) |",
+             "|---|---|---|---|---|---|"]
     for o in outcomes:
         detail = o.detail.replace(str(kit.REPO) + "/", "").replace("|", "/")
-        lines.append(f"| {o.damage} | {o.check} | {_verdict(o)} | {detail[:160]} | {o.seconds} |")
+        lines.append(f"| {o.damage} | `{o.cell}` | {o.check} | {_verdict(o)} | "
+                     f"{detail[:200]} | {o.seconds} |")
     hits = [o for o in outcomes if o.damage != CONTROL]
     lines += ["", f"{sum(o.caught for o in hits)} of {len(hits)} damages caught; "
               f"{sum(not o.caught for o in outcomes if o.damage == CONTROL)} of "
@@ -259,7 +326,7 @@ def main(argv: list[str]) -> int:
     outcomes = run(int(os.environ.get("JOBS", os.cpu_count() or 2)))
     (kit.REPO / "reports" / "damage.md").write_text(report(outcomes, time.time() - start))
     for o in outcomes:
-        print(f"{_verdict(o)}: {o.damage} ({o.check}): {o.detail}")
+        print(f"{_verdict(o)}: {o.damage} on {o.cell} ({o.check}): {o.detail}")
     return 0 if all(ok(o) for o in outcomes) else 1
 
 

@@ -52,6 +52,21 @@ def _mismatches(xref: db.NetlistCrossReference) -> list[str]:
     return out
 
 
+def _relabelled(xref: db.NetlistCrossReference) -> list[str]:
+    """Labelled layout nets paired with a schematic net of another name: the
+    topology matches but a pin label sits on the wrong net (strict port mode
+    fails this in the log while the xref says Match)."""
+    out = []
+    for cp in xref.each_circuit_pair():
+        for np_ in xref.each_net_pair(cp):
+            a, b = np_.first(), np_.second()
+            if a and b and not a.expanded_name().startswith("$") \
+                    and a.expanded_name().upper() != b.expanded_name().upper():
+                out.append(f"layout net {a.expanded_name()} paired with schematic net "
+                           f"{b.expanded_name()}")
+    return out
+
+
 def judge(lvsdb: Path, log_text: str) -> tuple[bool, str]:
     if not lvsdb.exists():
         return False, f"no {lvsdb.name} written"
@@ -65,7 +80,8 @@ def judge(lvsdb: Path, log_text: str) -> tuple[bool, str]:
     if not bad and said_match:
         return True, "netlists match"
     if not bad:
-        return False, "lvsdb shows a match but the log lacks the match line"
+        return False, "\n".join(["lvsdb shows a match but the log lacks the match line",
+                                 *_relabelled(xref)])
     return False, "\n".join(bad)
 
 

@@ -1,20 +1,26 @@
 # Damage suite
 
-Written by `make damage` (`wuprefix.verify.damage`). Each damage is planted on a copy of `wp_d3l_g_1` (its layout recompiled from its stick, or its committed LEF) or of the committed Liberty (`wp_d3l_gg_1`), and must be caught by the check named; a damage that passes is a failure. Each control runs the same check on the undamaged copy, which must pass.
+Written by `make damage` (`wuprefix.verify.damage`). Each damage is planted on a copy of one cell (its layout recompiled from its stick, its committed LEF, or the committed Liberty) and must be caught by the check named; a damage that passes is a failure. The damages are spread over the three styles (domino `wp_dom_*`, D3L `wp_d3l_*`, odd/even `wp_oe_*`). The input swap is planted only where the code finds that the swap changes the cell's function (GIK and GKJ of a grouped-generate dot), the node cut only on a node that the cell's netlist shows between series transistors (no port, no gate). Each control runs the same check on the undamaged copy of the same cell, which must pass.
 
-| damage | check | caught | what the check said | time (s) |
-|---|---|---|---|---|
-| Metal1 spacing cut below M1.b | kit DRC | yes | 1 DRC errors {'M1.b': 1} | 15.7 |
-| only contact of the output drain removed | kit LVS | yes | LVS mismatch | 6.4 |
-| inputs A and B swapped | kit LVS | yes | LVS mismatch | 6.6 |
-| inner node X cut (Metal1 on one contact) | kit LVS | yes | LVS mismatch | 6.6 |
-| pin pad of A removed | pin access | yes | pins short of access points: A | 2.5 |
-| LEF pin rectangle of A moved off its metal | LEF-vs-GDS | yes | build/damage/5_lef_pin_moved_lefcheck/wp_d3l_g_1.lef: pin A: RECT 0.76 13.37 0.92 14.6 is not inside the Metal1 of net A in build/cells/wp_d3l_g_1.gds | 0.1 |
-| Liberty delay table of wp_d3l_gg_1 halved | arc re-simulation | yes | wp_d3l_gg_1 GKJ_G_rise cell_rise at slew 0.174 ns, load 0.039 pF (slow): table 0.2016 ns, simulated 0.4037 ns | 3.5 |
-| none (control) | kit DRC | clean | 0 DRC errors {} | 16.6 |
-| none (control) | kit LVS | clean | LVS match | 6.3 |
-| none (control) | pin access | clean | pins short of access points: none | 1.6 |
-| none (control) | LEF-vs-GDS | clean | LEF check clean | 0.1 |
-| none (control) | arc re-simulation | clean | wp_d3l_gg_1: table within 10 % of re-simulation | 0.7 |
+| damage | cell | check | caught | what the check said | time (s) |
+|---|---|---|---|---|---|
+| Metal1 spacing cut below M1.b | `wp_d3l_p_1` | kit DRC | yes | 1 DRC errors {'M1.b': 1} | 54.8 |
+| only contact of the output drain removed | `wp_oe_gp_odd_1` | kit LVS | yes | LVS mismatch: circuit wp_oe_gp_odd_1: NoMatch; device $6: Mismatch; device $5: Mismatch; net $6: Mismatch; net $2: Mismatch; net P: Mismatch | 21.3 |
+| inputs GIK and GKJ swapped | `wp_d3l_gg_1` | kit LVS | yes | LVS mismatch: lvsdb shows a match but the log lacks the match line; layout net GIK paired with schematic net GKJ; layout net GKJ paired with schematic net GIK | 17.1 |
+| inputs GIK and GKJ swapped | `wp_oe_gg_odd_1` | kit LVS | yes | LVS mismatch: lvsdb shows a match but the log lacks the match line; layout net GIK paired with schematic net GKJ; layout net GKJ paired with schematic net GIK | 15.1 |
+| series-stack node X_n0 cut (Metal1 on one contact) | `wp_dom_gg_1` | kit LVS | yes | LVS mismatch: circuit wp_dom_gg_1: NoMatch; device $3: Mismatch; device $4: Mismatch; net $6: Mismatch; net $3: Mismatch; net VSS: Mismatch | 22.4 |
+| series-stack node X_n0 cut (Metal1 on one contact) | `wp_oe_gg_even_1` | kit LVS | yes | LVS mismatch: circuit wp_oe_gg_even_1: NoMatch; device $3: Mismatch; device $4: Mismatch; net $5: Mismatch; net $3: Mismatch; net VSS: Mismatch | 20.1 |
+| pin pad of GIX removed | `wp_oe_gg_even_1` | pin access | yes | pins short of access points: GIX | 8.9 |
+| LEF pin rectangle of B moved off its metal | `wp_dom_g_1` | LEF-vs-GDS | yes | build/damage/7_wp_dom_g_1_lef_pin_moved_lefcheck/wp_dom_g_1.lef: pin B: RECT 1.58 12.89 1.74 13.15 is not inside the Metal1 of net B in build/cells/wp_dom_g_1.gds | 0.0 |
+| Liberty delay table halved | `wp_oe_gg_odd_1` | arc re-simulation | yes | wp_oe_gg_odd_1 PIK_G_rise cell_rise at slew 2.5074 ns, load 0.108 pF (slow): table 0.8539 ns, simulated 1.708 ns | 4.6 |
+| none (control) | `wp_d3l_p_1` | kit DRC | clean | 0 DRC errors {} | 45.3 |
+| none (control) | `wp_oe_gp_odd_1` | kit LVS | clean | LVS match | 12.9 |
+| none (control) | `wp_d3l_gg_1` | kit LVS | clean | LVS match | 10.5 |
+| none (control) | `wp_oe_gg_odd_1` | kit LVS | clean | LVS match | 11.6 |
+| none (control) | `wp_dom_gg_1` | kit LVS | clean | LVS match | 19.4 |
+| none (control) | `wp_oe_gg_even_1` | kit LVS | clean | LVS match | 20.5 |
+| none (control) | `wp_oe_gg_even_1` | pin access | clean | pins short of access points: none | 9.0 |
+| none (control) | `wp_dom_g_1` | LEF-vs-GDS | clean | LEF check clean | 0.0 |
+| none (control) | `wp_oe_gg_odd_1` | arc re-simulation | clean | wp_oe_gg_odd_1: table within 10 % of re-simulation | 0.7 |
 
-7 of 7 damages caught; 5 of 5 controls clean; whole run 17 s.
+9 of 9 damages caught; 9 of 9 controls clean; whole run 147 s.
