@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 JOBS    ?= $(shell nproc)
 export JOBS
 
-.PHONY: all setup rules netlists simcells test test-fast clean
+.PHONY: all setup rules netlists simcells test test-fast release clean
 all: setup rules netlists simcells adders logic-report cells layout-report pictures extract lef lib views-report
 
 setup: $(VENV)/.stamp
@@ -31,11 +31,27 @@ netlists: setup
 simcells: setup
 	$(PY) -m wuprefix.spice.simcells
 
+# Every test, every marker: what CI (.ci/run) runs.  Nothing is skipped;
+# what is not yet met is a row of UNMET.md (tests/test_skip_policy.py).
 test: setup
 	$(PY) -m pytest -q
 
+# Developer convenience only, NOT what CI runs: leaves out the tests marked
+# `tools` (kit DRC/LVS, ngspice, OpenSTA).  A pass here proves nothing for CI.
 test-fast: setup
+	@echo "test-fast: a developer subset (no 'tools' tests); CI runs 'make test'"
 	$(PY) -m pytest -q -m "not tools"
+
+# Refuses, naming the rows, while UNMET.md holds one; then packages the
+# committed tree and tags it.  (The release matrix of issue 15 goes first.)
+UNMET   ?= UNMET.md
+VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: setup
+	$(PY) -m wuprefix.unmet gate $(UNMET)
+	@git diff --quiet HEAD || { echo "error: uncommitted changes; release packages HEAD"; exit 1; }
+	mkdir -p build/release
+	git archive --format=tar.gz --prefix=wuprefix-$(VERSION)/ -o build/release/wuprefix-$(VERSION).tar.gz HEAD
+	git tag -a v$(VERSION) -m "wuprefix-dynamic-study $(VERSION)"
 
 clean:
 	rm -rf build/rules.json build/netlists build/sim

@@ -3,3 +3,34 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+
+# The project's skip policy (issue 14): the one list of what is not yet met is
+# UNMET.md; no test may be skipped or expected to fail, and CI deselects none.
+# tests/test_skip_policy.py checks the tree for the markers; this guard fails
+# the run if any test is skipped or xfailed at run time all the same (a
+# fixture or library calling pytest's skip), or if CI deselects a test.
+_NOT_RUN: list[str] = []
+
+
+def pytest_runtest_logreport(report):
+    if report.skipped or hasattr(report, "wasxfail"):
+        _NOT_RUN.append(f"{report.nodeid}: {'xfail' if hasattr(report, 'wasxfail') else 'skipped'}")
+
+
+def pytest_deselected(items):
+    import os
+    if os.environ.get("CI"):
+        _NOT_RUN.extend(f"{item.nodeid}: deselected in CI" for item in items)
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _NOT_RUN and exitstatus == 0:
+        session.exitstatus = 1
+
+
+def pytest_terminal_summary(terminalreporter):
+    if _NOT_RUN:
+        terminalreporter.section("not run (the skip policy: nothing is skipped; see UNMET.md)")
+        for line in _NOT_RUN:
+            terminalreporter.write_line(line)

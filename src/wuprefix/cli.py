@@ -8,9 +8,10 @@ from __future__ import annotations
 import sys
 from typing import Callable
 
-from .errors import KitError, RuleError, UnknownCellError, WidthUnitsError
+from .errors import KitError, RuleError, UnknownCellError, UnmetFormatError, WidthUnitsError
 
-EXPECTED = (KitError, UnknownCellError, WidthUnitsError, RuleError, FileNotFoundError)
+EXPECTED = (KitError, UnknownCellError, WidthUnitsError, RuleError, UnmetFormatError,
+            FileNotFoundError)
 
 
 def run(main: Callable[[list[str]], int]) -> None:

@@ -26,3 +26,7 @@ class RuleError(KeyError):
 
 class WidthUnitsError(ValueError):
     pass
+
+
+class UnmetFormatError(ValueError):
+    """UNMET.md cannot be read as its one table; names the file and line."""

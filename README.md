@@ -38,10 +38,15 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | project cells against kit cells (area, delay, leakage) | `src/wuprefix/spice/compare.py` | `views-report` | `reports/views.md` |
 | sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
 | even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
-| damage suite: planted faults on copies, each caught by its check, with controls | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
-| tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
+| damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
+| tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
+| the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
 Later stages (place and route) follow the issues and get their own folders.
+What the project has promised and not yet met — routed adders, sign-off, the
+fast corner, area against the kit, the comparison, wider adders, drives — is
+listed with required and measured figures in `UNMET.md`; nothing is skipped
+in `make test` in its place.
 The widths chosen by `make size` are in the committed `sizing.json`; every
 netlist, and so every layout, simulation and extraction, is drawn with them
 (`netlists.generate.chosen_sizes`).  The starting sizes in

@@ -1,0 +1,3 @@
+# test case: no table
+
+Everything is met.
