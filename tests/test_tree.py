@@ -160,12 +160,38 @@ def test_clock_tree_is_the_eq4_table_of_make_size(n):
     """tree/clock.py builds what reports/sizing.md tabulates (sizing.json)."""
     record = json.loads((Path(__file__).parents[1] / "sizing.json").read_text())["clock_tree"][str(n)]
     nl = Netlist(adder_verilog(kogge_stone(n, "dom")))
-    bank = lambda y: sorted((cell(i.cell).drive for i in nl.insts if i.pins.get("Y") == y),
+    # A bank's cells each drive their own net: y itself (one cell) or y_<k>.
+    bank = lambda y: sorted((cell(i.cell).drive for i in nl.insts
+                             if re.fullmatch(re.escape(y) + r"(_\d+)?", i.pins.get("Y", ""))),
                             reverse=True)
     assert bank("clk_s2") == record["stage2_drive"]
     for m, lv in record["levels"].items():
         assert bank(f"clkb_l{m}") == lv["stage3_drive"]
         assert bank(f"clk_l{m}") == lv["stage4_drive"]
+
+
+@pytest.mark.parametrize("n", [8, 16, 32, 64])
+def test_every_net_has_one_driver(n):
+    """No shorted outputs in the clock tree (a flow's resizer stops on them)."""
+    for style in STYLES:
+        drivers: dict[str, list[str]] = {}
+        for inst in Netlist(adder_verilog(kogge_stone(n, style))).insts:
+            for pin in cell(inst.cell).outputs:
+                drivers.setdefault(inst.pins[pin], []).append(inst.name)
+        shared = {net: d for net, d in drivers.items() if len(d) > 1}
+        assert not shared, (style, n, shared)
+
+
+def test_split_balances_load_per_unit_drive():
+    nets = clock.split([(f"c{k}", 1.0) for k in range(9)], [("y_0", 2), ("y_1", 1)])
+    held = {y: sum(1 for v in nets.values() if v == y) for y in ("y_0", "y_1")}
+    assert held == {"y_0": 6, "y_1": 3}
+    assert set(nets) == {f"c{k}" for k in range(9)}
+
+
+def test_split_needs_an_output():
+    with pytest.raises(clock.ClockError):
+        clock.split([("c", 1.0)], [])
 
 
 def test_eq4_with_six_equal_levels_is_the_papers_form():

@@ -11,7 +11,11 @@ C_L^m).  Eq. 4 asks for one stage effort f on every stage:
 which with six equal levels is the paper's form (its factor 6 is that
 branching).  C_g1 is the input of ``wp_dom_clkinv_1``; drives are in units
 of it, rounded to the nearest whole drive (at least 1) and built from
-parallel ``wp_dom_clkinv_8/4/2/1`` cells sharing input and output nets.
+``wp_dom_clkinv_8/4/2/1`` cells sharing one input net.  Each cell of a bank
+drives a net of its own (``<net>_<k>``), and the bank's load is split among
+those nets in proportion to drive: inverters with shorted outputs are not a
+netlist a place-and-route flow can take (OpenROAD's resizer stops on it and
+ORFS drops one of them).  The bank's total drive, so eq. 4, is unchanged.
 
 The pin capacitances are the ones ``make size`` measured with the chosen
 widths (``sizing.json``, ``clock_pin_fF``).
@@ -95,30 +99,62 @@ def sizing_caps(path: Path | None = None) -> dict[str, float]:
     return {cell: float(v) for cell, v in caps.items()}
 
 
+def split(loads: list[tuple[str, float]], outputs: list[tuple[str, int]]) -> dict[str, str]:
+    """Give each load ``(key, capacitance)`` one of the ``(net, drive)`` outputs.
+
+    Largest load first, each to the net whose load per unit drive would stay
+    lowest, so the nets' stage efforts stay as close as whole cells allow.
+    """
+    if not outputs:
+        raise ClockError("no output net to split the load over")
+    held = [0.0] * len(outputs)
+    out = {}
+    for key, c in sorted(loads, key=lambda kc: -kc[1]):
+        k = min(range(len(outputs)), key=lambda i: ((held[i] + c) / outputs[i][1], i))
+        held[k] += c
+        out[key] = outputs[k][0]
+    return out
+
+
 @dataclass(frozen=True)
 class ClockTree:
     inverters: tuple[Inverter, ...]
-    nets: dict[int, str]          # level -> the clock net its cells take
+    outputs: dict[int, tuple[tuple[str, int], ...]]   # level -> stage-4 (net, drive)
     sizing: Eq4
 
-    def net_for(self, level: int, index: int = 0) -> str:
-        try:
-            return self.nets[level]
-        except KeyError:
-            raise ClockError(f"level {level} has no clock net") from None
+    def assign(self, level: int, loads: list[tuple[str, float]]) -> dict[str, str]:
+        """Clock net of each clocked cell ``(name, CLK capacitance)`` of ``level``."""
+        if level not in self.outputs:
+            raise ClockError(f"level {level} has no clock net")
+        return split(loads, list(self.outputs[level]))
 
 
-def _bank(prefix: str, ds: list[int], a: str, y: str) -> list[Inverter]:
-    return [Inverter(f"{prefix}_{k}", d, a, y) for k, d in enumerate(ds)]
+def _bank(prefix: str, ds: list[int], y: str) -> list[tuple[str, int, str]]:
+    """(instance, drive, output net) of one bank; one cell keeps the plain net name."""
+    return [(f"{prefix}_{k}", d, y if len(ds) == 1 else f"{y}_{k}") for k, d in enumerate(ds)]
+
+
+def _wire(bank: list[tuple[str, int, str]], inputs: dict[str, str]) -> list[Inverter]:
+    return [Inverter(name, d, inputs[name], y) for name, d, y in bank]
+
+
+def _feed(driver: list[tuple[str, int, str]], loads: list[tuple[str, int, str]],
+          c1: float) -> dict[str, str]:
+    """Input net of each inverter in ``loads`` (its gate is drive x C_g1), from ``driver``."""
+    return split([(name, d * c1) for name, d, _ in loads], [(y, d) for _, d, y in driver])
 
 
 def clock_tree(loads: dict[int, dict[str, int]], caps: dict[str, float] | None = None) -> ClockTree:
     """The four-stage tree for ``loads`` (level -> {clocked cell: count})."""
-    s = eq4(loads, caps if caps is not None else sizing_caps())
-    invs = _bank("uclk_s1", [1], "CLK", "clk_s1") + _bank("uclk_s2", s.map2, "clk_s1", "clk_s2")
-    nets = {}
+    caps = caps if caps is not None else sizing_caps()
+    s, c1 = eq4(loads, caps), caps[UNIT]
+    s1, s2 = _bank("uclk_s1", [1], "clk_s1"), _bank("uclk_s2", s.map2, "clk_s2")
+    s3 = {m: _bank(f"uclk_l{m}_s3", s.map3(m), f"clkb_l{m}") for m in sorted(loads)}
+    s4 = {m: _bank(f"uclk_l{m}_s4", s.map4(m), f"clk_l{m}") for m in sorted(loads)}
+    all3 = [inv for m in s3 for inv in s3[m]]
+    invs = _wire(s1, {s1[0][0]: "CLK"}) + _wire(s2, _feed(s1, s2, c1)) + \
+        _wire(all3, _feed(s2, all3, c1))
     for m in sorted(loads):
-        invs += _bank(f"uclk_l{m}_s3", s.map3(m), "clk_s2", f"clkb_l{m}")
-        invs += _bank(f"uclk_l{m}_s4", s.map4(m), f"clkb_l{m}", f"clk_l{m}")
-        nets[m] = f"clk_l{m}"
-    return ClockTree(tuple(invs), nets, s)
+        invs += _wire(s4[m], _feed(s3[m], s4[m], c1))
+    outputs = {m: tuple((y, d) for _, d, y in s4[m]) for m in s4}
+    return ClockTree(tuple(invs), outputs, s)

@@ -12,7 +12,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..cells import cell
-from .clock import clock_tree
+from .clock import clock_tree, sizing_caps
 from .prefix import Node, Signal, Tree, needs_p, variant
 
 
@@ -105,9 +105,13 @@ def _clock(insts: list[Inst]) -> list[Inst]:
     for inst in clocked:
         level = loads.setdefault(inst.level, {})
         level[inst.cell] = level.get(inst.cell, 0) + 1
-    tree = clock_tree(loads)
-    for inst in clocked:
-        inst.pins = {"CLK": tree.net_for(inst.level)} | inst.pins
+    caps = sizing_caps()
+    tree = clock_tree(loads, caps)
+    for level in loads:
+        mine = [i for i in clocked if i.level == level]
+        nets = tree.assign(level, [(i.name, caps[i.cell]) for i in mine])
+        for inst in mine:
+            inst.pins = {"CLK": nets[inst.name]} | inst.pins
     return [Inst(inv.cell, inv.name, {"A": inv.a, "Y": inv.y}) for inv in tree.inverters]
 
 
