@@ -102,12 +102,17 @@ def stdcell_lef() -> Path:
     return _need(pdk_root() / f"libs.ref/{STDCELL_LIB}/lef/{STDCELL_LIB}.lef")
 
 
-def tracks_file() -> Path:
-    """ORFS routing tracks of the platform (make_tracks.tcl)."""
+def flow_home() -> Path:
+    """OpenROAD-flow-scripts: the folder holding its Makefile and platforms."""
     home = os.environ.get("FLOW_HOME")
     if not home:
-        raise KitError("FLOW_HOME is not set: it must name the ORFS flow folder (make_tracks.tcl)")
-    return _need(Path(home) / "platforms/ihp-sg13g2/make_tracks.tcl")
+        raise KitError("FLOW_HOME is not set: it must name the ORFS flow folder")
+    return _need(Path(home) / "Makefile").parent
+
+
+def tracks_file() -> Path:
+    """ORFS routing tracks of the platform (make_tracks.tcl)."""
+    return _need(flow_home() / "platforms/ihp-sg13g2/make_tracks.tcl")
 
 
 def magicrc() -> Path:
@@ -118,6 +123,11 @@ def python_exe() -> str:
     # The kit's run_drc.py/run_lvs.py run under $PYTHON_EXE; the venv also has klayout.db.
     import sys
     return os.environ.get("PYTHON_EXE") or sys.executable
+
+
+def stdcell_cdl() -> Path:
+    """The kit's transistor netlists of its standard cells (LVS reference)."""
+    return _need(pdk_root() / f"libs.ref/{STDCELL_LIB}/cdl/{STDCELL_LIB}.cdl")
 
 
 def stdcell_verilog() -> list[Path]:

@@ -69,13 +69,16 @@ def judge(lvsdb: Path, log_text: str) -> tuple[bool, str]:
     return False, "\n".join(bad)
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path,
+            options: tuple[str, ...] = ()) -> LvsResult:
+    """``options``: further run_lvs.py arguments (e.g. ``--run_mode=deep`` for a
+    block compared cell by cell); the verdict is read the same way."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     lvsdb = run_dir / f"{gds.stem}.lvsdb"
     lvsdb.unlink(missing_ok=True)       # a stale database must not pass for this run
     cmd = [python_exe(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={top}", f"--run_dir={run_dir}"]
+           f"--topcell={top}", f"--run_dir={run_dir}", *options]
     t0 = time.monotonic()
     log = run_dir / "run_lvs.log"
     with open(log, "w") as fh:
