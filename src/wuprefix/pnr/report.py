@@ -133,8 +133,10 @@ def _settings() -> list[str]:
         "(`wuprefix.pnr.schematic`).  Critical paths: OpenSTA with OpenROAD's extracted "
         "SPEF (one extraction, used at both corners), the project and kit Liberty at the "
         "corner, inputs driven by `sg13g2_buf_1` at time 0 (CLK too), outputs loaded by the "
-        "D pin of `sg13g2_dfrbp_1`.  Utilisation differs with the same die: the static "
-        "adder's cells are an eighth of the dynamic adders'.", ""]
+        "D pin of `sg13g2_dfrbp_1`.  The domino adder's path starts at CLK and runs through "
+        "its own four-stage clock tree (evaluation starts when CLK rises); the other adders' "
+        "paths start at an operand.  Utilisation differs with the same die and placement "
+        "density: the static adder's cells are an eighth of the dynamic adders'.", ""]
 
 
 def write(designs, path: Path | None = None) -> Path:

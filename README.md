@@ -14,7 +14,8 @@ make test     # every check
 ```
 
 Needs, as on the `chip` machine: `PDK_ROOT` holding `ihp-sg13g2`, ngspice 45,
-iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
+iverilog, yosys, klayout, openroad and sta, `FLOW_HOME` holding
+OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (default
 `/root/.pyenv/versions/3.11.7/bin/python3.11`).  The Makefile forces
 `PDK=ihp-sg13g2`.
 
@@ -39,9 +40,12 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
 | even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies, each caught by its check, with controls | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
-| tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
+| place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 28 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
+| tests | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` | — |
 
-Later stages (place and route) follow the issues and get their own folders.
+`make test` routes and signs off the every-cell block (≈ 10 min on 2
+cores); the four adders are routed by `make pnr` (part of `make`), not by
+`make test`, which would not fit CI's hour on 2 cores.
 The widths chosen by `make size` are in the committed `sizing.json`; every
 netlist, and so every layout, simulation and extraction, is drawn with them
 (`netlists.generate.chosen_sizes`).  The starting sizes in
