@@ -3,9 +3,11 @@
 Designs are ORFS design folders under ``pnr/`` (``config.mk``,
 ``constraint.sdc``; shared settings in ``pnr/flow.mk``); outputs go to
 ``build/pnr/<design>/``.  Modules: ``design`` reads the structural Verilog,
-``odbdump`` reads the routed database (run under ``openroad -python``),
-``integrity`` and ``parity`` check it, ``schematic`` assembles the LVS
-reference, ``flow`` runs ORFS, ``signoff`` runs kit DRC/LVS on the merged
-GDS, ``sta`` times it, ``metrics`` reads the router log, ``report`` writes
-``reports/pnr.md``.
+``allcells`` writes the every-cell block, ``flow`` runs ORFS, ``odbdump``
+reads the routed database (run under ``openroad -python``), ``integrity``
+and ``parity`` check it, ``schematic`` assembles the LVS reference,
+``signoff`` runs every check (kit DRC/LVS on the merged GDS, ``damage``d
+copies), ``sta`` times it, ``metrics`` reads the router log, ``precharge``
+measures the odd/even precharge wiring, ``picture`` draws the routing,
+``report`` writes ``reports/pnr.md``.
 """

@@ -70,6 +70,7 @@ def table(s: dict[str, dict]) -> list[str]:
         _row("critical path typ", get(lambda x: _path(x["sta"]["typ"]) if "sta" in x else "—")),
         _row("critical path slow", get(lambda x: _path(x["sta"]["slow"]) if "sta" in x else "—")),
         _row("ORFS runtime (s, cores)", get(lambda x: f"{x['flow_s']:.0f} ({x['cores']})")),
+        _row("  ORFS steps' own total (s)", get(lambda x: f"{x['stages_s'].get('Total', 0):.0f}")),
         _row("  of which global route / detailed route (s)", get(
             lambda x: f"{x['stages_s'].get('5_1_grt', 0):.0f} / "
                       f"{x['stages_s'].get('5_2_route', 0):.0f}")),

@@ -26,7 +26,7 @@ class StaError(RuntimeError):
 
 
 @dataclass
-class Path_:
+class CriticalPath:
     corner: str
     arrival_ns: float
     startpoint: str
@@ -52,7 +52,7 @@ def script(netlist: Path, top: str, spef: Path, corner: str) -> str:
         "exit", ""])
 
 
-def parse(report: str, corner: str) -> Path_:
+def parse(report: str, corner: str) -> CriticalPath:
     arrival = re.search(r"^\s*([0-9.]+)\s+data arrival time", report, re.M)
     start = re.search(r"^Startpoint: (\S+)", report, re.M)
     end = re.search(r"^Endpoint: (\S+)", report, re.M)
@@ -61,7 +61,7 @@ def parse(report: str, corner: str) -> Path_:
     stages = re.findall(r"\s(\S+)/\w+ \((\w+)\)\s*$", report[start.start():arrival.start()],
                         re.M)
     cells = [c for k, (inst, c) in enumerate(stages) if k == 0 or stages[k - 1][0] != inst]
-    return Path_(corner, float(arrival.group(1)), start.group(1), end.group(1), cells)
+    return CriticalPath(corner, float(arrival.group(1)), start.group(1), end.group(1), cells)
 
 
 def unannotated(report: str) -> int:
@@ -72,7 +72,7 @@ def unannotated(report: str) -> int:
     return sum(int(n) for n in found)
 
 
-def run(netlist: Path, top: str, spef: Path, corner: str, folder: Path) -> tuple[Path_, str]:
+def run(netlist: Path, top: str, spef: Path, corner: str, folder: Path) -> tuple[CriticalPath, str]:
     folder.mkdir(parents=True, exist_ok=True)
     tcl = folder / f"sta_{corner}.tcl"
     tcl.write_text(script(netlist, top, spef, corner))

@@ -32,9 +32,10 @@ Written by `make pnr` (`wuprefix.pnr`).  Each design is an ORFS design folder un
 | kit LVS, merged GDS | match | match | match | match | match |
 | critical path typ | 1251 ps (CLK → COUT) | 1487 ps (B[4] → S[5]) | 1374 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
 | critical path slow | 1962 ps (CLK → COUT) | 2449 ps (B[4] → S[5]) | 2273 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
-| ORFS runtime (s, cores) | 755 (1) | 771 (1) | 634 (1) | 261 (1) | 229 (2) |
-|   of which global route / detailed route (s) | 146 / 451 | 189 / 413 | 57 / 261 | 6 / 31 | 22 / 22 |
-| sign-off runtime (s) | 157 | 137 | 184 | 92 | 240 |
+| ORFS runtime (s, cores) | 326 (2) | 306 (2) | 418 (2) | 161 (2) | 229 (2) |
+|   ORFS steps' own total (s) | 259 | 243 | 176 | 32 | 54 |
+|   of which global route / detailed route (s) | 103 / 136 | 108 / 122 | 41 / 90 | 7 / 9 | 22 / 22 |
+| sign-off runtime (s) | 108 | 93 | 227 | 121 | 240 |
 
 ## The odd/even adder's precharge wiring
 
