@@ -14,7 +14,8 @@ make test     # every check
 ```
 
 Needs, as on the `chip` machine: `PDK_ROOT` holding `ihp-sg13g2`, ngspice 45,
-iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
+iverilog, yosys, klayout, openroad and sta, `FLOW_HOME` holding
+OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (default
 `/root/.pyenv/versions/3.11.7/bin/python3.11`).  The Makefile forces
 `PDK=ihp-sg13g2`.
 
@@ -39,14 +40,16 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
 | even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
-| tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
+| place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 28 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
+| tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
-Later stages (place and route) follow the issues and get their own folders.
-What the project has promised and not yet met — routed adders, sign-off, the
-fast corner, area against the kit, the comparison, wider adders, drives — is
-listed with required and measured figures in `UNMET.md`; nothing is skipped
-in `make test` in its place.
+`make test` routes and signs off the every-cell block (≈ 10 min on 2
+cores); the four adders are routed by `make pnr` (part of `make`), not by
+`make test`, which would not fit CI's hour on 2 cores.
+What the project has promised and not yet met is listed with required and
+measured figures in `UNMET.md`; nothing is skipped in `make test` in its
+place.
 The widths chosen by `make size` are in the committed `sizing.json`; every
 netlist, and so every layout, simulation and extraction, is drawn with them
 (`netlists.generate.chosen_sizes`).  The starting sizes in

@@ -16,14 +16,6 @@ output, unrouted, measured 2026-12 for this list.
 
 | id | what | required | measured | where measured | issue |
 |---|---|---|---|---|---|
-| pnr-adders | the four 8-bit adders (domino, D3L, odd/even, static) placed and routed by `make pnr` from `pnr/` config files, same die and settings | 4 of 4 routed: 0 router violations, kit DRC 0 and kit LVS match on each merged GDS | 0 of 4: no `make pnr` target | `make pnr` (to come), `reports/pnr.md` | 10 |
-| pnr-netlist-intact | routed design holds exactly the generator's instances and connections | a check that fails when the flow adds, removes, resizes or merges | no check | `make pnr` (to come) | 10 |
-| pnr-row-parity | every double-height instance has VSS on the block's VSS rails and VDD on a VDD rail | a check, 0 violations on every routed design | no check | `make pnr` (to come) | 10 |
-| pnr-every-cell | a block with all 23 cells, kit `sg13g2_dfrbp_1` on adder outputs and abutting kit cells, routed and signed off in `make test` | routed, kit DRC 0, kit LVS match | not built | `make test` (to come) | 10 |
-| pnr-signoff-damage | sign-off of routed designs shown failing on a damaged copy (a routed wire cut, a routed net shorted) | both caught | no routed design, no damage | `make pnr` / damage suite (to come) | 10 |
-| pnr-sta-spef | OpenSTA on each routed adder with OpenROAD's SPEF, typ and slow | critical path per style and corner in `reports/pnr.md` | unrouted only: worst path typ 1.064 ns domino, 1.293 ns D3L, 1.188 ns odd/even, 0.749 ns static | OpenSTA on the generator's netlists (see above) | 10 |
-| pnr-report | `reports/pnr.md` per style: areas, utilisation, pin access, wirelength and vias per layer, router DRC per iteration, sign-off, critical paths, odd/even precharge-only (GIX/PIX) wirelength, one PNG per adder | present, measured | absent | `make pnr` (to come) | 10 |
-| clock-one-driver | every net of the domino clock tree driven by one cell (no parallel inverters with shorted outputs), eq. 4 sizing kept | 0 nets with more than one driver | 8-bit: 1 net (`clk_l1`, 2 drivers); 16-bit: 4; 32-bit: 6; 64-bit: 11 | `wuprefix.tree.verilog.instances(kogge_stone(n, "dom"))`, output pins per net | 10 |
 | lib-coupling | extraction for characterisation, truth tables and comparison keeps coupling capacitance of the dynamic node; Magic cross-checked with klayout-pex on one cell | a test finds X-to-neighbour coupling capacitors in the netlist used; difference reported | Magic `extresist` flow moves coupling to ground (FACTS: `wp_oe_gg_even_1` X-PIX 0.72 fF, X-GIK 0.86 fF lost); no kpex cross-check | `src/wuprefix/verify/extract.py` | 11 |
 | lib-arc-vectors | one table of arc vectors (side inputs as in the tree) drives characterisation, arc re-simulation and the Liberty header; an independent deck lands within 10 % of every odd/even precharge arc | within 10 % on `wp_oe_gg_even_1` and `wp_oe_gp_odd_1` | issue 11's independent bench: `wp_oe_gg_even_1` PIX/GIX->G fall 18-28 % slower than the table; header says GIK = 1, characterisation uses GIK = 0 (200.9 vs 168.9 ps, +19 %) | `src/wuprefix/spice/characterise.py`, `arccheck.py` | 11 |
 | lib-fast-corner | Liberty at the fast corner `fast_1p32V_m40C` (`mos_ff`, 1.32 V, -40 °C) beside typ and slow | 3 corners | 2 corners (typ, slow) | `views/wuprefix_*.lib`, `make lib` | 11 |
