@@ -33,4 +33,4 @@ extract: cells
 # Even-node contention at the precharge transition (issue 5, part 4).
 .PHONY: contention
 contention: setup
-	$(PY) -m wuprefix.spice.contention
+	$(PY) -m wuprefix.sizing.contention

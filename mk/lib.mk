@@ -5,9 +5,9 @@
 
 .PHONY: lib
 lib: extract
-	$(PY) -m wuprefix.spice.characterise
+	$(PY) -m wuprefix.liberty.generate
 
 # Project cells against kit cells of the same function (area, delay, leakage).
 .PHONY: views-report
 views-report: setup
-	$(PY) -m wuprefix.spice.compare
+	$(PY) -m wuprefix.liberty.compare

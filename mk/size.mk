@@ -6,8 +6,8 @@
 .PHONY: size size-report
 
 size: setup
-	$(PY) -m wuprefix.spice.sizing
+	$(PY) -m wuprefix.sizing
 
 # Rewrite reports/sizing.md from the last run's records (build/sim/sizing).
 size-report: setup
-	$(PY) -m wuprefix.spice.sizing --report-only
+	$(PY) -m wuprefix.sizing --report-only

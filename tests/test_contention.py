@@ -6,7 +6,7 @@ import pytest
 from netlist_damage import remove_devices_gated_by
 from wuprefix import kit
 from wuprefix.netlists.generate import netlist_text
-from wuprefix.spice import contention
+from wuprefix.sizing import contention
 
 pytestmark = pytest.mark.tools
 

@@ -12,9 +12,11 @@ import pytest
 from wuprefix import kit
 from wuprefix.layout.__main__ import STICKS, build_cell
 from wuprefix.rules import RuleTable, build
-from wuprefix.spice import arccheck
-from wuprefix.spice import characterise as ch
-from wuprefix.spice import libwrite
+from wuprefix.liberty import check as arccheck
+from wuprefix.liberty import read
+from wuprefix.liberty.generate import generate
+from wuprefix.liberty.sources import extracted_path
+from wuprefix.liberty.views import CORNER_NAMES, liberty_path
 from wuprefix.tree.build import write_dynamic
 from wuprefix.tree.prefix import STYLES
 from wuprefix.verify import extract
@@ -28,7 +30,7 @@ NAMES = arccheck.NAMES
 def netlists():
     """Every laid-out cell has its extracted netlist (built here if missing)."""
     laid = sorted(p.stem for p in STICKS.glob("*.stick"))
-    missing = [n for n in laid if not ch.extracted_path(n).exists()]
+    missing = [n for n in laid if not extracted_path(n).exists()]
     if missing:
         rules = RuleTable(build())
         for name in missing:
@@ -41,15 +43,15 @@ def netlists():
 @pytest.fixture(scope="module")
 def regenerated(netlists, tmp_path_factory):
     out = tmp_path_factory.mktemp("views")
-    ch.generate(out, tmp_path_factory.mktemp("work"),
+    generate(out, tmp_path_factory.mktemp("work"),
                 int(os.environ.get("JOBS", os.cpu_count() or 2)))
     return out
 
 
-@pytest.mark.parametrize("corner", ch.CORNER_NAMES)
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_regenerated_liberty_equals_committed(regenerated, corner):
-    fresh = ch.liberty_path(regenerated, corner).read_text()
-    committed = ch.liberty_path(VIEWS, corner).read_text()
+    fresh = liberty_path(regenerated, corner).read_text()
+    committed = liberty_path(VIEWS, corner).read_text()
     if fresh != committed:
         diff = [(k + 1, a, b) for k, (a, b) in enumerate(zip(committed.splitlines(),
                                                               fresh.splitlines())) if a != b]
@@ -58,7 +60,7 @@ def test_regenerated_liberty_equals_committed(regenerated, corner):
 
 
 def test_every_cell_is_in_the_liberty_with_its_netlist_source(netlists):
-    text = ch.liberty_path(VIEWS, "typ").read_text()
+    text = liberty_path(VIEWS, "typ").read_text()
     for name in NAMES:
         assert f"cell ({name})" in text
         source = "extracted (Magic R+C)" if name in netlists else "schematic (no layout yet)"
@@ -86,11 +88,11 @@ def _sta(lib: Path, adder, folder: Path) -> str:
 
 
 @pytest.mark.parametrize("style", STYLES)
-@pytest.mark.parametrize("corner", ch.CORNER_NAMES)
+@pytest.mark.parametrize("corner", CORNER_NAMES)
 def test_opensta_times_the_8bit_adder(adders, tmp_path, style, corner):
     adder = adders[style]
     used = set(re.findall(r"^\s+(wp_\w+) \w+ \(", adder.netlist.read_text(), re.M))
-    lib = ch.liberty_path(VIEWS, corner)
+    lib = liberty_path(VIEWS, corner)
     assert used <= set(re.findall(r"cell \((wp_\w+)\)", lib.read_text()))
     report = _sta(lib, adder, tmp_path)
     assert not re.search(r"^(Error|Warning)", report, re.M), report
@@ -105,7 +107,7 @@ def test_opensta_times_the_8bit_adder(adders, tmp_path, style, corner):
 @pytest.mark.parametrize("name", NAMES)
 def test_one_arc_per_cell_resimulates_within_10_percent(netlists, tmp_path, name):
     pick = arccheck.choice(name)
-    assert arccheck.recheck(ch.liberty_path(VIEWS, pick["corner"]), name, tmp_path) == []
+    assert arccheck.recheck(liberty_path(VIEWS, pick["corner"]), name, tmp_path) == []
 
 
 def test_halved_delay_table_fails_the_resimulation(netlists, tmp_path):
@@ -114,12 +116,12 @@ def test_halved_delay_table_fails_the_resimulation(netlists, tmp_path):
     name = "wp_d3l_gg_1"
     pick = arccheck.choice(name)
     arc = pick["arc"]
-    committed = ch.liberty_path(VIEWS, pick["corner"])
+    committed = liberty_path(VIEWS, pick["corner"])
     damaged = tmp_path / "damaged.lib"
     kind = arccheck.halve(committed, name, damaged)
     # The copy parses and holds half the committed table.
-    _, _, half = libwrite.timing_table(libwrite.read(damaged), name, arc.out, arc.pin, kind)
-    _, _, full = libwrite.timing_table(libwrite.read(committed), name, arc.out, arc.pin, kind)
+    _, _, half = read.timing_table(read.read(damaged), name, arc.out, arc.pin, kind)
+    _, _, full = read.timing_table(read.read(committed), name, arc.out, arc.pin, kind)
     assert np.allclose(half, full / 2, rtol=0, atol=2e-6)
     assert arccheck.recheck(committed, name, tmp_path / "committed") == []
     bad = arccheck.recheck(damaged, name, tmp_path / "damaged")

@@ -14,15 +14,16 @@ import pytest
 from wuprefix.cells import cell, leaves
 from wuprefix.netlists.generate import netlist_text
 from wuprefix.netlists.sizes import INV_RATIO, Sizes, microns
-from wuprefix.spice import sizing, sizing_chain
-from wuprefix.spice.sizing import SizingError, load_sizes, um
+from wuprefix.netlists.chosen import SIZING_JSON, SizingError, load_sizes, um
+from wuprefix.sizing import chain as sizing_chain
+from wuprefix.sizing import sweep as sizing
 
 CASES = Path(__file__).parent / "cases"
 STYLES = ("d3l", "oe")
 
 
 def _record() -> dict:
-    return json.loads(sizing.SIZING_JSON.read_text())
+    return json.loads(SIZING_JSON.read_text())
 
 
 def _entries(rec: dict):

@@ -1,11 +1,11 @@
-"""reports/views.md (spice/compare.py): project cells against kit cells."""
+"""reports/views.md (liberty/compare.py): project cells against kit cells."""
 import re
 
 import numpy as np
 import pytest
 
 from wuprefix import kit
-from wuprefix.spice import compare
+from wuprefix.liberty import compare
 from wuprefix.verify import lefcheck
 
 

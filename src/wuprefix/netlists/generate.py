@@ -17,6 +17,7 @@ import ihp_hdl21.primitives as ihp
 from ..cells import Cell, DynamicStage, Net, Parallel, Series, StaticStage, cell, dual, leaves
 from hdl21.prefix import µ
 
+from .chosen import load_sizes
 from .sizes import INV_RATIO, L, Sizes, fingers, microns, require_units
 
 FORMS = ("sim", "lvs")
@@ -108,7 +109,6 @@ def _static(b: _Builder, st: StaticStage, sz: Sizes) -> None:
 def chosen_sizes(style: str) -> Sizes:
     """The widths ``make size`` chose (committed ``sizing.json``): what every
     netlist, and so every layout, is drawn with unless a sweep passes its own."""
-    from ..spice.sizing import load_sizes     # spice.sizing builds on this module
     return load_sizes(style)
 
 

@@ -1,1 +1,1 @@
-"""ngspice benches, characterisation and Liberty."""
+"""ngspice benches: truth tables, skew, and figures read from the kit's Liberty."""

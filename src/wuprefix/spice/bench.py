@@ -20,7 +20,7 @@ from .. import kit
 from ..cells import Cell, cell as lookup
 from ..netlists.generate import netlist_text
 from ..netlists.sizes import Sizes
-from .liberty import flop_load
+from .kitlib import flop_load
 
 EDGE = 30e-12          # input rise/fall time
 PHASE = 1.0e-9         # each precharge and each evaluate phase

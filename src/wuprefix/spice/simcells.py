@@ -17,7 +17,7 @@ from pathlib import Path
 from .. import kit
 from ..cells import CELLS, cell
 from .bench import simulate
-from .liberty import flop_load
+from .kitlib import flop_load
 from .skew import sweep
 
 SIM_DIR = kit.BUILD / "sim" / "cells"

@@ -130,15 +130,16 @@ LIB_CELL = "wp_d3l_gg_1"
 
 
 def _lib_committed() -> Path:
-    from ..spice import arccheck, characterise
-    return characterise.liberty_path(VIEWS, arccheck.choice(LIB_CELL)["corner"])
+    from ..liberty import check
+    from ..liberty.views import liberty_path
+    return liberty_path(VIEWS, check.choice(LIB_CELL)["corner"])
 
 
 def liberty_halved(folder: Path) -> Path:
     """The delay table of the arc the re-simulation picks for wp_d3l_gg_1 halved."""
-    from ..spice import arccheck
+    from ..liberty import check
     out = folder / "damaged.lib"
-    arccheck.halve(_lib_committed(), LIB_CELL, out)
+    check.halve(_lib_committed(), LIB_CELL, out)
     return out
 
 
@@ -184,8 +185,8 @@ def _lefcheck(path: Path) -> tuple[bool, str]:
 
 
 def _arc(path: Path) -> tuple[bool, str]:
-    from ..spice import arccheck
-    bad = arccheck.recheck(path, LIB_CELL, path.parent / "sim")
+    from ..liberty import check
+    bad = check.recheck(path, LIB_CELL, path.parent / "sim")
     return bool(bad), bad[0] if bad else f"{LIB_CELL}: table within 10 % of re-simulation"
 
 

@@ -17,7 +17,7 @@ class LibertyError(ValueError):
     pass
 
 
-def _group(text: str, kind: str, name: str, start: int = 0) -> tuple[int, int]:
+def group_span(text: str, kind: str, name: str, start: int = 0) -> tuple[int, int]:
     """Span (body start, body end) of ``kind (name) { ... }``."""
     m = re.compile(rf"\b{kind}\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*\{{").search(text, start)
     if not m:
@@ -37,8 +37,8 @@ def pin_capacitance(path: Path, cell: str, pin: str) -> float:
     if not unit or unit.group(2).lower() not in _UNITS:
         raise LibertyError(f"{path}: no usable capacitive_load_unit")
     try:
-        c0, c1 = _group(text, "cell", cell)
-        p0, p1 = _group(text[:c1], "pin", pin, c0)
+        c0, c1 = group_span(text, "cell", cell)
+        p0, p1 = group_span(text[:c1], "pin", pin, c0)
     except LibertyError as err:
         raise LibertyError(f"{path}: {err}") from None
     cap = re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)\s*;", text[p0:p1])

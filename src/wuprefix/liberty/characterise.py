@@ -1,33 +1,9 @@
-"""``make lib``: NLDM characterisation of every catalogue cell with ngspice.
+"""NLDM characterisation of catalogue cells with ngspice (``make lib``).
 
-Netlist: the Magic R+C extraction ``build/extract/<cell>/<cell>_rc.spice``
-where it exists; otherwise (cells not laid out yet) the schematic netlist of
-the same cell, and the Liberty says which was used.
-
-Grid: a subset of the kit's ``TIMING_DELAY_7x7ds1`` template (slews × loads,
-read from the kit Liberty of the same corner): indices ``SLEW_PICK`` and
-``LOAD_PICK``.  Thresholds as the kit: delays 50 % → 50 %, transitions
-20 %–80 % with slew derate 1, so an input ramp of table slew ``s`` is a linear
-0–100 % ramp of ``s / 0.6``.
-
-Arcs come from the catalogue's networks (``cells.py``), not from a list:
-
-* **evaluate** (output rising): a pin in the pull-down network (for domino
-  the data pins and CLK) whose rise alone turns the PDN on.  The cell is
-  precharged, every other input takes an evaluation vector first (domino:
-  data while CLK is low, then CLK high), then the pin rises.
-* **precharge** (output falling): a pin of the pull-up network (domino: CLK;
-  D3L and odd/even: the data precharge inputs) whose fall alone turns the
-  pull-up on.  The cell evaluates to 1, the other inputs return to their
-  precharge values (domino: data held), then the pin falls.
-* **static** cells: every sensitising side-input state; one unconditioned
-  arc when the sense is the same in all of them, else one ``when`` arc per
-  state (as the kit does for XOR2).
-
-Of the candidate vectors the one with the fewest inputs away from their
-precharge values is used (ties: first in input order), so it is stable and
-recorded in the Liberty header.  Complement pins (AN, BN) switch with their
-true pin and carry no arc of their own.
+Netlists: ``sources.cell_netlist``; arcs: ``arcs.arcs``; grid: ``views.grid``.
+Thresholds as the kit: delays 50 % → 50 %, transitions 20 %–80 % with slew
+derate 1, so an input ramp of table slew ``s`` is a linear 0–100 % ramp of
+``s / 0.6``.
 
 One ngspice deck per (cell, corner, arc, load) holds one copy of the cell per
 slew, each with its own supply source, so a deck also yields the internal
@@ -44,37 +20,25 @@ tenth of the run time.
 """
 from __future__ import annotations
 
-import json
-import os
-import re
-import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit
-from ..cells import CELLS, Cell, DynamicStage, conducts, cell as lookup
-from ..layout.__main__ import STICKS
-from ..netlists.generate import netlist_text
-from .bench import _port_order, crossing, run_deck
-from .liberty import _group
+from ..cells import Cell, conducts, cell as lookup
+from ..spice.bench import _port_order, crossing, run_deck
+from .arcs import Arc, _setup, _stage, _when, arcs, evaluations, precharged
+from .sources import area, cell_netlist
+from .views import CORNER_NAMES, LOAD_PICK, grid
 
-CORNER_NAMES = ("typ", "slow")
-TEMPLATE = "TIMING_DELAY_7x7ds1"
-SLEW_PICK = (0, 2, 4, 6)
-LOAD_PICK = (0, 2, 4, 6)
 SLEW_SPAN = 0.6          # 20 %..80 % of a linear ramp
 EDGE = 30e-12            # set-up edges (not measured)
 STEP = 5e-12             # ngspice print step
 TMAX = 50e-12            # largest internal step; with OPTIONS within 2 % of a 1 ps fixed step
 OPTIONS = ".options chgtol=1e-17 trtol=1"
-T_SET = (0.2e-9, 0.5e-9)  # set-up steps: data, then (domino) CLK
 SETTLE = (1.0e-9, 30e-9 / 1e-12)  # settling time: s + s/F * load (checked in every run)
-T_HOLD = 0.3e-9           # measured edge starts this long after the last set-up step
 LEAK_HOLD = 20e-6         # leakage states are held this long (settled to ~1 %)
 OUT = kit.BUILD / "lib"
 
@@ -83,197 +47,12 @@ class CharError(RuntimeError):
     pass
 
 
-# ------------------------------------------------------------------- grid
-@lru_cache(maxsize=None)
-def kit_grid(corner_name: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    """The kit's (slew ns, load pF) indices of its delay template at this corner."""
-    path = kit.stdcell_liberty(kit.CORNERS[corner_name])
-    text = path.read_text()
-    a, b = _group(text, "lu_table_template", TEMPLATE)
-    body = text[a:b]
-    idx = []
-    for key in ("index_1", "index_2"):
-        m = re.search(rf"{key}\s*\(\s*\"([^\"]+)\"", body)
-        if not m:
-            raise CharError(f"{path}: {TEMPLATE} has no {key}")
-        idx.append(tuple(float(x) for x in m.group(1).split(",")))
-    return idx[0], idx[1]
-
-
-def grid(corner_name: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    """Slews (ns) and loads (pF) used here: the picked subset of the kit's."""
-    slews, loads = kit_grid(corner_name)
-    return tuple(slews[i] for i in SLEW_PICK), tuple(loads[i] for i in LOAD_PICK)
-
-
-# ------------------------------------------------------------------- arcs
-@dataclass
-class Arc:
-    pin: str
-    out: str
-    edge: str                       # output edge: "rise" or "fall"
-    kind: str                       # "evaluate", "precharge" or "static"
-    sense: str                      # positive_unate / negative_unate
-    steps: list[tuple[float, dict[str, int]]]   # set-up: (time, full input vector)
-    final: dict[str, int]           # after the measured edge
-    t_meas: float                   # the measured pin starts to move here
-    when: str = ""                  # static state-dependent arcs only
-    vector: dict[str, int] = field(default_factory=dict)   # evaluation vector used
-
-    @property
-    def key(self) -> str:
-        tag = f"_{self.when}" if self.when else ""
-        tag = tag.replace("!", "n").replace("&", "")
-        return f"{self.pin}_{self.out}_{self.edge}{tag}"
-
-
-def _stage(c: Cell) -> DynamicStage:
-    return next(s for s in c.stages if isinstance(s, DynamicStage))
-
-
-def _with(c: Cell, base: dict[str, int], pin: str, value: int) -> dict[str, int]:
-    """``base`` with ``pin`` set (its complement pins follow)."""
-    v = dict(base)
-    v[pin] = value
-    for comp, true in c.complements.items():
-        if true == pin:
-            v[comp] = 1 - value
-    return v
-
-
-def _away(c: Cell, v: dict[str, int], pre: dict[str, int]) -> tuple:
-    return (sum(v[i] != pre[i] for i in c.inputs), tuple(v[i] for i in c.inputs))
-
-
-def _when(c: Cell, v: dict[str, int], pins) -> str:
-    return "&".join(p if v[p] else f"!{p}" for p in pins)
-
-
-def precharged(c: Cell) -> dict[str, int]:
-    pre = c.precharge_vector()
-    if c.clocked:
-        pre["CLK"] = 0
-    return pre
-
-
-def evaluations(c: Cell) -> list[dict[str, int]]:
-    """Every legal evaluation vector, CLK high for domino."""
-    return [v | ({"CLK": 1} if c.clocked else {}) for v in c.vectors()]
-
-
-def _setup(c: Cell, pre: dict[str, int], target: dict[str, int]) -> list[tuple[float, dict]]:
-    """Precharged, then ``target``: domino moves its data while CLK is low."""
-    steps = [(0.0, pre)]
-    if c.clocked and target["CLK"] == 1:
-        steps.append((T_SET[0], target | {"CLK": 0}))
-        steps.append((T_SET[1], target))
-    else:
-        steps.append((T_SET[0], target))
-    return steps
-
-
 def settle(load: float) -> float:
     """Time an output is given to settle at ``load`` (F): the evaluation before a
     precharge arc, and the tail after a measured edge.  Every run checks that the
     output did settle, so too short a time fails rather than skews a table."""
     return SETTLE[0] + SETTLE[1] * load
 
-
-def dynamic_arcs(c: Cell, t_eval: float) -> list[Arc]:
-    st = _stage(c)
-    out = st.out
-    pre = precharged(c)
-    evals = [v for v in evaluations(c) if c.logic(v)[out] == 1]
-    pins = [p for p in c.inputs if p not in c.complements]
-    arcs = []
-    for pin in pins:
-        # Evaluate: the pin's rise alone turns the pull-down on.
-        cands = []
-        for v in evals:
-            if v[pin] == pre[pin]:
-                continue
-            mid = _with(c, v, pin, pre[pin])
-            if conducts(st.pdn, lambda g: v[g] == 1) and not conducts(st.pdn, lambda g: mid[g] == 1):
-                cands.append((v, mid))
-        if cands:
-            v, mid = min(cands, key=lambda vm: _away(c, vm[0], pre))
-            steps = _setup(c, pre, mid)
-            arcs.append(Arc(pin, out, "rise", "evaluate", "positive_unate", steps, v,
-                            steps[-1][0] + T_HOLD, vector=v))
-        # Precharge: the pin's fall alone turns the pull-up on (PMOS on when low).
-        cands = []
-        for v in evals:
-            if v[pin] == pre[pin]:
-                continue
-            mid = v if c.clocked else _with(c, pre, pin, v[pin])
-            end = _with(c, mid, pin, pre[pin])
-            if conducts(st.pun, lambda g: end[g] == 0) and not conducts(st.pun, lambda g: mid[g] == 0):
-                cands.append((v, mid, end))
-        if cands:
-            v, mid, end = min(cands, key=lambda vme: _away(c, vme[0], pre))
-            steps = _setup(c, pre, v) + [(T_SET[1] + t_eval, mid)]
-            arcs.append(Arc(pin, out, "fall", "precharge", "positive_unate", steps, end,
-                            T_SET[1] + t_eval + T_HOLD, vector=v))
-    return arcs
-
-
-def static_arcs(c: Cell) -> list[Arc]:
-    arcs = []
-    for out in c.outputs:
-        for pin in c.inputs:
-            others = [p for p in c.inputs if p != pin]
-            bases = []
-            for bits in range(2 ** len(others)):
-                base = {p: (bits >> k) & 1 for k, p in enumerate(reversed(others))}
-                lo, hi = c.logic(base | {pin: 0})[out], c.logic(base | {pin: 1})[out]
-                if lo != hi:
-                    bases.append((base, "positive_unate" if hi else "negative_unate"))
-            senses = {s for _, s in bases}
-            if not bases:
-                continue
-            chosen = bases[:1] if len(senses) == 1 else bases
-            for base, sense in chosen:
-                when = _when(c, base, others) if len(senses) > 1 else ""
-                for edge in ("rise", "fall"):
-                    start = 0 if (edge == "rise") == (sense == "positive_unate") else 1
-                    v0 = base | {pin: start}
-                    arcs.append(Arc(pin, out, edge, "static", sense, [(0.0, v0)],
-                                    base | {pin: 1 - start}, T_SET[0] + T_HOLD, when, v0))
-    return arcs
-
-
-def arcs(c: Cell, t_eval: float = 0.0) -> list[Arc]:
-    """The cell's arcs; ``t_eval``: how long a precharge arc's evaluation settles."""
-    return dynamic_arcs(c, t_eval) if c.dynamic else static_arcs(c)
-
-
-# ----------------------------------------------------------------- netlists
-def extracted_path(name: str) -> Path:
-    return kit.BUILD / "extract" / name / f"{name}_rc.spice"
-
-
-def cell_netlist(name: str) -> tuple[str, str]:
-    """(netlist text, source): the extraction; the schematic only for a cell that
-    has no stick file (no layout) yet.  A laid-out cell without its extraction
-    is an error, so a missing ``make extract`` never passes for a schematic run."""
-    p = extracted_path(name)
-    if p.exists():
-        return p.read_text(), "extracted (Magic R+C)"
-    if (STICKS / f"{name}.stick").exists():
-        raise CharError(f"{name} has a layout but no extracted netlist {p}; run make extract")
-    return netlist_text(name), "schematic (no layout yet)"
-
-
-def area(name: str) -> float | None:
-    """Cell area (um^2) from the built GDS's prBoundary (the placement outline,
-    as in the LEF's SIZE; wells and implants overhang it); None before layout."""
-    gds = kit.BUILD / "cells" / f"{name}.gds"
-    if not gds.exists():
-        return None
-    from ..verify import cell_box, read_cell
-    ly, cell = read_cell(gds, name)
-    box = cell_box(ly, cell)
-    return round(box.width() * box.height() * ly.dbu ** 2, 4)
 
 
 # -------------------------------------------------------------------- decks
@@ -515,44 +294,3 @@ def characterise(names: list[str], corners=CORNER_NAMES, workers: int = 2,
         data["corners"][k] = {"slews": slews, "loads": loads, "cells": cells}
     data["seconds"] = round(time.time() - t0, 1)
     return data
-
-
-def liberty_path(views: Path, corner_name: str) -> Path:
-    return views / f"wuprefix_{kit.CORNERS[corner_name].liberty}.lib"
-
-
-def generate(views: Path, work: Path, workers: int) -> dict:
-    """Characterise every catalogue cell and write one Liberty per corner into ``views``."""
-    from . import libwrite
-    data = characterise(sorted(CELLS), CORNER_NAMES, workers, work)
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "characterised.json").write_text(json.dumps(data, indent=1))
-    views.mkdir(parents=True, exist_ok=True)
-    for k in CORNER_NAMES:
-        liberty_path(views, k).write_text(libwrite.liberty_text(data, k))
-    return data
-
-
-def main(argv: list[str]) -> int:
-    import argparse
-    ap = argparse.ArgumentParser(prog="wuprefix.spice.characterise", description=__doc__.splitlines()[0])
-    ap.add_argument("--views", type=Path, default=kit.REPO / "views")
-    ap.add_argument("--work", type=Path, default=OUT)
-    args = ap.parse_args(argv[1:])
-    try:
-        for name in sorted(CELLS):
-            cell_netlist(name)
-        data = generate(args.views, args.work, int(os.environ.get("JOBS", os.cpu_count() or 2)))
-    except CharError as err:
-        print(f"error: {err}", file=sys.stderr)
-        return 2
-    for k in CORNER_NAMES:
-        print(liberty_path(args.views, k))
-    n = len(data["corners"][CORNER_NAMES[0]]["cells"])
-    print(f"{n} cells, {len(CORNER_NAMES)} corners, {data['seconds']} s")
-    return 0
-
-
-if __name__ == "__main__":
-    from wuprefix import cli
-    cli.run(main)

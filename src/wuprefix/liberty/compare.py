@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from . import libwrite
+from .read import read
 
 CORNER = "typ"
 # (project cell, kit cell, output pin of each): same function.
@@ -50,7 +50,7 @@ class Figures:
 
 @lru_cache(maxsize=None)
 def _lib(path: Path):
-    return libwrite.read(path)
+    return read(path)
 
 
 def project_lib() -> Path:
@@ -111,7 +111,7 @@ def compare() -> list[tuple[Figures, Figures]]:
 def report(rows: list[tuple[Figures, Figures]]) -> str:
     slew, load = rows[0][0].slew, rows[0][0].load
     lines = ["# Project cells against kit cells", "",
-             f"Written by `make views-report` (`wuprefix.spice.compare`) from "
+             f"Written by `make views-report` (`wuprefix.liberty.compare`) from "
              f"`views/{project_lib().name}` and the kit's `{kit.stdcell_liberty(kit.CORNERS[CORNER]).name}` "
              f"(typical, 1.2 V, 25 °C). Same table point in both: input slew {slew:g} ns, "
              f"load {load * 1e3:g} fF (a grid point of both files for the 1x cells; interpolated "

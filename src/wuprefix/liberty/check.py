@@ -12,7 +12,9 @@ import numpy as np
 
 from ..cells import CELLS
 from . import characterise as ch
-from . import libwrite
+from .arcs import arcs
+from .read import read, timing_table
+from .views import CORNER_NAMES, grid
 
 TOLERANCE = 0.10
 NAMES = sorted(CELLS)
@@ -21,10 +23,10 @@ NAMES = sorted(CELLS)
 def choice(name: str) -> dict:
     """Arc, corner and table point for one cell: varied between cells."""
     n = NAMES.index(name)
-    arcs = ch.arcs(CELLS[name])
-    slews, loads = ch.grid("typ")
-    k = (3 * n + 1) % len(arcs)
-    return {"k": k, "arc": arcs[k], "corner": ch.CORNER_NAMES[n % 2],
+    cell_arcs = arcs(CELLS[name])
+    slews, loads = grid("typ")
+    k = (3 * n + 1) % len(cell_arcs)
+    return {"k": k, "arc": cell_arcs[k], "corner": CORNER_NAMES[n % 2],
             "i": n % len(slews), "j": (n // len(slews) + n) % len(loads)}
 
 
@@ -32,11 +34,11 @@ def recheck(lib: Path, name: str, folder: Path, pick: dict | None = None) -> lis
     """Re-simulate the chosen arc at its table point; differences above 10 %."""
     pick = pick or choice(name)
     arc = pick["arc"]
-    parsed = libwrite.read(lib)
+    parsed = read(lib)
     bad = []
     sim = None
     for kind, key in ((f"cell_{arc.edge}", "delay"), (f"{arc.edge}_transition", "transition")):
-        slews, loads, values = libwrite.timing_table(parsed, name, arc.out, arc.pin, kind, arc.when)
+        slews, loads, values = timing_table(parsed, name, arc.out, arc.pin, kind, arc.when)
         slew, load, table = slews[pick["i"]], loads[pick["j"]], values[pick["i"], pick["j"]]
         if sim is None:
             sim = ch.measure(name, pick["corner"], [(pick["k"], slew, load)], folder, "recheck")[0]
@@ -51,7 +53,7 @@ def halve(committed: Path, name: str, out: Path) -> str:
     """Copy of a Liberty with the chosen arc's delay table of ``name`` halved; returns the table kind."""
     arc = choice(name)["arc"]
     kind = f"cell_{arc.edge}"
-    lib = libwrite.read(committed)
+    lib = read(committed)
     pin = lib.get_group("cell", name).get_group("pin", arc.out)
     timing = next(t for t in pin.get_groups("timing")
                   if str(t["related_pin"]).strip('"') == arc.pin)

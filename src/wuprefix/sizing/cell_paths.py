@@ -22,8 +22,8 @@ from .. import kit
 from ..cells import Cell, DynamicStage, cell as lookup
 from ..netlists.generate import netlist_text
 from ..netlists.sizes import Sizes
-from .bench import EDGE, Event, Schedule, crossing, deck, run_deck
-from .liberty import flop_load
+from ..spice.bench import EDGE, Event, Schedule, crossing, deck, run_deck
+from ..spice.kitlib import flop_load
 
 PHASE = 1.0e-9
 EARLY = 0.3e-9       # odd/even precharge inputs (depth m-2) lead the evaluation inputs

@@ -2,23 +2,17 @@
 
 ``make size`` runs the sweeps and writes ``sizing.json`` (the chosen widths,
 in µm with an explicit unit, each with the reason) and ``reports/sizing.md``.
-``load_sizes(style)`` reads ``sizing.json`` back into a ``Sizes``.
+``netlists.chosen.load_sizes(style)`` reads ``sizing.json`` back into a ``Sizes``.
 
-Per-style sizes: ``sizing.json`` holds ``widths.common`` (wn, keeper,
-output inverter, static gates) and one section per style with the pull-up
-width that style sizes on its own (``dom.wclk_p``, ``d3l.wpre``,
-``oe.wpre``).  ``load_sizes(style)`` merges common + that style; a field a
-style's cells never use (``wpre`` for domino, ``wclk_p`` for the
-data-driven styles, both for static cells) is set to the kit minimum so a
-wrong pairing shows up as a minimum-width device rather than silently
-borrowing another style's width.
+Per-style sizes: ``sizing.json`` holds ``widths.common`` and one section per
+style with the pull-up width that style sizes on its own (see ``netlists.chosen``).
 
 The method, in order:
 
 1. wn (reference evaluation NMOS; series devices are k*wn, k = longest
    path through them).  For each wn on a grid, the smallest wpre meeting
    "precharge delay <= evaluation delay" is found on the 8- and 64-bit
-   critical-path chains (``sizing_chain``) of D3L and odd/even, and the
+   critical-path chains (``chain``) of D3L and odd/even, and the
    64-bit evaluation delay at that wpre scores the wn.  The chosen wn is the
    smallest whose score is within ``WN_TOLERANCE`` of the best for both
    styles: beyond it a wider wn buys little speed and costs input
@@ -35,33 +29,25 @@ The method, in order:
 """
 from __future__ import annotations
 
-import argparse
 import json
-import os
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
 from decimal import Decimal
 from pathlib import Path
 
-import hdl21 as h
-from hdl21.prefix import Prefix
-
 from .. import kit
 from ..cells import CELLS
 from ..tree import clock
+from ..netlists.chosen import GRID, KIT_MIN, UNIT, SizingError, load_sizes, um
 from ..netlists.sizes import INV_RATIO, Sizes, microns
-from . import sizing_chain as chains
-from .bench import simulate
-from .sizing_cells import PATHS, path_delays, pin_cap
+from ..spice.bench import simulate
+from . import chain as chains
+from .cell_paths import PATHS, path_delays, pin_cap
 
-SIZING_JSON = kit.REPO / "sizing.json"
 REPORT = kit.REPO / "reports" / "sizing.md"
 SIM_DIR = kit.BUILD / "sim" / "sizing"
 
-GRID = Decimal("0.005")       # layout grid (µm)
-KIT_MIN = Decimal("0.15")     # the kit's minimum MOS width (µm)
 STEP = Decimal("0.05")        # sweep step of wpre (µm)
 WPRE_MAX = Decimal("3.00")    # widest wpre tried
 SWEEP_MAX = Decimal("2.00")   # the full sweep's range for the report tables
@@ -69,65 +55,10 @@ WN_GRID = tuple(Decimal("0.15") + STEP * i for i in range(10))   # 0.15 .. 0.60
 WN_TOLERANCE = 0.03
 WIDTHS = (8, 64)
 STYLES = ("d3l", "oe")
-UNIT = "um"
-
-
-class SizingError(ValueError):
-    pass
-
-
-# ------------------------------------------------------------ width values
-def um(value) -> h.Prefixed:
-    """A width in µm as an hdl21 quantity (exact decimal, no float noise)."""
-    return h.Prefixed(number=Decimal(str(value)), prefix=Prefix.MICRO)
 
 
 def _entry(value: Decimal, why: str) -> dict:
     return {"value": float(value), "unit": UNIT, "why": why}
-
-
-def read_width(name: str, entry) -> Decimal:
-    """A width from ``sizing.json``: {"value": x, "unit": "um"}, on the grid, >= kit minimum."""
-    if not isinstance(entry, dict) or "value" not in entry or "unit" not in entry:
-        raise SizingError(f"width '{name}' must be an object with 'value' and 'unit', got {entry!r}")
-    if entry["unit"] != UNIT:
-        raise SizingError(f"width '{name}' has unit {entry['unit']!r}; sizing.json widths are in "
-                          f"{UNIT!r}")
-    if isinstance(entry["value"], bool) or not isinstance(entry["value"], (int, float)):
-        raise SizingError(f"width '{name}' value {entry['value']!r} is not a number")
-    v = Decimal(str(entry["value"]))
-    if v < KIT_MIN:
-        raise SizingError(f"width '{name}' = {v} µm is below the kit minimum {KIT_MIN} µm")
-    if v % GRID:
-        raise SizingError(f"width '{name}' = {v} µm is not on the {GRID} µm grid")
-    return v
-
-
-def load_sizes(style: str, path: Path = SIZING_JSON) -> Sizes:
-    """The widths for one style's cells (``dom``, ``d3l``, ``oe`` or ``st``)."""
-    if style not in ("dom", "d3l", "oe", "st"):
-        raise SizingError(f"unknown style '{style}'; use dom, d3l, oe or st")
-    try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path} not found: run `make size`") from None
-    widths = data.get("widths", {})
-    common = {k: read_width(k, e) for k, e in widths.get("common", {}).items()}
-    need = {"wn", "wkeep", "winv_n", "wst_n", "wst_p"}
-    if need - common.keys():
-        raise SizingError(f"{path}: widths.common lacks {sorted(need - common.keys())}")
-    own = {k: read_width(f"{style}.{k}", e) for k, e in widths.get(style, {}).items()}
-    want = {"dom": {"wclk_p"}, "d3l": {"wpre"}, "oe": {"wpre"}, "st": set()}[style]
-    if want - own.keys():
-        raise SizingError(f"{path}: widths.{style} lacks {sorted(want - own.keys())}")
-    ratio = data.get("ratios", {}).get("inv_ratio", {}).get("value")
-    if ratio != INV_RATIO:
-        raise SizingError(f"{path}: inv_ratio {ratio} differs from the netlists' INV_RATIO "
-                          f"{INV_RATIO}")
-    fields = {k: um(v) for k, v in common.items() if k in need}
-    fields["wclk_p"] = um(own.get("wclk_p", KIT_MIN))
-    fields["wpre"] = um(own.get("wpre", KIT_MIN))
-    return Sizes(**fields)
 
 
 def grid_range(lo: Decimal, hi: Decimal, step: Decimal = STEP) -> list[Decimal]:
@@ -396,8 +327,8 @@ def sizing_record(r: Runner, sweep, dom, clocks, wn: Decimal, wpre: dict) -> dic
                                              for n in WIDTHS} if ws > KIT_MIN else None),
                        "slow_min_wpre": sweep["chosen"][f"{s}/slow"]["wpre"]}
     return {
-        "about": "Transistor widths chosen by `make size` (wuprefix.spice.sizing); "
-                 "read with wuprefix.spice.sizing.load_sizes(style). Widths in µm.",
+        "about": "Transistor widths chosen by `make size` (wuprefix.sizing); "
+                 "read with wuprefix.netlists.chosen.load_sizes(style). Widths in µm.",
         "grid_um": float(GRID), "kit_min_um": float(KIT_MIN),
         "widths": widths,
         "ratios": {"inv_ratio": {"value": INV_RATIO, "unit": "1",
@@ -420,22 +351,10 @@ def _chain_brief(r: Runner, style, corner, wn: Decimal, w: Decimal, n: int) -> d
             "pre_ps": round(x.pre_delay * 1e12, 1), "ok": x.ok}
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", os.cpu_count() or 2)))
-    ap.add_argument("--json", type=Path, default=SIZING_JSON)
-    ap.add_argument("--report", type=Path, default=REPORT)
-    ap.add_argument("--report-only", action="store_true",
-                    help="rewrite the report from the last run's records")
-    args = ap.parse_args(argv)
-    from .sizing_report import report
-    if args.report_only:
-        raw = json.loads((SIM_DIR / "sizing_raw.json").read_text())
-        args.report.write_text(report(json.loads(args.json.read_text()), raw))
-        print(f"wrote {args.report}")
-        return 0
+def run(jobs: int, json_path: Path) -> tuple[dict, dict]:
+    """Every sweep of the method; writes ``json_path`` and the raw record, returns both."""
     t0 = time.time()
-    r = Runner(args.jobs, base_sizes())
+    r = Runner(jobs, base_sizes())
     print("1/6 wn study (bisection of wpre per wn) ...", flush=True)
     study = wn_study(r)
     wn = Decimal(str(study["wn"]))
@@ -453,17 +372,17 @@ def main(argv=None) -> int:
     sizes = {"dom": replace(r.base, wn=um(wn)),
              **{s: replace(r.base, wn=um(wn), wpre=um(wpre[s])) for s in STYLES}}
     print("3/6 domino cells ...", flush=True)
-    dom = domino_cells(sizes["dom"], args.jobs)
+    dom = domino_cells(sizes["dom"], jobs)
     print("4/6 clock tree ...", flush=True)
-    caps = clock_caps(sizes["dom"], args.jobs)
+    caps = clock_caps(sizes["dom"], jobs)
     clocks = [clock_tree(n, caps) for n in WIDTHS]
     print("5/6 path check ...", flush=True)
-    paths = path_check(sizes, args.jobs)
+    paths = path_check(sizes, jobs)
     record = sizing_record(r, sweep, dom, clocks, wn, wpre)
-    args.json.write_text(json.dumps(record, indent=1) + "\n")
+    json_path.write_text(json.dumps(record, indent=1) + "\n")
     # Check what was written reads back as the sizes simulated.
     for s in STYLES:
-        got = load_sizes(s, args.json)
+        got = load_sizes(s, json_path)
         assert microns(got.wpre) == float(wpre[s]) and microns(got.wn) == float(wn)
     raw = {"study": study, "wn_cells": cells, "sweep": sweep, "levels": levels, "fine": fine,
            "dom": dom,
@@ -475,12 +394,4 @@ def main(argv=None) -> int:
            "seconds": time.time() - t0}
     SIM_DIR.mkdir(parents=True, exist_ok=True)
     (SIM_DIR / "sizing_raw.json").write_text(json.dumps(raw, indent=1, default=str))
-    print("6/6 report ...", flush=True)
-    args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(report(record, raw))
-    print(f"wrote {args.json} and {args.report} in {time.time() - t0:.0f} s")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    return record, raw

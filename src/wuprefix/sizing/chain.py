@@ -46,8 +46,8 @@ from ..netlists.sizes import Sizes, microns
 from ..tree.kogge_stone import kogge_stone
 from ..tree.prefix import Tree
 from ..tree.verilog import Inst, g_net, instances
-from .bench import EDGE, SimError, crossing, run_deck
-from .liberty import flop_load
+from ..spice.bench import EDGE, SimError, crossing, run_deck
+from ..spice.kitlib import flop_load
 
 T_EVAL = 0.2e-9        # inputs rise (first evaluation)
 EVAL_LEN = 3.0e-9      # each evaluation phase

@@ -25,7 +25,7 @@ from .. import kit
 from ..cells import Cell, DynamicStage, cell as lookup
 from ..netlists.generate import netlist_text
 from ..netlists.sizes import Sizes
-from .bench import EDGE, PHASE, Event, Schedule, deck, run_deck
+from ..spice.bench import EDGE, PHASE, Event, Schedule, deck, run_deck
 
 LEADS_PS = (0, 25, 50, 75, 100, 150, 200, 250, 300)
 # Sample after the precharge inputs' edge has settled (two edge times), so the
@@ -145,7 +145,7 @@ class TreeLead:
 
 def tree_lead(corner: str, n: int = 64) -> TreeLead:
     from ..netlists.generate import chosen_sizes
-    from . import sizing_chain as chains
+    from . import chain as chains
     res = chains.run(chains.build(n, "oe"), chosen_sizes("oe"), corner,
                      kit.BUILD / "sim" / "contention", f"lead_ks{n}_{corner}")
     by: dict[str, dict[int, tuple]] = {}

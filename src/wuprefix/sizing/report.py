@@ -3,8 +3,8 @@ from __future__ import annotations
 
 from .. import kit
 from ..tree.kogge_stone import level_count
-from .liberty import flop_load
-from .sizing import STEP, STYLES, WIDTHS, WN_TOLERANCE
+from ..spice.kitlib import flop_load
+from .sweep import STEP, STYLES, WIDTHS, WN_TOLERANCE
 
 NAMES = {"d3l": "D3L", "oe": "odd/even"}
 
@@ -23,8 +23,8 @@ def report(rec: dict, raw: dict) -> str:
     w = rec["widths"]
     wn = w["common"]["wn"]["value"]
     out = ["# Transistor sizing (schematic level, ngspice, kit models)", "",
-           "Written by `make size` (`wuprefix.spice.sizing`); the chosen widths are in "
-           "`sizing.json` and are read with `wuprefix.spice.sizing.load_sizes(style)`. "
+           "Written by `make size` (`wuprefix.sizing`); the chosen widths are in "
+           "`sizing.json` and are read with `wuprefix.netlists.chosen.load_sizes(style)`. "
            "Method: Frustaci et al., Sec. III–IV — equal-resistance evaluation paths of "
            "reference width *W*n, data-driven pull-up PMOS *W*p as the smallest width whose "
            "precharge delay is not greater than the evaluation delay along the adder's critical "

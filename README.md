@@ -26,25 +26,25 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | rule table from the kit's DRC deck | `src/wuprefix/rules.py` | `rules` | `build/rules.json` |
 | cell catalogue (networks, logic, protocol) | `src/wuprefix/cells.py` | — | — |
 | Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
-| schematic simulation, both corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
+| schematic simulation (truth tables, skew), both corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
 | prefix trees, Verilog, Icarus, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
 | LEF views (SITE DoubleSite, one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
 | Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
-| Liberty (NLDM 4×4, both corners) by ngspice on the extracted netlists; dynamic arcs and protocol in the file header (3.5 min) | `src/wuprefix/spice/characterise.py`, `src/wuprefix/spice/libwrite.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C}.lib` |
-| arc re-simulation (one arc per cell vs its table) | `src/wuprefix/spice/arccheck.py` | `test` | — |
-| project cells against kit cells (area, delay, leakage) | `src/wuprefix/spice/compare.py` | `views-report` | `reports/views.md` |
-| sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
-| even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
+| Liberty (NLDM 4×4, both corners) by ngspice on the extracted netlists; dynamic arcs and protocol in the file header (3.5 min): arcs, netlist sources, characterisation, writer | `src/wuprefix/liberty/{arcs,sources,characterise,write,generate}.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C}.lib` |
+| arc re-simulation (one arc per cell vs its table) | `src/wuprefix/liberty/check.py` | `test` | — |
+| project cells against kit cells (area, delay, leakage) | `src/wuprefix/liberty/compare.py` | `views-report` | `reports/views.md` |
+| sizing sweeps by the paper's method (17 min); the chosen widths read back by `src/wuprefix/netlists/chosen.py` | `src/wuprefix/sizing/` | `size` | `sizing.json`, `reports/sizing.md` |
+| even-node contention at the precharge transition | `src/wuprefix/sizing/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies, each caught by its check, with controls | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
 | tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
 
 Later stages (place and route) follow the issues and get their own folders.
 The widths chosen by `make size` are in the committed `sizing.json`; every
 netlist, and so every layout, simulation and extraction, is drawn with them
-(`netlists.generate.chosen_sizes`).  The starting sizes in
+(`netlists.chosen.load_sizes`).  The starting sizes in
 `src/wuprefix/netlists/sizes.py` are only the sweeps' starting point.
 
 ## Layout

@@ -1,6 +1,6 @@
 # Transistor sizing (schematic level, ngspice, kit models)
 
-Written by `make size` (`wuprefix.spice.sizing`); the chosen widths are in `sizing.json` and are read with `wuprefix.spice.sizing.load_sizes(style)`. Method: Frustaci et al., Sec. III–IV — equal-resistance evaluation paths of reference width *W*n, data-driven pull-up PMOS *W*p as the smallest width whose precharge delay is not greater than the evaluation delay along the adder's critical path, minimum keeper, output inverter skew 4, clock buffers by logical effort (eq. 4).
+Written by `make size` (`wuprefix.sizing`); the chosen widths are in `sizing.json` and are read with `wuprefix.netlists.chosen.load_sizes(style)`. Method: Frustaci et al., Sec. III–IV — equal-resistance evaluation paths of reference width *W*n, data-driven pull-up PMOS *W*p as the smallest width whose precharge delay is not greater than the evaluation delay along the adder's critical path, minimum keeper, output inverter skew 4, clock buffers by logical effort (eq. 4).
 
 Every output carries the D-pin load of `sg13g2_dfrbp_1` from the kit Liberty: 1.5495 fF (typ), 1.4633 fF (slow). Corners: typ = `mos_tt`, 1.20 V, 25 °C (the choice); slow = `mos_ss`, 1.08 V, 125 °C (reported). Layout grid 0.005 µm, kit minimum width 0.15 µm, sweep step 0.05 µm. Run time of the whole sizing: 17 min.
 

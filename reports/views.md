@@ -1,6 +1,6 @@
 # Project cells against kit cells
 
-Written by `make views-report` (`wuprefix.spice.compare`) from `views/wuprefix_typ_1p20V_25C.lib` and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` (typical, 1.2 V, 25 °C). Same table point in both: input slew 0.174 ns, load 39 fF (a grid point of both files for the 1x cells; interpolated bilinearly in the kit's tables of larger drives, whose load index is larger). Delay: worst arc, 50 %–50 %; for the dynamic AND cells rise is the evaluate arc and fall the precharge arc. Ratios are project / kit.
+Written by `make views-report` (`wuprefix.liberty.compare`) from `views/wuprefix_typ_1p20V_25C.lib` and the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` (typical, 1.2 V, 25 °C). Same table point in both: input slew 0.174 ns, load 39 fF (a grid point of both files for the 1x cells; interpolated bilinearly in the kit's tables of larger drives, whose load index is larger). Delay: worst arc, 50 %–50 %; for the dynamic AND cells rise is the evaluate arc and fall the precharge arc. Ratios are project / kit.
 
 | project cell | kit cell | area µm² (ratio) | rise ns (ratio) | fall ns (ratio) | leakage pW (ratio) |
 |---|---|---|---|---|---|
