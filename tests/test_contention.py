@@ -4,7 +4,6 @@ import re
 import pytest
 
 from netlist_damage import remove_devices_gated_by
-from wuprefix import kit
 from wuprefix.netlists.generate import netlist_text
 from wuprefix.sizing import contention
 
@@ -12,7 +11,7 @@ pytestmark = pytest.mark.tools
 
 
 @pytest.mark.parametrize("name", ["wp_oe_gg_even_1", "wp_oe_gp_even_1"])
-@pytest.mark.parametrize("corner", sorted(kit.CORNERS))
+@pytest.mark.parametrize("corner", contention.CORNERS)
 def test_even_node_has_no_contention(tmp_path, name, corner):
     r = contention.measure(name, corner, tmp_path)
     assert r.passed
@@ -34,13 +33,14 @@ def test_even_node_without_extra_nmos_fails(tmp_path):
     """
     text = remove_devices_gated_by(netlist_text("wp_oe_gg_even_1"), {"GIX", "PIX"})
     text = re.sub(r"\bX_n0\b", "VSS", text)
-    runs = [contention.measure("wp_oe_gg_even_1", k, tmp_path, netlist=text) for k in kit.CORNERS]
+    runs = [contention.measure("wp_oe_gg_even_1", k, tmp_path, netlist=text)
+            for k in contention.CORNERS]
     intact = contention.measure("wp_oe_gg_even_1", "typ", tmp_path)
     assert not any(r.passed for r in runs)
     assert min(r.pun_peak for r in runs) > 1000 * intact.pun_peak
 
 
-@pytest.mark.parametrize("corner", sorted(kit.CORNERS))
+@pytest.mark.parametrize("corner", contention.CORNERS)
 def test_sweep_reaches_the_64_bit_tree_lead_and_one_gate_delay(corner):
     t = contention.tree_lead(corner)
     assert 0 < t.lead_ps < t.gate_ps

@@ -1,9 +1,13 @@
-"""Extracted (Magic R+C) cells keep their truth tables at both corners."""
+"""Extracted cells (Magic, C with coupling) keep their truth tables at every corner, and
+the netlist characterised holds the dynamic node's coupling capacitors."""
 import os
+from pathlib import Path
 
 import pytest
 
 from wuprefix import kit
+from wuprefix.cells import CELLS, DynamicStage
+from wuprefix.liberty.sources import SOURCE_EXTRACTED, cell_netlist
 from wuprefix.layout.__main__ import STICKS, build_cell
 from wuprefix.netlists.generate import netlist_text
 from wuprefix.rules import RuleTable, build
@@ -12,6 +16,7 @@ from wuprefix.verify import extract
 
 pytestmark = pytest.mark.tools
 NAMES = sorted(p.stem for p in STICKS.glob("*.stick"))
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -30,10 +35,10 @@ def test_extracted_cell_keeps_its_truth_table(extracted, name, corner):
 
 
 def test_extraction_carries_parasitics(extracted, tmp_path):
-    """R and C are in the netlist, and they slow the cell down."""
+    """Capacitances are in the netlist, and they slow the cell down."""
     name = "wp_d3l_gg_1"
-    text = (extract.OUT / name / f"{name}_rc.spice").read_text()
-    assert sum(1 for l in text.splitlines() if l[:1] in "RC") > 10
+    text = extract.extracted_path(name).read_text()
+    assert sum(1 for l in text.splitlines() if l[:1] == "C") > 10
     rec = next(r for r in extracted["sims"] if r["cell"] == name and r["corner"] == "typ")
     schematic = simulate(name, "typ", tmp_path, netlist=netlist_text(name))
     assert rec["eval_delay"] > 1.05 * schematic.eval_delay
@@ -47,3 +52,41 @@ def test_canonical_parasitics_do_not_depend_on_magics_order():
     assert canonical(one) == canonical(two)
     assert "C0 A VDD 0.86f" in canonical(one) and "C1 A Y 0.04f" in canonical(one)
     assert canonical(one).count("\n") == one.count("\n")
+
+
+# ---- coupling capacitance kept on the dynamic node -----------------------------
+DYNAMIC = [n for n in NAMES if CELLS[n].dynamic]
+
+
+def missing_couplings(netlist: str, out: str, inputs: tuple[str, ...]) -> list[str]:
+    """Neighbours of the dynamic node X with no capacitor to X: the output, and
+    every input gating a device with a terminal on X."""
+    x = extract.dynamic_node(netlist, out, inputs)
+    near = {out} | {g for d, g, s, b in extract._devices(netlist)
+                    if x in (d, s) and g in inputs}
+    caps = extract.couplings(netlist, x)
+    return sorted(n for n in near if caps.get(n, 0.0) <= 0.0)
+
+
+@pytest.mark.parametrize("name", DYNAMIC)
+def test_netlist_characterised_keeps_couplings_of_the_dynamic_node(extracted, name):
+    netlist, source = cell_netlist(name)
+    assert source == SOURCE_EXTRACTED
+    out = next(s.out for s in CELLS[name].stages if isinstance(s, DynamicStage))
+    assert missing_couplings(netlist, out, CELLS[name].inputs) == []
+
+
+def test_even_node_couplings_are_the_ones_that_slow_its_precharge(extracted):
+    """The figures the issue measured: X-PIX and X-GIK each above 0.5 fF."""
+    netlist, _ = cell_netlist("wp_oe_gg_even_1")
+    x = extract.dynamic_node(netlist, "G", CELLS["wp_oe_gg_even_1"].inputs)
+    caps = extract.couplings(netlist, x)
+    assert caps["PIX"] > 0.5e-15 and caps["GIK"] > 0.5e-15 and caps["G"] > 0.2e-15
+
+
+def test_grounded_extraction_is_caught():
+    """Control: a netlist whose capacitances all go to VSS (what extresist writes)."""
+    text = (CASES / "extract_grounded_dynamic.spice").read_text()
+    assert extract.dynamic_node(text, "G", ("A", "B")) == "x"
+    assert extract.couplings(text, "x") == {"VSS": pytest.approx(2.1e-15)}
+    assert missing_couplings(text, "G", ("A", "B")) == ["A", "G"]

@@ -1,4 +1,4 @@
-"""ngspice truth table of every cell at both corners, under its protocol."""
+"""ngspice truth table of every cell at every corner, under its protocol."""
 import os
 
 import pytest
@@ -30,10 +30,9 @@ def test_truth_table(results, name, corner):
         assert 0 < rec["pre_delay"] < 1e-9
 
 
-@pytest.mark.parametrize("corner", sorted(kit.CORNERS))
-def test_slow_corner_is_slower(results, corner):
+def test_corners_are_ordered_slow_typ_fast(results):
     by = {(r["cell"], r["corner"]): r["eval_delay"] for r in results["truth"]}
-    assert all(by[(n, "slow")] > by[(n, "typ")] for n in CELLS)
+    assert all(by[(n, "slow")] > by[(n, "typ")] > by[(n, "fast")] for n in CELLS)
 
 
 @pytest.mark.parametrize("name", [n for n, c in CELLS.items() if c.function == "p"])

@@ -26,11 +26,21 @@ def test_liberty_area_is_the_lef_size():
         assert float(lib.get_group("cell", lef.stem)["area"]) == pytest.approx(w * h, abs=1e-3)
 
 
-def test_report_is_regenerated_from_the_views():
-    rows = compare.compare()
-    assert len(rows) == len(compare.PAIRS)
-    assert compare.report(rows) == (kit.REPO / "reports" / "views.md").read_text()
-    xor, kit_xor = rows[0]
-    text = kit.stdcell_liberty(kit.CORNERS["typ"]).read_text()
-    block = text[text.index("cell (sg13g2_xor2_1)"):]
+def test_report_is_regenerated_from_the_views_at_every_corner():
+    by_corner = {k: compare.compare(k) for k in compare.CORNER_NAMES}
+    assert set(by_corner) == {"typ", "slow", "fast"}
+    assert all(len(rows) == len(compare.PAIRS) for rows in by_corner.values())
+    text = (kit.REPO / "reports" / "views.md").read_text()
+    assert compare.report(by_corner) == text
+    for k in by_corner:
+        assert f"## {kit.CORNERS[k].liberty}" in text
+    xor, kit_xor = by_corner["typ"][0]
+    kit_text = kit.stdcell_liberty(kit.CORNERS["typ"]).read_text()
+    block = kit_text[kit_text.index("cell (sg13g2_xor2_1)"):]
     assert kit_xor.area == float(re.search(r"area : ([\d.]+);", block)[1])
+
+
+def test_fast_corner_is_faster_than_slow_for_every_pair():
+    fast, slow = compare.compare("fast"), compare.compare("slow")
+    for (a, _), (b, _) in zip(fast, slow):
+        assert a.rise < b.rise and a.fall < b.fall, a.cell

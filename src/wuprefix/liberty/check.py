@@ -1,8 +1,11 @@
-"""Arc re-simulation: one arc per cell, chosen per cell, re-simulated in
-ngspice on the extracted netlist and compared with its Liberty table value.
+"""Arc re-simulation: one arc per cell and corner, re-simulated in ngspice on
+the extracted netlist under the arc's own side-input vector (``vectors``) and
+compared with its Liberty table value.
 
-The arc, corner and table point vary between cells (by the cell's place in
-the catalogue), so the check does not always read the same table point.
+The re-simulation is a deck of parallel copies (``characterise.simulate_copies``),
+not the loop deck the table came from.  The arc and table point vary between
+cells and corners (by the cell's place in the catalogue), so the check does
+not always read the same table point.
 """
 from __future__ import annotations
 
@@ -12,7 +15,7 @@ import numpy as np
 
 from ..cells import CELLS
 from . import characterise as ch
-from .arcs import arcs
+from .vectors import cell_arcs
 from .read import read, timing_table
 from .views import CORNER_NAMES, grid
 
@@ -20,14 +23,17 @@ TOLERANCE = 0.10
 NAMES = sorted(CELLS)
 
 
-def choice(name: str) -> dict:
-    """Arc, corner and table point for one cell: varied between cells."""
+def choice(name: str, corner: str | None = None) -> dict:
+    """Arc and table point for one cell at a corner (default: one corner per
+    cell, varied between cells)."""
     n = NAMES.index(name)
-    cell_arcs = arcs(CELLS[name])
-    slews, loads = grid("typ")
-    k = (3 * n + 1) % len(cell_arcs)
-    return {"k": k, "arc": cell_arcs[k], "corner": CORNER_NAMES[n % 2],
-            "i": n % len(slews), "j": (n // len(slews) + n) % len(loads)}
+    corner = corner or CORNER_NAMES[n % len(CORNER_NAMES)]
+    m = n + 5 * CORNER_NAMES.index(corner)
+    arcs = cell_arcs(CELLS[name])
+    slews, loads = grid(corner)
+    k = (3 * m + 1) % len(arcs)
+    return {"k": k, "arc": arcs[k], "corner": corner,
+            "i": m % len(slews), "j": (m // len(slews) + m) % len(loads)}
 
 
 def recheck(lib: Path, name: str, folder: Path, pick: dict | None = None) -> list[str]:

@@ -1,10 +1,10 @@
 """``make views-report``: project cells against the kit cells of the same
 function, in area, delay and leakage, at the same input slew and load, read
-from the committed Liberty files (``views/``) and the kit's Liberty.
+from the committed Liberty files (``views/``) and the kit's Liberty, at
+each of the three corners.
 
-The table point is the same grid point in both files: the project's 4x4
-grid is a subset of the kit's 7x7 (kit indices 0, 2, 4, 6), and the point
-used is the project grid's second slew and second load.  Delay is the worst
+The table point is the same grid point in both files (both use the kit's
+7x7 grid): the third slew and third load (indices 2, 2).  Delay is the worst
 table value over the cell's arcs to the output (rise and fall separately);
 a dynamic cell's rise is its evaluate arc and its fall its precharge arc.
 Writes ``reports/views.md``.
@@ -20,8 +20,8 @@ import numpy as np
 
 from .. import kit
 from .read import read
+from .views import CORNER_NAMES, liberty_path
 
-CORNER = "typ"
 # (project cell, kit cell, output pin of each): same function.
 PAIRS = [
     ("wp_st_xor2_1", "sg13g2_xor2_1", "Y", "X"),
@@ -34,7 +34,7 @@ PAIRS = [
     ("wp_d3l_g_1", "sg13g2_and2_1", "G", "X"),
     ("wp_oe_g_1", "sg13g2_and2_1", "G", "X"),
 ]
-POINT = (1, 1)          # (slew index, load index) in the project's grid
+POINT = (2, 2)          # (slew index, load index) in both grids
 
 
 @dataclass
@@ -53,8 +53,8 @@ def _lib(path: Path):
     return read(path)
 
 
-def project_lib() -> Path:
-    return kit.REPO / "views" / f"wuprefix_{kit.CORNERS[CORNER].liberty}.lib"
+def project_lib(corner: str = "typ") -> Path:
+    return liberty_path(kit.REPO / "views", corner)
 
 
 def _tables(lib, cell: str, out: str, kind: str) -> list:
@@ -95,36 +95,45 @@ def figures(path: Path, cell: str, out: str, slew: float, load: float) -> Figure
                    float(c["cell_leakage_power"]), slew, load)
 
 
-def table_point() -> tuple[float, float]:
-    tab = _tables(_lib(project_lib()), PAIRS[0][0], PAIRS[0][2], "cell_rise")[0]
+def table_point(corner: str = "typ") -> tuple[float, float]:
+    tab = _tables(_lib(project_lib(corner)), PAIRS[0][0], PAIRS[0][2], "cell_rise")[0]
     slews, loads = tab.get_array("index_1")[0], tab.get_array("index_2")[0]
     return float(slews[POINT[0]]), float(loads[POINT[1]])
 
 
-def compare() -> list[tuple[Figures, Figures]]:
-    slew, load = table_point()
-    kit_lib = kit.stdcell_liberty(kit.CORNERS[CORNER])
-    return [(figures(project_lib(), mine, o1, slew, load), figures(kit_lib, theirs, o2, slew, load))
-            for mine, theirs, o1, o2 in PAIRS]
+def compare(corner: str = "typ") -> list[tuple[Figures, Figures]]:
+    slew, load = table_point(corner)
+    kit_lib = kit.stdcell_liberty(kit.CORNERS[corner])
+    return [(figures(project_lib(corner), mine, o1, slew, load),
+             figures(kit_lib, theirs, o2, slew, load)) for mine, theirs, o1, o2 in PAIRS]
 
 
-def report(rows: list[tuple[Figures, Figures]]) -> str:
-    slew, load = rows[0][0].slew, rows[0][0].load
-    lines = ["# Project cells against kit cells", "",
-             f"Written by `make views-report` (`wuprefix.liberty.compare`) from "
-             f"`views/{project_lib().name}` and the kit's `{kit.stdcell_liberty(kit.CORNERS[CORNER]).name}` "
-             f"(typical, 1.2 V, 25 °C). Same table point in both: input slew {slew:g} ns, "
-             f"load {load * 1e3:g} fF (a grid point of both files for the 1x cells; interpolated "
-             f"bilinearly in the kit's tables of larger drives, whose load index is larger). "
-             f"Delay: worst arc, 50 %–50 %; for the dynamic AND cells "
-             "rise is the evaluate arc and fall the precharge arc. Ratios are project / kit.", "",
+def _corner_table(corner: str, rows: list[tuple[Figures, Figures]]) -> list[str]:
+    c = kit.CORNERS[corner]
+    lines = [f"## {c.liberty} ({c.vdd:g} V, {c.temp:g} °C)", "",
+             f"`views/{project_lib(corner).name}` against the kit's "
+             f"`{kit.stdcell_liberty(c).name}`; input slew {rows[0][0].slew:g} ns, "
+             f"load {rows[0][0].load * 1e3:g} fF.", "",
              "| project cell | kit cell | area µm² (ratio) | rise ns (ratio) | fall ns (ratio) "
              "| leakage pW (ratio) |", "|---|---|---|---|---|---|"]
     for a, b in rows:
         cols = [f"{x:.4g} / {y:.4g} ({x / y:.2f})" for x, y in
                 ((a.area, b.area), (a.rise, b.rise), (a.fall, b.fall), (a.leakage, b.leakage))]
         lines.append(f"| `{a.cell}` | `{b.cell}` | " + " | ".join(cols) + " |")
-    lines += ["", "Reading: the project's cells are double-height (7.56 µm) with a pin pad "
+    return lines + [""]
+
+
+def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
+    lines = ["# Project cells against kit cells", "",
+             "Written by `make views-report` (`wuprefix.liberty.compare`) from the committed "
+             "Liberty views and the kit's standard-cell Liberty of the same corner. Same table "
+             "point in both (both on the kit's 7x7 grid): a grid point of both files for the 1x "
+             "cells, interpolated bilinearly in the kit's tables of larger drives, whose load "
+             "index is larger. Delay: worst arc, 50 %–50 %; for the dynamic AND cells rise is "
+             "the evaluate arc and fall the precharge arc. Ratios are project / kit.", ""]
+    for corner, rows in by_corner.items():
+        lines += _corner_table(corner, rows)
+    lines += ["Reading: the project's cells are double-height (7.56 µm) with a pin pad "
               "per signal pin in the upper half, so their area is a multiple of the kit's "
               "single-height cells; the static XOR is drawn with the equal-path widths of the "
               "netlists (two fingers per series device), not area-optimised.", ""]
@@ -132,11 +141,13 @@ def report(rows: list[tuple[Figures, Figures]]) -> str:
 
 
 def main(argv: list[str]) -> int:
-    rows = compare()
-    (kit.REPO / "reports" / "views.md").write_text(report(rows))
-    for a, b in rows:
-        print(f"{a.cell} vs {b.cell}: area {a.area / b.area:.2f}x, rise {a.rise / b.rise:.2f}x, "
-              f"fall {a.fall / b.fall:.2f}x, leakage {a.leakage / b.leakage:.2f}x")
+    by_corner = {k: compare(k) for k in CORNER_NAMES}
+    (kit.REPO / "reports" / "views.md").write_text(report(by_corner))
+    for k, rows in by_corner.items():
+        for a, b in rows:
+            print(f"{k}: {a.cell} vs {b.cell}: area {a.area / b.area:.2f}x, "
+                  f"rise {a.rise / b.rise:.2f}x, fall {a.fall / b.fall:.2f}x, "
+                  f"leakage {a.leakage / b.leakage:.2f}x")
     return 0
 
 

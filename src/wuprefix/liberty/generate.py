@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import CELLS
-from .characterise import OUT, CharError, characterise
+from .characterise import OUT, characterise
+from .decks import DeckError
 from .sources import SourceError, cell_netlist
 from .views import CORNER_NAMES, liberty_path
 from .write import liberty_text
@@ -35,7 +36,7 @@ def main(argv: list[str]) -> int:
         for name in sorted(CELLS):
             cell_netlist(name)
         data = generate(args.views, args.work, int(os.environ.get("JOBS", os.cpu_count() or 2)))
-    except (CharError, SourceError) as err:
+    except (DeckError, SourceError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
     for k in CORNER_NAMES:

@@ -1,24 +1,22 @@
 """The netlist each cell is characterised on, and its area.
 
-The Magic R+C extraction ``build/extract/<cell>/<cell>_rc.spice`` where it
+The Magic extraction (C with coupling, ``verify.extract.extracted_path``) where it
 exists; otherwise (cells not laid out yet) the schematic netlist of the
 same cell, and the Liberty says which was used.
 """
 from __future__ import annotations
 
-from pathlib import Path
 
 from .. import kit
 from ..layout.__main__ import STICKS
 from ..netlists.generate import netlist_text
+from ..verify.extract import extracted_path
+
+SOURCE_EXTRACTED = "extracted (Magic, C with coupling)"
 
 
 class SourceError(RuntimeError):
     pass
-
-
-def extracted_path(name: str) -> Path:
-    return kit.BUILD / "extract" / name / f"{name}_rc.spice"
 
 
 def cell_netlist(name: str) -> tuple[str, str]:
@@ -27,7 +25,7 @@ def cell_netlist(name: str) -> tuple[str, str]:
     is an error, so a missing ``make extract`` never passes for a schematic run."""
     p = extracted_path(name)
     if p.exists():
-        return p.read_text(), "extracted (Magic R+C)"
+        return p.read_text(), SOURCE_EXTRACTED
     if (STICKS / f"{name}.stick").exists():
         raise SourceError(f"{name} has a layout but no extracted netlist {p}; run make extract")
     return netlist_text(name), "schematic (no layout yet)"

@@ -1,8 +1,9 @@
 """The Liberty views: corners, file names and the table grid (read from the kit).
 
-Grid: a subset of the kit's ``TIMING_DELAY_7x7ds1`` template (slews × loads,
-read from the kit Liberty of the same corner): indices ``SLEW_PICK`` and
-``LOAD_PICK``.
+Grid: the kit's own ``TIMING_DELAY_7x7ds1`` template (7 slews × 7 loads,
+read from the kit Liberty of the same corner), so the cells sit in the
+interpolation space of the kit's cells.  Corners: the kit's typ, slow and
+fast libraries (``kit.CORNERS``).
 """
 from __future__ import annotations
 
@@ -13,10 +14,8 @@ from pathlib import Path
 from .. import kit
 from ..spice.kitlib import group_span
 
-CORNER_NAMES = ("typ", "slow")
+CORNER_NAMES = ("typ", "slow", "fast")
 TEMPLATE = "TIMING_DELAY_7x7ds1"
-SLEW_PICK = (0, 2, 4, 6)
-LOAD_PICK = (0, 2, 4, 6)
 
 
 class GridError(RuntimeError):
@@ -24,7 +23,7 @@ class GridError(RuntimeError):
 
 
 @lru_cache(maxsize=None)
-def kit_grid(corner_name: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+def grid(corner_name: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
     """The kit's (slew ns, load pF) indices of its delay template at this corner."""
     path = kit.stdcell_liberty(kit.CORNERS[corner_name])
     text = path.read_text()
@@ -37,13 +36,6 @@ def kit_grid(corner_name: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
             raise GridError(f"{path}: {TEMPLATE} has no {key}")
         idx.append(tuple(float(x) for x in m.group(1).split(",")))
     return idx[0], idx[1]
-
-
-def grid(corner_name: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    """Slews (ns) and loads (pF) used here: the picked subset of the kit's."""
-    slews, loads = kit_grid(corner_name)
-    return tuple(slews[i] for i in SLEW_PICK), tuple(loads[i] for i in LOAD_PICK)
-
 
 
 def liberty_path(views: Path, corner_name: str) -> Path:

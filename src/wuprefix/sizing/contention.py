@@ -27,6 +27,7 @@ from ..netlists.generate import netlist_text
 from ..netlists.sizes import Sizes
 from ..spice.bench import EDGE, PHASE, Event, Schedule, deck, run_deck
 
+CORNERS = ("typ", "slow")   # as the sizing it checks
 LEADS_PS = (0, 25, 50, 75, 100, 150, 200, 250, 300)
 # Sample after the precharge inputs' edge has settled (two edge times), so the
 # gate-capacitance feedthrough of that edge is not counted as contention.
@@ -202,11 +203,11 @@ def main(argv: list[str]) -> int:
     import os
     import sys
     cells = argv[1:] or lead_cells()
-    jobs = [(c, k) for c in cells for k in kit.CORNERS]
+    jobs = [(c, k) for c in cells for k in CORNERS]
     folder = kit.BUILD / "sim" / "contention"
     with ProcessPoolExecutor(int(os.environ.get("JOBS", os.cpu_count() or 2))) as pool:
         results = list(pool.map(_measure_job, [(c, k, folder) for c, k in jobs]))
-        tree = list(pool.map(tree_lead, kit.CORNERS))
+        tree = list(pool.map(tree_lead, CORNERS))
     short = [t.corner for t in tree if t.needed_ps > max(LEADS_PS)]
     if short:
         print(f"FAIL contention sweep stops at {max(LEADS_PS)} ps, short of the tree lead or "

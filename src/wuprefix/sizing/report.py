@@ -4,7 +4,7 @@ from __future__ import annotations
 from .. import kit
 from ..tree.kogge_stone import level_count
 from ..spice.kitlib import flop_load
-from .sweep import STEP, STYLES, WIDTHS, WN_TOLERANCE
+from .sweep import CORNERS, STEP, STYLES, WIDTHS, WN_TOLERANCE
 
 NAMES = {"d3l": "D3L", "oe": "odd/even"}
 
@@ -179,7 +179,7 @@ def _paths(raw) -> list[str]:
     for cellname, path in seen:
         style = cellname.split("_")[2] if cellname.startswith("wp_ref_") else cellname.split("_")[1]
         cols = []
-        for c in kit.CORNERS:
+        for c in CORNERS:
             p = by[(cellname, path, c)]
             cols += [f"{p['node_fall'] * 1e12:.1f}", f"{p['out_rise'] * 1e12:.1f}",
                      f"{p['node_fall'] / ref[(style, c)]:.2f}"]
@@ -265,7 +265,7 @@ def _wpre(rec, raw) -> list[str]:
         if not ch["upset"] or not sl["upset"]:
             out += ["Note: above the smallest ok width some sweep point is not ok again "
                     "(the criterion is not monotonic over the whole range).", ""]
-        for corner in kit.CORNERS:
+        for corner in CORNERS:
             out += [f"{NAMES[s]}, {corner}:", "",
                     "| *W*p (µm) | 8-bit eval (ps) | 8-bit pre (ps) | 8-bit | 64-bit eval (ps) | "
                     "64-bit pre (ps) | 64-bit | last to precharge (64) |",
@@ -318,7 +318,7 @@ def _domino(raw) -> list[str]:
     for d in sorted(raw["dom"], key=lambda d: (d["cell"], d["corner"])):
         out.append(f"| `{d['cell']}` | {d['corner']} | {'pass' if not d['failures'] else 'FAIL'} | "
                    f"{d['eval_delay'] * 1e12:.0f} | {d['pre_delay'] * 1e12:.0f} |")
-    for corner in kit.CORNERS:
+    for corner in CORNERS:
         pre = max(d["pre_delay"] for d in raw["dom"] if d["corner"] == corner) * 1e12
         ev = min(d["eval_delay"] for d in raw["dom"] if d["corner"] == corner) * 1e12
         levels = level_count(min(WIDTHS))

@@ -55,6 +55,8 @@ WN_GRID = tuple(Decimal("0.15") + STEP * i for i in range(10))   # 0.15 .. 0.60
 WN_TOLERANCE = 0.03
 WIDTHS = (8, 64)
 STYLES = ("d3l", "oe")
+# The paper sizes at typical and reports slow; the fast corner changes no width.
+CORNERS = ("typ", "slow")
 
 
 def _entry(value: Decimal, why: str) -> dict:
@@ -159,10 +161,10 @@ def wn_cells(r: Runner, study: dict) -> list[dict]:
 
 def wpre_sweep(r: Runner, wn: Decimal) -> dict:
     grid = grid_range(KIT_MIN, SWEEP_MAX)
-    keys = [(n, s, c, wn, w) for c in kit.CORNERS for s in STYLES for n in WIDTHS for w in grid]
+    keys = [(n, s, c, wn, w) for c in CORNERS for s in STYLES for n in WIDTHS for w in grid]
     res = dict(zip(keys, r.many(keys)))
     table, chosen = {}, {}
-    for c in kit.CORNERS:
+    for c in CORNERS:
         for s in STYLES:
             rows = []
             for w in grid:
@@ -224,7 +226,7 @@ def path_check(sizes: dict[str, Sizes], jobs: int) -> list[dict]:
         style = name.split("_")[1] if not name.startswith("wp_ref_") else name.split("_")[2]
         return [asdict(p) for p in path_delays(name, corner, sizes[style], SIM_DIR / "paths")]
     with ThreadPoolExecutor(jobs) as pool:
-        parts = pool.map(one, [(n, c) for c in kit.CORNERS for n in names])
+        parts = pool.map(one, [(n, c) for c in CORNERS for n in names])
     return [p for part in parts for p in part]
 
 
@@ -234,7 +236,7 @@ def domino_cells(sz: Sizes, jobs: int) -> list[dict]:
     def one(args):
         return asdict(simulate(args[0], args[1], SIM_DIR / "dom", sz))
     with ThreadPoolExecutor(jobs) as pool:
-        return list(pool.map(one, [(n, c) for n in names for c in kit.CORNERS]))
+        return list(pool.map(one, [(n, c) for n in names for c in CORNERS]))
 
 
 # ------------------------------------------------------------- clock tree

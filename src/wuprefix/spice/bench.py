@@ -132,8 +132,9 @@ def _port_order(netlist: str, c: Cell, extra: tuple[str, ...] = ()) -> list[str]
     return ports
 
 
-def run_deck(text: str, folder: Path, name: str) -> np.ndarray:
-    """Run a deck in ``folder/name`` beside the kit's .spiceinit; return the data columns.
+def run_ngspice(text: str, folder: Path, name: str, data: list[str]) -> Path:
+    """Run a deck in ``folder/name`` beside the kit's .spiceinit; the run folder,
+    once every file of ``data`` is written.
 
     Each run has its own folder: parallel runs must not rewrite the .spiceinit
     another ngspice is reading.
@@ -142,15 +143,20 @@ def run_deck(text: str, folder: Path, name: str) -> np.ndarray:
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     (folder / f"{name}.cir").write_text(text)
-    data = folder / f"{name}.dat"
-    data.unlink(missing_ok=True)
+    for f in data:
+        (folder / f).unlink(missing_ok=True)
     proc = subprocess.run([kit.tool("ngspice"), "-b", f"{name}.cir"], cwd=folder,
                           env=kit.tool_env(), capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not data.exists():
+    if proc.returncode != 0 or not all((folder / f).exists() for f in data):
         raise SimError(f"ngspice failed on {folder / (name + '.cir')} "
                        f"(exit {proc.returncode}); see {folder / (name + '.log')}")
-    return np.loadtxt(data, skiprows=1)
+    return folder
+
+
+def run_deck(text: str, folder: Path, name: str) -> np.ndarray:
+    """Run a deck that writes ``<name>.dat``; return its data columns."""
+    return np.loadtxt(run_ngspice(text, folder, name, [f"{name}.dat"]) / f"{name}.dat", skiprows=1)
 
 
 @dataclass

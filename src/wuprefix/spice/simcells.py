@@ -1,4 +1,4 @@
-"""``make simcells``: every cell's truth table at both corners, plus the
+"""``make simcells``: every cell's truth table at every corner (typ, slow, fast), plus the
 propagate cells' skew sweep; writes ``reports/cells.md`` and a JSON record.
 
 Cells run as parallel processes (one ngspice each); the run fails (exit 1)
@@ -61,8 +61,9 @@ def _ps(x):
 def report(res: dict, seconds: float) -> str:
     lines = ["# Cells at schematic level (ngspice, kit models)", "",
              f"Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: "
-             f"{flop_load('typ') * 1e15:.4f} fF (typ), {flop_load('slow') * 1e15:.4f} fF (slow). "
-             "Corners: typ = `mos_tt`, 1.20 V, 25 °C; slow = `mos_ss`, 1.08 V, 125 °C. "
+             + ", ".join(f"{flop_load(k) * 1e15:.4f} fF ({k})" for k in kit.CORNERS) + ". "
+             "Corners: " + "; ".join(f"{k} = `{c.section}`, {c.vdd:.2f} V, {c.temp:g} °C"
+                                     for k, c in kit.CORNERS.items()) + ". "
              "Delays are the worst over all vectors, 50 % to 50 %, from CLK (domino) or the "
              "data edge (D3L, odd/even, static). Widths: the starting sizes in "
              "`src/wuprefix/netlists/sizes.py` (before the sizing sweeps).", "",

@@ -1,15 +1,32 @@
-"""``make extract``: Magic extraction (R and C) of every built cell, and the
-extracted netlists simulated under each cell's protocol at both corners.
+"""``make extract``: Magic extraction of every built cell, capacitance with
+coupling kept, and the extracted netlists simulated under each cell's
+protocol at every corner.
 
-Magic with the kit's ``ihp-sg13g2.magicrc`` was chosen over klayout-pex: it
-runs in 0.4 s per cell with no extra venv, and its ``ext2spice`` output (X
-devices of the kit subcircuits, R and C) drops straight into the ngspice
-benches.  Output goes to ``build/extract/``, never committed.
+Why Magic C with coupling, not Magic R+C and not klayout-pex RC:
+
+* Magic's R+C flow (``extresist`` + ``ext2spice extresist on``) moves every
+  coupling capacitor to ground (Magic issue #550).  On a dynamic node that
+  hides the Miller penalty of inputs and output swinging opposite to it:
+  on wp_oe_gg_even_1 at the grid's smallest slew and load the grounded
+  netlist is 1.4-9.4 % fast (PIX->G precharge 5.5 %, GIK->G evaluate 9.4 %;
+  1-2 % at mid-grid).  Plain ``ext2spice cthresh 0`` keeps the couplings
+  (X-PIX 0.72 fF, X-GIK 0.86 fF).
+* Resistance is what plain extraction drops.  On wp_oe_gg_even_1 klayout-pex
+  RC against its own C-only extraction is 0.5-3.8 % slower (largest at the
+  smallest load), while Magic's capacitances are larger than klayout-pex's
+  (3.70 against 2.64 fF on X): Magic C lands -0.2 % to +9.6 % from
+  klayout-pex RC, slower everywhere but at the largest loads, so its tables
+  err on the slow side (``make pex-check``, ``reports/pex_check.md``).
+* klayout-pex needs a Python 3.12 venv and ~15 s of CPU per cell against
+  Magic's 0.4 s.
+
+Output goes to ``build/extract/``, never committed.
 """
 from __future__ import annotations
 
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -30,9 +47,6 @@ extract path ext
 extract all
 ext2spice lvs
 ext2spice cthresh 0
-ext2spice rthresh 0
-extresist all
-ext2spice extresist on
 ext2spice -p ext -o {out}
 quit -noprompt
 """
@@ -42,11 +56,16 @@ class ExtractError(RuntimeError):
     pass
 
 
+def extracted_path(cell: str) -> Path:
+    """The extracted netlist of a cell (C with coupling)."""
+    return OUT / cell / f"{cell}_pex.spice"
+
+
 def extract(cell: str) -> Path:
-    """RC netlist of one built cell: ``build/extract/<cell>/<cell>_rc.spice``."""
+    """Extract one built cell into ``extracted_path(cell)``."""
     folder = OUT / cell
     (folder / "ext").mkdir(parents=True, exist_ok=True)
-    out = folder / f"{cell}_rc.spice"
+    out = extracted_path(cell)
     out.unlink(missing_ok=True)
     script = folder / "extract.tcl"
     script.write_text(_SCRIPT.format(gds=CELLS / f"{cell}.gds", cell=cell, out=out.name))
@@ -68,7 +87,8 @@ def canonical(text: str) -> str:
     delay moves, which would make the Liberty regenerated from a clean clone
     differ from the committed one.  Sorting fixes the order, not the values.
     """
-    lines = text.splitlines()
+    # Magic marks some capacitors "$ **FLOATING"; ngspice rejects the mark.
+    lines = [l.split(" $ ")[0] for l in text.splitlines()]
     body = [i for i, l in enumerate(lines) if l[:1] in ("R", "C")]
     for kind in ("R", "C"):
         idx = [i for i in body if lines[i][0] == kind]
@@ -79,9 +99,40 @@ def canonical(text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _devices(netlist: str) -> list[list[str]]:
+    """Terminals (d, g, s, b) of every transistor line (``X``/``M``, continuations joined)."""
+    text = re.sub(r"\n\+", " ", netlist)
+    return [l.split()[1:5] for l in text.splitlines() if l[:1] in "XxMm" and len(l.split()) > 5]
+
+
+def dynamic_node(netlist: str, out: str, inputs: tuple[str, ...]) -> str:
+    """The net that drives the output inverter's gates: the dynamic node."""
+    gates = {g for d, g, s, b in _devices(netlist) if out in (d, s) and g not in inputs}
+    if len(gates) != 1:
+        raise ExtractError(f"no single dynamic node drives {out}: gates {sorted(gates)}")
+    return gates.pop()
+
+
+def couplings(netlist: str, node: str) -> dict[str, float]:
+    """Capacitance (F) from ``node`` to every other net, summed per net."""
+    out: dict[str, float] = {}
+    for l in netlist.splitlines():
+        w = l.split()
+        if l[:1] in "Cc" and len(w) >= 4 and node in w[1:3] and w[1] != w[2]:
+            other = w[2] if w[1] == node else w[1]
+            out[other] = out.get(other, 0.0) + _farads(w[3])
+    return out
+
+
+def _farads(value: str) -> float:
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    unit = value[-1].lower()
+    return float(value[:-1]) * scale[unit] if unit in scale else float(value)
+
+
 def _job(args):
     cell, corner = args
-    netlist = (OUT / cell / f"{cell}_rc.spice").read_text()
+    netlist = extracted_path(cell).read_text()
     return asdict(simulate(cell, corner, OUT / cell / "sim", netlist=netlist))
 
 
@@ -94,8 +145,9 @@ def run(cells: list[str], workers: int) -> dict:
 
 
 def report(res: dict, schematic: dict) -> str:
-    lines = ["# Extracted cells (Magic R+C) under their protocol", "",
-             "Each cell's layout extracted by Magic (kit magicrc, `ext2spice` with R and C), "
+    lines = ["# Extracted cells (Magic, C with coupling) under their protocol", "",
+             "Each cell's layout extracted by Magic (kit magicrc, `ext2spice cthresh 0`: every "
+             "capacitance, coupling kept), "
              "simulated in ngspice with the truth-table bench of `reports/cells.md` (every legal "
              "vector, precharge before each evaluate, flip-flop D-pin load) and compared with the "
              "cell's logic function. Delays: worst over vectors, ps; schematic / extracted.", "",
