@@ -109,7 +109,8 @@ def test_every_odd_even_cell_with_a_precharge_arc_is_covered():
 
 
 @pytest.mark.parametrize("cell,pin,out,tokens", ARCS, ids=[f"{a[0]}-{a[1]}" for a in ARCS])
-def test_independent_deck_lands_within_10_percent_of_the_table(tmp_path, cell, pin, out, tokens):
+def test_independent_deck_lands_within_10_percent_of_the_table(laid_out_netlists, tmp_path,
+                                                               cell, pin, out, tokens):
     slews, loads, values = table(cell, pin, out)
     for i, j in POINTS:
         got = simulate(cell, pin, out, tokens, slews[i] * 1e-9, loads[j] * 1e-12,

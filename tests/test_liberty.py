@@ -11,40 +11,23 @@ import numpy as np
 import pytest
 
 from wuprefix import kit
-from wuprefix.layout.__main__ import STICKS, build_cell
-from wuprefix.rules import RuleTable, build
 from wuprefix.liberty import check as arccheck
 from wuprefix.liberty import read, screen
 from wuprefix.liberty.generate import generate
 from wuprefix.liberty.sources import SOURCE_EXTRACTED
-from wuprefix.verify.extract import extracted_path
 from wuprefix.liberty.vectors import TABLE
 from wuprefix.liberty.views import CORNER_NAMES, liberty_path
 from wuprefix.tree.build import write_dynamic
 from wuprefix.tree.prefix import STYLES
-from wuprefix.verify import extract
 
 pytestmark = pytest.mark.tools
 VIEWS = kit.REPO / "views"
 NAMES = arccheck.NAMES
 
 
-@pytest.fixture(scope="module")
-def netlists():
-    """Every laid-out cell has its extracted netlist (built here if missing)."""
-    laid = sorted(p.stem for p in STICKS.glob("*.stick"))
-    missing = [n for n in laid if not extracted_path(n).exists()]
-    if missing:
-        rules = RuleTable(build())
-        for name in missing:
-            build_cell(STICKS / f"{name}.stick", rules)
-            extract.extract(name)
-    return laid
-
-
 # ---- (a) regeneration is byte for byte ----------------------------------------
 @pytest.fixture(scope="module")
-def regenerated(netlists, tmp_path_factory):
+def regenerated(laid_out_netlists, tmp_path_factory):
     out = tmp_path_factory.mktemp("views")
     generate(out, tmp_path_factory.mktemp("work"),
                 int(os.environ.get("JOBS", os.cpu_count() or 2)))
@@ -62,11 +45,11 @@ def test_regenerated_liberty_equals_committed(regenerated, corner):
                     f"({len(diff)} lines; first: {diff[:3]})")
 
 
-def test_every_cell_is_in_the_liberty_with_its_netlist_source(netlists):
+def test_every_cell_is_in_the_liberty_with_its_netlist_source(laid_out_netlists):
     text = liberty_path(VIEWS, "typ").read_text()
     for name in NAMES:
         assert f"cell ({name})" in text
-        source = SOURCE_EXTRACTED if name in netlists else "schematic (no layout yet)"
+        source = SOURCE_EXTRACTED if name in laid_out_netlists else "schematic (no layout yet)"
         assert f" *   {name}: {source}" in text
 
 
@@ -109,12 +92,12 @@ def test_opensta_times_the_8bit_adder(adders, tmp_path, style, corner):
 # ---- (c) one arc per cell re-simulated; (d) a halved table is caught ----------
 @pytest.mark.parametrize("name", NAMES)
 @pytest.mark.parametrize("corner", CORNER_NAMES)
-def test_one_arc_per_cell_resimulates_within_10_percent(netlists, tmp_path, name, corner):
+def test_one_arc_per_cell_resimulates_within_10_percent(laid_out_netlists, tmp_path, name, corner):
     pick = arccheck.choice(name, corner)
     assert arccheck.recheck(liberty_path(VIEWS, corner), name, tmp_path, pick) == []
 
 
-def test_halved_delay_table_fails_the_resimulation(netlists, tmp_path):
+def test_halved_delay_table_fails_the_resimulation(laid_out_netlists, tmp_path):
     """Damage: a copy of the Liberty with one delay table halved (the arc the
     re-simulation check picks for wp_d3l_gg_1) must fail that check."""
     name = "wp_d3l_gg_1"
@@ -133,7 +116,7 @@ def test_halved_delay_table_fails_the_resimulation(netlists, tmp_path):
 
 
 # ---- (e) the vector table holds the worst legal state of every arc ------------
-def test_vector_table_holds_the_worst_legal_state(netlists, tmp_path):
+def test_vector_table_holds_the_worst_legal_state(laid_out_netlists, tmp_path):
     """Re-screen every arc with more than one legal state (typ, three grid points);
     the table's vector must be the slowest, or within 0.5 % of it (a near tie)."""
     result = screen.screen(NAMES, int(os.environ.get("JOBS", os.cpu_count() or 2)), tmp_path)

@@ -38,9 +38,9 @@ def kpex(cell: str, mode: str) -> Path:
     out = folder / f"{cell}_kpex_{mode.lower()}.spice"
     if not KPEX.exists():
         raise PexError(f"{KPEX} not found: make pex-check installs klayout-pex into build/kpex")
-    cmd = [str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(kit.BUILD / "cells" / f"{cell}.gds"),
-           "--cell", cell, "--2.5D", "--mode", mode, "--threads", "1", "--out-dir", str(folder),
-           "-o", str(out)]
+    gds = kit.BUILD / "cells" / f"{cell}.gds"
+    cmd = [str(KPEX), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds), "--cell", cell,
+           "--2.5D", "--mode", mode, "--threads", "1", "--out-dir", str(folder), "-o", str(out)]
     proc = subprocess.run(cmd, env=kit.tool_env(), capture_output=True, text=True, timeout=900)
     (folder / "kpex.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not out.exists():
@@ -81,7 +81,8 @@ def report(caps: dict[str, dict], runs: dict[str, dict], seconds: float) -> str:
              "| net | Magic | klayout-pex CC | Magic / kpex |", "|---|---|---|---|"]
     for n in nets:
         a, b = magic.get(n, 0.0) * 1e15, kcc.get(n, 0.0) * 1e15
-        lines.append(f"| {n.replace(chr(92), '')} | {a:.3f} | {b:.3f} | {a / b:.2f} |" if b else f"| {n} | {a:.3f} | {b:.3f} | — |")
+        ratio = f"{a / b:.2f}" if b else "—"
+        lines.append(f"| {n.replace(chr(92), '')} | {a:.3f} | {b:.3f} | {ratio} |")
     tm, tk = sum(magic.values()) * 1e15, sum(kcc.values()) * 1e15
     lines += [f"| **total** | {tm:.3f} | {tk:.3f} | {tm / tk:.2f} |", "",
               "Internal stack nodes have different names in the two netlists (Magic "

@@ -12,13 +12,13 @@ Written by `make pex-check` (`wuprefix.liberty.pexcheck`). Cell `wp_oe_gg_even_1
 | VSS | 0.622 | 0.519 | 1.20 |
 | G | 0.343 | 0.252 | 1.36 |
 | a_585_100# | 0.266 | 0.000 | — |
-| \$3 | 0.000 | 0.163 | 0.00 |
+| $3 | 0.000 | 0.163 | 0.00 |
 | GKJ | 0.085 | 0.055 | 1.55 |
 | GIX | 0.026 | 0.023 | 1.13 |
-| \$7 | 0.000 | 0.025 | 0.00 |
+| $7 | 0.000 | 0.025 | 0.00 |
 | a_449_100# | 0.024 | 0.000 | — |
 | PIK | 0.012 | 0.016 | 0.77 |
-| \$9 | 0.000 | 0.005 | 0.00 |
+| $9 | 0.000 | 0.005 | 0.00 |
 | a_721_510# | 0.005 | 0.000 | — |
 | **total** | 3.702 | 2.635 | 1.41 |
 
@@ -50,4 +50,4 @@ Internal stack nodes have different names in the two netlists (Magic `a_<x>_<y>#
 | PIX_G_fall | (3, 3) | 734.4 | 712.5 | 717.4 | +2.4 % | +0.7 % |
 | PIX_G_fall | (6, 6) | 2507.1 | 2465.6 | 2478.8 | +1.1 % | +0.5 % |
 
-Magic against klayout-pex RC: -0.2 % to +9.6 % over these arcs and points; the resistance klayout-pex adds moves them +0.5 % to +3.8 %. Run time 28 s.
+Magic against klayout-pex RC: -0.2 % to +9.6 % over these arcs and points; the resistance klayout-pex adds moves them +0.5 % to +3.8 %. Run time 20 s.
