@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from ..spice.liberty import flop_load
+from ..spice.kitlib import flop_load
 
 LIBS = {"typ": "views/wuprefix_typ_1p20V_25C.lib", "slow": "views/wuprefix_slow_1p08V_125C.lib"}
 DRIVER = "sg13g2_buf_1"

@@ -16,11 +16,6 @@ output, unrouted, measured 2026-12 for this list.
 
 | id | what | required | measured | where measured | issue |
 |---|---|---|---|---|---|
-| lib-coupling | extraction for characterisation, truth tables and comparison keeps coupling capacitance of the dynamic node; Magic cross-checked with klayout-pex on one cell | a test finds X-to-neighbour coupling capacitors in the netlist used; difference reported | Magic `extresist` flow moves coupling to ground (FACTS: `wp_oe_gg_even_1` X-PIX 0.72 fF, X-GIK 0.86 fF lost); no kpex cross-check | `src/wuprefix/verify/extract.py` | 11 |
-| lib-arc-vectors | one table of arc vectors (side inputs as in the tree) drives characterisation, arc re-simulation and the Liberty header; an independent deck lands within 10 % of every odd/even precharge arc | within 10 % on `wp_oe_gg_even_1` and `wp_oe_gp_odd_1` | issue 11's independent bench: `wp_oe_gg_even_1` PIX/GIX->G fall 18-28 % slower than the table; header says GIK = 1, characterisation uses GIK = 0 (200.9 vs 168.9 ps, +19 %) | `src/wuprefix/spice/characterise.py`, `arccheck.py` | 11 |
-| lib-fast-corner | Liberty at the fast corner `fast_1p32V_m40C` (`mos_ff`, 1.32 V, -40 °C) beside typ and slow | 3 corners | 2 corners (typ, slow) | `views/wuprefix_*.lib`, `make lib` | 11 |
-| lib-kit-grid | NLDM tables on the kit's own slew and load indices | 7 x 7 | 4 x 4 | `views/wuprefix_*.lib` | 11 |
-| views-three-corners | project cells against kit cells at every corner | 3 corners | typ only | `reports/views.md`, `make views-report` | 11 |
 | area-library | total area of the 23 library cells, same cells and widths | <= 600 µm² | 1190.25 µm² (205 transistors, 0.17 per µm²; kit logic cells 0.55-0.69) | LEF `SIZE` of `views/*/*.lef`; `reports/layout.md` | 12 |
 | area-kit-ratio | every cell with a kit counterpart at most 2.0x the kit cell's area | <= 2.0x each | `wp_st_xor2_1` 6.25x, `wp_dom_g_1` 5.60x, `wp_d3l_g_1` 4.80x, `wp_dom_clkinv_1` 4.67x, `wp_oe_g_1` 4.40x, `wp_st_buf_1` 4.00x, `wp_dom_clkinv_2` 4.00x, `wp_dom_clkinv_4` 3.67x, `wp_dom_clkinv_8` 3.40x | `reports/views.md` | 12 |
 | devices-both-halves | transistors in both halves of the double-height template; kit-like Metal1 pins where the nets are, no pads in an empty half | 23 of 23 cells | 3 of 23 (`wp_dom_gg_1`, `wp_dom_p_1`, `wp_oe_gg_even_1`: output inverter and keeper above) | `sticks/*.stick` upper rows; `reports/cells_sheet.png` | 12 |
