@@ -106,7 +106,11 @@ def test_drc_kit_cell_clean(tool_runs):
 
 @pytest.mark.tools
 def test_drc_crash_is_an_error_not_clean(tool_runs):
-    assert isinstance(tool_runs["drc_nocell"], drc.DrcError)
+    err = tool_runs["drc_nocell"]
+    assert isinstance(err, drc.DrcError)
+    # the message carries the kit script's own log (CI keeps no build folder),
+    # and the crash was run twice before being called one
+    assert "--- run_drc.log" in str(err) and "--- run_drc.retry.log" in str(err)
 
 
 # --- abutment ----------------------------------------------------------

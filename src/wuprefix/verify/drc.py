@@ -42,20 +42,38 @@ def count_lyrdb(path: Path) -> dict[str, int]:
     return dict(Counter(db.category_by_id(it.category_id()).name() for it in db.each_item()))
 
 
+def log_tail(run_dir: Path, lines: int = 25) -> str:
+    """The last lines of every log the kit script left, so a failure in CI,
+    where the build folder is gone afterwards, shows its own cause."""
+    out = []
+    for log in sorted(run_dir.glob("*.log")):
+        text = log.read_text(errors="replace").splitlines()[-lines:]
+        out.append(f"--- {log.name}\n" + "\n".join(text))
+    return "\n".join(out) or "(no log)"
+
+
 def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     report = run_dir / f"{gds.stem}_{top}_full.lyrdb"
     report.unlink(missing_ok=True)      # a stale report must not pass for this run
+    (run_dir / "run_drc.retry.log").unlink(missing_ok=True)
     # --no_density only: density is a chip-level rule; no rule is disabled.
     cmd = [python_exe(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density"]
     t0 = time.monotonic()
-    with open(run_dir / "run_drc.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=tool_env()).returncode
+    # A run that leaves no report has crashed before any verdict (seen once in
+    # CI, not reproduced here): run it once more; its log is kept beside.
+    for attempt in ("run_drc.log", "run_drc.retry.log"):
+        with open(run_dir / attempt, "w") as log:
+            rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT,
+                                env=tool_env()).returncode
+        if report.exists():
+            break
     seconds = time.monotonic() - t0
     if not report.exists():
-        raise DrcError(f"DRC of {top} wrote no {report.name} (exit {rc}); see {run_dir}/run_drc.log")
+        raise DrcError(f"DRC of {top} wrote no {report.name} (exit {rc}); "
+                       f"{run_dir}/run_drc.log ends:\n{log_tail(run_dir)}")
     by_rule = count_lyrdb(report)
     errors = sum(by_rule.values())
     if rc != 0 and errors == 0:
