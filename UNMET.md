@@ -22,6 +22,8 @@ output, unrouted, measured 2026-12 for this list.
 | access-router-model | pin-access check that models the router (via centre on the pin, enclosure legal against other nets); kit `inv_1`, `nand2_1`, `a21o_1` as controls; a boxed-in pin as damage | kit controls pass, damage caught, >= 2 points per pin | the checker demands the whole Via1 enclosure inside the pin: kit pins get 0 points | `src/wuprefix/verify/access.py` | 12 |
 | access-openroad | OpenROAD `pin_access` on every cell, every x-phase, R0 and MX, in `make test` | `#stdCellPinNoAp` = 0 | not run | `make test` (to come) | 12 |
 | layout-density-report | `reports/layout.md` gives per cell its width in sites, transistors per µm² and ratio to its kit counterpart | columns present | width in µm and area only | `reports/layout.md`, `make layout-report` | 12 |
+| lib-screen-corners | the arc-vector screen (`make arc-vectors`: every legal side-input state per arc, worst one characterised) run at every corner, not typ alone | typ, slow and fast screened | typ only; slow and fast use the typ-screened worst vector | `src/wuprefix/liberty/vectors.py`, `make arc-vectors` | 11 |
+| lib-late-eval-arc | odd/even odd nodes: evaluation arcs (GIK, PIK, GKJ rising) also in the side-input state where the precharge inputs (GIX, PIX, depth m-2) arrive late, if the tree allows it, characterised and in the Liberty header | each legal state screened, worst kept, at three corners | odd cells' evaluation arcs are characterised with GIX/PIX settled only (`TABLE` in `src/wuprefix/liberty/vectors.py`) | `views/*.lib`, `src/wuprefix/liberty/vectors.py` | 11 |
 | compare-8bit | `make compare`: the four routed 8-bit adders simulated in ngspice with cell and routing parasitics, typ, slow and fast: evaluation and precharge delay, energy per add (clock tree apart), E·D, leakage, area; `reports/compare.md` with the paper's tables, a plot and a verdict | report from measured runs, every figure from the run | no target, no report | `make compare` (to come) | 13 |
 | compare-64bit-path | the 64-bit critical path of the three dynamic styles, extracted cells and routed-wire estimate, at three corners | 6-versus-3 precharge chain shown in delays | gate level only: precharge chain 6 (D3L) vs 3 (odd/even) levels, no delays | `reports/logic.md` | 13 |
 | compare-contention-adder | even-node contention in the routed odd/even adder, with the planted missing-NMOS fault failing | pull-up current <= keeper level at every even node | lone cells only (`reports/contention.md`) | `make compare` (to come) | 13 |
