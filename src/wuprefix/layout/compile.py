@@ -1,21 +1,14 @@
 """Stick compiler: a stick file plus the cell's netlist become a GDS cell.
 
-Geometry: a column grid of pitch ``COL`` (even columns diffusion, odd
-columns gates) and, per half, six Metal1 rows: two in the NMOS band, two
-in the channel (gate contacts), two in the PMOS band.  Every Metal1 piece
-is one Metal1 width wide and centred on the grid, so two different nets on
-two different grid points always keep the Metal1 space; the column and row
-pitches are derived from the rule table below and checked against it.
+The grid it draws on is ``grid.py``; its Metal1 router is ``route.py``.
 Transistor widths come from the netlist (re-sizing re-draws); the stick
-gives only the order of diffusion and gates.  Intra-cell wiring is routed
-on that Metal1 grid by a maze router; gates connect through poly, and a
-gate column whose PMOS gates in both halves are the same net runs its poly
-under the middle rail (the ntap is broken there) to join the halves.
+gives only the order of diffusion and gates.  Gates connect through poly,
+and a gate column whose PMOS gates in both halves are the same net runs its
+poly under the middle rail (the ntap is broken there) to join the halves.
 """
 from __future__ import annotations
 
 import math
-from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,82 +17,19 @@ import klayout.db as kdb
 from ..cells import Cell, cell as lookup
 from ..netlists.check import Mos, parse as parse_netlist
 from ..netlists.generate import netlist_text
-from ..netlists.sizes import Sizes
+from ..netlists.sizes import FINGER_MAX, Sizes
 from ..rules import RuleTable
-from . import template as T
-from .layers import gds
-from ..netlists.sizes import FINGER_MAX
-from .stick import EMPTY, POLY_ONLY, Stick, StickError, parse as parse_stick
 from . import pads as P
-
-# Template bands (µm, lower half; the upper half mirrors about the middle rail).
-N_BOTTOM = 0.50           # NMOS Activ starts here (pSD.j from the ptap's pSD)
-P_TOP = 3.30              # PMOS Activ ends here (pSD.i inside the band's pSD)
-PSD_BAND = (1.76, 3.60)   # pSD over the PMOS band, as the kit cells draw it
-ROWS_LOWER = {"n0": 0.65, "n1": 1.09, "c0": 1.62, "c1": 2.10, "p1": 2.71, "p0": 3.15}
-ROW_ORDER = ("n0", "n1", "c0", "c1", "p1", "p0")
-EDGE_MARGIN = 0.45        # first column centre from the cell edge
-
-
-class LayoutError(ValueError):
-    pass
-
-
-@dataclass
-class Geometry:
-    """Dimensions derived from the rule table (µm)."""
-    rules: RuleTable
-
-    @property
-    def m1(self) -> float:
-        return self.rules["M1_a"]
-
-    @property
-    def cont(self) -> float:
-        return self.rules["Cnt_a"]
-
-    @property
-    def endcap(self) -> float:            # Metal1 end-cap over Cont
-        return self.rules["M1_c1"]
-
-    @property
-    def pad(self) -> float:               # GatPoly pad around a gate contact
-        return self.cont + 2 * self.rules["Cnt_d"]
-
-    @property
-    def col(self) -> float:
-        """Column pitch: Metal1 width + space, and contact-to-gate clearance."""
-        need = max(self.m1 + self.rules["M1_b"],
-                   self.cont / 2 + self.rules["Cnt_f"] + self.rules["Gat_a"] / 2)
-        return _grid_up(need, self.rules["grid"])
-
-    def check_rows(self) -> None:
-        ys = [ROWS_LOWER[r] for r in ROW_ORDER]
-        need = self.m1 + 2 * self.endcap + self.rules["M1_b"]
-        for a, b in zip(ys, ys[1:]):
-            if b - a < need - 1e-9:
-                raise LayoutError(f"template rows {a} and {b} closer than {need:.3f} µm")
-
-
-def _grid_up(x: float, grid: float) -> float:
-    return math.ceil(round(x / grid, 6)) * grid
-
-
-def _y(half: str, row: str) -> float:
-    y = ROWS_LOWER[row]
-    return y if half == "lower" else T.CELL_H - y
+from . import template as T
+from .grid import (EDGE_MARGIN, N_BOTTOM, P_TOP, PSD_BAND, ROW_ORDER, ROWS_LOWER,  # noqa: F401
+                   Build, Geometry, LayoutError, Placed, _y)
+from .grid import neighbours as _neighbours
+from .layers import gds
+from .route import route
+from .stick import EMPTY, POLY_ONLY, Stick, StickError, parse as parse_stick
 
 
 # ------------------------------------------------------------------ devices
-@dataclass
-class Placed:
-    dev: Mos
-    half: str
-    pol: str           # "n" / "p"
-    col: int           # gate column
-    pseudo: bool = False   # poly-only crossing ('^net'): no transistor, no Activ
-
-
 def place_devices(st: Stick, devs: list[Mos]) -> list[Placed]:
     free = list(devs)
     out = []
@@ -128,34 +58,6 @@ def place_devices(st: Stick, devs: list[Mos]) -> list[Placed]:
         names = ", ".join(f"{d.name}(g={d.g} {d.d}-{d.s})" for d in free)
         raise StickError(f"{st.path}: devices of {st.cell} not placed: {names}")
     return out
-
-
-# ---------------------------------------------------------------- the cell
-@dataclass
-class Build:
-    stick: Stick
-    cell: Cell
-    geo: Geometry
-    placed: list[Placed]
-    width: float = 0.0
-    x0: float = EDGE_MARGIN
-    shapes: dict[str, list[kdb.Box]] = field(default_factory=dict)
-    # grid point (half, col, row) -> net
-    used: dict[tuple[str, int, str], str] = field(default_factory=dict)
-    terminals: dict[str, list[set]] = field(default_factory=dict)
-    wires: dict[str, set] = field(default_factory=dict)
-    gate_pads: dict[tuple[str, int, str], str] = field(default_factory=dict)
-    through_cols: set = field(default_factory=set)
-    pin_pads: list = field(default_factory=list)
-
-    def x(self, col: int) -> float:
-        return self.x0 + col * self.geo.col
-
-    def add(self, layer: str, box: kdb.Box) -> None:
-        self.shapes.setdefault(layer, []).append(box)
-
-    def rect(self, layer: str, x0, y0, x1, y1) -> None:
-        self.add(layer, T._box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
 
 def _device_at(b: Build, half: str, pol: str, col: int) -> Placed | None:
@@ -325,185 +227,6 @@ def draw_poly(b: Build, piece: PolyPiece, pads: list[tuple[str, int, str]]) -> N
     for col, ys in extent.items():
         x = b.x(col)
         b.rect("GatPoly", x - g.rules["Gat_a"] / 2, min(ys), x + g.rules["Gat_a"] / 2, max(ys))
-
-
-# ------------------------------------------------------------------ router
-def _neighbours(node, ncols: int):
-    half, col, row = node
-    i = ROW_ORDER.index(row)
-    for dc in (-1, 1):
-        if 0 <= col + dc < ncols:
-            yield (half, col + dc, row)
-    for di in (-1, 1):
-        if 0 <= i + di < len(ROW_ORDER):
-            yield (half, col, ROW_ORDER[i + di])
-
-
-def _bfs(b: Build, net: str, tree: set, targets: set, ncols: int) -> list | None:
-    # Sorted: set order follows string hashing, which changes per process;
-    # the layout must not.
-    prev = {n: None for n in sorted(tree)}
-    todo = deque(sorted(tree))
-    while todo:
-        node = todo.popleft()
-        if node in targets:
-            path = []
-            while node is not None:
-                path.append(node)
-                node = prev[node]
-            return path
-        for nb in _neighbours(node, ncols):
-            if nb in prev or b.used.get(nb, net) != net:
-                continue
-            prev[nb] = node
-            todo.append(nb)
-    return None
-
-
-def route(b: Build, pieces: list[PolyPiece], pins: set[str]) -> dict[int, list]:
-    """Route every net; if one order of nets fails, try others (seeded, repeatable)."""
-    import random
-    groups = _groups(b, pieces)
-    nets = [n for n in groups if n not in ("VDD", "VSS")]
-    orders = [sorted(nets, key=lambda n: -len(groups[n])), sorted(nets, key=lambda n: len(groups[n]))]
-    rng = random.Random(1)
-    for _ in range(400):
-        orders.append(rng.sample(nets, len(nets)))
-    base_used = dict(b.used)
-    for pc in pieces:                      # a gate with one pad spot keeps it
-        if len(pc.candidates) == 1:
-            base_used.setdefault(pc.candidates[0], pc.net)
-    failed = None
-    for order in orders:
-        b.used, b.wires = dict(base_used), {}
-        try:
-            pads = _route_order(b, pieces, pins, groups, order)
-            grow_small_nets(b)
-            return pads
-        except LayoutError as err:
-            failed = err
-    raise failed
-
-
-def _groups(b: Build, pieces: list[PolyPiece]) -> dict[str, list]:
-    groups: dict[str, list[tuple[set, PolyPiece | None]]] = {}
-    for net, terms in b.terminals.items():
-        groups.setdefault(net, []).extend((t, None) for t in terms)
-    for pc in pieces:
-        groups.setdefault(pc.net, []).append((set(pc.candidates), pc))
-    return groups
-
-
-def _route_order(b: Build, pieces, pins, groups, order) -> dict[int, list]:
-    ncols = b.stick.columns
-    pads: dict[int, list] = {id(pc): [] for pc in pieces}
-    for net in order:
-        terms = groups[net]
-        if len(terms) == 1 and net not in pins:
-            if terms[0][1] is None:
-                b.wires[net] = set(terms[0][0])
-            continue
-        tree = _start(b, net, terms[0])
-        virtual: dict = {}            # pad spots of connected poly: reachable through the poly
-        _claim(b, net, tree, terms[0][1], pads)
-        _poly_reach(b, net, terms[0][1], virtual)
-        pending = list(terms[1:])
-        while pending:
-            # A terminal in the other half is reachable only once the poly
-            # that crosses the rail has joined the tree: retry until no progress.
-            done = [t for t in pending if _connect(b, net, t, tree, virtual, pads, ncols)]
-            if not done:
-                raise LayoutError(f"{b.stick.path}: cannot route net {net} of {b.stick.cell}")
-            pending = [t for t in pending if t not in done]
-        grow_net(b, net, tree)           # at once, before other nets box it in
-        b.wires[net] = tree
-    for pc in pieces:
-        if not pads[id(pc)]:
-            node = next((n for n in pc.candidates if b.used.get(n, pc.net) == pc.net), None)
-            if node is None:
-                raise LayoutError(f"{b.stick.path}: no free pad spot for gate {pc.net}")
-            pads[id(pc)].append(node)
-            b.used[node] = pc.net
-            b.wires.setdefault(pc.net, set()).add(node)
-    return pads
-
-
-def _connect(b: Build, net: str, term, tree: set, virtual: dict, pads, ncols: int) -> bool:
-    points, pc = term
-    hit = points & (tree | set(virtual))
-    if not hit:
-        path = _bfs(b, net, tree | set(virtual), points, ncols)
-        if path is None:
-            return False
-        hit = {path[0]}
-        if path[-1] in virtual:
-            _claim(b, net, {path[-1]}, virtual.pop(path[-1]), pads)
-        tree |= set(path)
-        _claim(b, net, set(path), None, pads)
-    for h in sorted(hit & set(virtual)):
-        _claim(b, net, {h}, virtual.pop(h), pads)
-        tree.add(h)
-    if pc is None:
-        tree |= points            # every contact of a diffusion gets Metal1
-        _claim(b, net, points, None, pads)
-    else:
-        _claim(b, net, hit, pc, pads)
-        _poly_reach(b, net, pc, virtual)
-    return True
-
-
-def _poly_reach(b: Build, net: str, pc, virtual: dict) -> None:
-    if pc is None:
-        return
-    for node in pc.candidates:
-        if b.used.get(node, net) == net and node not in virtual:
-            virtual[node] = pc
-
-
-def _start(b: Build, net: str, term) -> set:
-    points, pc = term
-    if pc is None:
-        return set(points)
-    free = [n for n in pc.candidates if b.used.get(n, net) == net]
-    if not free:
-        raise LayoutError(f"{b.stick.path}: no free pad spot for gate {net}")
-    return {free[0]}
-
-
-def _claim(b: Build, net: str, nodes: set, pc, pads) -> None:
-    for n in nodes:
-        b.used[n] = net
-        if pc is not None and n in pc.candidates and n not in pads[id(pc)]:
-            pads[id(pc)].append(n)
-
-
-def grow_small_nets(b: Build) -> None:
-    for net, nodes in b.wires.items():
-        grow_net(b, net, nodes)
-
-
-def grow_net(b: Build, net: str, nodes: set) -> None:
-    """Extend a net whose Metal1 is below the minimum area (M1.d) along free grid points.
-
-    A lone gate contact is one grid point of Metal1; growing it along its row
-    (then its column) over points no other net uses keeps every spacing.
-    """
-    g = b.geo
-    point = g.m1 * (g.m1 + 2 * g.endcap)
-    if True:
-        # Lower bound of a connected chain's area: its pads plus the joins.
-        while (len(nodes) * point + (len(nodes) - 1) * (g.col - g.m1) * g.m1
-               < g.rules["M1_d"] + 1e-9):
-            # Along the column first (into the device band), where it blocks
-            # the fewest channel tracks; then along the row.
-            grow = next((nb for n in sorted(nodes) for nb in _neighbours(n, b.stick.columns)
-                         if nb not in b.used and nb[1] == n[1]), None) or \
-                next((nb for n in sorted(nodes) for nb in _neighbours(n, b.stick.columns)
-                      if nb not in b.used), None)
-            if grow is None:
-                raise LayoutError(f"{b.stick.path}: net {net} too small and boxed in (M1.d)")
-            nodes.add(grow)
-            b.used[grow] = net
 
 
 def draw_wires(b: Build) -> None:
