@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from wuprefix.layout import access_points
 from wuprefix.verify import abut, access, drc, layer, lvs, stdcell_gds, xor
 
 os.environ["PDK"] = "ihp-sg13g2"   # the shell's sky130A default must not reach the kit
@@ -188,14 +189,18 @@ def write_pins(path: Path) -> tuple[Path, dict]:
     case = json.loads((CASES / "verify_access_pins.json").read_text())
     ly = _new(0.001)
     c = ly.create_cell("pins")
-    um = lambda v: round(v / ly.dbu)
+    um = lambda v: round(v / ly.dbu)  # noqa: E731
     c.shapes(ly.layer(layer("prBoundary.boundary"))).insert(db.Box(0, 0, um(case["cell_width"]), um(7.56)))
+    metal = ly.layer(layer("Metal1.drawing"))
     for p in case["pins"]:
         box = db.Box(*(um(v) for v in p["box"]))
-        c.shapes(ly.layer(layer("Metal1.drawing"))).insert(box)
+        c.shapes(metal).insert(box)
         if p["pin"]:
             c.shapes(ly.layer(layer("Metal1.pin"))).insert(box)
         c.shapes(ly.layer(layer("Metal1.text"))).insert(db.Text(p["name"], db.Trans(box.center())))
+        if "ring" in p:
+            inner = box.enlarged(um(p["ring"]), um(p["ring"]))
+            c.shapes(metal).insert(db.Region(inner.enlarged(um(0.16), um(0.16))) - db.Region(inner))
     ly.write(str(path))
     return path, case
 
@@ -209,24 +214,52 @@ def test_access_cases(tmp_path):
             assert r is None
         elif p["expect"] == "pass":
             assert r.ok and r.min >= access.NEED, r
-        elif p["expect"] == "fail":
-            assert not r.ok and r.max == 0, r
         else:
-            assert not r.ok and r.min == 0 and r.max >= access.NEED, r
+            assert not r.ok and r.max == 0, r
 
 
 def test_access_phases_from_flow_files():
     g = access.grid(0.001)
     assert (g.via, g.enc, g.endcap) == (190, 10, 50)
-    assert access.x_phases(g) == [0, 60, 120, 180, 240, 300, 360]     # k*0.48 mod 0.42
-    assert access.y_phases(g, 7560) == [0, 120, 240, 360]             # m*7.56 mod 0.48
+    assert access_points.x_phases(g) == [0, 60, 120, 180, 240, 300, 360]   # k*0.48 mod 0.42
+    assert access_points.y_phases(g, 7560) == [0, 120, 240, 360]           # m*7.56 mod 0.48
 
 
-def test_access_kit_inverter_pins_found(tmp_path):
-    got = access.pin_access(write_kit_cell(tmp_path / "inv.gds"), INV)
-    assert set(got) == {"A", "Y", "VDD", "VSS"}
-    assert all(p.max >= p.min for p in got.values())
-    assert got["VSS"].ok and got["VDD"].ok       # supply rails are exempt
+@pytest.mark.parametrize("name", ["sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_a21o_1"])
+def test_access_kit_controls_pass(tmp_path, name):
+    """The kit's own thin pins, which OpenROAD reaches, pass; supplies are not counted."""
+    got = access.pin_access(write_kit_cell(tmp_path / f"{name}.gds", name), name)
+    assert "VDD" not in got and "VSS" not in got and got
+    assert all(p.ok for p in got.values()), got
+
+
+def test_access_kit_inverter_reached_off_track(tmp_path):
+    """inv_1's A (0.315 x 0.33 um) is missed by every Metal2 track in some placements:
+    only the router's off-track points (half-track, pin centre) reach it there."""
+    a = access.pin_access(write_kit_cell(tmp_path / "inv.gds"), INV)["A"]
+    assert a.on_track_min == 0 and a.ok
+
+
+def test_access_damage_pin_shrunk_and_boxed_in(tmp_path):
+    """Damage: inv_1's A cut down to the Metal1 on its gate contact and boxed in by
+    other Metal1 at the minimum space: no legal via, the check fails."""
+    path = write_kit_cell(tmp_path / "inv.gds")
+    ly = db.Layout()
+    ly.read(str(path))
+    c = ly.cell(INV)
+    metal, pin = ly.layer(layer("Metal1.drawing")), ly.layer(layer("Metal1.pin"))
+    a_pin = db.Region(c.shapes(pin)).interacting(db.Region(db.Box(470, 1670, 490, 1690)))
+    stub = db.Box(395, 1555, 555, 1815)                  # on A's gate contact (395..555, 1605..1765)
+    rest = db.Region(c.shapes(metal)) - a_pin
+    inner = stub.enlarged(180, 180)
+    ring = db.Region(inner.enlarged(160, 160)) - db.Region(inner)   # joins Y's metal on the right
+    for li, keep in ((metal, rest + db.Region(stub) + ring), (pin, db.Region(c.shapes(pin)) - a_pin + db.Region(stub))):
+        c.shapes(li).clear()
+        c.shapes(li).insert(keep.merged())
+    ly.write(str(path))
+    got = access.pin_access(path, INV)
+    assert not got["A"].ok and got["A"].max == 0, got["A"]
+    assert got["Y"].ok
 
 
 # --- command lines -----------------------------------------------------

@@ -6,8 +6,10 @@ file fails with ``KitError`` naming the path and the variable that led to it.
 from __future__ import annotations
 
 import os
+import re
 import shutil
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 PDK_NAME = "ihp-sg13g2"
@@ -123,6 +125,27 @@ def python_exe() -> str:
 def stdcell_verilog() -> list[Path]:
     folder = pdk_root() / "libs.ref/sg13g2_stdcell/verilog"
     return [_need(folder / "sg13g2_stdcell.v"), _need(folder / "sg13g2_udp.v")]
+
+
+@lru_cache(maxsize=None)
+def site_size() -> tuple[float, float]:
+    """(width, height) of the kit's CoreSite in µm, from its stdcell LEF."""
+    text = stdcell_lef().read_text()
+    m = re.search(r"SITE\s+CoreSite.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
+    if not m:
+        raise KitError(f"no CoreSite SIZE in {stdcell_lef()}")
+    return float(m[1]), float(m[2])
+
+
+@lru_cache(maxsize=None)
+def tracks(metal: str) -> dict[str, float]:
+    """ORFS routing tracks of one layer: x_offset, x_pitch, y_offset, y_pitch (µm)."""
+    for line in tracks_file().read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0] == "make_tracks" and words[1] == metal:
+            opts = dict(zip(words[2::2], words[3::2]))
+            return {k.lstrip("-"): float(v) for k, v in opts.items()}
+    raise KitError(f"no make_tracks line for {metal} in {tracks_file()}")
 
 
 def tool_env() -> dict[str, str]:

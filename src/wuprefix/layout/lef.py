@@ -11,7 +11,7 @@ Writes ``views/wuprefix_sites.lef`` (the one ``SITE DoubleSite``) and
   corner (ORIGIN 0 0); SIZE is the prBoundary.  A pin is the merged Metal1
   under its label (``verify.pin_regions``, the same rule as the pin-access
   check), written as rectangles whose union is that polygon exactly (longest
-  horizontal and vertical strips, see ``rects``), sorted.  OBS is the rest of
+  horizontal and vertical strips, see ``rects.py``), sorted.  OBS is the rest of
   Metal1 plus any Via1/Metal2 in the cell.
 * **Pins.**  Direction and use come from the cell catalogue (``cells.py``):
   inputs INPUT, outputs OUTPUT, VDD/VSS INOUT POWER/GROUND with SHAPE
@@ -35,6 +35,7 @@ from .. import kit
 from ..cells import CELLS
 from ..verify import cell_box, layer_index, pin_regions, read_cell
 from . import template as T
+from .rects import rects
 
 VIEWS = kit.REPO / "views"
 CELLS_DIR = kit.BUILD / "cells"
@@ -69,55 +70,6 @@ def um(v: int, dbu: float) -> str:
         return f"{sign}{q}"
     width = len(str(steps - 1))
     return f"{sign}{q}.{r:0{width}d}".rstrip("0")
-
-
-def _strips(poly: db.Polygon, vertical: bool) -> list[db.Box]:
-    """Slabs of ``poly`` between consecutive vertex ys (xs if ``vertical``),
-    runs of equal extent joined into the longest strips."""
-    if vertical:     # work in transposed coordinates, so one rule serves both
-        poly = poly.transformed(db.Trans(db.Trans.M45, 0, 0))
-    region = db.Region(poly)
-    box = poly.bbox()
-    ys = sorted({p.y for p in poly.each_point_hull()} |
-                {p.y for h in range(poly.holes()) for p in poly.each_point_hole(h)})
-    slabs = []
-    for y0, y1 in zip(ys, ys[1:]):
-        for part in (region & db.Region(db.Box(box.left, y0, box.right, y1))).merged().each():
-            if not part.is_box():
-                raise LefError(f"non-Manhattan shape near {part.bbox()}")
-            slabs.append(part.bbox())
-    slabs.sort(key=lambda b: (b.left, b.right, b.bottom))
-    out: list[db.Box] = []
-    for b in slabs:
-        if out and (out[-1].left, out[-1].right, out[-1].top) == (b.left, b.right, b.bottom):
-            out[-1] = db.Box(b.left, out[-1].bottom, b.right, b.top)
-        else:
-            out.append(b)
-    if vertical:
-        out = [b.transformed(db.Trans(db.Trans.M45, 0, 0)) for b in out]
-    return out
-
-
-def rects(region: db.Region) -> list[db.Box]:
-    """Rectangles whose union is exactly ``region``, in a fixed order.
-
-    Candidates are the horizontal and the vertical slabs of each polygon,
-    joined into the longest strips; taken largest first, a candidate is kept
-    if the ones kept so far do not cover it yet.  The horizontal slabs alone
-    cover the polygon, so the kept set does too; rectangles may overlap, as
-    in the kit's LEF.
-    """
-    out = []
-    for poly in region.merged().each():
-        cands = set(_strips(poly, False)) | set(_strips(poly, True))
-        kept = db.Region()
-        for b in sorted(cands, key=lambda b: (-b.area(), b.bottom, b.left, b.top, b.right)):
-            if not (db.Region(b) - kept).is_empty():
-                kept.insert(b)
-                out.append(b)
-        if not (kept ^ db.Region(poly)).is_empty():
-            raise LefError(f"rectangles do not reproduce the polygon at {poly.bbox()}")
-    return sorted(out, key=lambda b: (b.bottom, b.left, b.top, b.right))
 
 
 def site_text() -> str:

@@ -5,8 +5,6 @@ from ``kit.py`` and layer numbers from ``layout.layers`` (the kit's lyp).
 """
 from __future__ import annotations
 
-import re
-from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -14,8 +12,8 @@ import klayout.db as db
 from .. import kit
 
 # Kit and flow paths live in kit.py; re-exported for the runners.
-from ..kit import (drc_script, lvs_script, python_exe, stdcell_gds,  # noqa: E402,F401
-                   stdcell_lef, tool_env, tracks_file)
+from ..kit import (drc_script, lvs_script, python_exe, site_size, stdcell_gds,  # noqa: E402,F401
+                   stdcell_lef, tool_env, tracks, tracks_file)
 from ..layout.layers import table as _lyp_layers  # noqa: E402
 
 
@@ -38,27 +36,6 @@ def cell_box(ly: db.Layout, cell: db.Cell) -> db.Box:
     if box.empty():
         raise ValueError(f"cell {cell.name}: no prBoundary.boundary shape")
     return box.to_itype(ly.dbu)
-
-
-@lru_cache(maxsize=None)
-def site_size() -> tuple[float, float]:
-    """(width, height) of the kit's CoreSite in µm, from its stdcell LEF."""
-    text = stdcell_lef().read_text()
-    m = re.search(r"SITE\s+CoreSite.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
-    if not m:
-        raise kit.KitError(f"no CoreSite SIZE in {stdcell_lef()}")
-    return float(m[1]), float(m[2])
-
-
-@lru_cache(maxsize=None)
-def tracks(metal: str) -> dict[str, float]:
-    """ORFS routing tracks of one layer: x_offset, x_pitch, y_offset, y_pitch (µm)."""
-    for line in tracks_file().read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0] == "make_tracks" and words[1] == metal:
-            opts = dict(zip(words[2::2], words[3::2]))
-            return {k.lstrip("-"): float(v) for k, v in opts.items()}
-    raise kit.KitError(f"no make_tracks line for {metal} in {tracks_file()}")
 
 
 def read_cell(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
