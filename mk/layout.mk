@@ -1,7 +1,7 @@
 # Layout (issue 3): stick files -> GDS cells, then the kit's checks.
 # Included from the main Makefile, which defines PY and exports PDK.
 
-.PHONY: cells drc lvs xor access layout-report pictures
+.PHONY: cells drc lvs xor access router-access layout-report pictures
 
 cells: setup
 	$(PY) -m wuprefix.layout
@@ -17,6 +17,10 @@ xor: cells
 
 access: cells
 	$(PY) -m wuprefix.verify.library access
+
+# OpenROAD's own pin access on the committed LEF views (make lef first).
+router-access: setup
+	$(PY) -m wuprefix.verify.router_access
 
 # All checks in one run; writes reports/layout.md.
 layout-report: cells

@@ -35,5 +35,5 @@ def test_checks_pass_the_undamaged_cell(outcomes):
 def test_damage_names_the_right_rule_and_pin(outcomes):
     by = {o.damage: o for o in outcomes}
     assert "M1.b" in by["Metal1 spacing cut below M1.b"].detail
-    assert by["pin pad of A removed"].detail.endswith(": A")
+    assert by["pin A shrunk to its contact and boxed in"].detail.endswith(": A")
     assert "pin A" in by["LEF pin rectangle of A moved off its metal"].detail

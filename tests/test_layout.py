@@ -6,7 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from wuprefix import kit
-from wuprefix.layout import template as T
+from wuprefix.layout import pins, template as T
 from wuprefix.layout.__main__ import STICKS, build_cell
 from wuprefix.layout.compile import LayoutError, compile_stick
 from wuprefix.layout.layers import gds
@@ -30,7 +30,6 @@ def rules():
     ("stick_gate_on_break", 2, "gate 'A' (token 2) needs diffusion on both sides"),
     ("stick_unknown_row", 2, "unknown statement 'lower.x'"),
     ("stick_duplicate_row", 3, "given twice (first on line 2)"),
-    ("stick_poly_only_needs_gap", 2, "poly-only '^X' (token 4) needs '.' on both sides"),
     ("stick_rise_supply", 2, "expected 'rise <net>' (a signal net)"),
 ])
 def test_malformed_stick_names_file_and_line(case, line, words):
@@ -67,6 +66,29 @@ def test_cell_compiles_on_the_template(rules, path):
     rails = kdb.Region(top.shapes(layout.layer(*gds("Metal1")))) & kdb.Region(
         T._box(0, -0.22, box.width(), 0.22))
     assert rails.area() == pytest.approx(box.width() * 0.44 / T.DBU ** 2, rel=1e-6)
+    for pin in b.cell.inputs + b.cell.outputs:      # the compiler shaped every pin for access
+        assert pins.access_of(b, pin).ok, pin
+
+
+def test_gate_column_point_shifts_to_clear_one_side(rules):
+    """col 0.255 < M1 width + space 0.34: a gate-column point beside another net's
+    point is legal only shifted away from it (by 0.34 - 0.255)."""
+    _, _, b = compile_stick(STICKS / "wp_dom_clkinv_1.stick", rules)
+    b.used, b.shifts = {("lower", 0, "c0"): "X"}, {}
+    assert b.geo.shift == pytest.approx(b.geo.clear - b.geo.col)
+    assert not b.fits("Y", ("lower", 1, "c0"), -1)
+    assert b.fits("Y", ("lower", 1, "c0"), 1)
+    assert b.fits("Y", ("lower", 1, "c1"), -1)          # another row: free
+
+
+def test_riser_beside_diffusion_widens_its_column_pair(rules):
+    """wp_st_xor2_1's N riser (upper.p column 5) sits beside the VDD diffusion (4):
+    that pair moves apart until the poly keeps Gat.d from the Activ."""
+    _, _, b = compile_stick(STICKS / "wp_st_xor2_1.stick", rules)
+    r = rules
+    wide = r["Cnt_a"] / 2 + r["Cnt_c"] + r["Gat_d"] + r["Gat_a"] / 2
+    assert b.xs[5] - b.xs[4] == pytest.approx(wide)
+    assert b.xs[1] - b.xs[0] == pytest.approx(b.geo.col)
 
 
 def test_resizing_redraws_the_layout(rules):

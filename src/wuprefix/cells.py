@@ -287,9 +287,11 @@ def _catalogue() -> dict[str, Cell]:
              doc="extra NMOS on PIX"),
     ]
     # Static helpers.
+    # The sum XOR as the kit's sg13g2_xor2_1 builds it: N = NOR(A, B), then
+    # Y = AOI21(A.B, N) = A xor B; ten transistors, no input inverters.
     cells.append(Cell("wp_st_xor2_1", "st", "xor2", "", 1, ("A", "B"), ("Y",), (
-        StaticStage("AN", "A", "inv"), StaticStage("BN", "B", "inv"),
-        StaticStage("Y", P(S("A", "B"), S("AN", "BN")))), _xor_y, doc="sum XOR"))
+        StaticStage("N", P("A", "B")),
+        StaticStage("Y", P(S("A", "B"), "N"))), _xor_y, doc="sum XOR (NOR + AOI21)"))
     cells.append(Cell("wp_st_buf_1", "st", "buf", "", 1, ("A",), ("X",), (
         StaticStage("XN", "A", "inv"), StaticStage("X", "XN", "inv")),
         lambda v: {"X": v["A"]}, doc="input buffer"))
@@ -305,6 +307,14 @@ def _catalogue() -> dict[str, Cell]:
 
 
 CLOCK_DRIVES = (1, 2, 4, 8)
+
+# The kit cell of the same function, where there is one (area and timing are
+# compared against it).
+KIT_COUNTERPART = {
+    "wp_st_xor2_1": "sg13g2_xor2_1", "wp_st_buf_1": "sg13g2_buf_1",
+    **{f"wp_dom_clkinv_{d}": f"sg13g2_inv_{d}" for d in CLOCK_DRIVES},
+    **{f"wp_{s}_g_1": "sg13g2_and2_1" for s in ("dom", "d3l", "oe")},
+}
 
 
 def _xor_y(v):

@@ -19,12 +19,12 @@ from ..netlists.check import Mos, parse as parse_netlist
 from ..netlists.generate import netlist_text
 from ..netlists.sizes import FINGER_MAX, Sizes
 from ..rules import RuleTable
-from . import pads as P
 from . import template as T
-from .grid import (EDGE_MARGIN, N_BOTTOM, P_TOP, PSD_BAND, ROW_ORDER, ROWS_LOWER,  # noqa: F401
+from .grid import (N_BOTTOM, P_TOP, PSD_BAND, ROW_ORDER, ROWS_LOWER,  # noqa: F401
                    Build, Geometry, LayoutError, Placed, _y)
-from .grid import neighbours as _neighbours
 from .layers import gds
+from .pins import shape_pins, wire_boxes
+from .rects import rects
 from .route import route
 from .stick import EMPTY, POLY_ONLY, Stick, StickError, parse as parse_stick
 
@@ -85,25 +85,58 @@ def _net_uses(st: Stick) -> dict[str, int]:
 
 
 # --------------------------------------------------------------- diffusion
+def _contacted(b: Build, net: str, uses: dict[str, int]) -> bool:
+    return uses[net] > 1 or net in b.cell.ports or net in ("VDD", "VSS") or \
+        any(net == p.dev.g for p in b.placed)
+
+
+def _diffusion_w(b: Build, half: str, pol: str, k: int, net: str, uses) -> float:
+    """Activ height of diffusion column ``k``: its widest neighbour device, and
+    at least a contact with its Activ enclosure where it is contacted."""
+    nbrs = [p.dev.w for c in (k - 1, k + 1)
+            if (p := _device_at(b, half, pol, c)) and not p.pseudo]
+    need = b.geo.cont + 2 * b.geo.rules["Cnt_c"]
+    return max(nbrs + ([need] if _contacted(b, net, uses) else []))
+
+
+def column_xs(b: Build) -> list[float]:
+    """Column centres.  Neighbouring columns sit ``col`` apart, or farther where
+    a diffusion is taller than the device beside it (a contact on a narrow
+    device) or has a poly-only crossing beside it: its Activ then keeps Gat.d
+    from that poly."""
+    g, uses = b.geo, _net_uses(b.stick)
+    wide = g.cont / 2 + g.rules["Cnt_c"] + g.rules["Gat_d"] + g.rules["Gat_a"] / 2
+    wide = max(g.col, math.ceil(round(wide / g.rules["grid"], 6)) * g.rules["grid"])
+    pitch = [g.col] * max(0, b.stick.columns - 1)
+    for row, tokens in b.stick.rows.items():
+        half, pol = row.split(".")
+        for k in range(0, len(tokens), 2):
+            if tokens[k] == EMPTY:
+                continue
+            w = _diffusion_w(b, half, pol, k, tokens[k], uses)
+            for c in (k - 1, k + 1):
+                p = _device_at(b, half, pol, c)
+                # A poly-only crossing beside a diffusion is a gate that must not be one.
+                if p and (p.pseudo or p.dev.w < w - 1e-9):
+                    pitch[min(k, c)] = max(pitch[min(k, c)], round(wide, 6))
+    xs = [0.0]
+    for step in pitch:
+        xs.append(round(xs[-1] + step, 6))
+    return xs
+
+
 def draw_diffusion(b: Build) -> None:
     g, uses = b.geo, _net_uses(b.stick)
-    ports = set(b.cell.ports)
     for row, tokens in b.stick.rows.items():
         half, pol = row.split(".")
         for k in range(0, len(tokens), 2):
             net = tokens[k]
             if net == EMPTY:
                 continue
-            nbrs = [p.dev.w for c in (k - 1, k + 1)
-                    if (p := _device_at(b, half, pol, c)) and not p.pseudo]
-            contacted = uses[net] > 1 or net in ports or net in ("VDD", "VSS") or \
-                any(net == p.dev.g for p in b.placed)
-            need = g.cont + 2 * g.rules["Cnt_c"] + (0.05 if pol == "p" else 0.0)
-            w = max(nbrs + ([need + 0.1] if contacted else []))
-            lo, hi = _band(half, pol, w)
+            lo, hi = _band(half, pol, _diffusion_w(b, half, pol, k, net, uses))
             half_w = g.cont / 2 + g.rules["Cnt_c"]
             b.rect("Activ", b.x(k) - half_w, lo, b.x(k) + half_w, hi)
-            if contacted:
+            if _contacted(b, net, uses):
                 rows = _contact_rows(b, half, pol, lo, hi)
                 # One contact: the row nearest the rail for supplies, nearest the
                 # channel otherwise, leaving the other row free for wiring.
@@ -220,46 +253,20 @@ def draw_poly(b: Build, piece: PolyPiece, pads: list[tuple[str, int, str]]) -> N
             extent.setdefault(col, []).append(y)
         b.rect("GatPoly", b.x(c0) - g.pad / 2, y - g.pad / 2, b.x(c1) + g.pad / 2, y + g.pad / 2)
     for half, col, row in pads:
-        y = _y(half, row)
+        y, x = _y(half, row), b.node_x((half, col, row))   # the pad moves with a shifted point
         extent.setdefault(col, []).append(y)
-        b.rect("GatPoly", b.x(col) - g.pad / 2, y - g.pad / 2, b.x(col) + g.pad / 2, y + g.pad / 2)
-        _contact(b, "Cont", b.x(col), y)
+        b.rect("GatPoly", x - g.pad / 2, y - g.pad / 2, x + g.pad / 2, y + g.pad / 2)
+        _contact(b, "Cont", x, y)
     for col, ys in extent.items():
         x = b.x(col)
         b.rect("GatPoly", x - g.rules["Gat_a"] / 2, min(ys), x + g.rules["Gat_a"] / 2, max(ys))
 
 
-def draw_wires(b: Build) -> None:
-    g = b.geo
-    for net, nodes in b.wires.items():
-        for node in nodes:
-            half, col, row = node
-            x, y = b.x(col), _y(half, row)
-            b.rect("Metal1", x - g.m1 / 2, y - g.m1 / 2 - g.endcap, x + g.m1 / 2,
-                   y + g.m1 / 2 + g.endcap)
-            for nb in _neighbours(node, b.stick.columns):
-                if nb in nodes and nb > node:
-                    x2, y2 = b.x(nb[1]), _y(nb[0], nb[2])
-                    b.rect("Metal1", min(x, x2) - g.m1 / 2, min(y, y2) - g.m1 / 2,
-                           max(x, x2) + g.m1 / 2, max(y, y2) + g.m1 / 2)
-
-
-def draw_rail_straps(b: Build) -> None:
-    g = b.geo
-    for net in ("VSS", "VDD"):
-        for points in b.terminals.get(net, []):
-            for half, col, row in points:
-                y = _y(half, row)
-                rail = _rail_y(half, net)
-                b.rect("Metal1", b.x(col) - g.m1 / 2, y, b.x(col) + g.m1 / 2, rail)
-                b.rect("Metal1", b.x(col) - g.m1 / 2, y - g.m1 / 2 - g.endcap,
-                       b.x(col) + g.m1 / 2, y + g.m1 / 2 + g.endcap)
-
-
-def _rail_y(half: str, net: str) -> float:
-    if net == "VDD":
-        return T.ROW_H
-    return 0.0 if half == "lower" else T.CELL_H
+def draw_metal(b: Build) -> None:
+    b.metal = wire_boxes(b)
+    for boxes in b.metal.values():
+        for box in boxes:
+            b.rect("Metal1", *box)
 
 
 def draw_wells(b: Build) -> None:
@@ -279,156 +286,154 @@ def _gate_columns(st: Stick) -> dict[str, list[tuple[str, int]]]:
     return out
 
 
-def _point_box(b: Build, node) -> tuple[float, float, float, float]:
-    half, col, row = node
-    x, y, g = b.x(col), _y(half, row), b.geo
-    return (x - g.m1 / 2, y - g.m1 / 2 - g.endcap, x + g.m1 / 2, y + g.m1 / 2 + g.endcap)
-
-
-def _upper_points(b: Build):
-    return [("upper", col, row) for col in range(b.stick.columns) for row in ROW_ORDER]
-
-
-def _within_y(box, pad) -> bool:
-    return pad[1] - 1e-9 <= box[1] and box[3] <= pad[3] + 1e-9
-
-
-def add_pin_pads(b: Build, cols: dict[str, int], rows_first: bool = True) -> None:
-    """Place the pin pads (see ``pads.py``) and hand them to the router.
-
-    The grid points a pad covers in its own column become a terminal of its
-    net, the others it touches are free for that net only, and every other
-    grid point within the Metal1 space of it is closed.
-    """
-    space, c1 = b.geo.rules["M1_b"], ROWS_LOWER["c1"]
-
-    def blocked(net, box):
-        return any(P._near(_point_box(b, n), box, space) for n in _upper_points(b)
-                   if b.used.get(n, net) != net)
-
-    b.pin_pads = P.place(cols, b.stick.columns, b.x, b.geo.rules, c1, blocked, rows_first)
-    for pad in b.pin_pads:
-        # Beside its column a point joins the pad only if it lies within the pad's
-        # height: one that straddles the pad's edge would leave a sliver notch.
-        touch = {n for n in _upper_points(b) if P._near(_point_box(b, n), pad.box, 0.0)
-                 and (n[1] == pad.col or _within_y(_point_box(b, n), pad.box))}
-        own = {n for n in touch if n[1] == pad.col}
-        for n in _upper_points(b):
-            if n not in touch and n not in b.used and P._near(_point_box(b, n), pad.box, space):
-                b.used[n] = "#pad"
-        for n in touch:             # the net may leave its pad sideways
-            b.used[n] = pad.net
-        b.terminals.setdefault(pad.net, []).append(own)
-        b.rect("Metal1", *pad.box)
-
-
 def draw_labels(b: Build, layout: kdb.Layout, top: kdb.Cell) -> None:
-    pads = {p.net: p for p in b.pin_pads}
+    """A pin is its net's whole Metal1 (as in the kit's cells), drawn again on
+    Metal1.pin as rectangles.  Each separate piece of it (pieces joined through poly) gets a
+    label, preferably on a gate-channel point, so the pin is all of them."""
+    pin_layer = layout.layer(*gds("Metal1.pin"))
+    text_layer = layout.layer(*gds("Metal1.text"))
     for pin in b.cell.inputs + b.cell.outputs:
         nodes = sorted(b.wires.get(pin, ()), key=lambda n: (n[2] not in ("c0", "c1"), n))
         if not nodes:
             raise LayoutError(f"{b.stick.path}: pin {pin} has no Metal1")
-        half, col, row = nodes[0]
-        x, y = b.x(col), _y(half, row)
-        pin_layer = layout.layer(*gds("Metal1.pin"))
-        if pin in pads:          # the label sits on the pad, where the router lands
-            x0, y0, x1, y1 = pads[pin].box
-            x, y = round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)
-            top.shapes(pin_layer).insert(T._box(x0, y0, x1, y1))
-        layer = layout.layer(*gds("Metal1.text"))
-        top.shapes(layer).insert(kdb.Text(pin, kdb.Trans(round(x / T.DBU), round(y / T.DBU))))
-        for node in b.wires[pin]:
-            hx, hc, hr = node
-            px, py = b.x(hc), _y(hx, hr)
-            top.shapes(pin_layer).insert(T._box(px - b.geo.m1 / 2, py - b.geo.m1 / 2,
-                                                px + b.geo.m1 / 2, py + b.geo.m1 / 2))
+        region = kdb.Region()
+        for box in b.metal[pin]:
+            region.insert(T._box(*box))
+        region.merge()
+        for box in rects(region):     # rectangles, as LEF has them (Magic ports a label
+            top.shapes(pin_layer).insert(box)   # only on a pin rectangle, not a polygon)
+        for poly in region.each():
+            spots = [kdb.Point(round(b.node_x(n) / T.DBU), round(_y(n[0], n[2]) / T.DBU)) for n in nodes]
+            spot = next((p for p in spots if poly.inside(p)), None)
+            if spot is not None:
+                top.shapes(text_layer).insert(kdb.Text(pin, kdb.Trans(spot.x, spot.y)))
 
 
 def cut_ntap(layout: kdb.Layout, top: kdb.Cell, b: Build) -> None:
-    """Break the ntap (and its contacts) where poly passes under the middle rail."""
+    """Break the ntap where poly passes under the middle rail (Gat.d on each side).
+
+    Each piece left keeps the contacts at site centres that still fit in it
+    (Cnt.c inside the piece); a piece with room for none of those gets one at
+    its middle; a piece with no room for a contact, or below the Activ minimum
+    area (Act.d), is dropped: it would float (an N+ island unrelated to the well).
+    """
     if not b.through_cols:
         return
     g = b.geo
     activ = layout.layer(*gds("Activ"))
     cont = layout.layer(*gds("Cont"))
     keep = g.rules["Gat_a"] / 2 + g.rules["Gat_d"]
+    band = kdb.Region(T._box(0, T.ROW_H - 0.2, b.width, T.ROW_H + 0.2))
     cuts = kdb.Region()
     for col in b.through_cols:
         cuts.insert(T._box(b.x(col) - keep, T.ROW_H - 0.5, b.x(col) + keep, T.ROW_H + 0.5))
-    tap = kdb.Region(top.shapes(activ)) & kdb.Region(T._box(0, T.ROW_H - 0.2, b.width, T.ROW_H + 0.2))
+    tap = kdb.Region(top.shapes(activ)) & band
     rest = kdb.Region(top.shapes(activ)) - tap
-    tap -= cuts
-    top.shapes(activ).clear()
-    top.shapes(activ).insert(rest + tap)
-    clear = cuts.sized(round((g.cont + g.rules["Cnt_c"]) / T.DBU))
     conts = kdb.Region(top.shapes(cont))
-    bad = conts.interacting(clear) & kdb.Region(T._box(0, T.ROW_H - 0.2, b.width, T.ROW_H + 0.2))
+    inset = g.cont / 2 + g.rules["Cnt_c"]
+    sites = [round((k + 0.5) * T.SITE_W, 6) for k in range(round(b.width / T.SITE_W))]
+    pieces, new_conts = kdb.Region(), kdb.Region()
+    for piece in (tap - cuts).merged().each():
+        box = piece.bbox()
+        lo, hi = box.left * T.DBU + inset, box.right * T.DBU - inset
+        if piece.area() * T.DBU ** 2 < g.rules["Act_d"] - 1e-9 or hi < lo - 1e-9:
+            continue
+        xs = [x for x in sites if lo - 1e-9 <= x <= hi + 1e-9] or \
+            [round(round((lo + hi) / 2 / g.rules["grid"]) * g.rules["grid"], 6)]
+        pieces.insert(piece)
+        for x in xs:
+            new_conts.insert(T._box(x - g.cont / 2, T.ROW_H - g.cont / 2, x + g.cont / 2,
+                                    T.ROW_H + g.cont / 2))
+    top.shapes(activ).clear()
+    top.shapes(activ).insert(rest + pieces)
     top.shapes(cont).clear()
-    top.shapes(cont).insert(conts - bad)
+    top.shapes(cont).insert((conts - (conts & band)) + new_conts)
 
 
 # -------------------------------------------------------------------- main
 def compile_stick(stick_path: Path, rules: RuleTable, sizes: Sizes | None = None,
                   layout: kdb.Layout | None = None) -> tuple[kdb.Layout, kdb.Cell, Build]:
-    """Compile one stick; pins that need an escape column try each side in turn."""
+    """Compile one stick into ``layout`` (a new one if None): layout, cell, build state."""
     st = parse_stick(stick_path)
     c = lookup(st.cell)
     for pin in st.pins:
         if pin not in c.ports:
             raise StickError(f"{stick_path}:{st.pins[pin]}: '{pin}' is not a port of {c.name}")
-    pins = list(c.inputs + c.outputs)
-    probe = parse_stick(stick_path)
-    escaping = sorted(set(pins) - set(P.extend_gates(probe, pins, _apply_rises(probe))))
-    failed = None
-    for rows_first in (True, False):
-        for n in range(2 ** len(escaping)):
-            left = frozenset(p for i, p in enumerate(escaping) if n >> i & 1)
-            try:
-                return _compile(parse_stick(stick_path), c, rules, sizes, layout, left,
-                                rows_first)
-            except LayoutError as err:
-                failed = err
-            except P.PadError as err:
-                failed = LayoutError(f"{stick_path}: {err}")
-    raise failed
+    return _compile(st, c, rules, sizes, layout)
 
 
-def _apply_rises(st: Stick) -> dict[str, list[tuple[str, int]]]:
-    """Raise the gates of every ``rise`` net; return the stick's gate columns."""
+# ------------------------------------------------------------------- rises
+def _set(rows: dict[str, list[str]], row: str, col: int, token: str) -> None:
+    tokens = rows[row]
+    while len(tokens) <= col + 1:
+        tokens.append(EMPTY)
+    tokens[col] = token
+
+
+def _free_above(st: Stick, col: int, net: str) -> bool:
+    """Can the poly of lower gate column ``col`` be extended up to the upper PMOS row?"""
+    for row in ("lower.p", "upper.p"):
+        token = st.token(row, col)
+        if token in (net, POLY_ONLY + net):
+            continue
+        # An empty gate slot takes a poly-only crossing only between two empty diffusions.
+        if token != EMPTY or any(st.token(row, c) != EMPTY for c in (col - 1, col + 1)):
+            return False
+    return True
+
+
+def _rise(st: Stick, net: str, gates: list[tuple[str, int]]) -> bool:
+    """Extend every lower gate of ``net`` that can up through the rail; any?"""
+    risen = False
+    for row, col in sorted(gates, key=lambda rc: rc[1]):
+        if row.startswith("lower") and _free_above(st, col, net):
+            for r in ("lower.p", "upper.p"):
+                if st.token(r, col) == EMPTY:
+                    _set(st.rows, r, col, POLY_ONLY + net)
+            risen = True
+    return risen
+
+
+def _apply_rises(st: Stick) -> None:
+    """The upper half as a second wiring plane: a ``rise`` net's gates rise and join there."""
     gates = _gate_columns(st)
     for net, line in st.rises.items():
-        # The upper half as a second wiring plane: the net's gates rise and join there.
-        if not P.extend_gates(st, [net], gates):
+        if not _rise(st, net, gates.get(net, [])):
             raise StickError(f"{st.path}:{line}: no gate of {net} can rise (other poly above it)")
-    return gates
+    for tokens in st.rows.values():     # rows end on diffusion
+        if len(tokens) % 2 == 0:
+            tokens.append(EMPTY)
 
 
-def _compile(st: Stick, c: Cell, rules: RuleTable, sizes, layout, left, rows_first=True):
+def _compile(st: Stick, c: Cell, rules: RuleTable, sizes, layout):
     geo = Geometry(rules)
     geo.check_rows()
+    geo.check_columns()
     _, _, devs = parse_netlist(netlist_text(c, sizes, "lvs"))
     pins = list(c.inputs + c.outputs)
-    gates = _apply_rises(st)
-    escape_cols = P.escape(st, pins, gates, left)
+    _apply_rises(st)
     b = Build(st, c, geo, place_devices(st, devs))
-    span = (st.columns - 1) * geo.col + 2 * EDGE_MARGIN
-    sites = math.ceil(round(span / T.SITE_W, 6))
+    xs = column_xs(b)
+    sites = math.ceil(round((xs[-1] + 2 * geo.edge) / T.SITE_W, 6))
     b.width = sites * T.SITE_W
-    b.x0 = (b.width - (st.columns - 1) * geo.col) / 2
+    x0 = _grid_round((b.width - xs[-1]) / 2, rules["grid"])
+    b.xs = [round(x0 + x, 6) for x in xs]
     draw_diffusion(b)
-    add_pin_pads(b, escape_cols, rows_first)
     pieces = join_neighbours(poly_pieces(b))
     for pc in pieces:
         # A rising net is joined in the upper half; its gates leave the lower channel free.
-        # (A poly-only riser, the stick's own escape, keeps its lower contact.)
+        # (A poly-only riser, the stick's own, keeps its lower contact.)
         if pc.net in st.rises and any(h == "upper" for h, _, _ in pc.candidates) \
                 and not all(d.pseudo for d in pc.devices):
             pc.candidates = [c for c in pc.candidates if c[0] == "upper"]
-    pads = route(b, pieces, set(pins))
+    b.pad_spots = {n for pc in pieces for n in pc.candidates}
+    b.pad_nets = {n: pc.net for pc in pieces for n in pc.candidates}
+    b.contacts = dict(b.used)            # so far: the diffusion contacts
+    b.bar_ends = {(h, c, r) for pc in pieces for h, c0, c1, r in pc.bars for c in (c0, c1)}
+    pads = route(b, pieces, set(pins), shape_pins)
     for pc in pieces:
         draw_poly(b, pc, pads[id(pc)])
-    draw_wires(b)
-    draw_rail_straps(b)
+    draw_metal(b)
     draw_wells(b)
     layout = layout or kdb.Layout()
     layout.dbu = T.DBU
@@ -444,6 +449,10 @@ def _compile(st: Stick, c: Cell, rules: RuleTable, sizes, layout, left, rows_fir
     cut_ntap(layout, top, b)
     draw_labels(b, layout, top)
     return layout, top, b
+
+
+def _grid_round(x: float, grid: float) -> float:
+    return round(round(x / grid) * grid, 6)
 
 
 def _merge(layout: kdb.Layout, top: kdb.Cell) -> None:

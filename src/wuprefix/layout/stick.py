@@ -94,9 +94,7 @@ def _row(st: Stick, no: int, key: str, words: list[str]) -> None:
             _fail(st.path, no, f"token {k + 1} '{w}' is not a net name, '.' or (gates) '^net'")
     for k in range(1, len(words), 2):
         ends = (words[k - 1], words[k + 1])
-        if words[k].startswith(POLY_ONLY) and ends != (EMPTY, EMPTY):
-            _fail(st.path, no, f"poly-only '{words[k]}' (token {k + 1}) needs '.' on both sides")
-        elif words[k] not in (EMPTY,) and not words[k].startswith(POLY_ONLY) and EMPTY in ends:
+        if words[k] not in (EMPTY,) and not words[k].startswith(POLY_ONLY) and EMPTY in ends:
             _fail(st.path, no, f"gate '{words[k]}' (token {k + 1}) needs diffusion on both sides")
     st.rows[key] = words
     st.row_lines[key] = no

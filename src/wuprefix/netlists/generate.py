@@ -101,8 +101,11 @@ def _dynamic(b: _Builder, st: DynamicStage, sz: Sizes) -> None:
 
 
 def _static(b: _Builder, st: StaticStage, sz: Sizes) -> None:
-    b.network("n", st.pdn, st.out, "VSS", lambda g, k: sz.wst_n * k, f"{st.out}_n")
-    b.network("p", dual(st.pdn), "VDD", st.out, lambda g, k: sz.wst_p * k, f"{st.out}_p")
+    # As the kit's static cells: a device in series is as wide as a single one
+    # (sg13g2_xor2_1 has 0.74 µm NMOS in its two-high stacks), not widened to
+    # the equal-path rule the dynamic cells follow.
+    b.network("n", st.pdn, st.out, "VSS", lambda g, k: sz.wst_n, f"{st.out}_n")
+    b.network("p", dual(st.pdn), "VDD", st.out, lambda g, k: sz.wst_p, f"{st.out}_p")
 
 
 def chosen_sizes(style: str) -> Sizes:

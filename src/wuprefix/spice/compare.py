@@ -124,10 +124,12 @@ def report(rows: list[tuple[Figures, Figures]]) -> str:
         cols = [f"{x:.4g} / {y:.4g} ({x / y:.2f})" for x, y in
                 ((a.area, b.area), (a.rise, b.rise), (a.fall, b.fall), (a.leakage, b.leakage))]
         lines.append(f"| `{a.cell}` | `{b.cell}` | " + " | ".join(cols) + " |")
-    lines += ["", "Reading: the project's cells are double-height (7.56 µm) with a pin pad "
-              "per signal pin in the upper half, so their area is a multiple of the kit's "
-              "single-height cells; the static XOR is drawn with the equal-path widths of the "
-              "netlists (two fingers per series device), not area-optimised.", ""]
+    lines += ["", "Reading: the project's cells are double-height (7.56 µm); the dynamic AND "
+              "cells (eight transistors: keeper, skewed inverter, clocked or data precharge) "
+              "take two halves where the kit's and2_1 takes one row, the clock inverters and "
+              "buffer sit in one row of the double height as the kit's do in theirs, and the "
+              "static XOR is the kit's NOR + AOI21 form with kit-like widths "
+              "(reports/layout.md).", ""]
     return "\n".join(lines)
 
 

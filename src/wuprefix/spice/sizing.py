@@ -367,9 +367,15 @@ def sizing_record(r: Runner, sweep, dom, clocks, wn: Decimal, wpre: dict) -> dic
                              "output inverter NMOS unchanged from the starting sizes; its PMOS "
                              "is inv_ratio x this (paper: skew ratio 4)"),
             "wst_n": _entry(Decimal(str(microns(b.wst_n))),
-                            "static gates: starting sizes, not part of this sizing"),
+                            "static gates (XOR2, buffers): one width for every device, series devices "
+                            "not widened, and the XOR as NOR + AOI21, as in the kit's static cells "
+                            "(issue 12); not part of this sizing, but their lighter load on the "
+                            "chains moved wpre"),
             "wst_p": _entry(Decimal(str(microns(b.wst_p))),
-                            "static gates: starting sizes, not part of this sizing"),
+                            "static gates (XOR2, buffers): one width for every device, series devices "
+                            "not widened, and the XOR as NOR + AOI21, as in the kit's static cells "
+                            "(issue 12); not part of this sizing, but their lighter load on the "
+                            "chains moved wpre"),
         },
         "dom": {"wclk_p": _entry(KIT_MIN, (
             "clocked precharge PMOS at the kit minimum (the paper's choice: every domino gate "

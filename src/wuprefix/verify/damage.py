@@ -104,12 +104,25 @@ def inner_node_cut(folder: Path) -> Path:
     return _save(layout, folder)
 
 
-def pad_removed(folder: Path) -> Path:
-    """Input A's pin pad removed: A keeps only single Metal1 lines."""
+def pin_boxed_in(folder: Path) -> Path:
+    """Input A cut down to the Metal1 on one of its gate contacts and boxed in by
+    other Metal1 at the minimum space: no Via1 with its enclosure fits."""
     layout, top, b = _layout()
-    m1 = layout.layer(*gds("Metal1"))
-    pad = next(p for p in b.pin_pads if p.net == "A")
-    _replace(top, m1, kdb.Region(top.shapes(m1)) - kdb.Region(T._box(*pad.box)))
+    m1, pin = layout.layer(*gds("Metal1")), layout.layer(*gds("Metal1.pin"))
+    a = kdb.Region([T._box(*box) for box in b.metal["A"]]).merged()
+    contact = next(c for c in kdb.Region(top.shapes(layout.layer(*gds("Cont")))).each()
+                   if not a.interacting(kdb.Region(c)).is_empty())
+    stub = contact.bbox().enlarged(0, round(b.geo.endcap / T.DBU))
+    inner = stub.enlarged(*(round(b.geo.rules["M1_b"] / T.DBU),) * 2)
+    ring = kdb.Region(inner.enlarged(*(round(b.geo.m1 / T.DBU),) * 2)) - kdb.Region(inner)
+    others = kdb.Region([T._box(*box) for net in b.cell.inputs + b.cell.outputs if net != "A"
+                         for box in b.metal[net]])
+    ring -= others.sized(round(0.5 / T.DBU))     # leave the other pins' access as it was
+    _replace(top, m1, (kdb.Region(top.shapes(m1)) - a) + kdb.Region(stub) + ring)
+    _replace(top, pin, (kdb.Region(top.shapes(pin)) - a) + kdb.Region(stub))
+    for t in list(top.shapes(layout.layer(*gds("Metal1.text"))).each()):
+        if t.text.string == "A":            # the label follows the pin onto the stub
+            t.text = kdb.Text("A", kdb.Trans(stub.center().x, stub.center().y))
     return _save(layout, folder)
 
 
@@ -194,7 +207,7 @@ DAMAGES: list[tuple[str, Callable[[Path], Path], str, Callable[[Path], tuple[boo
     ("only contact of the output drain removed", contact_removed, "kit LVS", _lvs),
     ("inputs A and B swapped", inputs_swapped, "kit LVS", _lvs),
     ("inner node X cut (Metal1 on one contact)", inner_node_cut, "kit LVS", _lvs),
-    ("pin pad of A removed", pad_removed, "pin access", _access),
+    ("pin A shrunk to its contact and boxed in", pin_boxed_in, "pin access", _access),
     ("LEF pin rectangle of A moved off its metal", lef_pin_moved, "LEF-vs-GDS", _lefcheck),
     (f"Liberty delay table of {LIB_CELL} halved", liberty_halved, "arc re-simulation", _arc),
 ]

@@ -29,8 +29,9 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | schematic simulation, both corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
 | prefix trees, Verilog, Icarus, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
-| layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
+| layout: template, stick compiler, grid router, pin shapes | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
+| OpenROAD `pin_access` on every LEF view, 7 x phases × R0/MX | `src/wuprefix/verify/router_access.py` | `router-access` | `build/verify/router_access/` |
 | LEF views (SITE DoubleSite, one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
 | Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
 | Liberty (NLDM 4×4, both corners) by ngspice on the extracted netlists; dynamic arcs and protocol in the file header (3.5 min) | `src/wuprefix/spice/characterise.py`, `src/wuprefix/spice/libwrite.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C}.lib` |
@@ -53,21 +54,22 @@ Double-height cells (7.56 µm, two kit rows, width in 0.48 µm sites): VSS
 rails on both edges, VDD in the middle, taps under the rails as in the kit
 cells, so kit cells abut above, below and beside.  Each cell is compiled
 from its hand-written stick file: diffusion and gate order only; widths come
-from the netlist, all spacings from the rule table; Metal1 is routed on a
-grid whose pitches are derived from (and checked against) the rules, so any
-two nets on different grid points keep the Metal1 space.  Devices wider
-than a template band (NMOS 0.90 µm, PMOS 0.98 µm) are parallel fingers in
-the netlist too, so LVS compares like with like.  DRC-clean, LVS-matched and
-clean in an abutment array with kit cells.  Every signal pin has a Metal1 pad in the upper half (0.57 × 1.13 µm, two
-rows of pads), sized and placed from the Via1 rules and the ORFS tracks so
-that it offers two Via1 access points in every one of the 56 placement
-phases (7 Metal2 x-phases × 4 Metal1 y-phases × R0/MX); the pin reaches it
-on poly under the VDD rail (the ntap is broken there).  In `wp_dom_gg_1`,
-`wp_dom_p_1` and `wp_oe_gg_even_1` the output inverter and keeper also sit
-in the upper half, X crossing on poly.  Where one Metal1 plane cannot hold a
-cell's nets (the XOR-type cells `wp_d3l_p_1`, `wp_oe_p_1`, `wp_st_xor2_1`,
-whose input nets cross), the upper half is the second wiring plane: a net's
-gates rise there on poly and are joined on its Metal1 (`rise` in the stick).
+from the netlist, all spacings from the rule table.  Columns sit as close as
+a contact beside a gate allows (0.255 µm); Metal1 is routed on that grid,
+a gate-column point (and a gate contact with its poly pad) drawn shifted to
+one side so two nets keep the Metal1 space (`layout/grid.py`,
+`layout/route.py`).  Devices wider than a template band (NMOS 0.90 µm, PMOS
+0.98 µm) are parallel fingers in the netlist too, so LVS compares like with
+like.  Both halves carry devices: a dynamic cell has its pull-down (and
+data-driven pull-up) below and its keeper and output inverter above, the
+node X crossing the VDD rail on the inverter's gate poly; the XOR-type
+cells put the pull-up above and bring its gates down on poly risers.  Pins
+are their nets' Metal1, as in the kit's cells: a pin short of two Via1
+access points in its worst placement (the router's view,
+`layout/access_points.py`) is widened on free grid points.  The clock
+inverters and buffers are single-row, as the kit's.  DRC-clean, LVS-matched,
+clean in an abutment array with kit cells, and reached by OpenROAD's
+`pin_access` in every placement (`verify/router_access.py`).
 Status in `reports/layout.md`: all 23 cells.
 
 ## Cells
@@ -85,7 +87,7 @@ non-inverting and low after precharge.
 | `wp_oe_{gg,gp}_first_1` | first node of a column (depth 1) | precharge inputs = evaluation inputs |
 | `wp_oe_{gg,gp}_odd_1` | odd depth ≥ 3 | precharge inputs GIX, PIX from depth m−2 |
 | `wp_oe_{gg,gp}_even_1` | even depth | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
-| `wp_st_xor2_1`, `wp_st_buf_1`, `wp_st_bufdual_1` | sum XOR, input buffers (X, and X/XN) | static CMOS |
+| `wp_st_xor2_1`, `wp_st_buf_1`, `wp_st_bufdual_1` | sum XOR (NOR + AOI21, as the kit's), input buffers (X, and X/XN) | static CMOS |
 | `wp_dom_clkinv_{1,2,4,8}` | domino clock-tree inverters | static CMOS |
 
 The propagate cell's hazard: with data precharge, A = B = 0 before every

@@ -2,7 +2,7 @@
 
 Written by `make size` (`wuprefix.spice.sizing`); the chosen widths are in `sizing.json` and are read with `wuprefix.spice.sizing.load_sizes(style)`. Method: Frustaci et al., Sec. III–IV — equal-resistance evaluation paths of reference width *W*n, data-driven pull-up PMOS *W*p as the smallest width whose precharge delay is not greater than the evaluation delay along the adder's critical path, minimum keeper, output inverter skew 4, clock buffers by logical effort (eq. 4).
 
-Every output carries the D-pin load of `sg13g2_dfrbp_1` from the kit Liberty: 1.5495 fF (typ), 1.4633 fF (slow). Corners: typ = `mos_tt`, 1.20 V, 25 °C (the choice); slow = `mos_ss`, 1.08 V, 125 °C (reported). Layout grid 0.005 µm, kit minimum width 0.15 µm, sweep step 0.05 µm. Run time of the whole sizing: 17 min.
+Every output carries the D-pin load of `sg13g2_dfrbp_1` from the kit Liberty: 1.5495 fF (typ), 1.4633 fF (slow). Corners: typ = `mos_tt`, 1.20 V, 25 °C (the choice); slow = `mos_ss`, 1.08 V, 125 °C (reported). Layout grid 0.005 µm, kit minimum width 0.15 µm, sweep step 0.05 µm. Run time of the whole sizing: 63 min.
 
 ## Chosen widths
 
@@ -11,11 +11,11 @@ Every output carries the D-pin load of `sg13g2_dfrbp_1` from the kit Liberty: 1.
 | wn | 0.3 | smallest wn on the 0.15-0.60 µm grid whose 64-bit critical-path evaluation delay, at the smallest wpre meeting precharge <= evaluation on the 8- and 64-bit chains, is within 3% of the best wn for both D3L and odd/even (typ); see reports/sizing.md, 'Reference width wn' |
 | wkeep | 0.15 | keeper at the kit minimum width (paper: minimum-sized keeper) |
 | winv_n | 0.3 | output inverter NMOS unchanged from the starting sizes; its PMOS is inv_ratio x this (paper: skew ratio 4) |
-| wst_n | 0.74 | static gates: starting sizes, not part of this sizing |
-| wst_p | 0.98 | static gates: starting sizes, not part of this sizing |
+| wst_n | 0.74 | static gates (XOR2, buffers): one width for every device, series devices not widened, and the XOR as NOR + AOI21, as in the kit's static cells (issue 12); not part of this sizing, but their lighter load on the chains moved wpre |
+| wst_p | 0.98 | static gates (XOR2, buffers): one width for every device, series devices not widened, and the XOR as NOR + AOI21, as in the kit's static cells (issue 12); not part of this sizing, but their lighter load on the chains moved wpre |
 | wclk_p (dom) | 0.15 | clocked precharge PMOS at the kit minimum (the paper's choice: every domino gate precharges in parallel); worst cell precharge delay 184 ps typ, 322 ps slow |
-| wpre (d3l) | 1 | smallest width on the 0.05 µm step with precharge <= evaluation delay on the critical-path chains of the 8- and 64-bit adders (typ); at 1.0 µm: 8-bit eval 579 ps, precharge 572 ps; 64-bit eval 985 ps, precharge 896 ps; 0.95 µm fails on the 8-bit chain |
-| wpre (oe) | 0.75 | smallest width on the 0.05 µm step with precharge <= evaluation delay on the critical-path chains of the 8- and 64-bit adders (typ); at 0.75 µm: 8-bit eval 578 ps, precharge 568 ps; 64-bit eval 988 ps, precharge 798 ps; 0.70 µm fails on the 8-bit chain |
+| wpre (d3l) | 1.1 | smallest width on the 0.05 µm step with precharge <= evaluation delay on the critical-path chains of the 8- and 64-bit adders (typ); at 1.1 µm: 8-bit eval 553 ps, precharge 549 ps; 64-bit eval 922 ps, precharge 873 ps; 1.05 µm fails on the 8-bit chain |
+| wpre (oe) | 0.85 | smallest width on the 0.05 µm step with precharge <= evaluation delay on the critical-path chains of the 8- and 64-bit adders (typ); at 0.85 µm: 8-bit eval 550 ps, precharge 540 ps; 64-bit eval 922 ps, precharge 762 ps; 0.80 µm fails on the 8-bit chain |
 | inverter PMOS/NMOS | 4 (ratio) | output inverter PMOS/NMOS (paper: skew ratio 4) |
 
 Series devices are widened by the generator: a device on a longest path of *k* devices is *k* × *W*n (`cells.leaves`), including the domino foot and the even node's extra NMOS. Per-style sizes: `widths.common` plus the style's own pull-up (`dom.wclk_p`, `d3l.wpre`, `oe.wpre`); `load_sizes(style)` merges them and sets a field the style's cells never use to the kit minimum. Widths are per device; the generator draws a device wider than the layout template's finger limit (`netlists.sizes.FINGER_MAX`) as equal parallel fingers, and every simulation here uses those netlists.
@@ -59,18 +59,18 @@ For each *W*n the smallest *W*p (0.05 µm grid, bisection up to 3 µm) meeting p
 
 | *W*n (µm) | D3L *W*p 8/64 (µm) | D3L 64-bit eval / pre (ps) | odd/even *W*p 8/64 (µm) | odd/even 64-bit eval / pre (ps) | gg GKJ cap (fF) | gg node / out (ps) |
 |---|---|---|---|---|---|---|
-| 0.15 | 0.15/0.15 | 1427 / 1143 | 0.15/0.15 | 1463 / 940 | 0.55 | 83 / 129 |
-| 0.20 | 0.45/0.30 | 1165 / 956 | 0.35/0.15 | 1173 / 876 | 0.77 | 59 / 100 |
-| 0.25 | 0.70/0.50 | 1041 / 898 | 0.50/0.35 | 1041 / 831 | 0.96 | 49 / 85 |
-| 0.30 **chosen** | 1.00/0.70 | 985 / 896 | 0.75/0.45 | 988 / 799 | 1.15 | 44 / 77 |
-| 0.35 | 1.40/1.10 | 970 / 924 | 1.00/0.60 | 983 / 808 | 1.34 | 41 / 72 |
-| 0.40 | 1.90/1.80 | 987 / 978 | 1.35/0.75 | 985 / 830 | 1.53 | 40 / 70 |
-| 0.45 | 2.50/2.75 | 1074 / 1071 | 1.75/1.00 | 1005 / 868 | 1.72 | 41 / 70 |
-| 0.50 | 2.75/— | infeasible | 2.05/1.15 | 1045 / 913 | — | — |
-| 0.55 | —/— | infeasible | 2.50/1.50 | 1091 / 964 | — | — |
-| 0.60 | —/— | infeasible | —/1.85 | infeasible | — | — |
+| 0.15 | 0.25/0.15 | 1331 / 1100 | 0.15/0.15 | 1341 / 919 | 0.58 | 85 / 132 |
+| 0.20 | 0.50/0.35 | 1076 / 906 | 0.35/0.15 | 1075 / 856 | 0.77 | 60 / 101 |
+| 0.25 | 0.75/0.60 | 962 / 869 | 0.55/0.40 | 962 / 788 | 0.96 | 49 / 86 |
+| 0.30 **chosen** | 1.10/0.90 | 922 / 873 | 0.85/0.55 | 923 / 762 | 1.15 | 45 / 78 |
+| 0.35 | 1.55/1.45 | 926 / 912 | 1.10/0.70 | 923 / 781 | 1.34 | 42 / 74 |
+| 0.40 | 2.05/2.15 | 981 / 978 | 1.50/0.90 | 945 / 810 | 1.53 | 42 / 72 |
+| 0.45 | 2.65/2.80 | 1061 / 1061 | 1.95/1.20 | 987 / 855 | 1.72 | 42 / 71 |
+| 0.50 | 2.85/— | infeasible | 2.20/1.40 | 1028 / 901 | — | — |
+| 0.55 | —/— | infeasible | 2.75/1.70 | 1094 / 959 | — | — |
+| 0.60 | —/— | infeasible | —/2.05 | infeasible | — | — |
 
-Best 64-bit score: D3L 970 ps, odd/even 983 ps. Chosen *W*n = **0.3 µm**: D3L 985 ps (+1.5 % vs best), odd/even 988 ps (+0.4 % vs best). The next smaller grid point, 0.25 µm, is +7.3 %, +5.9 % from the best. The paper's 0.3 µm at 90 nm scales to about 0.43 µm at 130 nm by channel length; the sweep, not the scaling, sets the value here.
+Best 64-bit score: D3L 922 ps, odd/even 923 ps. Chosen *W*n = **0.3 µm**: D3L 922 ps (+0.0 % vs best), odd/even 923 ps (+0.0 % vs best). The next smaller grid point, 0.25 µm, is +4.4 %, +4.3 % from the best. The paper's 0.3 µm at 90 nm scales to about 0.43 µm at 130 nm by channel length; the sweep, not the scaling, sets the value here.
 
 ## Equal evaluation paths
 
@@ -85,28 +85,28 @@ Each discharge path of each dynamic cell switched on alone from precharge (other
 | `wp_dom_g_1` | A*B, foot | 41.4 | 72.6 | 1.37 | 60.7 | 110.8 | 1.38 |
 | `wp_dom_p_1` | A*BN, foot | 47.8 | 80.7 | 1.58 | 71.1 | 124.5 | 1.61 |
 | `wp_dom_p_1` | AN*B, foot | 47.6 | 80.5 | 1.58 | 70.7 | 124.1 | 1.61 |
-| `wp_ref_d3l` | reference: one wn NMOS | 38.3 | 72.0 | 1.00 | 58.6 | 114.3 | 1.00 |
-| `wp_d3l_gg_1` | GIK | 58.7 | 95.5 | 1.53 | 92.8 | 153.9 | 1.58 |
-| `wp_d3l_gg_1` | GIK (PIK=1 too, GKJ=0) | 45.5 | 84.5 | 1.19 | 70.8 | 135.9 | 1.21 |
-| `wp_d3l_gg_1` | PIK*GKJ | 43.7 | 76.9 | 1.14 | 65.9 | 120.2 | 1.13 |
-| `wp_d3l_gp_1` | PIK*PKJ | 42.5 | 75.0 | 1.11 | 64.1 | 117.1 | 1.09 |
-| `wp_d3l_g_1` | A*B | 42.5 | 75.0 | 1.11 | 64.1 | 117.1 | 1.09 |
-| `wp_d3l_p_1` | A*BN | 59.9 | 96.6 | 1.57 | 93.3 | 153.9 | 1.59 |
-| `wp_d3l_p_1` | AN*B | 59.2 | 95.9 | 1.55 | 92.7 | 153.2 | 1.58 |
-| `wp_ref_oe` | reference: one wn NMOS | 35.9 | 69.1 | 1.00 | 54.3 | 109.0 | 1.00 |
-| `wp_oe_gg_first_1` | GIK | 52.1 | 88.1 | 1.45 | 81.6 | 141.3 | 1.50 |
-| `wp_oe_gg_first_1` | GIK (PIK=1 too, GKJ=0) | 42.6 | 81.2 | 1.19 | 65.7 | 129.9 | 1.21 |
-| `wp_oe_gg_first_1` | PIK*GKJ | 41.5 | 74.2 | 1.16 | 62.0 | 115.4 | 1.14 |
-| `wp_oe_gg_odd_1` | GIK (PIX early) | 37.6 | 72.1 | 1.05 | 57.1 | 114.5 | 1.05 |
-| `wp_oe_gg_odd_1` | PIK*GKJ (PIX early) | 40.6 | 73.2 | 1.13 | 60.4 | 113.8 | 1.11 |
-| `wp_oe_gg_even_1` | GIK*PIX (PIX early) | 31.8 | 62.3 | 0.88 | 46.9 | 96.7 | 0.86 |
-| `wp_oe_gg_even_1` | GIK*GIX (GIX early) | 39.2 | 71.0 | 1.09 | 59.0 | 110.8 | 1.09 |
-| `wp_oe_gg_even_1` | PIK*GKJ*PIX (PIX early) | 44.6 | 77.8 | 1.24 | 66.9 | 121.0 | 1.23 |
-| `wp_oe_gp_odd_1` | PIK*PKJ (PIX early) | 38.6 | 70.6 | 1.08 | 57.0 | 109.1 | 1.05 |
-| `wp_oe_gp_even_1` | PIK*PKJ*PIX (PIX early) | 41.3 | 73.4 | 1.15 | 61.3 | 113.3 | 1.13 |
-| `wp_oe_g_1` | A*B | 40.4 | 72.5 | 1.13 | 60.4 | 112.6 | 1.11 |
+| `wp_ref_d3l` | reference: one wn NMOS | 39.2 | 73.0 | 1.00 | 60.2 | 116.3 | 1.00 |
+| `wp_d3l_gg_1` | GIK | 61.3 | 98.4 | 1.57 | 97.2 | 158.9 | 1.62 |
+| `wp_d3l_gg_1` | GIK (PIK=1 too, GKJ=0) | 46.7 | 85.9 | 1.19 | 72.9 | 138.3 | 1.21 |
+| `wp_d3l_gg_1` | PIK*GKJ | 44.6 | 77.9 | 1.14 | 67.4 | 122.0 | 1.12 |
+| `wp_d3l_gp_1` | PIK*PKJ | 43.3 | 76.0 | 1.11 | 65.5 | 118.8 | 1.09 |
+| `wp_d3l_g_1` | A*B | 43.3 | 76.0 | 1.11 | 65.5 | 118.8 | 1.09 |
+| `wp_d3l_p_1` | A*BN | 62.9 | 99.9 | 1.60 | 98.2 | 159.5 | 1.63 |
+| `wp_d3l_p_1` | AN*B | 61.4 | 98.4 | 1.57 | 96.3 | 157.6 | 1.60 |
+| `wp_ref_oe` | reference: one wn NMOS | 36.8 | 70.2 | 1.00 | 55.9 | 111.1 | 1.00 |
+| `wp_oe_gg_first_1` | GIK | 54.7 | 91.0 | 1.49 | 86.0 | 146.3 | 1.54 |
+| `wp_oe_gg_first_1` | GIK (PIK=1 too, GKJ=0) | 43.8 | 82.5 | 1.19 | 67.8 | 132.3 | 1.21 |
+| `wp_oe_gg_first_1` | PIK*GKJ | 42.4 | 75.3 | 1.15 | 63.5 | 117.3 | 1.14 |
+| `wp_oe_gg_odd_1` | GIK (PIX early) | 38.2 | 72.9 | 1.04 | 58.2 | 115.9 | 1.04 |
+| `wp_oe_gg_odd_1` | PIK*GKJ (PIX early) | 41.1 | 74.0 | 1.12 | 61.4 | 115.1 | 1.10 |
+| `wp_oe_gg_even_1` | GIK*PIX (PIX early) | 32.2 | 62.8 | 0.87 | 47.7 | 97.7 | 0.85 |
+| `wp_oe_gg_even_1` | GIK*GIX (GIX early) | 40.7 | 72.7 | 1.11 | 61.4 | 113.7 | 1.10 |
+| `wp_oe_gg_even_1` | PIK*GKJ*PIX (PIX early) | 45.1 | 78.5 | 1.22 | 67.7 | 122.2 | 1.21 |
+| `wp_oe_gp_odd_1` | PIK*PKJ (PIX early) | 39.2 | 71.3 | 1.06 | 58.0 | 110.4 | 1.04 |
+| `wp_oe_gp_even_1` | PIK*PKJ*PIX (PIX early) | 41.8 | 74.0 | 1.13 | 62.2 | 114.5 | 1.11 |
+| `wp_oe_g_1` | A*B | 41.2 | 73.4 | 1.12 | 61.8 | 114.3 | 1.11 |
 
-Reading: the equal-resistance rule does **not** make every path discharge within a few % of the single reference device. Two effects that the rule does not address dominate: (1) a stack of *k* devices of *k* × *W*n has *k* times the gate and diffusion area, so its internal nodes and the wider drains on the dynamic node add charge (PIK·GKJ of the D3L dot: 1.14 × the reference; the three-device odd/even even node PIK·GKJ·PIX: 1.24 ×); (2) in a series pull-up the PMOS next to the dynamic node stays on when only the other precharge input rises, so the pull-up's internal node (charged to VDD) shares its charge with the dynamic node: the D3L dot's GIK path with PIK low is 1.53 × the reference, the same device with PIK high 1.19 ×. The odd/even dots do not have the second effect because their precharge inputs (from depth m-2) have already switched the pull-up off. Within one cell the spread between paths is what the rule controls; the domino GIK path is faster than PIK·GKJ because GIK (2 *W*n) + foot (3 *W*n) is 5/6 of the reference resistance: the rule sizes by the longest path through each device, so shorter parallel paths end up stronger. Worst path: `wp_dom_p_1` A*BN, foot (dom).
+Reading: the equal-resistance rule does **not** make every path discharge within a few % of the single reference device. Two effects that the rule does not address dominate: (1) a stack of *k* devices of *k* × *W*n has *k* times the gate and diffusion area, so its internal nodes and the wider drains on the dynamic node add charge (PIK·GKJ of the D3L dot: 1.14 × the reference; the three-device odd/even even node PIK·GKJ·PIX: 1.22 ×); (2) in a series pull-up the PMOS next to the dynamic node stays on when only the other precharge input rises, so the pull-up's internal node (charged to VDD) shares its charge with the dynamic node: the D3L dot's GIK path with PIK low is 1.57 × the reference, the same device with PIK high 1.19 ×. The odd/even dots do not have the second effect because their precharge inputs (from depth m-2) have already switched the pull-up off. Within one cell the spread between paths is what the rule controls; the domino GIK path is faster than PIK·GKJ because GIK (2 *W*n) + foot (3 *W*n) is 5/6 of the reference resistance: the rule sizes by the longest path through each device, so shorter parallel paths end up stronger. Worst path: `wp_d3l_p_1` A*BN (d3l).
 
 ## Pull-up PMOS *W*p (D3L and odd/even)
 
@@ -114,191 +114,191 @@ Full sweep at the chosen *W*n on both chains. "ok" = precharge ≤ evaluation. T
 
 ### D3L
 
-Chosen *W*p = **1 µm** (typ), governing chain: 8-bit. 8-bit at 1 µm: eval 579 ps, precharge 572 ps; 64-bit at 1 µm: eval 985 ps, precharge 896 ps. One step smaller: 8-bit eval 573 ps, precharge 577 ps (fails); 64-bit eval 977 ps, precharge 901 ps (ok). Slow corner: the smallest width meeting the criterion there is 1.10 µm (governing 8-bit); at the typ choice the slow corner has precharge > evaluation (see the slow table).
+Chosen *W*p = **1.1 µm** (typ), governing chain: 8-bit. 8-bit at 1.1 µm: eval 553 ps, precharge 549 ps; 64-bit at 1.1 µm: eval 922 ps, precharge 873 ps. One step smaller: 8-bit eval 547 ps, precharge 551 ps (fails); 64-bit eval 914 ps, precharge 875 ps (ok). Slow corner: the smallest width meeting the criterion there is 1.20 µm (governing 8-bit); at the typ choice the slow corner has precharge > evaluation (see the slow table).
 
-On the 64-bit chain alone (the paper's adder) the smallest ok width would be 0.70 µm; the 8-bit chain needs more: the first levels precharge more slowly than they evaluate, and each further level precharges faster than it evaluates, so a longer chain catches up and the short 8-bit chain binds (see the arrival tables below).
+On the 64-bit chain alone (the paper's adder) the smallest ok width would be 0.90 µm; the 8-bit chain needs more: the first levels precharge more slowly than they evaluate, and each further level precharges faster than it evaluates, so a longer chain catches up and the short 8-bit chain binds (see the arrival tables below).
 
-Resolution check at a finer simulation step (8-bit 1 µm: eval 579.0 / pre 571.3 ps at 2 ps step vs 578.9 / 571.9 ps at the sweep's step, same verdict; 8-bit 0.95 µm: eval 573.0 / pre 576.2 ps at 2 ps step vs 573.0 / 576.8 ps at the sweep's step, same verdict).
+Resolution check at a finer simulation step (8-bit 1.1 µm: eval 553.2 / pre 548.3 ps at 2 ps step vs 553.2 / 548.9 ps at the sweep's step, same verdict; 8-bit 1.05 µm: eval 547.0 / pre 550.8 ps at 2 ps step vs 546.9 / 551.4 ps at the sweep's step, same verdict).
 
 D3L, typ:
 
 | *W*p (µm) | 8-bit eval (ps) | 8-bit pre (ps) | 8-bit | 64-bit eval (ps) | 64-bit pre (ps) | 64-bit | last to precharge (64) |
 |---|---|---|---|---|---|---|---|
-| 0.15 | 487 | 898 | no | 877 | 1357 | no | G6_63 |
-| 0.20 | 492 | 939 | no | 883 | 1414 | no | G6_63 |
-| 0.25 | 497 | 878 | no | 888 | 1324 | no | G6_63 |
-| 0.30 | 502 | 816 | no | 894 | 1233 | no | G6_63 |
-| 0.35 | 507 | 766 | no | 900 | 1160 | no | G6_63 |
-| 0.40 | 513 | 727 | no | 906 | 1104 | no | G6_63 |
-| 0.45 | 518 | 696 | no | 912 | 1060 | no | G6_63 |
-| 0.50 | 523 | 672 | no | 918 | 1025 | no | G6_63 |
-| 0.55 | 528 | 652 | no | 925 | 997 | no | G6_63 |
-| 0.60 | 534 | 635 | no | 931 | 975 | no | G6_63 |
-| 0.65 | 539 | 622 | no | 937 | 957 | no | G6_63 |
-| 0.70 | 545 | 611 | no | 944 | 942 | ok | G6_63 |
-| 0.75 | 550 | 601 | no | 951 | 930 | ok | G6_63 |
-| 0.80 | 556 | 594 | no | 957 | 920 | ok | G6_63 |
-| 0.85 | 562 | 587 | no | 964 | 912 | ok | G6_63 |
-| 0.90 | 567 | 581 | no | 971 | 906 | ok | G6_63 |
-| 0.95 | 573 | 577 | no | 977 | 901 | ok | G6_63 |
-| 1.00 **chosen** | 579 | 572 | ok | 985 | 896 | ok | G6_63 |
-| 1.05 | 585 | 569 | ok | 992 | 893 | ok | G6_63 |
-| 1.10 | 591 | 566 | ok | 999 | 890 | ok | G6_63 |
-| 1.15 | 596 | 564 | ok | 1006 | 889 | ok | G6_63 |
-| 1.20 | 602 | 562 | ok | 1014 | 888 | ok | G6_63 |
-| 1.25 | 608 | 561 | ok | 1021 | 887 | ok | G6_63 |
-| 1.30 | 614 | 560 | ok | 1028 | 887 | ok | G6_63 |
-| 1.35 | 620 | 559 | ok | 1035 | 888 | ok | G6_63 |
-| 1.40 | 626 | 559 | ok | 1043 | 888 | ok | G6_63 |
-| 1.45 | 632 | 558 | ok | 1051 | 890 | ok | G6_63 |
-| 1.50 | 638 | 558 | ok | 1058 | 891 | ok | G6_63 |
-| 1.55 | 644 | 558 | ok | 1066 | 893 | ok | G6_63 |
-| 1.60 | 650 | 559 | ok | 1074 | 895 | ok | G6_63 |
-| 1.65 | 656 | 559 | ok | 1082 | 897 | ok | G6_63 |
-| 1.70 | 662 | 560 | ok | 1090 | 899 | ok | G6_63 |
-| 1.75 | 669 | 561 | ok | 1098 | 902 | ok | G6_63 |
-| 1.80 | 675 | 562 | ok | 1106 | 905 | ok | G6_63 |
-| 1.85 | 681 | 563 | ok | 1115 | 908 | ok | G6_63 |
-| 1.90 | 687 | 564 | ok | 1123 | 911 | ok | G6_63 |
-| 1.95 | 694 | 565 | ok | 1132 | 914 | ok | G6_63 |
-| 2.00 | 699 | 567 | ok | 1140 | 918 | ok | G6_63 |
+| 0.15 | 446 | 876 | no | 797 | 1335 | no | G6_63 |
+| 0.20 | 451 | 917 | no | 803 | 1391 | no | G6_63 |
+| 0.25 | 456 | 856 | no | 808 | 1302 | no | G6_63 |
+| 0.30 | 461 | 794 | no | 814 | 1211 | no | G6_63 |
+| 0.35 | 466 | 745 | no | 819 | 1139 | no | G6_63 |
+| 0.40 | 471 | 706 | no | 825 | 1083 | no | G6_63 |
+| 0.45 | 476 | 676 | no | 831 | 1039 | no | G6_63 |
+| 0.50 | 482 | 652 | no | 837 | 1005 | no | G6_63 |
+| 0.55 | 488 | 632 | no | 844 | 978 | no | G6_63 |
+| 0.60 | 493 | 616 | no | 850 | 956 | no | G6_63 |
+| 0.65 | 499 | 603 | no | 856 | 938 | no | G6_63 |
+| 0.70 | 505 | 592 | no | 863 | 924 | no | G6_63 |
+| 0.75 | 511 | 583 | no | 870 | 912 | no | G6_63 |
+| 0.80 | 516 | 575 | no | 877 | 902 | no | G6_63 |
+| 0.85 | 523 | 569 | no | 884 | 894 | no | G6_63 |
+| 0.90 | 528 | 564 | no | 891 | 888 | ok | G6_63 |
+| 0.95 | 535 | 559 | no | 898 | 883 | ok | G6_63 |
+| 1.00 | 541 | 554 | no | 906 | 878 | ok | G6_63 |
+| 1.05 | 547 | 551 | no | 914 | 875 | ok | G6_63 |
+| 1.10 **chosen** | 553 | 549 | ok | 922 | 873 | ok | G6_63 |
+| 1.15 | 559 | 547 | ok | 929 | 872 | ok | G6_63 |
+| 1.20 | 566 | 545 | ok | 937 | 871 | ok | G6_63 |
+| 1.25 | 572 | 544 | ok | 946 | 870 | ok | G6_63 |
+| 1.30 | 578 | 543 | ok | 954 | 871 | ok | G6_63 |
+| 1.35 | 585 | 543 | ok | 962 | 871 | ok | G6_63 |
+| 1.40 | 591 | 542 | ok | 971 | 872 | ok | G6_63 |
+| 1.45 | 597 | 542 | ok | 980 | 874 | ok | G6_63 |
+| 1.50 | 604 | 542 | ok | 989 | 875 | ok | G6_63 |
+| 1.55 | 610 | 543 | ok | 998 | 877 | ok | G6_63 |
+| 1.60 | 617 | 543 | ok | 1008 | 879 | ok | G6_63 |
+| 1.65 | 623 | 544 | ok | 1017 | 881 | ok | G6_63 |
+| 1.70 | 629 | 545 | ok | 1027 | 884 | ok | G6_63 |
+| 1.75 | 636 | 545 | ok | 1037 | 886 | ok | G6_63 |
+| 1.80 | 643 | 546 | ok | 1047 | 889 | ok | G6_63 |
+| 1.85 | 649 | 548 | ok | 1058 | 892 | ok | G6_63 |
+| 1.90 | 656 | 549 | ok | 1068 | 895 | ok | G6_63 |
+| 1.95 | 662 | 550 | ok | 1079 | 899 | ok | G6_63 |
+| 2.00 | 668 | 551 | ok | 1089 | 902 | ok | G6_63 |
 
 D3L, slow:
 
 | *W*p (µm) | 8-bit eval (ps) | 8-bit pre (ps) | 8-bit | 64-bit eval (ps) | 64-bit pre (ps) | 64-bit | last to precharge (64) |
 |---|---|---|---|---|---|---|---|
-| 0.15 | 755 | 1584 | no | 1358 | 2386 | no | G6_63 |
-| 0.20 | 763 | 1575 | no | 1368 | 2371 | no | G6_63 |
-| 0.25 | 771 | 1438 | no | 1377 | 2169 | no | G6_63 |
-| 0.30 | 779 | 1321 | no | 1387 | 1999 | no | G6_63 |
-| 0.35 | 788 | 1234 | no | 1397 | 1872 | no | G6_63 |
-| 0.40 | 796 | 1167 | no | 1406 | 1776 | no | G6_63 |
-| 0.45 | 805 | 1116 | no | 1417 | 1704 | no | G6_63 |
-| 0.50 | 813 | 1076 | no | 1427 | 1647 | no | G6_63 |
-| 0.55 | 822 | 1043 | no | 1437 | 1602 | no | G6_63 |
-| 0.60 | 831 | 1017 | no | 1448 | 1567 | no | G6_63 |
-| 0.65 | 840 | 996 | no | 1458 | 1538 | no | G6_63 |
-| 0.70 | 849 | 978 | no | 1469 | 1515 | no | G6_63 |
-| 0.75 | 858 | 963 | no | 1480 | 1497 | no | G6_63 |
-| 0.80 | 867 | 951 | no | 1491 | 1482 | ok | G6_63 |
-| 0.85 | 876 | 941 | no | 1502 | 1470 | ok | G6_63 |
-| 0.90 | 885 | 933 | no | 1513 | 1461 | ok | G6_63 |
-| 0.95 | 894 | 926 | no | 1524 | 1453 | ok | G6_63 |
-| 1.00 | 904 | 922 | no | 1537 | 1452 | ok | G6_63 |
-| 1.05 | 913 | 917 | no | 1549 | 1447 | ok | G6_63 |
-| 1.10 | 923 | 913 | ok | 1560 | 1444 | ok | G6_63 |
-| 1.15 | 932 | 909 | ok | 1572 | 1441 | ok | G6_63 |
-| 1.20 | 942 | 907 | ok | 1584 | 1440 | ok | G6_63 |
-| 1.25 | 951 | 905 | ok | 1596 | 1440 | ok | G6_63 |
-| 1.30 | 961 | 903 | ok | 1608 | 1440 | ok | G6_63 |
-| 1.35 | 970 | 902 | ok | 1620 | 1441 | ok | G6_63 |
-| 1.40 | 980 | 901 | ok | 1632 | 1443 | ok | G6_63 |
-| 1.45 | 989 | 901 | ok | 1645 | 1446 | ok | G6_63 |
-| 1.50 | 999 | 902 | ok | 1657 | 1449 | ok | G6_63 |
-| 1.55 | 1009 | 902 | ok | 1670 | 1452 | ok | G6_63 |
-| 1.60 | 1018 | 903 | ok | 1683 | 1456 | ok | G6_63 |
-| 1.65 | 1028 | 904 | ok | 1696 | 1460 | ok | G6_63 |
-| 1.70 | 1038 | 905 | ok | 1709 | 1464 | ok | G6_63 |
-| 1.75 | 1048 | 907 | ok | 1722 | 1469 | ok | G6_63 |
-| 1.80 | 1058 | 909 | ok | 1735 | 1474 | ok | G6_63 |
-| 1.85 | 1068 | 911 | ok | 1749 | 1480 | ok | G6_63 |
-| 1.90 | 1078 | 913 | ok | 1763 | 1485 | ok | G6_63 |
-| 1.95 | 1088 | 915 | ok | 1777 | 1491 | ok | G6_63 |
-| 2.00 | 1097 | 919 | ok | 1790 | 1499 | ok | G6_63 |
+| 0.15 | 694 | 1546 | no | 1240 | 2348 | no | G6_63 |
+| 0.20 | 702 | 1538 | no | 1249 | 2334 | no | G6_63 |
+| 0.25 | 710 | 1402 | no | 1258 | 2133 | no | G6_63 |
+| 0.30 | 718 | 1286 | no | 1267 | 1963 | no | G6_63 |
+| 0.35 | 727 | 1199 | no | 1276 | 1837 | no | G6_63 |
+| 0.40 | 735 | 1133 | no | 1286 | 1742 | no | G6_63 |
+| 0.45 | 744 | 1082 | no | 1296 | 1669 | no | G6_63 |
+| 0.50 | 753 | 1042 | no | 1306 | 1613 | no | G6_63 |
+| 0.55 | 762 | 1010 | no | 1317 | 1569 | no | G6_63 |
+| 0.60 | 771 | 985 | no | 1327 | 1534 | no | G6_63 |
+| 0.65 | 780 | 964 | no | 1338 | 1506 | no | G6_63 |
+| 0.70 | 790 | 947 | no | 1349 | 1484 | no | G6_63 |
+| 0.75 | 799 | 932 | no | 1360 | 1466 | no | G6_63 |
+| 0.80 | 808 | 921 | no | 1372 | 1451 | no | G6_63 |
+| 0.85 | 818 | 911 | no | 1383 | 1440 | no | G6_63 |
+| 0.90 | 828 | 903 | no | 1395 | 1431 | no | G6_63 |
+| 0.95 | 837 | 896 | no | 1407 | 1424 | no | G6_63 |
+| 1.00 | 848 | 892 | no | 1421 | 1422 | no | G6_63 |
+| 1.05 | 857 | 888 | no | 1433 | 1417 | ok | G6_63 |
+| 1.10 | 867 | 884 | no | 1446 | 1414 | ok | G6_63 |
+| 1.15 | 877 | 881 | no | 1459 | 1412 | ok | G6_63 |
+| 1.20 | 887 | 878 | ok | 1472 | 1411 | ok | G6_63 |
+| 1.25 | 897 | 876 | ok | 1485 | 1411 | ok | G6_63 |
+| 1.30 | 907 | 875 | ok | 1498 | 1412 | ok | G6_63 |
+| 1.35 | 917 | 874 | ok | 1512 | 1414 | ok | G6_63 |
+| 1.40 | 928 | 874 | ok | 1526 | 1416 | ok | G6_63 |
+| 1.45 | 938 | 874 | ok | 1540 | 1418 | ok | G6_63 |
+| 1.50 | 948 | 875 | ok | 1554 | 1421 | ok | G6_63 |
+| 1.55 | 958 | 875 | ok | 1569 | 1425 | ok | G6_63 |
+| 1.60 | 969 | 876 | ok | 1584 | 1429 | ok | G6_63 |
+| 1.65 | 979 | 878 | ok | 1599 | 1433 | ok | G6_63 |
+| 1.70 | 989 | 879 | ok | 1615 | 1438 | ok | G6_63 |
+| 1.75 | 1000 | 881 | ok | 1630 | 1443 | ok | G6_63 |
+| 1.80 | 1010 | 883 | ok | 1646 | 1448 | ok | G6_63 |
+| 1.85 | 1020 | 885 | ok | 1663 | 1453 | ok | G6_63 |
+| 1.90 | 1031 | 887 | ok | 1679 | 1459 | ok | G6_63 |
+| 1.95 | 1041 | 890 | ok | 1696 | 1465 | ok | G6_63 |
+| 2.00 | 1051 | 893 | ok | 1712 | 1473 | ok | G6_63 |
 
 ### odd/even
 
-Chosen *W*p = **0.75 µm** (typ), governing chain: 8-bit. 8-bit at 0.75 µm: eval 578 ps, precharge 568 ps; 64-bit at 0.75 µm: eval 988 ps, precharge 798 ps. One step smaller: 8-bit eval 571 ps, precharge 576 ps (fails); 64-bit eval 980 ps, precharge 811 ps (ok). Slow corner: the smallest width meeting the criterion there is 0.80 µm (governing 8-bit); at the typ choice the slow corner has precharge > evaluation (see the slow table).
+Chosen *W*p = **0.85 µm** (typ), governing chain: 8-bit. 8-bit at 0.85 µm: eval 550 ps, precharge 540 ps; 64-bit at 0.85 µm: eval 922 ps, precharge 762 ps. One step smaller: 8-bit eval 544 ps, precharge 545 ps (fails); 64-bit eval 915 ps, precharge 770 ps (ok). Slow corner: the smallest width meeting the criterion there is 0.90 µm (governing 8-bit); at the typ choice the slow corner has precharge > evaluation (see the slow table).
 
-On the 64-bit chain alone (the paper's adder) the smallest ok width would be 0.45 µm; the 8-bit chain needs more: the first levels precharge more slowly than they evaluate, and each further level precharges faster than it evaluates, so a longer chain catches up and the short 8-bit chain binds (see the arrival tables below).
+On the 64-bit chain alone (the paper's adder) the smallest ok width would be 0.55 µm; the 8-bit chain needs more: the first levels precharge more slowly than they evaluate, and each further level precharges faster than it evaluates, so a longer chain catches up and the short 8-bit chain binds (see the arrival tables below).
 
-Resolution check at a finer simulation step (8-bit 0.75 µm: eval 577.5 / pre 568.2 ps at 2 ps step vs 577.5 / 568.5 ps at the sweep's step, same verdict; 8-bit 0.7 µm: eval 571.3 / pre 576.1 ps at 2 ps step vs 571.4 / 576.4 ps at the sweep's step, same verdict).
+Resolution check at a finer simulation step (8-bit 0.85 µm: eval 550.5 / pre 539.7 ps at 2 ps step vs 550.5 / 540.0 ps at the sweep's step, same verdict; 8-bit 0.8 µm: eval 544.2 / pre 545.0 ps at 2 ps step vs 544.2 / 545.3 ps at the sweep's step, same verdict).
 
 odd/even, typ:
 
 | *W*p (µm) | 8-bit eval (ps) | 8-bit pre (ps) | 8-bit | 64-bit eval (ps) | 64-bit pre (ps) | 64-bit | last to precharge (64) |
 |---|---|---|---|---|---|---|---|
-| 0.15 | 506 | 831 | no | 906 | 1231 | no | G6_63 |
-| 0.20 | 512 | 868 | no | 912 | 1278 | no | G6_63 |
-| 0.25 | 517 | 811 | no | 919 | 1188 | no | G6_63 |
-| 0.30 | 523 | 755 | no | 925 | 1097 | no | G6_63 |
-| 0.35 | 529 | 710 | no | 932 | 1026 | no | G6_63 |
-| 0.40 | 535 | 676 | no | 939 | 970 | no | G6_63 |
-| 0.45 | 541 | 649 | no | 945 | 927 | ok | G6_63 |
-| 0.50 | 547 | 628 | no | 952 | 893 | ok | G6_63 |
-| 0.55 | 553 | 611 | no | 959 | 866 | ok | G6_63 |
-| 0.60 | 559 | 597 | no | 966 | 844 | ok | G6_63 |
-| 0.65 | 565 | 586 | no | 973 | 826 | ok | G6_63 |
-| 0.70 | 571 | 576 | no | 981 | 811 | ok | G6_63 |
-| 0.75 **chosen** | 577 | 568 | ok | 988 | 799 | ok | G6_63 |
-| 0.80 | 584 | 562 | ok | 995 | 788 | ok | G6_63 |
-| 0.85 | 590 | 556 | ok | 1002 | 779 | ok | G6_63 |
-| 0.90 | 596 | 552 | ok | 1009 | 772 | ok | G6_63 |
-| 0.95 | 602 | 548 | ok | 1017 | 766 | ok | G6_63 |
-| 1.00 | 609 | 544 | ok | 1025 | 759 | ok | G6_63 |
-| 1.05 | 615 | 541 | ok | 1032 | 755 | ok | G6_63 |
-| 1.10 | 621 | 539 | ok | 1040 | 752 | ok | G6_63 |
-| 1.15 | 627 | 537 | ok | 1047 | 749 | ok | G6_63 |
-| 1.20 | 634 | 536 | ok | 1055 | 746 | ok | G6_63 |
-| 1.25 | 640 | 535 | ok | 1062 | 745 | ok | G6_63 |
-| 1.30 | 646 | 534 | ok | 1070 | 743 | ok | G6_63 |
-| 1.35 | 652 | 534 | ok | 1077 | 742 | ok | G6_63 |
-| 1.40 | 659 | 533 | ok | 1085 | 741 | ok | G6_63 |
-| 1.45 | 665 | 533 | ok | 1092 | 741 | ok | G6_63 |
-| 1.50 | 671 | 533 | ok | 1100 | 741 | ok | G6_63 |
-| 1.55 | 677 | 534 | ok | 1108 | 741 | ok | G6_63 |
-| 1.60 | 684 | 534 | ok | 1116 | 741 | ok | G6_63 |
-| 1.65 | 690 | 535 | ok | 1124 | 742 | ok | G6_63 |
-| 1.70 | 696 | 535 | ok | 1132 | 743 | ok | G6_63 |
-| 1.75 | 702 | 536 | ok | 1140 | 744 | ok | G6_63 |
-| 1.80 | 709 | 537 | ok | 1148 | 745 | ok | G6_63 |
-| 1.85 | 715 | 538 | ok | 1156 | 746 | ok | G6_63 |
-| 1.90 | 721 | 539 | ok | 1164 | 747 | ok | G6_63 |
-| 1.95 | 728 | 540 | ok | 1173 | 749 | ok | G6_63 |
-| 2.00 | 733 | 542 | ok | 1181 | 750 | ok | G6_63 |
+| 0.15 | 465 | 811 | no | 826 | 1211 | no | G6_63 |
+| 0.20 | 470 | 847 | no | 832 | 1259 | no | G6_63 |
+| 0.25 | 476 | 790 | no | 838 | 1169 | no | G6_63 |
+| 0.30 | 482 | 734 | no | 844 | 1078 | no | G6_63 |
+| 0.35 | 488 | 690 | no | 851 | 1007 | no | G6_63 |
+| 0.40 | 494 | 657 | no | 858 | 952 | no | G6_63 |
+| 0.45 | 500 | 631 | no | 865 | 909 | no | G6_63 |
+| 0.50 | 507 | 610 | no | 872 | 875 | no | G6_63 |
+| 0.55 | 513 | 593 | no | 879 | 848 | ok | G6_63 |
+| 0.60 | 519 | 579 | no | 886 | 826 | ok | G6_63 |
+| 0.65 | 525 | 568 | no | 893 | 808 | ok | G6_63 |
+| 0.70 | 532 | 559 | no | 900 | 793 | ok | G6_63 |
+| 0.75 | 538 | 552 | no | 907 | 781 | ok | G6_63 |
+| 0.80 | 544 | 545 | no | 915 | 770 | ok | G6_63 |
+| 0.85 **chosen** | 551 | 540 | ok | 923 | 762 | ok | G6_63 |
+| 0.90 | 557 | 536 | ok | 930 | 755 | ok | G6_63 |
+| 0.95 | 563 | 532 | ok | 938 | 748 | ok | G6_63 |
+| 1.00 | 570 | 528 | ok | 946 | 742 | ok | G6_63 |
+| 1.05 | 576 | 526 | ok | 954 | 738 | ok | G6_63 |
+| 1.10 | 583 | 524 | ok | 963 | 735 | ok | G6_63 |
+| 1.15 | 589 | 522 | ok | 971 | 732 | ok | G6_63 |
+| 1.20 | 595 | 521 | ok | 979 | 730 | ok | G6_63 |
+| 1.25 | 602 | 520 | ok | 987 | 728 | ok | G6_63 |
+| 1.30 | 608 | 519 | ok | 996 | 727 | ok | G6_63 |
+| 1.35 | 614 | 519 | ok | 1005 | 726 | ok | G6_63 |
+| 1.40 | 621 | 519 | ok | 1013 | 725 | ok | G6_63 |
+| 1.45 | 627 | 519 | ok | 1022 | 725 | ok | G6_63 |
+| 1.50 | 634 | 519 | ok | 1031 | 725 | ok | G6_63 |
+| 1.55 | 640 | 519 | ok | 1040 | 725 | ok | G6_63 |
+| 1.60 | 646 | 520 | ok | 1049 | 725 | ok | G6_63 |
+| 1.65 | 653 | 521 | ok | 1059 | 726 | ok | G6_63 |
+| 1.70 | 659 | 521 | ok | 1068 | 727 | ok | G6_63 |
+| 1.75 | 666 | 522 | ok | 1077 | 728 | ok | G6_63 |
+| 1.80 | 672 | 523 | ok | 1087 | 729 | ok | G6_63 |
+| 1.85 | 678 | 524 | ok | 1097 | 730 | ok | G6_63 |
+| 1.90 | 685 | 526 | ok | 1106 | 732 | ok | G6_63 |
+| 1.95 | 691 | 527 | ok | 1116 | 734 | ok | G6_63 |
+| 2.00 | 697 | 528 | ok | 1125 | 735 | ok | G6_63 |
 
 odd/even, slow:
 
 | *W*p (µm) | 8-bit eval (ps) | 8-bit pre (ps) | 8-bit | 64-bit eval (ps) | 64-bit pre (ps) | 64-bit | last to precharge (64) |
 |---|---|---|---|---|---|---|---|
-| 0.15 | 782 | 1460 | no | 1400 | 2155 | no | G6_63 |
-| 0.20 | 791 | 1451 | no | 1410 | 2131 | no | G6_63 |
-| 0.25 | 800 | 1324 | no | 1421 | 1932 | no | G6_63 |
-| 0.30 | 810 | 1220 | no | 1432 | 1765 | no | G6_63 |
-| 0.35 | 819 | 1143 | no | 1443 | 1642 | no | G6_63 |
-| 0.40 | 829 | 1086 | no | 1454 | 1550 | no | G6_63 |
-| 0.45 | 838 | 1042 | no | 1465 | 1480 | no | G6_63 |
-| 0.50 | 848 | 1007 | no | 1476 | 1425 | ok | G6_63 |
-| 0.55 | 858 | 980 | no | 1487 | 1382 | ok | G6_63 |
-| 0.60 | 868 | 957 | no | 1499 | 1348 | ok | G6_63 |
-| 0.65 | 877 | 939 | no | 1510 | 1319 | ok | G6_63 |
-| 0.70 | 887 | 924 | no | 1522 | 1296 | ok | G6_63 |
-| 0.75 | 897 | 912 | no | 1533 | 1277 | ok | G6_63 |
-| 0.80 | 907 | 902 | ok | 1545 | 1261 | ok | G6_63 |
-| 0.85 | 917 | 893 | ok | 1557 | 1248 | ok | G6_63 |
-| 0.90 | 927 | 886 | ok | 1568 | 1237 | ok | G6_63 |
-| 0.95 | 937 | 880 | ok | 1580 | 1228 | ok | G6_63 |
-| 1.00 | 947 | 878 | ok | 1594 | 1224 | ok | G6_63 |
-| 1.05 | 957 | 874 | ok | 1606 | 1217 | ok | G6_63 |
-| 1.10 | 967 | 870 | ok | 1618 | 1211 | ok | G6_63 |
-| 1.15 | 977 | 867 | ok | 1630 | 1207 | ok | G6_63 |
-| 1.20 | 987 | 865 | ok | 1642 | 1203 | ok | G6_63 |
-| 1.25 | 997 | 864 | ok | 1654 | 1201 | ok | G6_63 |
-| 1.30 | 1007 | 862 | ok | 1666 | 1199 | ok | G6_63 |
-| 1.35 | 1017 | 862 | ok | 1678 | 1197 | ok | G6_63 |
-| 1.40 | 1027 | 861 | ok | 1690 | 1197 | ok | G6_63 |
-| 1.45 | 1037 | 861 | ok | 1703 | 1196 | ok | G6_63 |
-| 1.50 | 1047 | 862 | ok | 1715 | 1196 | ok | G6_63 |
-| 1.55 | 1057 | 862 | ok | 1728 | 1197 | ok | G6_63 |
-| 1.60 | 1067 | 863 | ok | 1740 | 1198 | ok | G6_63 |
-| 1.65 | 1077 | 864 | ok | 1753 | 1199 | ok | G6_63 |
-| 1.70 | 1087 | 866 | ok | 1766 | 1201 | ok | G6_63 |
-| 1.75 | 1097 | 867 | ok | 1779 | 1203 | ok | G6_63 |
-| 1.80 | 1107 | 869 | ok | 1792 | 1205 | ok | G6_63 |
-| 1.85 | 1117 | 871 | ok | 1805 | 1207 | ok | G6_63 |
-| 1.90 | 1127 | 873 | ok | 1818 | 1210 | ok | G6_63 |
-| 1.95 | 1137 | 875 | ok | 1831 | 1212 | ok | G5_31 |
-| 2.00 | 1146 | 878 | ok | 1845 | 1218 | ok | G5_31 |
+| 0.15 | 721 | 1425 | no | 1281 | 2121 | no | G6_63 |
+| 0.20 | 730 | 1416 | no | 1291 | 2097 | no | G6_63 |
+| 0.25 | 740 | 1290 | no | 1301 | 1898 | no | G6_63 |
+| 0.30 | 749 | 1186 | no | 1312 | 1733 | no | G6_63 |
+| 0.35 | 759 | 1110 | no | 1323 | 1610 | no | G6_63 |
+| 0.40 | 769 | 1053 | no | 1334 | 1518 | no | G6_63 |
+| 0.45 | 779 | 1010 | no | 1345 | 1448 | no | G6_63 |
+| 0.50 | 789 | 976 | no | 1356 | 1394 | no | G6_63 |
+| 0.55 | 799 | 949 | no | 1367 | 1351 | ok | G6_63 |
+| 0.60 | 809 | 928 | no | 1379 | 1317 | ok | G6_63 |
+| 0.65 | 819 | 910 | no | 1391 | 1289 | ok | G6_63 |
+| 0.70 | 829 | 895 | no | 1402 | 1266 | ok | G6_63 |
+| 0.75 | 839 | 884 | no | 1414 | 1247 | ok | G6_63 |
+| 0.80 | 849 | 874 | no | 1426 | 1231 | ok | G6_63 |
+| 0.85 | 859 | 866 | no | 1439 | 1219 | ok | G6_63 |
+| 0.90 | 869 | 859 | ok | 1451 | 1208 | ok | G6_63 |
+| 0.95 | 879 | 854 | ok | 1464 | 1199 | ok | G6_63 |
+| 1.00 | 890 | 851 | ok | 1477 | 1194 | ok | G6_63 |
+| 1.05 | 900 | 847 | ok | 1490 | 1188 | ok | G6_63 |
+| 1.10 | 910 | 844 | ok | 1503 | 1183 | ok | G6_63 |
+| 1.15 | 920 | 841 | ok | 1516 | 1178 | ok | G6_63 |
+| 1.20 | 930 | 839 | ok | 1530 | 1175 | ok | G6_63 |
+| 1.25 | 940 | 838 | ok | 1543 | 1173 | ok | G6_63 |
+| 1.30 | 950 | 837 | ok | 1556 | 1171 | ok | G6_63 |
+| 1.35 | 961 | 837 | ok | 1570 | 1170 | ok | G6_63 |
+| 1.40 | 971 | 837 | ok | 1584 | 1169 | ok | G6_63 |
+| 1.45 | 981 | 837 | ok | 1598 | 1169 | ok | G6_63 |
+| 1.50 | 991 | 837 | ok | 1612 | 1169 | ok | G6_63 |
+| 1.55 | 1001 | 838 | ok | 1626 | 1170 | ok | G6_63 |
+| 1.60 | 1011 | 839 | ok | 1641 | 1171 | ok | G6_63 |
+| 1.65 | 1022 | 841 | ok | 1655 | 1173 | ok | G6_63 |
+| 1.70 | 1032 | 842 | ok | 1670 | 1174 | ok | G6_63 |
+| 1.75 | 1042 | 844 | ok | 1685 | 1176 | ok | G6_63 |
+| 1.80 | 1052 | 846 | ok | 1699 | 1179 | ok | G6_63 |
+| 1.85 | 1062 | 848 | ok | 1714 | 1181 | ok | G6_63 |
+| 1.90 | 1073 | 850 | ok | 1730 | 1184 | ok | G6_63 |
+| 1.95 | 1083 | 852 | ok | 1745 | 1187 | ok | G6_63 |
+| 2.00 | 1092 | 855 | ok | 1759 | 1191 | ok | G6_63 |
 
 ## Arrival per chain net at the chosen widths (typ)
 
@@ -308,31 +308,31 @@ Evaluation (first evaluation, rising) / precharge (falling) arrival in ps from t
 
 | net | D3L eval / pre | odd/even eval / pre |
 |---|---|---|
-| g_0 | 180 / 191 | 172 / 193 |
-| G1_1 | 353 / 448 | 357 / 521 |
-| G2_3 | 482 / 537 | 485 / 557 |
-| G3_7 | 583 / 572 | 583 / 568 |
-| p_7 | 212 / 247 | 209 / 286 |
-| P1_7 | 345 / 377 | 347 / 444 |
-| P2_7 | 443 / 466 | 431 / 448 |
+| g_0 | 174 / 176 | 167 / 177 |
+| G1_1 | 338 / 411 | 345 / 479 |
+| G2_3 | 459 / 499 | 462 / 511 |
+| G3_7 | 558 / 549 | 556 / 540 |
+| p_7 | 211 / 234 | 209 / 271 |
+| P1_7 | 341 / 358 | 345 / 421 |
+| P2_7 | 442 / 446 | 431 / 421 |
 
 64-bit:
 
 | net | D3L eval / pre | odd/even eval / pre |
 |---|---|---|
-| g_0 | 187 / 210 | 180 / 213 |
-| G1_1 | 363 / 466 | 368 / 539 |
-| G2_3 | 505 / 558 | 510 / 579 |
-| G3_7 | 640 / 659 | 642 / 642 |
-| G4_15 | 770 / 760 | 774 / 721 |
-| G5_31 | 895 / 861 | 897 / 771 |
-| G6_63 | 996 / 896 | 999 / 799 |
-| p_63 | 212 / 248 | 209 / 287 |
-| P1_63 | 345 / 377 | 352 / 450 |
-| P2_63 | 453 / 486 | 462 / 498 |
-| P3_63 | 559 / 593 | 573 / 582 |
-| P4_63 | 664 / 701 | 673 / 649 |
-| P5_63 | 759 / 790 | 757 / 685 |
+| g_0 | 182 / 195 | 175 / 196 |
+| G1_1 | 348 / 429 | 355 / 498 |
+| G2_3 | 480 / 520 | 487 / 533 |
+| G3_7 | 605 / 622 | 609 / 598 |
+| G4_15 | 723 / 723 | 729 / 672 |
+| G5_31 | 836 / 824 | 838 / 722 |
+| G6_63 | 933 / 873 | 936 / 762 |
+| p_63 | 211 / 235 | 209 / 272 |
+| P1_63 | 341 / 358 | 350 / 429 |
+| P2_63 | 453 / 466 | 464 / 472 |
+| P3_63 | 564 / 574 | 578 / 559 |
+| P4_63 | 674 / 682 | 681 / 619 |
+| P5_63 | 772 / 770 | 768 / 656 |
 
 ## Domino precharge PMOS
 
