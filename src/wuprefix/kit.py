@@ -12,13 +12,11 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
+from .errors import KitError  # noqa: F401  (raised here; re-exported for callers)
+
 PDK_NAME = "ihp-sg13g2"
 REPO = Path(__file__).resolve().parents[2]
 BUILD = Path(os.environ.get("WUPREFIX_BUILD", REPO / "build"))
-
-
-class KitError(RuntimeError):
-    """The kit, or a file the project needs from it, is not where it should be."""
 
 
 @dataclass(frozen=True)
@@ -38,6 +36,7 @@ class Corner:
 CORNERS = {
     "typ": Corner("typ", "mos_tt", 1.20, 25.0, "typ_1p20V_25C"),
     "slow": Corner("slow", "mos_ss", 1.08, 125.0, "slow_1p08V_125C"),
+    "fast": Corner("fast", "mos_ff", 1.32, -40.0, "fast_1p32V_m40C"),
 }
 
 
@@ -104,12 +103,17 @@ def stdcell_lef() -> Path:
     return _need(pdk_root() / f"libs.ref/{STDCELL_LIB}/lef/{STDCELL_LIB}.lef")
 
 
-def tracks_file() -> Path:
-    """ORFS routing tracks of the platform (make_tracks.tcl)."""
+def flow_home() -> Path:
+    """OpenROAD-flow-scripts: the folder holding its Makefile and platforms."""
     home = os.environ.get("FLOW_HOME")
     if not home:
-        raise KitError("FLOW_HOME is not set: it must name the ORFS flow folder (make_tracks.tcl)")
-    return _need(Path(home) / "platforms/ihp-sg13g2/make_tracks.tcl")
+        raise KitError("FLOW_HOME is not set: it must name the ORFS flow folder")
+    return _need(Path(home) / "Makefile").parent
+
+
+def tracks_file() -> Path:
+    """ORFS routing tracks of the platform (make_tracks.tcl)."""
+    return _need(flow_home() / "platforms/ihp-sg13g2/make_tracks.tcl")
 
 
 def magicrc() -> Path:
@@ -120,6 +124,11 @@ def python_exe() -> str:
     # The kit's run_drc.py/run_lvs.py run under $PYTHON_EXE; the venv also has klayout.db.
     import sys
     return os.environ.get("PYTHON_EXE") or sys.executable
+
+
+def stdcell_cdl() -> Path:
+    """The kit's transistor netlists of its standard cells (LVS reference)."""
+    return _need(pdk_root() / f"libs.ref/{STDCELL_LIB}/cdl/{STDCELL_LIB}.cdl")
 
 
 def stdcell_verilog() -> list[Path]:

@@ -52,6 +52,21 @@ def _mismatches(xref: db.NetlistCrossReference) -> list[str]:
     return out
 
 
+def _relabelled(xref: db.NetlistCrossReference) -> list[str]:
+    """Labelled layout nets paired with a schematic net of another name: the
+    topology matches but a pin label sits on the wrong net (strict port mode
+    fails this in the log while the xref says Match)."""
+    out = []
+    for cp in xref.each_circuit_pair():
+        for np_ in xref.each_net_pair(cp):
+            a, b = np_.first(), np_.second()
+            if a and b and not a.expanded_name().startswith("$") \
+                    and a.expanded_name().upper() != b.expanded_name().upper():
+                out.append(f"layout net {a.expanded_name()} paired with schematic net "
+                           f"{b.expanded_name()}")
+    return out
+
+
 def judge(lvsdb: Path, log_text: str) -> tuple[bool, str]:
     if not lvsdb.exists():
         return False, f"no {lvsdb.name} written"
@@ -65,17 +80,21 @@ def judge(lvsdb: Path, log_text: str) -> tuple[bool, str]:
     if not bad and said_match:
         return True, "netlists match"
     if not bad:
-        return False, "lvsdb shows a match but the log lacks the match line"
+        return False, "\n".join(["lvsdb shows a match but the log lacks the match line",
+                                 *_relabelled(xref)])
     return False, "\n".join(bad)
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path,
+            options: tuple[str, ...] = ()) -> LvsResult:
+    """``options``: further run_lvs.py arguments (e.g. ``--run_mode=deep`` for a
+    block compared cell by cell); the verdict is read the same way."""
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     lvsdb = run_dir / f"{gds.stem}.lvsdb"
     lvsdb.unlink(missing_ok=True)       # a stale database must not pass for this run
     cmd = [python_exe(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={top}", f"--run_dir={run_dir}"]
+           f"--topcell={top}", f"--run_dir={run_dir}", *options]
     t0 = time.monotonic()
     log = run_dir / "run_lvs.log"
     with open(log, "w") as fh:

@@ -14,7 +14,8 @@ make test     # every check
 ```
 
 Needs, as on the `chip` machine: `PDK_ROOT` holding `ihp-sg13g2`, ngspice 45,
-iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
+iverilog, yosys, klayout, openroad and sta, `FLOW_HOME` holding
+OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (default
 `/root/.pyenv/versions/3.11.7/bin/python3.11`).  The Makefile forces
 `PDK=ihp-sg13g2`.
 
@@ -26,26 +27,35 @@ iverilog, yosys, klayout and Python 3.11 at `PY_BASE` (default
 | rule table from the kit's DRC deck | `src/wuprefix/rules.py` | `rules` | `build/rules.json` |
 | cell catalogue (networks, logic, protocol) | `src/wuprefix/cells.py` | — | — |
 | Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
-| schematic simulation, both corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
+| schematic simulation (truth tables, skew), three corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
 | prefix trees, Verilog, Icarus, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler, grid router, pin shapes | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
-| OpenROAD `pin_access` on every LEF view, 7 x phases × R0/MX | `src/wuprefix/verify/router_access.py` | `router-access` | `build/verify/router_access/` |
+| OpenROAD `pin_access` on every LEF view, 7 x phases × 4 y phases × R0/MX | `src/wuprefix/verify/router_access.py` | `router-access` | `build/verify/router_access/` |
 | LEF views (SITE DoubleSite, one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
-| Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
-| Liberty (NLDM 4×4, both corners) by ngspice on the extracted netlists; dynamic arcs and protocol in the file header (3.5 min) | `src/wuprefix/spice/characterise.py`, `src/wuprefix/spice/libwrite.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C}.lib` |
-| arc re-simulation (one arc per cell vs its table) | `src/wuprefix/spice/arccheck.py` | `test` | — |
-| project cells against kit cells (area, delay, leakage) | `src/wuprefix/spice/compare.py` | `views-report` | `reports/views.md` |
-| sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
-| even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
-| damage suite: planted faults on copies, each caught by its check, with controls | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
-| tests | `tests/` (inputs the project writes: `tests/cases/`) | `test` | — |
+| Magic extraction (C with coupling kept; why not R+C: module doc), extracted truth tables at three corners | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
+| Liberty (NLDM 7×7 on the kit's grid; typ, slow, fast) by ngspice on the extracted netlists, one loop deck per arc; dynamic arcs, protocol and every arc's side-input vector in the file header: precharge wave of the tree, arcs and legal states, vector table, decks, characterisation, writer | `src/wuprefix/liberty/{wave,arcs,vectors,decks,characterise,write,generate}.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
+| worst legal side-input state of every arc, written into the vector table | `src/wuprefix/liberty/screen.py` | `arc-vectors` | `src/wuprefix/liberty/vectors.py` |
+| arc re-simulation (one arc per cell and corner vs its table, own vector) | `src/wuprefix/liberty/check.py` | `test` | — |
+| Magic against klayout-pex on one cell (needs Python 3.12 at `PY312`) | `src/wuprefix/liberty/pexcheck.py` | `pex-check` | `reports/pex_check.md` |
+| project cells against kit cells (area, delay, leakage) | `src/wuprefix/liberty/compare.py` | `views-report` | `reports/views.md` |
+| sizing sweeps by the paper's method (17 min); the chosen widths read back by `src/wuprefix/netlists/chosen.py` | `src/wuprefix/sizing/` | `size` | `sizing.json`, `reports/sizing.md` |
+| even-node contention at the precharge transition | `src/wuprefix/sizing/contention.py` | `contention` | `reports/contention.md` |
+| damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
+| place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 28 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
+| tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
+| the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
-Later stages (place and route) follow the issues and get their own folders.
+`make test` routes and signs off the every-cell block (≈ 10 min on 2
+cores); the four adders are routed by `make pnr` (part of `make`), not by
+`make test`, which would not fit CI's hour on 2 cores.
+What the project has promised and not yet met is listed with required and
+measured figures in `UNMET.md`; nothing is skipped in `make test` in its
+place.
 The widths chosen by `make size` are in the committed `sizing.json`; every
 netlist, and so every layout, simulation and extraction, is drawn with them
-(`netlists.generate.chosen_sizes`).  The starting sizes in
+(`netlists.chosen.load_sizes`).  The starting sizes in
 `src/wuprefix/netlists/sizes.py` are only the sweeps' starting point.
 
 ## Layout
