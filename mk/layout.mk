@@ -29,7 +29,7 @@ layout-report: cells
 pictures: cells
 	$(PY) -m wuprefix.layout.pictures
 
-# Magic R+C extraction and the extracted cells' truth tables (issue 5, part 2).
+# Magic C extraction (coupling kept) and the extracted cells' truth tables (issue 5, part 2).
 .PHONY: extract
 extract: cells
 	$(PY) -m wuprefix.verify.extract

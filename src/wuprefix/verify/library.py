@@ -28,6 +28,10 @@ from .xor import kit_copies
 CELLS = kit.BUILD / "cells"
 OUT = kit.BUILD / "verify"
 CHECKS = ("drc", "lvs", "xor", "access")
+# Issue 12's area targets: the whole library, and each cell against the kit
+# cell of the same function.
+LIBRARY_AREA_MAX = 600.0        # µm²
+KIT_RATIO_MAX = 2.0
 
 
 def built_cells() -> list[str]:
@@ -84,11 +88,15 @@ def access_failures(res: dict) -> list[str]:
             for pin, a in r.get("access", {}).items() if not a["ok"]]
 
 
-def kit_areas() -> dict[str, float]:
-    """Area (µm²) of every kit cell, from the SIZE in the kit's stdcell LEF."""
-    text = stdcell_lef().read_text()
+def lef_areas(text: str) -> dict[str, float]:
+    """Area (µm²) of every MACRO in a LEF text, from its SIZE."""
     return {m[1]: float(m[2]) * float(m[3]) for m in re.finditer(
         r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)}
+
+
+def kit_areas() -> dict[str, float]:
+    """Area (µm²) of every kit cell, from the kit's stdcell LEF."""
+    return lef_areas(stdcell_lef().read_text())
 
 
 def report(res: dict) -> str:
@@ -124,8 +132,9 @@ def report(res: dict) -> str:
                      f"{r['drc']['errors']} | {'match' if r['lvs']['match'] else 'MISMATCH'} | "
                      f"{', '.join(r['xor']) or 'none'} | {acc} |")
     a = res["abutment"]
-    lines += ["", f"Library: {len(res['cells'])} cells, {total:.1f} µm², {devices} transistors "
-              f"({devices / total:.3f} per µm²).", "",
+    lines += ["", f"Library: {len(res['cells'])} cells, {total:.1f} µm² (target "
+              f"<= {LIBRARY_AREA_MAX:g}), {devices} transistors ({devices / total:.3f} per µm²); "
+              f"kit ratio target <= {KIT_RATIO_MAX:g}.", "",
               f"Abutment array (every cell above, mirrored row, kit `sg13g2_inv_1`, "
               f"`sg13g2_fill_2`, `sg13g2_nand2_1` above, below and beside): "
               f"{a['errors']} DRC errors {a['by_rule'] or ''}.", "",

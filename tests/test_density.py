@@ -1,0 +1,52 @@
+"""Issue 12's area targets on the committed LEF views (what the router places),
+and the density columns of reports/layout.md."""
+import pytest
+
+from wuprefix import cells
+from wuprefix.layout import lef
+from wuprefix.layout import template as T
+from wuprefix.verify import library
+
+
+@pytest.fixture(scope="module")
+def areas():
+    return {name: library.lef_areas((lef.VIEWS / name / f"{name}.lef").read_text())[name]
+            for name in cells.CELLS}
+
+
+def test_lef_areas_reads_every_macro():
+    text = ("MACRO a\n  SIZE 0.48 BY 7.56 ;\nEND a\n"
+            "MACRO b\n  CLASS CORE ;\n  SIZE 1.44 BY 3.78 ;\nEND b\n")
+    assert library.lef_areas(text) == pytest.approx({"a": 0.48 * 7.56, "b": 1.44 * 3.78})
+
+
+def test_library_area_within_target(areas):
+    assert len(areas) == len(cells.CELLS) == 23
+    assert sum(areas.values()) <= library.LIBRARY_AREA_MAX, sum(areas.values())
+
+
+def test_kit_counterparts_at_most_twice_the_kit_cell(areas):
+    kit = library.kit_areas()
+    ratios = {c: areas[c] / kit[k] for c, k in cells.KIT_COUNTERPART.items()}
+    assert len(ratios) == 9
+    over = {c: round(r, 3) for c, r in ratios.items() if r > library.KIT_RATIO_MAX + 1e-9}
+    assert not over, over
+
+
+def test_layout_report_gives_sites_density_and_kit_ratio(monkeypatch):
+    """One cell of 3 sites, 2 transistors, beside sg13g2_inv_1 (1.44 x 3.78)."""
+    from wuprefix.layout import compile as C
+    monkeypatch.setattr(C, "cell_width", lambda name: 3 * T.SITE_W)
+    res = {"cells": [{"cell": "wp_dom_clkinv_1", "drc": {"errors": 0}, "lvs": {"match": True},
+                      "xor": [], "access": {"A": {"min": 4, "max": 9, "on_track_min": 0,
+                                                  "ok": True}}}],
+           "abutment": {"errors": 0, "by_rule": {}}, "seconds": 1.0}
+    text = library.report(res)
+    assert "| sites |" in text and "| per µm² |" in text and "| kit ratio |" in text
+    area = 3 * T.SITE_W * T.CELL_H
+    row = next(line for line in text.splitlines() if line.startswith("| wp_dom_clkinv_1 |"))
+    cols = [c.strip() for c in row.strip("|").split("|")]
+    assert cols[1] == "3" and cols[3] == f"{area:.2f}" and cols[4] == "2"
+    assert cols[5] == f"{2 / area:.3f}" and cols[6] == "sg13g2_inv_1"
+    assert cols[7] == f"{area / (1.44 * 3.78):.2f}"
+    assert f"{area:.1f} µm² (target <= 600)" in text

@@ -16,12 +16,7 @@ output, unrouted, measured 2026-12 for this list.
 
 | id | what | required | measured | where measured | issue |
 |---|---|---|---|---|---|
-| area-library | total area of the 23 library cells, same cells and widths | <= 600 µm² | 1190.25 µm² (205 transistors, 0.17 per µm²; kit logic cells 0.55-0.69) | LEF `SIZE` of `views/*/*.lef`; `reports/layout.md` | 12 |
-| area-kit-ratio | every cell with a kit counterpart at most 2.0x the kit cell's area | <= 2.0x each | `wp_st_xor2_1` 6.25x, `wp_dom_g_1` 5.60x, `wp_d3l_g_1` 4.80x, `wp_dom_clkinv_1` 4.67x, `wp_oe_g_1` 4.40x, `wp_st_buf_1` 4.00x, `wp_dom_clkinv_2` 4.00x, `wp_dom_clkinv_4` 3.67x, `wp_dom_clkinv_8` 3.40x | `reports/views.md` | 12 |
-| devices-both-halves | transistors in both halves of the double-height template; kit-like Metal1 pins where the nets are, no pads in an empty half | 23 of 23 cells | 3 of 23 (`wp_dom_gg_1`, `wp_dom_p_1`, `wp_oe_gg_even_1`: output inverter and keeper above) | `sticks/*.stick` upper rows; `reports/cells_sheet.png` | 12 |
-| access-router-model | pin-access check that models the router (via centre on the pin, enclosure legal against other nets); kit `inv_1`, `nand2_1`, `a21o_1` as controls; a boxed-in pin as damage | kit controls pass, damage caught, >= 2 points per pin | the checker demands the whole Via1 enclosure inside the pin: kit pins get 0 points | `src/wuprefix/verify/access.py` | 12 |
-| access-openroad | OpenROAD `pin_access` on every cell, every x-phase, R0 and MX, in `make test` | `#stdCellPinNoAp` = 0 | not run | `make test` (to come) | 12 |
-| layout-density-report | `reports/layout.md` gives per cell its width in sites, transistors per µm² and ratio to its kit counterpart | columns present | width in µm and area only | `reports/layout.md`, `make layout-report` | 12 |
+| devices-both-halves | transistors in both halves of the double-height template; kit-like Metal1 pins where the nets are, no pads in an empty half | 23 of 23 cells | 17 of 23: every dynamic cell and `wp_st_xor2_1` (no pads in any cell); the clock inverters `wp_dom_clkinv_{1,2,4,8}` and the buffers `wp_st_buf_1`, `wp_st_bufdual_1` are single-row, upper half without devices (their output would have to cross the VDD rail on a poly riser) | `sticks/*.stick` rows; `reports/cells_sheet.png` | 12 |
 | compare-8bit | `make compare`: the four routed 8-bit adders simulated in ngspice with cell and routing parasitics, typ, slow and fast: evaluation and precharge delay, energy per add (clock tree apart), E·D, leakage, area; `reports/compare.md` with the paper's tables, a plot and a verdict | report from measured runs, every figure from the run | no target, no report | `make compare` (to come) | 13 |
 | compare-64bit-path | the 64-bit critical path of the three dynamic styles, extracted cells and routed-wire estimate, at three corners | 6-versus-3 precharge chain shown in delays | gate level only: precharge chain 6 (D3L) vs 3 (odd/even) levels, no delays | `reports/logic.md` | 13 |
 | compare-contention-adder | even-node contention in the routed odd/even adder, with the planted missing-NMOS fault failing | pull-up current <= keeper level at every even node | lone cells only (`reports/contention.md`) | `make compare` (to come) | 13 |

@@ -4,18 +4,18 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 
 | cell | corner | vectors | truth table | evaluate (ps) | precharge (ps) |
 |---|---|---|---|---|---|
-| wp_d3l_g_1 | fast | 4 | pass | 53.1 | 42.3 |
-| wp_d3l_g_1 | slow | 4 | pass | 119.7 | 94.6 |
-| wp_d3l_g_1 | typ | 4 | pass | 76.5 | 61.5 |
-| wp_d3l_gg_1 | fast | 8 | pass | 63.4 | 66.1 |
-| wp_d3l_gg_1 | slow | 8 | pass | 153.9 | 153.8 |
-| wp_d3l_gg_1 | typ | 8 | pass | 95.5 | 98.8 |
-| wp_d3l_gp_1 | fast | 4 | pass | 53.1 | 42.3 |
-| wp_d3l_gp_1 | slow | 4 | pass | 119.7 | 94.6 |
-| wp_d3l_gp_1 | typ | 4 | pass | 76.5 | 61.5 |
-| wp_d3l_p_1 | fast | 4 | pass | 66.1 | 69.5 |
-| wp_d3l_p_1 | slow | 4 | pass | 153.9 | 167.8 |
-| wp_d3l_p_1 | typ | 4 | pass | 96.6 | 106.3 |
+| wp_d3l_g_1 | fast | 4 | pass | 53.7 | 41.2 |
+| wp_d3l_g_1 | slow | 4 | pass | 121.4 | 91.8 |
+| wp_d3l_g_1 | typ | 4 | pass | 77.4 | 59.8 |
+| wp_d3l_gg_1 | fast | 8 | pass | 65.3 | 63.8 |
+| wp_d3l_gg_1 | slow | 8 | pass | 158.9 | 147.6 |
+| wp_d3l_gg_1 | typ | 8 | pass | 98.4 | 95.1 |
+| wp_d3l_gp_1 | fast | 4 | pass | 53.7 | 41.2 |
+| wp_d3l_gp_1 | slow | 4 | pass | 121.4 | 91.8 |
+| wp_d3l_gp_1 | typ | 4 | pass | 77.4 | 59.8 |
+| wp_d3l_p_1 | fast | 4 | pass | 68.3 | 66.7 |
+| wp_d3l_p_1 | slow | 4 | pass | 159.5 | 160.3 |
+| wp_d3l_p_1 | typ | 4 | pass | 99.9 | 101.7 |
 | wp_dom_clkinv_1 | fast | 2 | pass | 14.9 | 16.5 |
 | wp_dom_clkinv_1 | slow | 2 | pass | 25.7 | 30.3 |
 | wp_dom_clkinv_1 | typ | 2 | pass | 18.7 | 21.9 |
@@ -40,39 +40,39 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 | wp_dom_p_1 | fast | 4 | pass | 57.0 | 129.4 |
 | wp_dom_p_1 | slow | 4 | pass | 125.2 | 321.5 |
 | wp_dom_p_1 | typ | 4 | pass | 81.0 | 183.5 |
-| wp_oe_g_1 | fast | 4 | pass | 51.5 | 46.7 |
-| wp_oe_g_1 | slow | 4 | pass | 115.2 | 104.6 |
-| wp_oe_g_1 | typ | 4 | pass | 74.0 | 68.1 |
-| wp_oe_gg_even_1 | fast | 16 | pass | 60.0 | 88.4 |
-| wp_oe_gg_even_1 | slow | 16 | pass | 132.6 | 212.1 |
-| wp_oe_gg_even_1 | typ | 16 | pass | 85.2 | 135.2 |
-| wp_oe_gg_first_1 | fast | 8 | pass | 58.7 | 75.6 |
-| wp_oe_gg_first_1 | slow | 8 | pass | 141.3 | 176.8 |
-| wp_oe_gg_first_1 | typ | 8 | pass | 88.1 | 113.7 |
-| wp_oe_gg_odd_1 | fast | 16 | pass | 58.7 | 75.6 |
-| wp_oe_gg_odd_1 | slow | 16 | pass | 141.3 | 176.8 |
-| wp_oe_gg_odd_1 | typ | 16 | pass | 88.1 | 113.7 |
-| wp_oe_gp_even_1 | fast | 6 | pass | 57.2 | 50.9 |
-| wp_oe_gp_even_1 | slow | 6 | pass | 124.6 | 114.3 |
-| wp_oe_gp_even_1 | typ | 6 | pass | 80.7 | 74.6 |
-| wp_oe_gp_first_1 | fast | 4 | pass | 51.5 | 46.7 |
-| wp_oe_gp_first_1 | slow | 4 | pass | 115.2 | 104.6 |
-| wp_oe_gp_first_1 | typ | 4 | pass | 74.0 | 68.1 |
-| wp_oe_gp_odd_1 | fast | 6 | pass | 51.5 | 46.7 |
-| wp_oe_gp_odd_1 | slow | 6 | pass | 115.2 | 104.6 |
-| wp_oe_gp_odd_1 | typ | 6 | pass | 74.0 | 68.1 |
-| wp_oe_p_1 | fast | 4 | pass | 60.4 | 81.0 |
-| wp_oe_p_1 | slow | 4 | pass | 139.4 | 195.1 |
-| wp_oe_p_1 | typ | 4 | pass | 88.0 | 124.1 |
+| wp_oe_g_1 | fast | 4 | pass | 52.1 | 44.7 |
+| wp_oe_g_1 | slow | 4 | pass | 116.9 | 99.9 |
+| wp_oe_g_1 | typ | 4 | pass | 74.9 | 65.1 |
+| wp_oe_gg_even_1 | fast | 16 | pass | 60.6 | 82.9 |
+| wp_oe_gg_even_1 | slow | 16 | pass | 134.1 | 197.5 |
+| wp_oe_gg_even_1 | typ | 16 | pass | 86.1 | 126.2 |
+| wp_oe_gg_first_1 | fast | 8 | pass | 60.6 | 71.6 |
+| wp_oe_gg_first_1 | slow | 8 | pass | 146.3 | 166.4 |
+| wp_oe_gg_first_1 | typ | 8 | pass | 91.0 | 107.2 |
+| wp_oe_gg_odd_1 | fast | 16 | pass | 60.6 | 71.6 |
+| wp_oe_gg_odd_1 | slow | 16 | pass | 146.3 | 166.4 |
+| wp_oe_gg_odd_1 | typ | 16 | pass | 91.0 | 107.2 |
+| wp_oe_gp_even_1 | fast | 6 | pass | 57.8 | 48.5 |
+| wp_oe_gp_even_1 | slow | 6 | pass | 126.1 | 108.5 |
+| wp_oe_gp_even_1 | typ | 6 | pass | 81.6 | 70.8 |
+| wp_oe_gp_first_1 | fast | 4 | pass | 52.1 | 44.7 |
+| wp_oe_gp_first_1 | slow | 4 | pass | 116.9 | 99.9 |
+| wp_oe_gp_first_1 | typ | 4 | pass | 74.9 | 65.1 |
+| wp_oe_gp_odd_1 | fast | 6 | pass | 52.1 | 44.7 |
+| wp_oe_gp_odd_1 | slow | 6 | pass | 116.9 | 99.9 |
+| wp_oe_gp_odd_1 | typ | 6 | pass | 74.9 | 65.1 |
+| wp_oe_p_1 | fast | 4 | pass | 62.6 | 76.0 |
+| wp_oe_p_1 | slow | 4 | pass | 145.0 | 182.4 |
+| wp_oe_p_1 | typ | 4 | pass | 91.3 | 116.2 |
 | wp_st_buf_1 | fast | 2 | pass | 30.7 | 33.1 |
 | wp_st_buf_1 | slow | 2 | pass | 63.5 | 70.7 |
 | wp_st_buf_1 | typ | 2 | pass | 42.6 | 47.5 |
 | wp_st_bufdual_1 | fast | 2 | pass | 34.8 | 38.4 |
 | wp_st_bufdual_1 | slow | 2 | pass | 72.7 | 82.7 |
 | wp_st_bufdual_1 | typ | 2 | pass | 48.3 | 55.4 |
-| wp_st_xor2_1 | fast | 4 | pass | 54.0 | 54.8 |
-| wp_st_xor2_1 | slow | 4 | pass | 121.7 | 123.3 |
-| wp_st_xor2_1 | typ | 4 | pass | 79.1 | 80.3 |
+| wp_st_xor2_1 | fast | 4 | pass | 53.5 | 59.3 |
+| wp_st_xor2_1 | slow | 4 | pass | 119.9 | 138.5 |
+| wp_st_xor2_1 | typ | 4 | pass | 78.3 | 89.8 |
 
 ## Propagate cells: A = B = 1 arriving with skew (B minus A)
 
@@ -80,16 +80,16 @@ Output peak during evaluation / lowest dynamic-node voltage, volts. "Ends low": 
 
 | cell | corner | ends low | no glitch for abs(skew) up to (ps) | -300 ps | -150 ps | -60 ps | -20 ps | 0 ps | 20 ps | 60 ps | 150 ps | 300 ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| wp_d3l_p_1 | fast | yes | 20 | 1.37/-0.03 | 1.37/-0.03 | 0.74/0.54 | 0.01/1.14 | 0.01/1.21 | 0.01/1.19 | 0.79/0.48 | 1.37/-0.02 | 1.37/-0.02 |
-| wp_d3l_p_1 | slow | yes | 60 | 1.13/-0.02 | 1.01/0.27 | 0.02/0.78 | 0.01/0.97 | 0.01/0.98 | 0.00/1.00 | 0.02/0.76 | 1.00/0.23 | 1.13/-0.03 |
-| wp_d3l_p_1 | typ | yes | 60 | 1.25/-0.03 | 1.25/-0.01 | 0.05/0.69 | 0.01/1.08 | 0.01/1.09 | 0.01/1.10 | 0.07/0.64 | 1.25/-0.00 | 1.25/-0.02 |
+| wp_d3l_p_1 | fast | yes | 60 | 1.37/-0.03 | 1.37/-0.03 | 0.62/0.56 | 0.01/1.14 | 0.01/1.21 | 0.01/1.21 | 0.64/0.52 | 1.37/-0.01 | 1.37/-0.02 |
+| wp_d3l_p_1 | slow | yes | 60 | 1.14/-0.02 | 0.90/0.30 | 0.02/0.79 | 0.01/0.97 | 0.01/0.98 | 0.00/1.00 | 0.02/0.78 | 0.85/0.26 | 1.14/-0.02 |
+| wp_d3l_p_1 | typ | yes | 60 | 1.26/-0.03 | 1.26/0.00 | 0.05/0.71 | 0.01/1.07 | 0.01/1.09 | 0.00/1.11 | 0.06/0.67 | 1.26/0.01 | 1.26/-0.02 |
 | wp_dom_p_1 | fast | yes | 300 | 0.00/1.30 | 0.00/1.26 | 0.00/1.26 | 0.00/1.26 | 0.00/1.23 | 0.00/1.22 | 0.00/1.23 | 0.00/1.23 | 0.00/1.23 |
 | wp_dom_p_1 | slow | yes | 300 | 0.00/0.98 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 | 0.01/0.97 |
 | wp_dom_p_1 | typ | yes | 300 | 0.00/1.13 | 0.01/1.13 | 0.01/1.13 | 0.01/1.13 | 0.01/1.11 | 0.01/1.10 | 0.01/1.12 | 0.01/1.12 | 0.01/1.12 |
-| wp_oe_p_1 | fast | yes | 20 | 1.36/-0.03 | 1.36/-0.03 | 1.11/0.46 | 0.01/1.15 | 0.01/1.20 | 0.01/1.14 | 1.23/0.39 | 1.36/-0.02 | 1.36/-0.02 |
-| wp_oe_p_1 | slow | yes | 60 | 1.12/-0.03 | 1.12/0.20 | 0.02/0.76 | 0.01/0.97 | 0.01/0.98 | 0.00/0.98 | 0.02/0.69 | 1.12/0.16 | 1.12/-0.03 |
-| wp_oe_p_1 | typ | yes | 60 | 1.24/-0.03 | 1.24/-0.02 | 0.07/0.64 | 0.01/1.08 | 0.01/1.09 | 0.01/1.08 | 0.15/0.56 | 1.24/-0.02 | 1.24/-0.03 |
+| wp_oe_p_1 | fast | yes | 20 | 1.36/-0.03 | 1.36/-0.03 | 0.97/0.49 | 0.01/1.15 | 0.01/1.20 | 0.01/1.17 | 1.07/0.43 | 1.36/-0.02 | 1.36/-0.02 |
+| wp_oe_p_1 | slow | yes | 60 | 1.13/-0.03 | 1.10/0.22 | 0.02/0.77 | 0.01/0.97 | 0.01/0.98 | 0.00/0.99 | 0.02/0.72 | 1.11/0.19 | 1.13/-0.03 |
+| wp_oe_p_1 | typ | yes | 60 | 1.25/-0.03 | 1.25/-0.01 | 0.06/0.66 | 0.01/1.08 | 0.01/1.09 | 0.01/1.09 | 0.11/0.59 | 1.25/-0.01 | 1.25/-0.03 |
 
 Domino applies its data while CLK is low (footed), so skew inside the setup window cannot discharge the node. The data-driven propagate cells have no clock: with single-rail inputs that are low in precharge, one XOR path conducts while the later input is still low, so a large skew discharges the node; their pull-up also conducts when A = B = 1 and restores it, so the cell always ends right. Downstream, a transient p = 1 occurs only where g = 1, which leaves every carry unchanged (p acts as the transmit a + b).
 
-Run time: 73 s.
+Run time: 37 s.

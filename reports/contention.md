@@ -4,18 +4,18 @@ Precharge inputs (depth m-2) fall `lead` ps before the evaluation inputs (depth 
 
 | cell | corner | keeper peak (µA) | 0 ps | 25 ps | 50 ps | 75 ps | 100 ps | 150 ps | 200 ps | 250 ps | 300 ps | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| wp_oe_gg_even_1 | typ | 45.6 | — | — | — | 0.00 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | pass |
-| wp_oe_gg_even_1 | slow | 23.9 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | pass |
-| wp_oe_gg_odd_1 | typ | 43.5 | — | — | — | 66.29 | 69.82 | 71.42 | 71.64 | 71.67 | 71.68 | exceeds keeper |
-| wp_oe_gg_odd_1 | slow | 22.6 | — | — | — | 32.33 | 36.56 | 39.38 | 40.21 | 40.49 | 40.59 | exceeds keeper |
-| wp_oe_gp_even_1 | typ | 47.1 | — | — | — | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | pass |
-| wp_oe_gp_even_1 | slow | 24.9 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | pass |
-| wp_oe_gp_odd_1 | typ | 47.0 | — | — | — | 111.00 | 113.35 | 114.35 | 114.50 | 114.91 | 116.09 | exceeds keeper |
-| wp_oe_gp_odd_1 | slow | 24.8 | — | — | — | 57.96 | 60.43 | 61.92 | 62.20 | 62.27 | 62.33 | exceeds keeper |
+| wp_oe_gg_even_1 | typ | 45.3 | — | — | — | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | pass |
+| wp_oe_gg_even_1 | slow | 23.8 | — | — | — | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | pass |
+| wp_oe_gg_odd_1 | typ | 43.2 | — | — | — | 72.75 | 77.10 | 79.53 | 80.03 | 80.14 | 80.16 | exceeds keeper |
+| wp_oe_gg_odd_1 | slow | 22.4 | — | — | — | 35.25 | 39.87 | 43.22 | 44.41 | 44.91 | 45.14 | exceeds keeper |
+| wp_oe_gp_even_1 | typ | 46.9 | — | — | — | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | pass |
+| wp_oe_gp_even_1 | slow | 24.8 | — | — | — | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | 0.01 | pass |
+| wp_oe_gp_odd_1 | typ | 46.8 | — | — | — | 113.96 | 115.58 | 116.06 | 117.05 | 118.39 | 118.64 | exceeds keeper |
+| wp_oe_gp_odd_1 | slow | 24.7 | — | — | — | 59.80 | 61.85 | 62.83 | 62.95 | 63.08 | 63.44 | exceeds keeper |
 
 Sweep range: the lead between the two input sets, measured in the 64-bit odd/even critical-path chain (schematic, widths of `sizing.json`) as the largest fall(depth m-1) - fall(depth m-2) for m >= 3, against one dot level's evaluation delay; the sweep reaches 300 ps.
 
 | corner | tree lead (ps) | one gate delay (ps) | sweep must reach (ps) |
 |---|---|---|---|
-| typ | 84.4 | 188.0 | 188.0 |
-| slow | 140.3 | 289.9 | 289.9 |
+| typ | 86.9 | 179.8 | 179.8 |
+| slow | 144.7 | 278.8 | 278.8 |

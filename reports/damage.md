@@ -4,23 +4,23 @@ Written by `make damage` (`wuprefix.verify.damage`). Each damage is planted on a
 
 | damage | cell | check | caught | what the check said | time (s) |
 |---|---|---|---|---|---|
-| Metal1 spacing cut below M1.b | `wp_d3l_p_1` | kit DRC | yes | 1 DRC errors {'M1.b': 1} | 54.8 |
-| only contact of the output drain removed | `wp_oe_gp_odd_1` | kit LVS | yes | LVS mismatch: circuit wp_oe_gp_odd_1: NoMatch; device $6: Mismatch; device $5: Mismatch; net $6: Mismatch; net $2: Mismatch; net P: Mismatch | 21.3 |
-| inputs GIK and GKJ swapped | `wp_d3l_gg_1` | kit LVS | yes | LVS mismatch: lvsdb shows a match but the log lacks the match line; layout net GIK paired with schematic net GKJ; layout net GKJ paired with schematic net GIK | 17.1 |
-| inputs GIK and GKJ swapped | `wp_oe_gg_odd_1` | kit LVS | yes | LVS mismatch: lvsdb shows a match but the log lacks the match line; layout net GIK paired with schematic net GKJ; layout net GKJ paired with schematic net GIK | 15.1 |
-| series-stack node X_n0 cut (Metal1 on one contact) | `wp_dom_gg_1` | kit LVS | yes | LVS mismatch: circuit wp_dom_gg_1: NoMatch; device $3: Mismatch; device $4: Mismatch; net $6: Mismatch; net $3: Mismatch; net VSS: Mismatch | 22.4 |
-| series-stack node X_n0 cut (Metal1 on one contact) | `wp_oe_gg_even_1` | kit LVS | yes | LVS mismatch: circuit wp_oe_gg_even_1: NoMatch; device $3: Mismatch; device $4: Mismatch; net $5: Mismatch; net $3: Mismatch; net VSS: Mismatch | 20.1 |
-| pin pad of GIX removed | `wp_oe_gg_even_1` | pin access | yes | pins short of access points: GIX | 8.9 |
-| LEF pin rectangle of B moved off its metal | `wp_dom_g_1` | LEF-vs-GDS | yes | build/damage/7_wp_dom_g_1_lef_pin_moved_lefcheck/wp_dom_g_1.lef: pin B: RECT 1.58 12.89 1.74 13.15 is not inside the Metal1 of net B in build/cells/wp_dom_g_1.gds | 0.0 |
-| Liberty delay table halved | `wp_oe_gg_odd_1` | arc re-simulation | yes | wp_oe_gg_odd_1 PIK_G_rise cell_rise at slew 2.5074 ns, load 0.108 pF (slow): table 0.8539 ns, simulated 1.708 ns | 4.6 |
-| none (control) | `wp_d3l_p_1` | kit DRC | clean | 0 DRC errors {} | 45.3 |
-| none (control) | `wp_oe_gp_odd_1` | kit LVS | clean | LVS match | 12.9 |
-| none (control) | `wp_d3l_gg_1` | kit LVS | clean | LVS match | 10.5 |
-| none (control) | `wp_oe_gg_odd_1` | kit LVS | clean | LVS match | 11.6 |
-| none (control) | `wp_dom_gg_1` | kit LVS | clean | LVS match | 19.4 |
-| none (control) | `wp_oe_gg_even_1` | kit LVS | clean | LVS match | 20.5 |
-| none (control) | `wp_oe_gg_even_1` | pin access | clean | pins short of access points: none | 9.0 |
+| Metal1 spacing cut below M1.b | `wp_d3l_p_1` | kit DRC | yes | 1 DRC errors {'M1.b': 1} | 24.2 |
+| only contact of the output drain removed | `wp_oe_gp_odd_1` | kit LVS | yes | LVS mismatch: circuit wp_oe_gp_odd_1: NoMatch; device $6: Mismatch; net $9: Mismatch; net $6: Mismatch; net P: Mismatch; net VDD: Mismatch | 10.0 |
+| inputs GIK and GKJ swapped | `wp_d3l_gg_1` | kit LVS | yes | LVS mismatch: lvsdb shows a match but the log lacks the match line; layout net GIK paired with schematic net GKJ; layout net GKJ paired with schematic net GIK | 9.7 |
+| inputs GIK and GKJ swapped | `wp_oe_gg_odd_1` | kit LVS | yes | LVS mismatch: lvsdb shows a match but the log lacks the match line; layout net GIK paired with schematic net GKJ; layout net GKJ paired with schematic net GIK | 5.4 |
+| series-stack node X_n0 cut (Metal1 on one contact) | `wp_dom_gg_1` | kit LVS | yes | LVS mismatch: circuit wp_dom_gg_1: NoMatch; device $3: Mismatch; device $4: Mismatch; net $5: Mismatch; net $3: Mismatch; net VSS: Mismatch | 7.1 |
+| series-stack node X_n0 cut (Metal1 on one contact) | `wp_oe_gg_even_1` | kit LVS | yes | LVS mismatch: circuit wp_oe_gg_even_1: NoMatch; device $2: Mismatch; net $4: Mismatch; net $3: Mismatch; net VSS: Mismatch | 5.4 |
+| pin GIX shrunk to its contact and boxed in | `wp_oe_gg_even_1` | pin access | yes | pins short of access points: GIX | 1.2 |
+| LEF pin rectangle of B moved off its metal | `wp_dom_g_1` | LEF-vs-GDS | yes | build/damage/7_wp_dom_g_1_lef_pin_moved_lefcheck/wp_dom_g_1.lef: pin B: RECT 0.895 9.53 1.395 9.79 is not inside the Metal1 of net B in build/cells/wp_dom_g_1.gds | 0.0 |
+| Liberty delay table halved | `wp_oe_gg_odd_1` | arc re-simulation | yes | wp_oe_gg_odd_1 PIK_G_rise cell_rise at slew 0.0966 ns, load 0.0648 pF (typ): table 0.164 ns, simulated 0.3281 ns | 1.2 |
+| none (control) | `wp_d3l_p_1` | kit DRC | clean | 0 DRC errors {} | 20.9 |
+| none (control) | `wp_oe_gp_odd_1` | kit LVS | clean | LVS match | 6.4 |
+| none (control) | `wp_d3l_gg_1` | kit LVS | clean | LVS match | 6.3 |
+| none (control) | `wp_oe_gg_odd_1` | kit LVS | clean | LVS match | 4.8 |
+| none (control) | `wp_dom_gg_1` | kit LVS | clean | LVS match | 5.7 |
+| none (control) | `wp_oe_gg_even_1` | kit LVS | clean | LVS match | 6.0 |
+| none (control) | `wp_oe_gg_even_1` | pin access | clean | pins short of access points: none | 1.3 |
 | none (control) | `wp_dom_g_1` | LEF-vs-GDS | clean | LEF check clean | 0.0 |
-| none (control) | `wp_oe_gg_odd_1` | arc re-simulation | clean | wp_oe_gg_odd_1: table within 10 % of re-simulation | 0.7 |
+| none (control) | `wp_oe_gg_odd_1` | arc re-simulation | clean | wp_oe_gg_odd_1: table within 10 % of re-simulation | 0.4 |
 
-9 of 9 damages caught; 9 of 9 controls clean; whole run 147 s.
+9 of 9 damages caught; 9 of 9 controls clean; whole run 40 s.
