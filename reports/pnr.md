@@ -6,43 +6,43 @@ Written by `make pnr` (`wuprefix.pnr`).  Each design is an ORFS design folder un
 |---|---|---|---|---|---|
 | instances (no fill) | 79 | 68 | 68 | 38 | 40 |
 | core area (µm²) | 11278 | 11278 | 11278 | 11278 | 11278 |
-| cell area (µm²) | 4042.5 | 3592.5 | 3407.4 | 466.3 | 2061.2 |
-| utilisation | 35.8 % | 31.9 % | 30.2 % | 4.1 % | 18.3 % |
-| #stdCellGenAp | 1359 | 1066 | 1120 | 927 | 887 |
-| #stdCellValidViaAp | 1009 | 754 | 886 | 538 | 666 |
+| cell area (µm²) | 1433.4 | 1585.8 | 1342.7 | 466.3 | 1121.3 |
+| utilisation | 12.7 % | 14.1 % | 11.9 % | 4.1 % | 9.9 % |
+| #stdCellGenAp | 2405 | 1715 | 2139 | 927 | 1335 |
+| #stdCellValidViaAp | 1376 | 1053 | 1282 | 538 | 818 |
 | #stdCellValidPlanarAp | 0 | 0 | 0 | 0 | 0 |
 | #stdCellPinNoAp | 0 | 0 | 0 | 0 | 0 |
 | #stdCellPinCnt | 300 | 235 | 259 | 125 | 152 |
-| wirelength (µm) | 3208 | 2704 | 2940 | 1753 | 1707 |
+| wirelength (µm) | 2955 | 2531 | 2697 | 1753 | 1588 |
 |   on Metal1 | 0 | 0 | 0 | 0 | 0 |
-|   on Metal2 | 1078 | 871 | 921 | 282 | 680 |
-|   on Metal3 | 2129 | 1832 | 2018 | 1470 | 1027 |
-|   on Metal4 | 0 | 0 | 0 | 0 | 0 |
+|   on Metal2 | 1080 | 814 | 901 | 282 | 668 |
+|   on Metal3 | 1867 | 1716 | 1778 | 1470 | 920 |
+|   on Metal4 | 6 | 0 | 17 | 0 | 0 |
 |   on Metal5 | 0 | 0 | 0 | 0 | 0 |
-| vias | 572 | 434 | 516 | 209 | 289 |
-|   Via1 | 301 | 236 | 260 | 125 | 156 |
-|   Via2 | 271 | 198 | 256 | 84 | 133 |
-|   Via3 | 0 | 0 | 0 | 0 | 0 |
+| vias | 543 | 399 | 496 | 209 | 277 |
+|   Via1 | 301 | 235 | 260 | 125 | 153 |
+|   Via2 | 238 | 164 | 232 | 84 | 124 |
+|   Via3 | 4 | 0 | 4 | 0 | 0 |
 |   Via4 | 0 | 0 | 0 | 0 | 0 |
-| router violations per iteration | 20 → 0 | 14 → 0 | 6 → 0 | 11 → 0 | 7 → 0 |
+| router violations per iteration | 55 → 4 → 2 → 0 | 32 → 1 → 0 | 32 → 7 → 4 → 0 | 11 → 0 | 7 → 1 → 0 |
 | antenna violations (router check) | 0 | 0 | 0 | 0 | 0 |
 | netlist integrity | intact | intact | intact | intact | intact |
 | row parity | correct | correct | correct | correct | correct |
 | kit DRC, merged GDS | 0 | 0 | 0 | 0 | 0 |
 | kit LVS, merged GDS | match | match | match | match | match |
-| critical path typ | 1251 ps (CLK → COUT) | 1487 ps (B[4] → S[5]) | 1374 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
-| critical path slow | 1962 ps (CLK → COUT) | 2449 ps (B[4] → S[5]) | 2273 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
-| ORFS runtime (s, cores) | 326 (2) | 306 (2) | 418 (2) | 161 (2) | 229 (2) |
-|   ORFS steps' own total (s) | 259 | 243 | 176 | 32 | 54 |
-|   of which global route / detailed route (s) | 103 / 136 | 108 / 122 | 41 / 90 | 7 / 9 | 22 / 22 |
-| sign-off runtime (s) | 108 | 93 | 227 | 121 | 240 |
+| critical path typ | 938 ps (CLK → COUT) | 1112 ps (A[4] → S[5]) | 1055 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
+| critical path slow | 1472 ps (CLK → S[7]) | 1813 ps (A[4] → S[5]) | 1713 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
+| ORFS runtime (s, cores) | 100 (1) | 77 (1) | 93 (1) | 72 (1) | 99 (1) |
+|   ORFS steps' own total (s) | 50 | 32 | 44 | 27 | 54 |
+|   of which global route / detailed route (s) | 14 / 23 | 11 / 12 | 14 / 20 | 8 / 9 | 25 / 21 |
+| sign-off runtime (s) | 67 | 71 | 68 | 50 | 189 |
 
 ## The odd/even adder's precharge wiring
 
 Nets on a precharge pin (GIX or PIX): 20; of these, nets whose every load is a precharge pin: 0 (routed length 0.0 µm). Every net that reaches a GIX/PIX pin in the 8-bit adder also feeds an evaluation input, so the precharge wiring shares its nets and is measured two ways:
 
-- routed length of the 20 nets that carry precharge pins: 939.4 µm of 2940 µm (upper bound);
-- wiring the precharge pins add at this placement: rectilinear minimum spanning trees over each of those nets' placed pins, 1004.9 µm with the precharge pins against 881.5 µm without, **123.5 µm added**.
+- routed length of the 20 nets that carry precharge pins: 603.7 µm of 2697 µm (upper bound);
+- wiring the precharge pins add at this placement: rectilinear minimum spanning trees over each of those nets' placed pins, 609.9 µm with the precharge pins against 543.7 µm without, **66.2 µm added**.
 
 ## Damaged copies (the checks shown failing)
 
@@ -50,8 +50,8 @@ Each damage on a copy of the merged GDS; the kit's tools exit 0 either way, the 
 
 | design | damage | kit DRC | kit LVS |
 |---|---|---|---|
-| every-cell block | Metal3 wire of net A[0] cut at (41.89, 23.90)-(41.99, 24.10) µm | 1 (M3.b: 1) | mismatch |
-| every-cell block | nets A[0] and CLK shorted on Metal3 at (69.83, 24.00)-(70.03, 24.48) µm | 0 | mismatch |
+| every-cell block | Metal3 wire of net A[0] cut at (47.77, 23.90)-(47.87, 24.10) µm | 1 (M3.b: 1) | mismatch |
+| every-cell block | nets B[0] and CLK shorted on Metal3 at (61.85, 20.64)-(62.05, 21.12) µm | 0 | mismatch |
 
 ## Settings (pnr/flow.mk, the same for every design)
 
