@@ -1,7 +1,7 @@
 # Layout (issue 3): stick files -> GDS cells, then the kit's checks.
 # Included from the main Makefile, which defines PY and exports PDK.
 
-.PHONY: cells drc lvs xor access layout-report pictures
+.PHONY: cells drc lvs xor access router-access layout-report pictures
 
 cells: setup
 	$(PY) -m wuprefix.layout
@@ -18,6 +18,10 @@ xor: cells
 access: cells
 	$(PY) -m wuprefix.verify.library access
 
+# OpenROAD's own pin access on the committed LEF views (make lef first).
+router-access: setup
+	$(PY) -m wuprefix.verify.router_access
+
 # All checks in one run; writes reports/layout.md.
 layout-report: cells
 	$(PY) -m wuprefix.verify.library
@@ -25,7 +29,7 @@ layout-report: cells
 pictures: cells
 	$(PY) -m wuprefix.layout.pictures
 
-# Magic R+C extraction and the extracted cells' truth tables (issue 5, part 2).
+# Magic C extraction (coupling kept) and the extracted cells' truth tables (issue 5, part 2).
 .PHONY: extract
 extract: cells
 	$(PY) -m wuprefix.verify.extract

@@ -83,5 +83,5 @@ def test_damage_names_the_right_rule_net_and_pin(outcomes):
     for cell in ("wp_dom_gg_1", "wp_oe_gg_even_1"):
         said = by["series-stack node X_n0 cut (Metal1 on one contact)", cell]
         assert f"circuit {cell}: NoMatch" in said, said
-    assert by["pin pad of GIX removed", "wp_oe_gg_even_1"].endswith(": GIX")
+    assert by["pin GIX shrunk to its contact and boxed in", "wp_oe_gg_even_1"].endswith(": GIX")
     assert "pin B" in by["LEF pin rectangle of B moved off its metal", "wp_dom_g_1"]

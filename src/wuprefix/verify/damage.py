@@ -142,11 +142,25 @@ def inner_node_cut(cell: str, folder: Path, net: str) -> Path:
     return _save(layout, cell, folder)
 
 
-def pad_removed(cell: str, folder: Path, pin: str) -> Path:
-    """A pin's pad removed: the pin keeps only single Metal1 lines."""
+def pin_boxed_in(cell: str, folder: Path, pin: str) -> Path:
+    """A pin cut down to the Metal1 on one of its contacts and boxed in by other
+    Metal1 at the minimum space: no Via1 with its enclosure fits."""
     layout, top, b = _layout(cell)
-    pad = next(p for p in b.pin_pads if p.net == pin)
-    _cut_metal1(layout, top, T._box(*pad.box))
+    m1, pin_layer = layout.layer(*gds("Metal1")), layout.layer(*gds("Metal1.pin"))
+    mine = kdb.Region([T._box(*box) for box in b.metal[pin]]).merged()
+    contact = next(c for c in kdb.Region(top.shapes(layout.layer(*gds("Cont")))).each()
+                   if not mine.interacting(kdb.Region(c)).is_empty())
+    stub = contact.bbox().enlarged(0, round(b.geo.endcap / T.DBU))
+    inner = stub.enlarged(*(round(b.geo.rules["M1_b"] / T.DBU),) * 2)
+    ring = kdb.Region(inner.enlarged(*(round(b.geo.m1 / T.DBU),) * 2)) - kdb.Region(inner)
+    others = kdb.Region([T._box(*box) for net in b.cell.inputs + b.cell.outputs if net != pin
+                         for box in b.metal[net]])
+    ring -= others.sized(round(0.5 / T.DBU))     # leave the other pins' access as it was
+    _replace(top, m1, (kdb.Region(top.shapes(m1)) - mine) + kdb.Region(stub) + ring)
+    _replace(top, pin_layer, (kdb.Region(top.shapes(pin_layer)) - mine) + kdb.Region(stub))
+    for t in list(top.shapes(layout.layer(*gds("Metal1.text"))).each()):
+        if t.text.string == pin:            # the label follows the pin onto the stub
+            t.text = kdb.Text(pin, kdb.Trans(stub.center().x, stub.center().y))
     return _save(layout, cell, folder)
 
 
@@ -260,8 +274,8 @@ DAMAGES = [
            inner_node_cut, LVS, (("net", "X_n0"),)),
     Damage("series-stack node X_n0 cut (Metal1 on one contact)", "wp_oe_gg_even_1",
            inner_node_cut, LVS, (("net", "X_n0"),)),
-    Damage("pin pad of GIX removed", "wp_oe_gg_even_1", pad_removed, ACCESS,
-           (("pin", "GIX"),)),
+    Damage("pin GIX shrunk to its contact and boxed in", "wp_oe_gg_even_1", pin_boxed_in,
+           ACCESS, (("pin", "GIX"),)),
     Damage("LEF pin rectangle of B moved off its metal", "wp_dom_g_1", lef_pin_moved, LEF,
            (("pin", "B"),)),
     Damage("Liberty delay table halved", "wp_oe_gg_odd_1", liberty_halved, ARC),
