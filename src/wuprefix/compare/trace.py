@@ -1,0 +1,101 @@
+"""Read a written comparison report back and trace every table figure.
+
+For each corner table: every absolute figure must be the printed value of
+the run's own result for its row and adder; every normalised figure must be
+the ratio of the results' values to domino's and must also agree with the
+ratio of the two printed absolute figures within their rounding; every
+quoted paper figure must be the paper's.  Returns the problems found (an
+empty list when every figure traces).
+"""
+from __future__ import annotations
+
+import re
+
+from . import paper, report
+from .tables import NORM, ROWS, TITLE, ratio, value
+
+_BY_TITLE = {v: k for k, v in TITLE.items()}
+_CORNER = {v.split(" ", 1)[0]: k for k, v in report.CORNER_TITLE.items()}
+
+
+def _tables(text: str):
+    """(corner, header cells, rows of cells) of each corner section."""
+    for m in re.finditer(r"^## (\w+) \(.*?\)\n\n((?:\|.*\n)+)", text, re.M):
+        corner = _CORNER.get(m.group(1))
+        if corner is None:
+            continue
+        lines = m.group(2).strip().splitlines()
+        split = [[c.strip() for c in l.strip().strip("|").split("|")] for l in lines]
+        yield corner, split[0], split[2:]
+
+
+def _places(fmt: str) -> int:
+    m = re.search(r"\.(\d+)f", fmt)
+    return int(m.group(1)) if m else 0
+
+
+def _ratio_bounds(a: float, d: float, fa: str) -> tuple[float, float]:
+    da = 0.5 * 10 ** -_places(fa)
+    lo = (a - da) / (d + da) if d + da else float("-inf")
+    hi = (a + da) / (d - da) if d - da > 0 else float("inf")
+    return lo, hi
+
+
+def check(text: str, res: dict) -> list[str]:
+    bad, seen = [], 0
+    rows = {r.label.strip(): r for r in ROWS}
+    t = paper.tables()
+    for corner, head, body in _tables(text):
+        for cells in body:
+            row = rows.get(cells[0])
+            if row is None:
+                bad.append(f"{corner}: row '{cells[0]}' is not a row of the results")
+                continue
+            printed = dict(zip(head[1:], cells[1:]))
+            for col, got in printed.items():
+                where = f"{corner} / {row.label} / {col}"
+                if col in _BY_TITLE:
+                    want = report._fmt(row.fmt, value(res, row, _BY_TITLE[col], corner))
+                    seen += 1
+                elif col.endswith("/dom") and col[:-4] in _BY_TITLE:
+                    style = _BY_TITLE[col[:-4]]
+                    r = ratio(res, row, style, corner) if row.normalise else None
+                    want = report._fmt(NORM, r) if row.normalise else ""
+                    seen += 1
+                    a, d = printed.get(col[:-4]), printed.get(TITLE["dom"])
+                    if row.normalise and r is not None and a not in (None, "—") and \
+                            d not in (None, "—"):
+                        lo, hi = _ratio_bounds(float(a), float(d), row.fmt)
+                        if not lo - 0.005 <= float(got) <= hi + 0.005:
+                            bad.append(f"{where}: {got} does not follow from {a} / {d}")
+                elif col.startswith("paper"):
+                    tb, style, _ = next(p for p in report.PAPER_COLS if p[2] == col)
+                    want = report._paper_cell(row, t, tb, style, corner)
+                else:
+                    bad.append(f"{where}: unknown column")
+                    continue
+                if got != want:
+                    bad.append(f"{where}: printed {got!r}, the results give {want!r}")
+    if not seen:
+        bad.append("no corner table found in the report")
+    return bad + _regenerated(text, res)
+
+
+def _table_after(text: str, heading: str) -> list[str]:
+    m = re.search(rf"^## {re.escape(heading)}.*?\n((?:\|[^\n]*\n)+)", text, re.M | re.S)
+    return m.group(1).rstrip("\n").splitlines() if m else []
+
+
+def _regenerated(text: str, res: dict) -> list[str]:
+    """The chain and contention tables: printed exactly as the results give them."""
+    bad = []
+    for heading, make in (("64-bit critical path", report.chain_table),
+                          ("Even-node contention", report.contention_table)):
+        want = make(res)
+        if not want[0].startswith("|"):
+            continue
+        got = _table_after(text, heading)
+        if got != want:
+            bad.append(f"table '{heading}' differs from the results: "
+                       f"{next((g for g, w in zip(got, want) if g != w), 'length')}")
+    return bad
