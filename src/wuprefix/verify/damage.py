@@ -165,15 +165,16 @@ def lef_pin_moved(cell: str, folder: Path, pin: str) -> Path:
 
 
 def _lib_committed(cell: str) -> Path:
-    from ..spice import arccheck, characterise
-    return characterise.liberty_path(VIEWS, arccheck.choice(cell)["corner"])
+    from ..liberty import check
+    from ..liberty.views import liberty_path
+    return liberty_path(VIEWS, check.choice(cell)["corner"])
 
 
 def liberty_halved(cell: str, folder: Path) -> Path:
     """The delay table of the arc the re-simulation picks for the cell halved."""
-    from ..spice import arccheck
+    from ..liberty import check
     out = folder / "damaged.lib"
-    arccheck.halve(_lib_committed(cell), cell, out)
+    check.halve(_lib_committed(cell), cell, out)
     return out
 
 
@@ -218,8 +219,8 @@ def _lefcheck(path: Path, cell: str) -> tuple[bool, str]:
 
 
 def _arc(path: Path, cell: str) -> tuple[bool, str]:
-    from ..spice import arccheck
-    bad = arccheck.recheck(path, cell, path.parent / "sim")
+    from ..liberty import check
+    bad = check.recheck(path, cell, path.parent / "sim")
     return bool(bad), bad[0] if bad else f"{cell}: table within 10 % of re-simulation"
 
 

@@ -1,8 +1,11 @@
-"""Arc re-simulation: one arc per cell, chosen per cell, re-simulated in
-ngspice on the extracted netlist and compared with its Liberty table value.
+"""Arc re-simulation: one arc per cell and corner, re-simulated in ngspice on
+the extracted netlist under the arc's own side-input vector (``vectors``) and
+compared with its Liberty table value.
 
-The arc, corner and table point vary between cells (by the cell's place in
-the catalogue), so the check does not always read the same table point.
+The re-simulation is a deck of parallel copies (``characterise.simulate_copies``),
+not the loop deck the table came from.  The arc and table point vary between
+cells and corners (by the cell's place in the catalogue), so the check does
+not always read the same table point.
 """
 from __future__ import annotations
 
@@ -12,31 +15,36 @@ import numpy as np
 
 from ..cells import CELLS
 from . import characterise as ch
-from . import libwrite
+from .vectors import cell_arcs
+from .read import read, timing_table
+from .views import CORNER_NAMES, grid
 
 TOLERANCE = 0.10
 NAMES = sorted(CELLS)
 
 
-def choice(name: str) -> dict:
-    """Arc, corner and table point for one cell: varied between cells."""
+def choice(name: str, corner: str | None = None) -> dict:
+    """Arc and table point for one cell at a corner (default: one corner per
+    cell, varied between cells)."""
     n = NAMES.index(name)
-    arcs = ch.arcs(CELLS[name])
-    slews, loads = ch.grid("typ")
-    k = (3 * n + 1) % len(arcs)
-    return {"k": k, "arc": arcs[k], "corner": ch.CORNER_NAMES[n % 2],
-            "i": n % len(slews), "j": (n // len(slews) + n) % len(loads)}
+    corner = corner or CORNER_NAMES[n % len(CORNER_NAMES)]
+    m = n + 5 * CORNER_NAMES.index(corner)
+    arcs = cell_arcs(CELLS[name])
+    slews, loads = grid(corner)
+    k = (3 * m + 1) % len(arcs)
+    return {"k": k, "arc": arcs[k], "corner": corner,
+            "i": m % len(slews), "j": (m // len(slews) + m) % len(loads)}
 
 
 def recheck(lib: Path, name: str, folder: Path, pick: dict | None = None) -> list[str]:
     """Re-simulate the chosen arc at its table point; differences above 10 %."""
     pick = pick or choice(name)
     arc = pick["arc"]
-    parsed = libwrite.read(lib)
+    parsed = read(lib)
     bad = []
     sim = None
     for kind, key in ((f"cell_{arc.edge}", "delay"), (f"{arc.edge}_transition", "transition")):
-        slews, loads, values = libwrite.timing_table(parsed, name, arc.out, arc.pin, kind, arc.when)
+        slews, loads, values = timing_table(parsed, name, arc.out, arc.pin, kind, arc.when)
         slew, load, table = slews[pick["i"]], loads[pick["j"]], values[pick["i"], pick["j"]]
         if sim is None:
             sim = ch.measure(name, pick["corner"], [(pick["k"], slew, load)], folder, "recheck")[0]
@@ -51,7 +59,7 @@ def halve(committed: Path, name: str, out: Path) -> str:
     """Copy of a Liberty with the chosen arc's delay table of ``name`` halved; returns the table kind."""
     arc = choice(name)["arc"]
     kind = f"cell_{arc.edge}"
-    lib = libwrite.read(committed)
+    lib = read(committed)
     pin = lib.get_group("cell", name).get_group("pin", arc.out)
     timing = next(t for t in pin.get_groups("timing")
                   if str(t["related_pin"]).strip('"') == arc.pin)

@@ -27,18 +27,20 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | rule table from the kit's DRC deck | `src/wuprefix/rules.py` | `rules` | `build/rules.json` |
 | cell catalogue (networks, logic, protocol) | `src/wuprefix/cells.py` | — | — |
 | Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
-| schematic simulation, both corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
+| schematic simulation (truth tables, skew), three corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
 | prefix trees, Verilog, Icarus, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
 | LEF views (SITE DoubleSite, one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
-| Magic R+C extraction, extracted truth tables | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
-| Liberty (NLDM 4×4, both corners) by ngspice on the extracted netlists; dynamic arcs and protocol in the file header (3.5 min) | `src/wuprefix/spice/characterise.py`, `src/wuprefix/spice/libwrite.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C}.lib` |
-| arc re-simulation (one arc per cell vs its table) | `src/wuprefix/spice/arccheck.py` | `test` | — |
-| project cells against kit cells (area, delay, leakage) | `src/wuprefix/spice/compare.py` | `views-report` | `reports/views.md` |
-| sizing sweeps by the paper's method (17 min) | `src/wuprefix/spice/sizing*.py` | `size` | `sizing.json`, `reports/sizing.md` |
-| even-node contention at the precharge transition | `src/wuprefix/spice/contention.py` | `contention` | `reports/contention.md` |
+| Magic extraction (C with coupling kept; why not R+C: module doc), extracted truth tables at three corners | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
+| Liberty (NLDM 7×7 on the kit's grid; typ, slow, fast) by ngspice on the extracted netlists, one loop deck per arc; dynamic arcs, protocol and every arc's side-input vector in the file header: precharge wave of the tree, arcs and legal states, vector table, decks, characterisation, writer | `src/wuprefix/liberty/{wave,arcs,vectors,decks,characterise,write,generate}.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
+| worst legal side-input state of every arc, written into the vector table | `src/wuprefix/liberty/screen.py` | `arc-vectors` | `src/wuprefix/liberty/vectors.py` |
+| arc re-simulation (one arc per cell and corner vs its table, own vector) | `src/wuprefix/liberty/check.py` | `test` | — |
+| Magic against klayout-pex on one cell (needs Python 3.12 at `PY312`) | `src/wuprefix/liberty/pexcheck.py` | `pex-check` | `reports/pex_check.md` |
+| project cells against kit cells (area, delay, leakage) | `src/wuprefix/liberty/compare.py` | `views-report` | `reports/views.md` |
+| sizing sweeps by the paper's method (17 min); the chosen widths read back by `src/wuprefix/netlists/chosen.py` | `src/wuprefix/sizing/` | `size` | `sizing.json`, `reports/sizing.md` |
+| even-node contention at the precharge transition | `src/wuprefix/sizing/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
 | place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 28 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
 | the answer: each routed 8-bit adder (domino, D3L, odd/even, static) simulated in ngspice with its extracted cells and the routed wiring's SPEF at typ, slow and fast (delays, energy per add with the clock tree apart, E·D, leakage, area); the 64-bit critical path of each dynamic style as a chain of extracted cells with wires estimated from the routed adders; even-node contention in the routed odd/even adder with its planted fault; the paper's Tables I and II beside them (about an hour on 2 cores) | `src/wuprefix/compare/` | `compare` (`compare-report` rewrites the report from its results) | `reports/compare.md`, `reports/compare.json`, `reports/compare_energy_delay.png` |
@@ -60,7 +62,7 @@ measured figures in `UNMET.md`; nothing is skipped in `make test` in its
 place.
 The widths chosen by `make size` are in the committed `sizing.json`; every
 netlist, and so every layout, simulation and extraction, is drawn with them
-(`netlists.generate.chosen_sizes`).  The starting sizes in
+(`netlists.chosen.load_sizes`).  The starting sizes in
 `src/wuprefix/netlists/sizes.py` are only the sweeps' starting point.
 
 ## Layout
