@@ -33,8 +33,9 @@ import numpy as np
 
 from .. import kit
 from ..spice.bench import crossing, run_deck
-from ..spice.characterise import SLEW_SPAN, kit_grid
-from ..spice.liberty import flop_load
+from ..liberty.decks import SLEW_SPAN
+from ..liberty.views import grid as kit_grid
+from ..spice.kitlib import flop_load
 from . import vectors as vec
 from .netlist import Block, node
 

@@ -1,10 +1,10 @@
 """The 64-bit critical path of each dynamic style: a chain of extracted cells.
 
-The chain is the sizing chain of ``spice.sizing_chain`` (cut out of the
+The chain is the sizing chain of ``sizing.chain`` (cut out of the
 generated adder: the carry path from g_0 up the diagonal to G_{n-1,0}, the
 propagate chain of column n-1 which is D3L's precharge chain, the input
 buffers of bits 0 and n-1, and one load instance for every real reader of
-a chain net the chain lacks), here with every cell's Magic R+C extraction
+a chain net the chain lacks), here with every cell's Magic extraction (coupling kept)
 instead of its schematic, and a wire on every net:
 
 * data nets: a π model (C/2 - R - C/2) whose length comes from the wire
@@ -39,8 +39,8 @@ import numpy as np
 from .. import kit
 from ..cells import cell
 from ..spice.bench import crossing, run_deck
-from ..spice.liberty import flop_load
-from ..spice.sizing_chain import Chain, Placed, build, net_class, spice_net
+from ..spice.kitlib import flop_load
+from ..sizing.chain import Chain, Placed, build, net_class, spice_net
 from ..tree.clock import UNIT, sizing_caps
 from ..tree.kogge_stone import kogge_stone
 from ..tree.verilog import Inst, instances

@@ -1,8 +1,8 @@
 """A routed adder as one ngspice netlist: cells as laid out, wires as routed.
 
-* Project cells: their Magic R+C extraction (``make extract``,
-  ``build/extract/<cell>/<cell>_rc.spice``), the netlists the Liberty and
-  the extracted truth tables were made from.
+* Project cells: their Magic extraction (``make extract``: capacitance with
+  coupling kept, ``verify.extract.extracted_path``), the netlists the
+  Liberty and the extracted truth tables are made from.
 * Kit cells: the kit's own transistor netlists (``sg13g2_stdcell.spice``,
   copied into ``build/compare/kit/`` at run time; the kit ships no
   extracted netlist of its cells).
@@ -27,6 +27,7 @@ from pathlib import Path
 from .. import kit
 from ..pnr.design import Design
 from ..tree.netcheck import Instance
+from ..verify.extract import extracted_path
 from .spef import Spef
 
 SUPPLY_PINS = ("VDD", "VSS")
@@ -50,7 +51,7 @@ def subckt_ports(text: str, name: str, where: str) -> list[str]:
 
 
 def extracted_cell(name: str) -> Path:
-    path = kit.BUILD / "extract" / name / f"{name}_rc.spice"
+    path = extracted_path(name)
     if not path.exists():
         raise NetlistError(f"{path}: no extracted netlist of {name} (run `make extract`)")
     return path

@@ -301,7 +301,8 @@ def method(res: dict) -> list[str]:
     lines = [
         "## How it was measured", "",
         "- **Netlists**: each routed 8-bit adder (`make pnr`, `build/pnr/<design>/`) as one "
-        "ngspice netlist: the project cells' Magic R+C extraction (`make extract`), the kit "
+        "ngspice netlist: the project cells' Magic extraction (`make extract`: capacitance "
+        "with coupling kept, as for the Liberty), the kit "
         "cells' own transistor netlists (the kit's `sg13g2_stdcell.spice`, copied into "
         "`build/compare/kit/` at run time; the kit ships no extracted cell netlists, so the "
         "static adder's cells carry no internal parasitics), and the routed wiring from "
