@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 export JOBS
 
 .PHONY: all setup rules netlists simcells test test-fast release clean
-all: setup rules netlists simcells adders logic-report cells layout-report pictures extract lef lib views-report pnr
+all: setup rules netlists simcells adders logic-report cells layout-report pictures extract lef lib views-report pnr compare
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: pyproject.toml

@@ -12,8 +12,8 @@ import pytest
 
 from wuprefix import kit
 from wuprefix.cells import cell
-from wuprefix.compare import (bench, netlist, paper, probe, report, run, spef, tables, trace,
-                              vectors, wireload)
+from wuprefix.compare import (bench, estimate, netlist, paper, probe, report, run, spef, tables,
+                              trace, vectors, wireload)
 from wuprefix.pnr import design
 from test_pnr import cells_built  # noqa: F401  (fixture: the cells' GDS, built on a clean clone)
 
@@ -127,6 +127,35 @@ def test_wire_model_columns_and_estimate():
     assert r == pytest.approx(74 + 0.4 * 160) and c == pytest.approx(0.8e-15 + 16e-15)
 
 
+def test_estimated_wiring_is_a_pi_per_net_with_sinks_at_the_far_end():
+    d = design.read(CASES / "pnr_small.v")
+    m = wireload.WireModel(10, 4, 11, 0.2e-15, 0.1e-15, 37, 0.4, 0.5, 0.9, 0.9, 100, 4)
+    s = estimate.wired(d, m)
+    netlist.check_pins(d, s, "case")
+    n = s.nets["n"]            # u1:X -> u2:A, columns unknown: span 0, fan-out 1
+    r, c = m.rc(0, 1)
+    assert n.ground == {"u1:X": pytest.approx(c / 2), "n:far": pytest.approx(c / 2)}
+    assert n.res == [("u1:X", "n:far", pytest.approx(r)), ("n:far", "u2:A", estimate.SINK_R)]
+    assert s.nets["A"].res[0][0] == "A" and s.nets["X[1]"].res[-1][2] == estimate.SINK_R
+    blk = netlist.Block(d, s, {})
+    assert blk.net_nodes() == {"A": "A", "n": "u1__X", "nn": "u1__XN", "X[0]": "u2__X",
+                               "X[1]": "u3__X"}
+
+
+def test_estimate_refuses_a_missing_model_and_a_kit_cell(tmp_path):
+    with pytest.raises(estimate.EstimateError, match=r"missing.json: no full comparison"):
+        estimate.committed_model(tmp_path / "missing.json")
+    text = (CASES / "pnr_small.v").read_text().replace("wp_st_buf_1 u3", "sg13g2_buf_1 u3")
+    d = design.read_text(text, "case.v")
+    with pytest.raises(estimate.EstimateError, match=r"u3 is a sg13g2_buf_1"):
+        estimate.connections(d)
+
+
+def test_committed_wire_model_is_recorded():
+    m = estimate.committed_model()
+    assert m.nets >= 10 and m.c_um > 0 and m.r_um > 0
+
+
 # ---- every table figure traces to the results ---------------------------------------------
 def _fake_results() -> dict:
     res = {"adders": {}, "area": {}}
@@ -218,12 +247,10 @@ def test_committed_areas_are_those_of_the_pnr_report(committed):
     assert committed["area"] == tables.pnr_areas()
 
 
-# ---- tools: CI's reduced bench on the routed D3L and odd/even adders --------------------
+# ---- tools: CI's reduced bench on the D3L and odd/even 8-bit adders ----------------------
 @pytest.fixture(scope="module")
 def reduced(tmp_path_factory, cells_built):
-    """Routes the two adders first if they are not routed yet (a clean clone)."""
-    from concurrent.futures import ThreadPoolExecutor
-
+    """The generator's netlists with wires of the committed model (``estimate``)."""
     from wuprefix.pnr import flow
     from wuprefix.tree.build import write_dynamic
     from wuprefix.verify import extract
@@ -235,10 +262,6 @@ def reduced(tmp_path_factory, cells_built):
                for i in design.read(flow.Run(run.design_of(s)).netlist).insts.values()}
     for m in sorted(masters):
         extract.extract(m)
-    todo = [run.design_of(s) for s in run.REDUCED.styles
-            if not (flow.Run(run.design_of(s)).results / "6_final.spef").exists()]
-    with ThreadPoolExecutor(2) as pool:
-        list(pool.map(lambda d: flow.orfs(d, 1), todo))
     res = run.run(run.REDUCED, 2)
     res["area"] = tables.pnr_areas()
     out = tmp_path_factory.mktemp("compare") / "reduced.md"
@@ -250,13 +273,23 @@ def reduced(tmp_path_factory, cells_built):
 def test_reduced_bench_outputs_are_the_sums(reduced):
     res, _ = reduced
     assert run.failures(res) == []
+    assert res["plan"]["wiring"] == "estimated"
     for s in ("d3l", "oe"):
         d = res["adders"][s]["typ"]["delay"]
-        assert 0 < d["pre"]["s"] < bench.PHASE["typ"] and 0 < d["eval"]["s"] < bench.PHASE["typ"]
+        assert len(d["vectors"]) == len(vectors.corner_vectors(8))
+        assert 0 < d["eval"]["s"] < bench.PHASE["typ"]
+
+
+@pytest.mark.tools
+def test_reduced_bench_precharges_within_its_evaluation_delay(reduced):
+    res, _ = reduced
+    for s in ("d3l", "oe"):
+        d = res["adders"][s]["typ"]["delay"]
+        assert 0 < d["pre"]["s"] <= d["eval"]["s"], (s, d["pre"], d["eval"])
 
 
 @pytest.mark.tools
 def test_reduced_bench_report_traces_to_its_own_run(reduced):
     res, text = reduced
     assert trace.check(text, res) == []
-
+    assert "not routed" in text

@@ -3,6 +3,8 @@
 Modules, in the order data flows:
 
 * ``spef``      -- reads the routed design's SPEF (OpenRCX);
+* ``estimate``  -- the same form for an unrouted netlist, wires from the wire model
+  (CI's reduced bench);
 * ``netlist``   -- one ngspice netlist per routed adder: extracted project
   cells, the kit's cell netlists, the SPEF's wiring, per-instance supplies;
 * ``vectors``   -- delay, energy and leakage vector sets of an n-bit adder;

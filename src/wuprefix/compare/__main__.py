@@ -1,7 +1,8 @@
 """``make compare``: the four routed 8-bit adders and the 64-bit chains at three
 corners; writes ``reports/compare.md``, ``reports/compare.json`` (the run's
 results) and ``reports/compare_energy_delay.png``.  ``--reduced``: CI's bench
-(D3L and odd/even at typ, the delay vectors only), written to build/compare/.
+(D3L and odd/even, unrouted with estimated wires, at typ, the delay vectors
+only), written to build/compare/.
 Exit 1 if an output is wrong or a contention verdict is not the expected one.
 """
 from __future__ import annotations

@@ -46,7 +46,9 @@ PHASE = {"fast": 2.0e-9, "typ": 2.5e-9, "slow": 4.0e-9}
 SAMPLE = 0.95            # logic levels read at this fraction of each phase
 # Print step, which is also ngspice's largest internal step.  Delay decks:
 # 20 ps (within 0.5 ps of a 5 ps run on the 8-bit odd/even adder); energy
-# decks: 100 ps (energy within 0.5 % of the 20 ps run, delays 3 % off).
+# decks: 100 ps (energy within 0.5 % of the 20 ps run, delays 3 % off).  A
+# deck that stops early runs again at half its step (``run``); the step each
+# job ran at is recorded in the results.
 DELAY_STEP = 20e-12
 ENERGY_STEP = 100e-12
 DRIVER = "wp_st_buf_1"
@@ -209,6 +211,7 @@ class Waves:
     t: np.ndarray
     supply: dict[str, np.ndarray]      # supply -> current drawn (A, positive)
     v: dict[str, np.ndarray]           # probe -> voltage
+    step: float = DELAY_STEP           # the print step the deck ran at
 
 
 def run(blk: Block, sch: Schedule, corner: kit.Corner, folder: Path, tag: str,
@@ -218,15 +221,21 @@ def run(blk: Block, sch: Schedule, corner: kit.Corner, folder: Path, tag: str,
     returned under their own expression in ``v``."""
     names = list(probes)
     cols = [f"v({probes[k]})" for k in names] + list(extra_cols)
-    text = deck(blk, sch, corner, f"{tag}.dat", cols, list(extra), step)
-    data = run_deck(text, folder, tag)
-    t = data[:, 0]
-    if t[-1] < sch.end * (1 - 1e-6):
-        raise BenchError(f"ngspice stopped at {t[-1] * 1e9:.3f} ns of {sch.end * 1e9:.3f} ns; "
+    for s in (step, step / 2):
+        text = deck(blk, sch, corner, f"{tag}.dat", cols, list(extra), s)
+        data = run_deck(text, folder, tag)
+        t = data[:, 0]
+        if t[-1] >= sch.end * (1 - 1e-6):
+            break
+        # "Timestep too small": seen on a few 100 ps energy decks at one instant
+        # each, reproducible and independent of the solver; a halved step runs.
+    else:
+        raise BenchError(f"ngspice stopped at {t[-1] * 1e9:.3f} ns of {sch.end * 1e9:.3f} ns "
+                         f"at steps {step * 1e12:g} and {step * 5e11:g} ps; "
                          f"see {folder / tag / (tag + '.log')}")
-    out = {s: -data[:, 1 + k] for k, s in enumerate(SUPPLIES)}
+    out = {k: -data[:, 1 + j] for j, k in enumerate(SUPPLIES)}
     v = {k: data[:, 1 + len(SUPPLIES) + j] for j, k in enumerate(names + list(extra_cols))}
-    return Waves(t, out, v)
+    return Waves(t, out, v, s)
 
 
 def level(v: float, vdd: float) -> int | None:

@@ -78,5 +78,5 @@ def adder(blk: Block, corner: str, n: int, fault: bool) -> dict:
                      "at_s": float(w.t[sel][k]), "keeper_A": float(keep.max()),
                      "passed": bool(through[k] <= keep.max())}
     return {"fault": fault, "nodes": per, "passed": all(p["passed"] for p in per.values()),
-            "vectors": len(seq)}
+            "vectors": len(seq), "step_s": w.step}
 

@@ -159,6 +159,10 @@ def trends(res: dict, t) -> list[str]:
     return lines
 
 
+def _routed(res: dict) -> bool:
+    return res["plan"].get("wiring", "routed") == "routed"
+
+
 def why(res: dict, sizes: dict) -> list[str]:
     """The measured reasons behind the trends (widths, sizing, parasitics)."""
     w = sizes["widths"]
@@ -168,7 +172,9 @@ def why(res: dict, sizes: dict) -> list[str]:
            f"{w['common']['wn']['value']} µm (the paper's are in its Sections III and IV)."]
     wire = res.get("wire_cap_fF", {})
     if wire:
-        out.append("- Routed wiring capacitance (SPEF, ground + coupling): " + ", ".join(
+        kind = "Routed wiring capacitance (SPEF, ground + coupling)" if _routed(res) else \
+            "Estimated wiring capacitance (wire model, not routed)"
+        out.append(f"- {kind}: " + ", ".join(
             f"{TITLE[s]} {wire[s]:.0f} fF" for s in STYLES if s in wire) + ".")
     width = res.get("width_um", {})
     if width:
@@ -179,9 +185,16 @@ def why(res: dict, sizes: dict) -> list[str]:
     if c64.get("d3l") and c64.get("oe"):
         k = "typ" if "typ" in c64["d3l"] else next(iter(c64["d3l"]))
         d, o = c64["d3l"][k], c64["oe"][k]
+        def step(r):
+            per = {int(x): v for x, v in r["per_depth"].items()}
+            top = max(per) - 1          # the last level follows the one below it
+            return (per[top] - per[1]) / (top - 1) * 1e12
         out.append(f"- 64-bit chain at {k}: D3L precharge {d['pre_delay'] * 1e12:.0f} ps "
                    f"against odd/even {o['pre_delay'] * 1e12:.0f} ps; evaluation "
-                   f"{d['eval_delay'] * 1e12:.0f} / {o['eval_delay'] * 1e12:.0f} ps.")
+                   f"{d['eval_delay'] * 1e12:.0f} / {o['eval_delay'] * 1e12:.0f} ps. From "
+                   f"depth 1 on, D3L's precharge front advances {step(d):.0f} ps per level "
+                   f"(the six-level chain), odd/even's {step(o):.0f} ps (every second level "
+                   "precharges from two levels below, so the chain is three levels long).")
     return out
 
 
@@ -275,11 +288,13 @@ def verdict(res: dict) -> list[str]:
         lines.append(
             f"- Against the static adder of kit cells: odd/even takes {_span(ev_st)}× its "
             f"evaluation delay and {_span(en_st)}× its energy per add, in {_span(area)}× its "
-            f"cell area. " + ("It is faster, " if beats else "It is not faster, ") +
-            ("so for a fast 8-bit adder at drive 1 on SG13G2 dynamic logic of this library is "
-             "not worth it; the drives of issue 16 are the remaining question."
-             if not beats or all(x > 1 for x in en_st) else
-             "and the trade is the energy ratio above."))
+            f"cell area. " + (
+                "It is not faster, so for a fast 8-bit adder at drive 1 on SG13G2 dynamic "
+                "logic of this library is not worth it; the drives of issue 16 are the "
+                "remaining question." if not beats else
+                "It is faster at every corner, for the energy and area above: worth it where "
+                "that delay is needed." if any(x > 1 for x in en_st) else
+                "It is faster at every corner and takes less energy: worth it."))
     f = pnr_facts()
     if f:
         idx = 2  # odd/even column of reports/pnr.md
@@ -294,12 +309,39 @@ def verdict(res: dict) -> list[str]:
     return lines
 
 
+def reruns(res: dict) -> str:
+    """The decks of this run that ran at half their step."""
+    half = []
+    steps = res["steps"]
+    for st, by in res["adders"].items():
+        for k, e in by.items():
+            if e["delay"].get("step_s", steps["delay_s"]) < steps["delay_s"]:
+                half.append(f"delay {TITLE[st]} {k}")
+            n = sum(1 for x in e["energy"].get("steps_s", []) if x < steps["energy_s"])
+            if n:
+                half.append(f"energy {TITLE[st]} {k} ({n} of {len(e['energy']['steps_s'])} "
+                            "parts)")
+            if e.get("leakage", {}).get("step_s", steps["energy_s"]) < steps["energy_s"]:
+                half.append(f"leakage {TITLE[st]} {k}")
+    for k, c in res.get("contention", {}).items():
+        for kind, r in c.items():
+            if r.get("step_s", steps["delay_s"]) < steps["delay_s"]:
+                half.append(f"contention {k} {kind}")
+    return "in this run: " + (", ".join(half) if half else "none")
+
+
 def method(res: dict) -> list[str]:
     s = res["setup"]
     v = res["vectors"]
     wm = res.get("wire_model")
-    lines = [
-        "## How it was measured", "",
+    lines = ["## How it was measured", ""]
+    if not _routed(res):
+        lines.append(
+            "- **Not routed**: this run takes the generator's netlists as they are and wires "
+            "every net as a π from the wire model of the last full run (`reports/compare.json`,"
+            " below; module `wuprefix.compare.estimate`) instead of a routed SPEF; everything "
+            "else as written here.")
+    lines += [
         "- **Netlists**: each routed 8-bit adder (`make pnr`, `build/pnr/<design>/`) as one "
         "ngspice netlist: the project cells' Magic extraction (`make extract`: capacitance "
         "with coupling kept, as for the Liberty), the kit "
@@ -357,12 +399,14 @@ def method(res: dict) -> list[str]:
         "solver, Gear integration (the trapezoidal rule stopped on the domino adder at the "
         "fast corner with a too small time step). Checked on the odd/even adder at typ: "
         "evaluation delay within 0.5 % of a trapezoidal run at a 5 ps step, energy per add "
-        "within 0.3 % of a 20 ps run.",
+        "within 0.3 % of a 20 ps run. A deck that stops early (\"timestep too small\") runs "
+        "again at half its step; " + reruns(res) + ".",
         "- **Area**: cell and routed core area quoted from `reports/pnr.md`.",
     ]
     if wm:
         lines.append(
-            f"- **Wire model of the 64-bit chain** (fitted on {wm['nets']} routed nets of the "
+            f"- **Wire model of the 64-bit chain{'' if _routed(res) else ' and of this run'}** "
+            f"(fitted on {wm['nets']} routed nets of the "
             f"three dynamic 8-bit adders): length = {wm['a_um']:.1f} µm + "
             f"{wm['b_um_per_column']:.2f} µm × column span + {wm['c_um_per_fanout']:.2f} µm × "
             f"(fan-out − 1), R² {wm['r2']:.2f}; C = {wm['c_pin'] * 1e15:.3f} fF/pin + "
@@ -380,8 +424,10 @@ def write(res: dict, out: Path, png_name: str, sizes: dict) -> str:
     lines = ["# The answer: routed 8-bit adders and the 64-bit critical path compared", "",
              "Written by `make compare` (`wuprefix.compare`) from the run's own results "
              f"(`{out.with_suffix('.json').name}` beside this file; plan `{res['plan']['name']}`). "
-             "Every adder is the routed layout of `make pnr`, simulated in ngspice "
-             "with its cells' extracted parasitics and the routed wiring's. "
+             + ("Every adder is the routed layout of `make pnr`, simulated in ngspice "
+                "with its cells' extracted parasitics and the routed wiring's. " if _routed(res)
+                else "The adders are the generator's netlists, not routed, simulated in "
+                "ngspice with their cells' extracted parasitics and estimated wires. ") +
              f"The paper's figures are quoted from {paper.CITATION} (Tables I and II; Table II "
              "normalised to domino here), read from its text at report time; its corners are "
              f"{', '.join(PAPER_CORNER[k] for k in corners)} in a 90 nm 1 V process, "

@@ -21,7 +21,7 @@ from .. import kit
 from ..cells import CELLS
 from ..pnr import flow
 from ..pnr.design import Design, read
-from . import bench, chain64, contention, spef, vectors, wireload
+from . import bench, chain64, contention, estimate, spef, vectors, wireload
 from .netlist import OUT, Block, block, block_width_um, node
 
 STYLES = ("dom", "d3l", "oe", "static")
@@ -42,11 +42,14 @@ class Plan:
     chain: bool = True
     contention: bool = True
     leakage: bool = True
+    wiring: str = "routed"    # "routed": the SPEF of `make pnr`; "estimated": module estimate
     name: str = "full"
 
 
+# CI's bench: the generator's D3L and odd/even netlists (not routed: routing
+# them would not fit CI's budget) with wires of the committed wire model.
 REDUCED = Plan(styles=("d3l", "oe"), corners=("typ",), random=0, chunks=1, chain=False,
-               contention=False, leakage=False, name="reduced")
+               contention=False, leakage=False, wiring="estimated", name="reduced")
 
 
 def design_of(style: str, n: int = 8) -> str:
@@ -56,11 +59,31 @@ def design_of(style: str, n: int = 8) -> str:
 def routed_block(style: str, n: int = 8) -> Block:
     run = flow.Run(design_of(style, n))
     design = read(run.netlist)
-    s = spef.read(run.result("6_final.spef"))
-    blk = block(design, s, OUT, str(run.results))
-    blk.supply = {name: ("VDDCLK", "VSS") for name, i in design.insts.items()
+    return _clock_apart(block(design, spef.read(run.result("6_final.spef")), OUT,
+                              str(run.results)))
+
+
+def estimated_block(style: str, model: wireload.WireModel, n: int = 8) -> Block:
+    """The generator's netlist, not routed, with wires of ``model`` (``estimate``)."""
+    path = flow.Run(design_of(style, n)).netlist
+    if not path.exists():
+        raise CompareError(f"{path}: netlist missing (run `make adders`)")
+    design = read(path)
+    return _clock_apart(block(design, estimate.wired(design, model), OUT, str(path)))
+
+
+def _clock_apart(blk: Block) -> Block:
+    """The domino clock tree on a supply of its own (its energy is reported apart)."""
+    blk.supply = {name: ("VDDCLK", "VSS") for name, i in blk.design.insts.items()
                   if i.cell.startswith("wp_dom_clkinv_")}
     return blk
+
+
+def blocks_of(plan: Plan) -> dict[str, Block]:
+    if plan.wiring == "routed":
+        return {s: routed_block(s, plan.n) for s in plan.styles}
+    model = estimate.committed_model()
+    return {s: estimated_block(s, model, plan.n) for s in plan.styles}
 
 
 def outputs(design: Design) -> dict[str, str]:
@@ -109,7 +132,7 @@ def delay_job(blk: Block, style: str, corner: str, n: int) -> dict:
     ev = bench.delays(sch, w, c.vdd, {"evaluate": list(outs), "vector": list(outs),
                                       "precharge": [f"net:{k}" for k in dyn]})
     out_pre = bench.delays(sch, w, c.vdd, {"evaluate": [], "vector": [], "precharge": list(outs)})
-    res = {"failures": bad, "vectors": [list(v) for v in seq]}
+    res = {"failures": bad, "vectors": [list(v) for v in seq], "step_s": w.step}
     kind = "vector" if style == "static" else "evaluate"
     res["eval"] = _worst([d for d in ev if d.kind == kind])
     if style != "static":
@@ -137,7 +160,7 @@ def energy_job(blk: Block, style: str, corner: str, n: int, seq, part: int) -> d
                   step=bench.ENERGY_STEP)
     e, adds = bench.energy(sch, w, c.vdd)
     return {"failures": bench.functional(sch, w, c.vdd, {p: p for p in outs}), "J": e,
-            "adds": adds}
+            "adds": adds, "step_s": w.step}
 
 
 def leakage_job(blk: Block, style: str, corner: str, n: int) -> dict:
@@ -158,7 +181,7 @@ def leakage_job(blk: Block, style: str, corner: str, n: int) -> dict:
     outs = outputs(blk.design)
     w = bench.run(blk, sch, c, OUT / "decks", f"leak_{style}_{corner}", dict(outs),
                   step=bench.ENERGY_STEP)
-    out = {"failures": bench.functional(sch, w, c.vdd, {p: p for p in outs})}
+    out = {"failures": bench.functional(sch, w, c.vdd, {p: p for p in outs}), "step_s": w.step}
     for state, p in spans.items():
         end = p.start + sch.phase
         out[state] = bench.mean_current(w, end - LEAK_AVERAGE, end)
@@ -170,7 +193,8 @@ def _energy(parts: list[dict]) -> dict:
     adds = sum(p["adds"] for p in parts)
     keys = parts[0]["J"].keys()
     return {"per_add_J": {k: sum(p["J"][k] for p in parts) / adds for k in keys}, "adds": adds,
-            "failures": [f for p in parts for f in p["failures"]]}
+            "failures": [f for p in parts for f in p["failures"]],
+            "steps_s": [p["step_s"] for p in parts]}
 
 
 def chunks(seq: list, k: int) -> list[list]:
@@ -202,7 +226,7 @@ def _guarded(key: tuple, job) -> dict:
 
 def run(plan: Plan, jobs: int) -> dict:
     t0 = time.time()
-    blocks = {s: routed_block(s, plan.n) for s in plan.styles}
+    blocks = blocks_of(plan)
     energy_seq = vectors.energy_vectors(plan.n, plan.random)
     tasks: dict[tuple, callable] = {}
     for s in plan.styles:
@@ -218,7 +242,7 @@ def run(plan: Plan, jobs: int) -> dict:
             for fault in (False, True):
                 tasks[("cont", k, fault)] = lambda k=k, f=fault: contention.adder(
                     blocks["oe"], k, plan.n, f)
-    model = None
+    model = estimate.committed_model() if plan.wiring == "estimated" else None
     if plan.chain:
         model = routed_wire_model()
         for s in DYNAMIC:

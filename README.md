@@ -43,18 +43,22 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | even-node contention at the precharge transition | `src/wuprefix/sizing/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
 | place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 28 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
-| the answer: each routed 8-bit adder (domino, D3L, odd/even, static) simulated in ngspice with its extracted cells and the routed wiring's SPEF at typ, slow and fast (delays, energy per add with the clock tree apart, E·D, leakage, area); the 64-bit critical path of each dynamic style as a chain of extracted cells with wires estimated from the routed adders; even-node contention in the routed odd/even adder with its planted fault; the paper's Tables I and II beside them (about an hour on 2 cores) | `src/wuprefix/compare/` | `compare` (`compare-report` rewrites the report from its results) | `reports/compare.md`, `reports/compare.json`, `reports/compare_energy_delay.png` |
+| the answer: each routed 8-bit adder (domino, D3L, odd/even, static) simulated in ngspice with its extracted cells and the routed wiring's SPEF at typ, slow and fast (delays, energy per add with the clock tree apart, E·D, leakage, area); the 64-bit critical path of each dynamic style as a chain of extracted cells with wires estimated from the routed adders; even-node contention in the routed odd/even adder with its planted fault; the paper's Tables I and II beside them; CI's reduced bench on unrouted netlists with estimated wires | `src/wuprefix/compare/` | `compare` (`compare-report` rewrites the report from its results) | `reports/compare.md`, `reports/compare.json`, `reports/compare_energy_delay.png` |
 | tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
 `make test` routes and signs off the every-cell block (≈ 10 min on 2
 cores); the four adders are routed by `make pnr` (part of `make`), not by
 `make test`, which would not fit CI's hour on 2 cores.
-`make compare` is a target of its own (not part of `make` or `make test`;
-it routes the adders first if `make pnr` has not).  `make test` runs its
-reduced bench instead (`tests/test_compare.py`): the D3L and odd/even 8-bit
-adders routed (if not yet) and simulated at typ on the delay vectors, every
-output checked against the sum and every table figure traced to the run;
+`make compare` is the last stage of `make` (about 40 min on 3 cores); on
+its own it routes the adders again first when they are missing or older
+than the sticks, LEF views, sizing or `pnr/` settings, so after a cell change
+`make compare` alone regenerates the answer.  It is not part of `make test`,
+which runs its reduced bench instead (`tests/test_compare.py`): the D3L and
+odd/even 8-bit adders — the generator's netlists, not routed, every net
+wired as a π from the wire model of the committed full run — simulated at
+typ on the delay vectors, every output checked against the sum, precharge
+delay at most the evaluation delay, every table figure traced to the run;
 and it traces every figure of the committed `reports/compare.md` to the
 committed `reports/compare.json`.
 What the project has promised and not yet met is listed with required and
