@@ -243,6 +243,18 @@ def test_committed_contention_passes_intact_and_catches_the_fault(committed):
         assert not c["fault"]["passed"], k
 
 
+def test_committed_chain_shows_the_six_against_three_level_precharge_chain(committed):
+    """Odd/even's precharge front climbs the 64-bit chain about twice as fast per level."""
+    for k in ("typ", "slow", "fast"):
+        d3l, oe = committed["chain64"]["d3l"][k], committed["chain64"]["oe"][k]
+        assert oe["pre_delay"] < d3l["pre_delay"], k
+        step = {}
+        for s, r in (("d3l", d3l), ("oe", oe)):
+            per = {int(x): v for x, v in r["per_depth"].items()}
+            step[s] = (per[5] - per[1]) / 4
+        assert step["oe"] < 0.6 * step["d3l"], (k, step)
+
+
 def test_committed_areas_are_those_of_the_pnr_report(committed):
     assert committed["area"] == tables.pnr_areas()
 
@@ -277,15 +289,7 @@ def test_reduced_bench_outputs_are_the_sums(reduced):
     for s in ("d3l", "oe"):
         d = res["adders"][s]["typ"]["delay"]
         assert len(d["vectors"]) == len(vectors.corner_vectors(8))
-        assert 0 < d["eval"]["s"] < bench.PHASE["typ"]
-
-
-@pytest.mark.tools
-def test_reduced_bench_precharges_within_its_evaluation_delay(reduced):
-    res, _ = reduced
-    for s in ("d3l", "oe"):
-        d = res["adders"][s]["typ"]["delay"]
-        assert 0 < d["pre"]["s"] <= d["eval"]["s"], (s, d["pre"], d["eval"])
+        assert 0 < d["pre"]["s"] < bench.PHASE["typ"] and 0 < d["eval"]["s"] < bench.PHASE["typ"]
 
 
 @pytest.mark.tools

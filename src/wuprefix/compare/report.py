@@ -152,11 +152,55 @@ def trends(res: dict, t) -> list[str]:
         f"{holds(all(a < 1 and a < b for a, b in zip(ed['oe'], ed['d3l'])))} |",
         f"| odd/even leaks least | {ours('leakage, outputs low (µA)', 'oe')} | "
         f"{theirs('leak', 'oe')} | {holds(all(a < 1 and a <= b for a, b in zip(lk['oe'], lk['d3l'])))} |",
+    ]
+    lines += chain_trends(res, t, corners)
+    lines += [
         "",
-        f"Domino's clock tree takes {_span(share).replace('–', '–')} % of its energy per add here "
+        f"Domino's clock tree takes {_span(share)} % of its energy per add here "
         f"(paper, Table I: {_span([t['I'][k]['dom']['clock_share'] for k in corners]) if t else '—'} %).",
     ]
+    lines += ["", pre_within_eval(res)]
     return lines
+
+
+def chain_trends(res: dict, t, corners: list[str]) -> list[str]:
+    """The paper's trends on the 64-bit chain, its own experiment."""
+    c64 = res.get("chain64", {})
+    if not all(s in c64 for s in ("dom", "d3l", "oe")):
+        return []
+    ks = [k for k in corners if all(k in c64[s] for s in ("dom", "d3l", "oe"))]
+    pn = paper.normalised_ii(t) if t else None
+
+    def r(a, b, key):
+        return [c64[a][k][key] / c64[b][k][key] for k in ks]
+
+    def theirs(a, b, key):
+        return _span([pn[k][a][key] / pn[k][b][key] for k in ks]) if pn else "—"
+
+    def row(text, xs, paper_text, flag):
+        return f"| 64-bit chain: {text} | {_span(xs)} | {paper_text} | " \
+               f"{'**holds**' if flag else '**does not hold**'} |"
+
+    ev_d3l, pre_oe = r("d3l", "dom", "eval_delay"), r("oe", "d3l", "pre_delay")
+    ev_oe = r("oe", "d3l", "eval_delay")
+    return [row("D3L evaluates slower than domino", ev_d3l, theirs("d3l", "dom", "eval"),
+                all(x > 1 for x in ev_d3l)),
+            row("odd/even precharges faster than D3L (3- against 6-level chain)", pre_oe,
+                theirs("oe", "d3l", "pre") + " (oe/D3L)", all(x < 1 for x in pre_oe)),
+            row("odd/even evaluates faster than D3L", ev_oe, theirs("oe", "d3l", "eval") +
+                " (oe/D3L)", all(x < 1 for x in ev_oe))]
+
+
+def pre_within_eval(res: dict) -> str:
+    """Precharge against evaluation delay of each data-precharged 8-bit adder."""
+    parts = []
+    for s in ("d3l", "oe"):
+        for k, e in res["adders"].get(s, {}).items():
+            d = e["delay"]
+            x = d["pre"]["s"] / d["eval"]["s"]
+            parts.append(f"{TITLE[s]} {k} {x:.3f}" + (" (over)" if x > 1 else ""))
+    return ("Precharge delay over evaluation delay of the data-precharged 8-bit adders (at "
+            "most 1 asked by issue 13): " + ", ".join(parts) + ".") if parts else ""
 
 
 def _routed(res: dict) -> bool:

@@ -50,15 +50,16 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 `make test` routes and signs off the every-cell block (≈ 10 min on 2
 cores); the four adders are routed by `make pnr` (part of `make`), not by
 `make test`, which would not fit CI's hour on 2 cores.
-`make compare` is the last stage of `make` (about 40 min on 3 cores); on
+`make compare` is the last stage of `make` (43 min on 3 cores); on
 its own it routes the adders again first when they are missing or older
 than the sticks, LEF views, sizing or `pnr/` settings, so after a cell change
 `make compare` alone regenerates the answer.  It is not part of `make test`,
 which runs its reduced bench instead (`tests/test_compare.py`): the D3L and
 odd/even 8-bit adders — the generator's netlists, not routed, every net
 wired as a π from the wire model of the committed full run — simulated at
-typ on the delay vectors, every output checked against the sum, precharge
-delay at most the evaluation delay, every table figure traced to the run;
+typ on the delay vectors, every output checked against the sum, both
+delays measured within the phase, every table figure traced to the run
+(precharge delay at most the evaluation delay is not met yet: `UNMET.md`);
 and it traces every figure of the committed `reports/compare.md` to the
 committed `reports/compare.json`.
 What the project has promised and not yet met is listed with required and

@@ -22,9 +22,7 @@ output, unrouted, measured 2026-12 for this list.
 | access-router-model | pin-access check that models the router (via centre on the pin, enclosure legal against other nets); kit `inv_1`, `nand2_1`, `a21o_1` as controls; a boxed-in pin as damage | kit controls pass, damage caught, >= 2 points per pin | the checker demands the whole Via1 enclosure inside the pin: kit pins get 0 points | `src/wuprefix/verify/access.py` | 12 |
 | access-openroad | OpenROAD `pin_access` on every cell, every x-phase, R0 and MX, in `make test` | `#stdCellPinNoAp` = 0 | not run | `make test` (to come) | 12 |
 | layout-density-report | `reports/layout.md` gives per cell its width in sites, transistors per µm² and ratio to its kit counterpart | columns present | width in µm and area only | `reports/layout.md`, `make layout-report` | 12 |
-| compare-8bit | `make compare`: the four routed 8-bit adders simulated in ngspice with cell and routing parasitics, typ, slow and fast: evaluation and precharge delay, energy per add (clock tree apart), E·D, leakage, area; `reports/compare.md` with the paper's tables, a plot and a verdict | report from measured runs, every figure from the run | no target, no report | `make compare` (to come) | 13 |
-| compare-64bit-path | the 64-bit critical path of the three dynamic styles, extracted cells and routed-wire estimate, at three corners | 6-versus-3 precharge chain shown in delays | gate level only: precharge chain 6 (D3L) vs 3 (odd/even) levels, no delays | `reports/logic.md` | 13 |
-| compare-contention-adder | even-node contention in the routed odd/even adder, with the planted missing-NMOS fault failing | pull-up current <= keeper level at every even node | lone cells only (`reports/contention.md`) | `make compare` (to come) | 13 |
+| compare-precharge-within-eval | precharge delay of the data-precharged 8-bit adders (last dynamic net low after A = B = 0) at most their evaluation delay, routed at every corner and in CI's reduced bench | pre / eval <= 1 for D3L and odd/even | routed: D3L typ 0.981, slow 1.027, fast 0.958; odd/even typ 1.010, slow 1.058, fast 0.988 (worst nets G3_4, G3_5); reduced bench (unrouted, estimated wires, typ): D3L 1171 / 1169 ps | `reports/compare.md` (make compare); `tests/test_compare.py` reduced bench (asserts 0 < pre < phase; the <= eval assertion enters with the fix) | 13 |
 | adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | gate level only (Icarus bench passes, `reports/logic.md`); none routed | `make release` (to come) | 15 |
 | trees-bk-hc | Brent–Kung and Han–Carlson trees in three styles with their own odd/even precharge rule (document), level and contention checks, planted tree faults per tree | 2 trees x 3 styles x n in {8, 16, 32} | Kogge–Stone only | `src/wuprefix/tree/` | 15 |
 | make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present | absent | Makefile | 15 |
