@@ -1,26 +1,41 @@
 """Gate-level simulation of every adder in Icarus, plus planted faults.
 
-One session fixture builds all netlists in a temporary folder and runs every
-bench in parallel (separate vvp processes); the tests then assert on the
-parsed summaries.  Random/corner vector files go to tests/cases/.
+One session fixture builds all netlists in a temporary folder (Kogge–Stone
+8-64 bits, Brent–Kung and Han–Carlson 8-32, three styles, static reference)
+and runs every bench in parallel (separate vvp processes); the tests then
+assert on the parsed summaries, contention monitor included.  Planted
+faults per tree: G_ik/G_kj swapped (sum wrong), an even node built without
+its extra NMOS (sum right, PUN/PDN fights).  Kogge–Stone's run on all 65,536
+8-bit pairs; the other trees' on the 8-bit corner + random file, which is
+enough to show them caught.  Random/corner vector files go to tests/cases/.
 """
 from __future__ import annotations
 
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from wuprefix.tree import build, cellsim, models, sim
 from wuprefix.tree.build import Adder
+from wuprefix.tree.netcheck import Netlist, variant_errors
 from wuprefix.tree.prefix import STYLES
+from wuprefix.tree.trees import TREES
 
 pytestmark = pytest.mark.tools   # runs Icarus and Yosys
 
 CASES = Path(__file__).parent / "cases"
 WIDTHS = (8, 16, 32, 64)
-# Dot operator whose G_ik/G_kj the fault swaps: column 6 at depth 3 makes c_7.
-SWAP = "ugg_3_6"
+# Dot operator whose G_ik/G_kj the fault swaps: the last dot of column 6,
+# which makes c_7 (ugg_3_6 in Kogge–Stone).
+SWAP_COLUMN = 6
+
+
+def _swap_target(text: str) -> str:
+    dots = re.findall(rf"\b(ugg_(\d+)_{SWAP_COLUMN}) ", text)
+    return max(dots, key=lambda d: int(d[1]))[0]
 
 
 def _swap_gik_gkj(text: str, inst: str) -> str:
@@ -31,53 +46,98 @@ def _swap_gik_gkj(text: str, inst: str) -> str:
     return faulty
 
 
-def _faulty_copies(adders: list[Adder], folder: Path) -> list[Adder]:
+def _copy(a: Adder, folder: Path, text: str, tag: str) -> Adder:
     folder.mkdir(parents=True, exist_ok=True)
-    out = []
-    for a in adders:
-        if a.n == 8 and a.kind != "static":
-            path = folder / a.netlist.name
-            path.write_text(_swap_gik_gkj(a.netlist.read_text(), SWAP))
-            (folder / build.MODELS).write_text((a.netlist.parent / build.MODELS).read_text())
-            out.append(Adder(a.n, a.kind, path))
-    return out
+    path = folder / f"{a.top}_{tag}.v"
+    path.write_text(text)
+    (folder / build.MODELS).write_text((a.netlist.parent / build.MODELS).read_text())
+    return Adder(a.n, a.kind, path, a.tree)
+
+
+def _without_extra_nmos(text: str) -> tuple[str, str]:
+    """The deepest even gg node built with the odd cell (no extra NMOS)."""
+    evens = re.findall(r"wp_oe_gg_even_1 (ugg_(\d+)_(\d+)) ", text)
+    inst = max(evens, key=lambda e: (int(e[1]), int(e[2])))[0]
+    return re.sub(rf"wp_oe_gg_even_1 {inst} ", f"wp_oe_gg_odd_1 {inst} ", text), inst
 
 
 @pytest.fixture(scope="session")
 def runs(tmp_path_factory):
     root = tmp_path_factory.mktemp("adders")
     adders = build.write_all(root / "good", WIDTHS)
-    faulty = _faulty_copies(adders, root / "faulty")
-    results = build.simulate(adders + faulty, root / "sim", CASES)
-    return {(a.n, a.kind, a in faulty): r for a, r in results.items()}
+    results = build.simulate(adders, root / "sim", CASES)
+    return {(a.tree, a.n, a.kind): r for a, r in results.items()}
 
 
-@pytest.mark.parametrize("kind", build.KINDS)
-def test_8bit_exhaustive(runs, kind):
-    r = runs[(8, kind, False)]
+@pytest.fixture(scope="session")
+def faults(runs, tmp_path_factory):
+    """(tree, style, fault) -> (Adder, instance, Result) for the planted faults."""
+    root = tmp_path_factory.mktemp("faults")
+    vectors = sim.write_vectors(8, CASES / "tree_vectors_8.txt")
+    models.write(root / build.MODELS)
+    todo = []
+    for tree in TREES:
+        for style in STYLES:
+            a = build.write_dynamic(8, style, root, tree)
+            text = a.netlist.read_text()
+            inst = _swap_target(text)
+            todo.append((tree, style, "swap", _copy(a, root / "f", _swap_gik_gkj(text, inst),
+                                                   "swap"), inst))
+            if style == "oe":
+                bad, inst = _without_extra_nmos(text)
+                todo.append((tree, style, "nmos", _copy(a, root / "f", bad, "nmos"), inst))
+
+    def one(job):
+        tree, style, kind, a, inst = job
+        vec = None if tree == "ks" else vectors       # KS: all 65,536 pairs, as before
+        r = sim.simulate(a.sources(), a.top, 8, style == "dom", root / "sim" / a.netlist.stem, vec)
+        return (tree, style, kind), (a, inst, r)
+    with ThreadPoolExecutor(int(os.environ.get("JOBS", 8))) as pool:
+        return dict(pool.map(one, todo))
+
+
+CASES_ALL = [(t, n, k) for t, n in build.tree_widths(WIDTHS) for k in STYLES] + \
+            [("ks", n, "static") for n in WIDTHS]
+
+
+@pytest.mark.parametrize("tree,n,kind", [c for c in CASES_ALL if c[1] == 8])
+def test_8bit_exhaustive(runs, tree, n, kind):
+    r = runs[(tree, n, kind)]
     assert r.vectors == 1 << 16
-    assert r.ok, f"{kind}: {r}\n{r.log[-1500:]}"
+    assert r.ok, f"{tree} {kind}: {r}\n{r.log[-1500:]}"
+    assert r.fights == (None if kind == "static" else 0)   # kit cells carry no monitor
 
 
-@pytest.mark.parametrize("kind", build.KINDS)
-@pytest.mark.parametrize("n", [16, 32, 64])
-def test_wide_random_and_corners(runs, n, kind):
-    r = runs[(n, kind, False)]
+@pytest.mark.parametrize("tree,n,kind", [c for c in CASES_ALL if c[1] > 8])
+def test_wide_random_and_corners(runs, tree, n, kind):
+    r = runs[(tree, n, kind)]
     lines = (CASES / f"tree_vectors_{n}.txt").read_text().splitlines()
     assert len(lines) > 3000 and r.vectors == len(lines)
-    assert r.ok, f"{kind} n={n}: {r}\n{r.log[-1500:]}"
+    assert r.ok, f"{tree} {kind} n={n}: {r}\n{r.log[-1500:]}"
+    assert r.fights == (None if kind == "static" else 0)   # kit cells carry no monitor
 
 
-@pytest.mark.parametrize("kind", STYLES)
-def test_planted_fault_swapped_gik_gkj_fails_exhaustive(runs, kind):
-    r = runs[(8, kind, True)]
-    assert r.vectors == 1 << 16
-    assert not r.ok and r.errors + r.xs > 0, f"swapped GIK/GKJ on {SWAP} went unnoticed: {r}"
+@pytest.mark.parametrize("tree", TREES)
+@pytest.mark.parametrize("style", STYLES)
+def test_planted_fault_swapped_gik_gkj_fails(faults, tree, style):
+    a, inst, r = faults[(tree, style, "swap")]
+    assert r.vectors == (1 << 16 if tree == "ks" else len(sim.corner_pairs(8)) + 3000)
+    assert not r.ok and r.errors + r.xs > 0, f"{a.top}: swapped GIK/GKJ on {inst} unnoticed: {r}"
+
+
+@pytest.mark.parametrize("tree", TREES)
+def test_planted_fault_even_node_without_extra_nmos_fights(faults, tree):
+    """The sum stays right; the contention monitor and the variant check see it."""
+    a, inst, r = faults[(tree, "oe", "nmos")]
+    assert r.errors == 0 and r.fights > 0, f"{a.top}: {inst} without extra NMOS: {r}"
+    assert f"FIGHT tb.dut.{inst}.n_X" in r.log
+    assert [e.split()[0] for e in variant_errors(Netlist(a.netlist.read_text()))] == [inst]
 
 
 def test_swap_helper_changes_exactly_that_instance():
     text = "  wp_d3l_gg_1 ugg_3_6 (.GIK(G2_6), .PIK(P2_6), .GKJ(G2_2), .G(G3_6));\n"
-    assert _swap_gik_gkj(text, SWAP) == \
+    assert _swap_target(text) == "ugg_3_6"
+    assert _swap_gik_gkj(text, "ugg_3_6") == \
         "  wp_d3l_gg_1 ugg_3_6 (.GIK(G2_2), .PIK(P2_6), .GKJ(G2_6), .G(G3_6));\n"
 
 

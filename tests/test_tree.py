@@ -1,4 +1,5 @@
-"""Kogge–Stone trees and their netlists: structure, levels, precharge wiring."""
+"""Prefix trees (Kogge–Stone, Brent–Kung, Han–Carlson) and their netlists:
+structure, levels, the odd/even precharge rule, planted tree faults."""
 from __future__ import annotations
 
 import json
@@ -13,15 +14,16 @@ import pytest
 from wuprefix.cells import cell
 from wuprefix.tree import clock
 from wuprefix.tree.kogge_stone import kogge_stone
-from wuprefix.tree.netcheck import Netlist, cell_counts, level_errors
-from wuprefix.tree.prefix import STYLES, Signal, Tree
+from wuprefix.tree.netcheck import Netlist, cell_counts, level_errors, variant_errors
+from wuprefix.tree.prefix import STYLES, Signal, Tree, TreeError, needs_p, variant
+from wuprefix.tree.trees import TREES, build_tree
 from wuprefix.tree.verilog import adder_verilog
 
 WIDTHS = range(8, 65)
 
 
-def _netlist(n: int, style: str) -> Netlist:
-    return Netlist(adder_verilog(kogge_stone(n, style)))
+def _netlist(n: int, style: str, kind: str = "ks") -> Netlist:
+    return Netlist(adder_verilog(build_tree(kind, n, style)))
 
 
 # ------------------------------------------------------------------ the tree
@@ -41,9 +43,10 @@ def _evaluate(tree: Tree, a: int, b: int) -> dict[Signal, tuple[int, int]]:
     return gp
 
 
-@pytest.mark.parametrize("n", [8, 13, 16, 32, 64])
-def test_tree_carries_match_integer_addition(n):
-    tree, rng = kogge_stone(n, "oe"), random.Random(n)
+@pytest.mark.parametrize("kind", TREES)
+@pytest.mark.parametrize("n", [2, 3, 5, 8, 13, 16, 32, 64])
+def test_tree_carries_match_integer_addition(kind, n):
+    tree, rng = build_tree(kind, n, "oe"), random.Random(n)
     for _ in range(200):
         a, b = rng.getrandbits(n), rng.getrandbits(n)
         gp = _evaluate(tree, a, b)
@@ -67,27 +70,81 @@ def test_precharge_chain_at_64_bits(style, want):
     assert _netlist(64, style).precharge_chain() == want
 
 
+@pytest.mark.parametrize("kind", TREES)
 @pytest.mark.parametrize("n", [8, 16, 32, 64, 37])
-def test_odd_even_precharge_comes_from_two_levels_up(n):
-    nl = _netlist(n, "oe")
+def test_odd_even_precharge_comes_from_two_dots_back(kind, n):
+    nl = _netlist(n, "oe", kind)
     assert level_errors(nl) == []
+    assert variant_errors(nl) == []
     assert {cell(i.cell).variant for i in nl.dots()} == {"first", "odd", "even"}
 
 
-def test_variants_follow_depth_parity():
-    nl = _netlist(64, "oe")
-    for inst in nl.dots():
-        m, var = nl.cell_depth(inst), cell(inst.cell).variant
-        assert var == ("first" if m == 1 else "odd" if m % 2 else "even"), inst.name
+def _column(tree: Tree, column: int) -> list:
+    return sorted((nd for nd in tree.nodes if nd.column == column), key=lambda x: x.depth)
+
+
+@pytest.mark.parametrize("kind", TREES)
+@pytest.mark.parametrize("n", [8, 16, 32, 21])
+def test_precharge_source_is_two_dots_back_and_parity_is_the_position(kind, n):
+    """Written out again from each column's list of dots: position j takes the
+    column's signal at position j - 2 (g_i, p_i for j <= 2); even j is the
+    even variant, whatever the depth."""
+    tree = build_tree(kind, n, "oe")
+    for i in range(n):
+        col = [Signal(i, 0, i)] + [nd.out for nd in _column(tree, i)]
+        for j, nd in enumerate(_column(tree, i), 1):
+            assert nd.precharge == col[max(j - 2, 0)], (kind, n, nd)
+            want = "first" if j == 1 else "even" if j % 2 == 0 else "odd"
+            assert variant(tree, nd, "gg") == want, (kind, n, nd)
+
+
+@pytest.mark.parametrize("kind", TREES)
+def test_gg_and_gp_of_a_node_get_the_same_variant(kind):
+    """The gp rule (PDN off once either operand falls) could differ from gg's;
+    on every gp cell the trees build, it does not."""
+    for n in range(2, 70):
+        tree = build_tree(kind, n, "oe")
+        need = needs_p(tree)
+        for nd in tree.nodes:
+            if nd.out in need and not nd.first:
+                assert variant(tree, nd, "gg") == variant(tree, nd, "gp"), (kind, n, nd)
+
+
+@pytest.mark.parametrize("kind", TREES)
+@pytest.mark.parametrize("n", [8, 16, 32, 64])
+def test_odd_even_chain_is_half_the_longest_column(kind, n):
+    tree = build_tree(kind, n, "oe")
+    longest = max(len(_column(tree, i)) for i in range(n))
+    assert _netlist(n, "oe", kind).precharge_chain() == math.ceil(longest / 2)
+    assert _netlist(n, "d3l", kind).precharge_chain() == longest
+
+
+def test_depth_and_position_differ_in_brent_kung():
+    """BK column 5 of 8 bits: dots at depths 1 and 3; the second is even."""
+    tree = build_tree("bk", 8, "oe")
+    col = _column(tree, 5)
+    assert [nd.depth for nd in col] == [1, 3]
+    assert variant(tree, col[1], "gg") == "even"
+    assert col[1].precharge == Signal(5, 0, 5)
+
+
+def _with_node(tree: Tree, victim, bad) -> Tree:
+    return replace(tree, nodes=tuple(bad if nd is victim else nd for nd in tree.nodes))
+
+
+def _deepest_non_first(tree: Tree, want_even: bool | None = None):
+    """The deepest non-first dot (of the highest column), optionally of one parity."""
+    nodes = [nd for nd in tree.nodes if not nd.first and
+             (want_even is None or (variant(tree, nd, "gg") == "even") == want_even)]
+    return max(nodes, key=lambda nd: (nd.depth, nd.column))
 
 
 def _fault_one_precharge(n: int, depth: int) -> tuple[Tree, str]:
-    """Copy of the odd/even tree with one node's precharge taken from depth m-1."""
+    """Copy of the odd/even KS tree with one node's precharge taken from depth m-1."""
     tree = kogge_stone(n, "oe")
     victim = next(nd for nd in tree.nodes if nd.depth == depth and nd.column == n - 1)
     bad = replace(victim, precharge=tree.column_at(victim.column, depth - 1))
-    nodes = tuple(bad if nd is victim else nd for nd in tree.nodes)
-    return replace(tree, nodes=nodes), f"{depth}_{n - 1}"
+    return _with_node(tree, victim, bad), f"{depth}_{n - 1}"
 
 
 @pytest.mark.parametrize("depth", [2, 3, 4, 5, 6])
@@ -96,23 +153,121 @@ def test_planted_fault_precharge_from_m_minus_1_is_caught(depth):
     errors = level_errors(Netlist(adder_verilog(tree)))
     assert errors, "level check missed a precharge input from depth m-1"
     assert all(tag in e for e in errors)
-    assert any(f"at depth {depth - 1}, want {depth - 2}" in e for e in errors)
+    assert any(f"1 dot(s) back" in e and f"(depth {depth - 1}), want 2 dots back" in e
+               for e in errors)
 
 
-def test_level_check_rejects_precharge_from_another_column():
-    tree = kogge_stone(16, "oe")
-    victim = next(nd for nd in tree.nodes if nd.depth == 3 and nd.column == 15)
-    bad = replace(victim, precharge=tree.column_at(14, 1))   # right depth, wrong column
-    nodes = tuple(bad if nd is victim else nd for nd in tree.nodes)
-    errors = level_errors(Netlist(adder_verilog(replace(tree, nodes=nodes))))
-    assert errors and all("3_15" in e and "not upstream" in e for e in errors)
+@pytest.mark.parametrize("kind", TREES)
+@pytest.mark.parametrize("n", [8, 16, 32])
+def test_planted_fault_precharge_from_one_dot_back_is_caught_in_every_tree(kind, n):
+    """The "m - 1" feed of any tree: the node's precharge is its own upper operand."""
+    tree = build_tree(kind, n, "oe")
+    victim = _deepest_non_first(tree)
+    faulty = _with_node(tree, victim, replace(victim, precharge=victim.upper))
+    errors = level_errors(Netlist(adder_verilog(faulty)))
+    tag = f"u\\w+_{victim.depth}_{victim.column} "
+    assert errors and all(re.match(tag, e) for e in errors), errors
+    assert all("1 dot(s) back" in e for e in errors)
+
+
+@pytest.mark.parametrize("kind", TREES)
+def test_level_check_rejects_precharge_from_another_column(kind):
+    tree = build_tree(kind, 16, "oe")
+    victim = _deepest_non_first(tree)
+    others = [Signal(i, 0, i) for i in range(16)] + [nd.out for nd in tree.nodes]
+    other = next(s for s in others if s.column != victim.column
+                 and s.depth == victim.precharge.depth)
+    faulty = _with_node(tree, victim, replace(victim, precharge=other))
+    errors = level_errors(Netlist(adder_verilog(faulty)))
+    tag = f"{victim.depth}_{victim.column}"
+    assert errors and all(tag in e and "not upstream" in e for e in errors)
+
+
+def _swap_variant(text: str, inst: str, old: str, new: str) -> str:
+    faulty, count = re.subn(rf"\b{old} {inst} ", f"{new} {inst} ", text)
+    assert count == 1, f"{old} {inst} not found once"
+    return faulty
+
+
+@pytest.mark.parametrize("kind", TREES)
+@pytest.mark.parametrize("n", [8, 16, 32])
+def test_planted_fault_even_node_without_extra_nmos_is_caught(kind, n):
+    tree = build_tree(kind, n, "oe")
+    victim = _deepest_non_first(tree, want_even=True)
+    inst = f"ugg_{victim.depth}_{victim.column}"
+    text = _swap_variant(adder_verilog(tree), inst, "wp_oe_gg_even_1", "wp_oe_gg_odd_1")
+    errors = variant_errors(Netlist(text))
+    assert len(errors) == 1 and errors[0].startswith(inst) and "want the even" in errors[0]
+
+
+@pytest.mark.parametrize("kind", TREES)
+def test_an_unneeded_extra_nmos_is_caught(kind):
+    tree = build_tree(kind, 16, "oe")
+    victim = _deepest_non_first(tree, want_even=False)
+    inst = f"ugg_{victim.depth}_{victim.column}"
+    text = _swap_variant(adder_verilog(tree), inst, "wp_oe_gg_odd_1", "wp_oe_gg_even_1")
+    errors = variant_errors(Netlist(text))
+    assert len(errors) == 1 and errors[0].startswith(inst) and "want the odd" in errors[0]
+
+
+def test_first_node_cell_off_the_first_dot_is_caught():
+    tree = build_tree("bk", 16, "oe")
+    victim = _deepest_non_first(tree, want_even=False)
+    inst = f"ugg_{victim.depth}_{victim.column}"
+    text = re.sub(rf"wp_oe_gg_odd_1 {inst} \((.*), \.GIX\(\w+\), \.PIX\(\w+\)",
+                  rf"wp_oe_gg_first_1 {inst} (\1", adder_verilog(tree))
+    errors = level_errors(Netlist(text))
+    assert errors and all(e.startswith(f"{inst}: first-node cell on dot") for e in errors)
+
+
+# ------------------------------------------------------------ BK and HC shapes
+@pytest.mark.parametrize("L", [3, 4, 5, 6])
+def test_brent_kung_and_han_carlson_sizes(L):
+    n = 2 ** L
+    bk, hc = build_tree("bk", n, "d3l"), build_tree("hc", n, "d3l")
+    assert len(bk.nodes) == 2 * n - 2 - L and bk.levels == 2 * L - 2
+    assert len(hc.nodes) == n // 2 * L and hc.levels == L + 1
+    assert max(len(_column(bk, i)) for i in range(n)) == L
+
+
+def _pairs(tree: Tree) -> set[tuple[int, int]]:
+    return {(nd.column, nd.lower.column) for nd in tree.nodes}
+
+
+@pytest.mark.parametrize("n", [8, 13, 16, 32])
+def test_brent_kung_follows_its_formulas(n):
+    """Up-sweep: (i+1) mod 2^l = 0 joins i - 2^(l-1); down-sweep: (i+1) mod 2^l
+    = 2^(l-1), i >= 2^l, joins i - 2^(l-1); written out again here."""
+    L = math.ceil(math.log2(n))
+    want = {(i, i - 2 ** (l - 1)) for l in range(1, L + 1) for i in range(n)
+            if (i + 1) % 2 ** l == 0}
+    want |= {(i, i - 2 ** (l - 1)) for l in range(1, L) for i in range(2 ** l, n)
+             if (i + 1) % 2 ** l == 2 ** (l - 1)}
+    assert _pairs(build_tree("bk", n, "d3l")) == want
+
+
+@pytest.mark.parametrize("n", [8, 13, 16, 32])
+def test_han_carlson_follows_its_formulas(n):
+    """Odd columns: Kogge–Stone joins i - 2^(l-1) while the group has not reached
+    bit 0; even columns i >= 2: one join with i - 1."""
+    L = math.ceil(math.log2(n))
+    want = {(i, i - 2 ** (l - 1)) for l in range(1, L + 1) for i in range(1, n, 2)
+            if i - 2 ** (l - 1) >= 0}
+    want |= {(i, i - 1) for i in range(2, n, 2)}
+    assert _pairs(build_tree("hc", n, "d3l")) == want
+
+
+def test_unknown_tree_is_refused():
+    with pytest.raises(ValueError, match="unknown tree 'xx'; use one of ks, bk, hc"):
+        build_tree("xx", 8, "oe")
 
 
 # ------------------------------------------------------------ netlist sanity
+@pytest.mark.parametrize("kind", TREES)
 @pytest.mark.parametrize("style", STYLES)
-@pytest.mark.parametrize("n", [8, 64])
-def test_every_read_net_is_driven_and_every_output_read(n, style):
-    nl = _netlist(n, style)
+@pytest.mark.parametrize("n", [8, 32, 64])
+def test_every_read_net_is_driven_and_every_output_read(kind, n, style):
+    nl = _netlist(n, style, kind)
     reads = {net for i in nl.insts for p, net in i.pins.items()
              if p in cell(i.cell).inputs}
     primary = {"CLK"} | {f"{bus}[{i}]" for bus in "AB" for i in range(n)}
@@ -131,17 +286,19 @@ def test_gp_cells_only_where_p_is_read():
     assert counts["wp_d3l_gp_1"] == len(tree.nodes) - columns_with_dots
 
 
-def test_netlist_uses_only_catalogue_cells_and_ports():
+@pytest.mark.parametrize("kind", TREES)
+def test_netlist_uses_only_catalogue_cells_and_ports(kind):
     for style in STYLES:
-        for inst in Netlist(adder_verilog(kogge_stone(16, style))).insts:
+        for inst in Netlist(adder_verilog(build_tree(kind, 16, style))).insts:
             c = cell(inst.cell)
             assert set(inst.pins) == set(c.inputs + c.outputs), inst.name
 
 
 # ------------------------------------------------------------ domino clock
+@pytest.mark.parametrize("kind", TREES)
 @pytest.mark.parametrize("n", [8, 64])
-def test_domino_clock_is_four_inverting_stages(n):
-    text = adder_verilog(kogge_stone(n, "dom"))
+def test_domino_clock_is_four_inverting_stages(kind, n):
+    text = adder_verilog(build_tree(kind, n, "dom"))
     nl = Netlist(text)
     for inst in nl.insts:
         c = cell(inst.cell)
@@ -152,7 +309,7 @@ def test_domino_clock_is_four_inverting_stages(n):
                 assert cell(drv.cell).function == "clkinv", inst.name
                 net, stages = drv.pins["A"], stages + 1
             assert stages == 4, inst.name          # four inversions keep CLK's polarity
-    assert re.search(r"module ks\d+_dom \(CLK,", text)
+    assert re.search(rf"module {kind}{n}_dom \(CLK,", text)
 
 
 @pytest.mark.parametrize("n", [8, 64])
@@ -170,12 +327,13 @@ def test_clock_tree_is_the_eq4_table_of_make_size(n):
         assert bank(f"clk_l{m}") == lv["stage4_drive"]
 
 
+@pytest.mark.parametrize("kind", TREES)
 @pytest.mark.parametrize("n", [8, 16, 32, 64])
-def test_every_net_has_one_driver(n):
+def test_every_net_has_one_driver(kind, n):
     """No shorted outputs in the clock tree (a flow's resizer stops on them)."""
     for style in STYLES:
         drivers: dict[str, list[str]] = {}
-        for inst in Netlist(adder_verilog(kogge_stone(n, style))).insts:
+        for inst in Netlist(adder_verilog(build_tree(kind, n, style))).insts:
             for pin in cell(inst.cell).outputs:
                 drivers.setdefault(inst.pins[pin], []).append(inst.name)
         shared = {net: d for net, d in drivers.items() if len(d) > 1}

@@ -1,26 +1,35 @@
 """``make adders``: cell models, dynamic adder netlists and the static reference.
 
 Writes into one folder: ``wp_cells.v`` (models of every catalogue cell),
-``ks<n>_<style>.v`` for each width and style, ``ks<n>_static.v`` (Yosys).
+``<tree><n>_<style>.v`` for each tree, width and style (Kogge–Stone at 8 to
+64 bits, Brent–Kung and Han–Carlson at 8 to 32), ``ks<n>_static.v`` (Yosys).
 ``simulate`` runs the Icarus benches of a set of written adders in parallel
 (each bench is a separate vvp process, so threads only wait on them).
 """
 from __future__ import annotations
 
 import argparse
+import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
 from . import models, sim, static_ref
-from .kogge_stone import kogge_stone
 from .prefix import STYLES
+from .trees import TREES, build_tree
 from .verilog import adder_verilog, module_name
 
 WIDTHS = (8, 16, 32, 64)
+MATRIX_WIDTHS = (8, 16, 32)    # every tree; Kogge–Stone also at the paper's 64
 KINDS = STYLES + ("static",)
 MODELS = "wp_cells.v"
+
+
+def tree_widths(widths=WIDTHS) -> list[tuple[str, int]]:
+    """(tree, n) the generator builds: Kogge–Stone at every width, the others
+    at the release matrix's widths."""
+    return [(t, n) for t in TREES for n in widths if t == "ks" or n in MATRIX_WIDTHS]
 
 
 @dataclass(frozen=True)
@@ -28,10 +37,11 @@ class Adder:
     n: int
     kind: str          # a style, or "static"
     netlist: Path
+    tree: str = "ks"   # the static reference is Yosys's Kogge–Stone
 
     @property
     def top(self) -> str:
-        return module_name(self.n, self.kind)
+        return module_name(self.n, self.kind, self.tree)
 
     def sources(self) -> list[Path]:
         if self.kind == "static":
@@ -39,20 +49,22 @@ class Adder:
         return [self.netlist.parent / MODELS, self.netlist]
 
 
-def write_dynamic(n: int, style: str, outdir: Path) -> Adder:
-    path = outdir / f"{module_name(n, style)}.v"
-    path.write_text(adder_verilog(kogge_stone(n, style)))
-    return Adder(n, style, path)
+def write_dynamic(n: int, style: str, outdir: Path, tree: str = "ks") -> Adder:
+    path = outdir / f"{module_name(n, style, tree)}.v"
+    path.write_text(adder_verilog(build_tree(tree, n, style)))
+    return Adder(n, style, path, tree)
+
+
+def write_static(n: int, outdir: Path) -> Adder:
+    top = module_name(n, "static")
+    return Adder(n, "static", static_ref.synthesize(n, outdir, top).netlist)
 
 
 def write_all(outdir: Path, widths=WIDTHS) -> list[Adder]:
     outdir.mkdir(parents=True, exist_ok=True)
     models.write(outdir / MODELS)
-    adders = [write_dynamic(n, s, outdir) for n in widths for s in STYLES]
-    for n in widths:
-        top = module_name(n, "static")
-        adders.append(Adder(n, "static", static_ref.synthesize(n, outdir, top).netlist))
-    return adders
+    adders = [write_dynamic(n, s, outdir, t) for t, n in tree_widths(widths) for s in STYLES]
+    return adders + [write_static(n, outdir) for n in widths]
 
 
 def write_vectors(widths, folder: Path) -> dict[int, Path | None]:
@@ -61,13 +73,14 @@ def write_vectors(widths, folder: Path) -> dict[int, Path | None]:
             for n in sorted(set(widths))}
 
 
-def simulate(adders: list[Adder], workdir: Path, vectors: Path) -> dict[Adder, sim.Result]:
+def simulate(adders: list[Adder], workdir: Path, vectors: Path,
+             jobs: int = int(os.environ.get("JOBS", 8))) -> dict[Adder, sim.Result]:
     files = write_vectors([a.n for a in adders], vectors)   # before the threads share them
 
     def one(a: Adder) -> sim.Result:
         return sim.simulate(a.sources(), a.top, a.n, a.kind == "dom", workdir / a.top,
-                            files[a.n])
-    with ThreadPoolExecutor(max_workers=8) as pool:
+                            files[a.n], monitored=a.kind != "static")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(zip(adders, pool.map(one, adders)))
 
 

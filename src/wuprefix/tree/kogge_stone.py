@@ -6,7 +6,7 @@ A column with k < 1 already holds G_{i,0} and gets no node.
 """
 from __future__ import annotations
 
-from .prefix import Node, Signal, Tree, TreeError, attach_precharge, check_chain
+from .prefix import Node, Signal, Tree, TreeError, attach_precharge, grow, operands, settle
 
 
 def level_count(n: int) -> int:
@@ -28,8 +28,7 @@ def _level(latest: dict[int, Signal], n: int, m: int) -> list[Node]:
         k = _k(i, m)
         if k < 1:
             continue
-        node = Node(i, m, latest[i], latest[k - 1])
-        check_chain(node)
+        node = grow(latest, i, k - 1, m)
         if node.upper.low != k or node.lower.low != _j(i, m):
             raise TreeError(f"KS node {i}@{m}: got {node.upper}, {node.lower}, "
                             f"want k={k}, j={_j(i, m)}")
@@ -38,12 +37,8 @@ def _level(latest: dict[int, Signal], n: int, m: int) -> list[Node]:
 
 
 def kogge_stone(n: int, style: str) -> Tree:
-    if n < 2:
-        raise ValueError(f"adder width must be at least 2, got {n}")
-    latest = {i: Signal(i, 0, i) for i in range(n)}
+    latest = operands(n)
     nodes: list[Node] = []
     for m in range(1, level_count(n) + 1):
-        level = _level(latest, n, m)
-        latest.update({nd.column: nd.out for nd in level})  # after the level: reads see m-1
-        nodes += level
-    return attach_precharge(Tree(n, style, tuple(nodes)))
+        nodes += settle(latest, _level(latest, n, m))     # reads of level m see m-1
+    return attach_precharge(Tree(n, style, tuple(nodes), "ks"))

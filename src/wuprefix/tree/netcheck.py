@@ -81,15 +81,15 @@ class Netlist:
         return self.depth(inst.pins[cell(inst.cell).outputs[0]])
 
     @functools.cache
-    def _chain(self, net: str) -> int:
+    def chain(self, net: str) -> int:
         inst = self._dot_driver(net)
         if inst is None:
             return 0
-        return 1 + max(self._chain(inst.pins[p]) for p in precharge_pins(cell(inst.cell)))
+        return 1 + max(self.chain(inst.pins[p]) for p in precharge_pins(cell(inst.cell)))
 
     def precharge_chain(self) -> int:
         """Longest precharge ripple, in dot-operator levels."""
-        return max((self._chain(i.pins[cell(i.cell).outputs[0]]) for i in self.dots()),
+        return max((self.chain(i.pins[cell(i.cell).outputs[0]]) for i in self.dots()),
                    default=0)
 
     def column_chain(self, net: str, pin: str) -> list[str]:
@@ -110,25 +110,65 @@ class Netlist:
 _UPSTREAM = {"GIX": "GIK", "PIX": "PIK", "GIK": "GIK", "PIK": "PIK"}
 
 
+def _back(chain: list[str], net: str) -> str:
+    return f"{chain.index(net) + 1} dot(s) back" if net in chain else "not upstream"
+
+
 def level_errors(nl: Netlist) -> list[str]:
-    """Odd/even rule: precharge pins at depth m-2 of the same column; first nodes
-    (m=1) from depth 0."""
+    """Odd/even rule for any tree: a node's precharge pins carry its column's
+    signal two dots back, i.e. the upper operand of the dot that made its own
+    upper operand (g_i, p_i for the second dot of a column); a first-node cell
+    only on a column's first dot, where precharge and evaluation inputs are
+    g_i, p_i.  In Kogge–Stone, two dots back is depth m-2 (the paper's rule).
+    """
     errors = []
     for inst in nl.dots():
         c = cell(inst.cell)
         if c.style != "oe":
             continue
         m = nl.cell_depth(inst)
-        want = 0 if c.variant == "first" else m - 2
-        if c.variant == "first" and m != 1:
-            errors.append(f"{inst.name}: first-node cell at depth {m}")
         for pin in precharge_pins(c):
-            got = nl.depth(inst.pins[pin])
-            if got != want:
-                errors.append(f"{inst.name} ({inst.cell}, depth {m}): precharge pin {pin} "
-                              f"on {inst.pins[pin]} is at depth {got}, want {want}")
             ev = _UPSTREAM[pin]
-            if inst.pins[pin] not in nl.column_chain(inst.pins[ev], ev):
-                errors.append(f"{inst.name}: precharge pin {pin} on {inst.pins[pin]} is not "
-                              f"upstream of {ev} on {inst.pins[ev]}")
+            chain = nl.column_chain(inst.pins[ev], ev)   # [upper, one dot before it, ...]
+            net = inst.pins[pin]
+            if c.variant == "first":
+                if len(chain) != 1:
+                    errors.append(f"{inst.name}: first-node cell on dot {len(chain)} of its "
+                                  f"column (depth {m})")
+                continue
+            if len(chain) < 2:
+                errors.append(f"{inst.name} ({inst.cell}, depth {m}): the column's first dot "
+                              "needs the first-node cell")
+            elif net != chain[1]:
+                errors.append(f"{inst.name} ({inst.cell}, depth {m}): precharge pin {pin} on "
+                              f"{net} is {_back(chain, net)} of {ev} on {inst.pins[ev]} "
+                              f"(depth {nl.depth(net)}), want 2 dots back: {chain[1]} "
+                              f"(depth {nl.depth(chain[1])})")
+    return errors
+
+
+def evaluation_off_chain(nl: Netlist, inst: Instance) -> int:
+    """Precharge chain after which the cell's PDN is surely off: gg's
+    GIK + PIK*GKJ once the upper operand is low, gp's PIK*PKJ once either is."""
+    c = cell(inst.cell)
+    if c.function == "gg":
+        return nl.chain(inst.pins["GIK"])
+    return min(nl.chain(inst.pins["PIK"]), nl.chain(inst.pins["PKJ"]))
+
+
+def variant_errors(nl: Netlist) -> list[str]:
+    """Extra NMOS exactly where needed: an odd/even dot is the even variant if
+    and only if its precharge pins fall (precharge chain) before its PDN is
+    surely off.  Both chains are recomputed from the netlist's wiring."""
+    errors = []
+    for inst in nl.dots():
+        c = cell(inst.cell)
+        if c.style != "oe" or c.variant == "first":
+            continue
+        pre = max(nl.chain(inst.pins[p]) for p in precharge_pins(c))
+        off = evaluation_off_chain(nl, inst)
+        want = "even" if pre < off else "odd"
+        if c.variant != want:
+            errors.append(f"{inst.name} ({inst.cell}): precharge inputs low after {pre} "
+                          f"dot level(s), PDN surely off after {off}: want the {want} variant")
     return errors

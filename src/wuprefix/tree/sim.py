@@ -4,7 +4,10 @@ Each vector runs a precharge phase (A = B = 0, CLK low) and checks the
 outputs are all 0 and X-free, then applies A, B (CLK still low), raises CLK
 and compares {COUT, S} with a + b computed by the bench itself, so the
 expected value never comes from the DUT.  Vectors are every pair (n = 8) or
-a file of hex pairs.  The bench prints one SUMMARY line that ``run`` parses.
+a file of hex pairs.  The cell models' contention monitor is on
+(``models``: ``WP_FIGHTS``): a PDN and PUN conducting together anywhere in
+the adder, in either phase, counts as a fight.  The bench prints one SUMMARY
+line that ``run`` parses.
 """
 from __future__ import annotations
 
@@ -15,10 +18,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
+from ..files import write_atomic
 
 PHASE = 40   # time units per phase: longer than any path (about 2*levels + 8 units)
 
-_SUMMARY = re.compile(r"SUMMARY vectors=(\d+) errors=(\d+) xs=(\d+) precharge_bad=(\d+)")
+_SUMMARY = re.compile(r"SUMMARY vectors=(\d+) errors=(\d+) xs=(\d+) precharge_bad=(\d+)"
+                      r"(?: fights=(\d+))?")
+FIGHTS = "tb.fights"       # the bench's counter, given to the models as WP_FIGHTS
 
 
 class SimError(RuntimeError):
@@ -31,15 +37,18 @@ class Result:
     errors: int
     xs: int
     precharge_bad: int
+    fights: int | None        # None: a bench without the contention monitor
     log: str
 
     @property
     def ok(self) -> bool:
-        return self.vectors > 0 and self.errors == 0 and self.xs == 0 and self.precharge_bad == 0
+        return (self.vectors > 0 and self.errors == 0 and self.xs == 0
+                and self.precharge_bad == 0 and not self.fights)
 
     def __str__(self) -> str:
+        fights = "" if self.fights is None else f", {self.fights} PUN/PDN fights"
         return (f"{self.vectors} vectors, {self.errors} wrong, {self.xs} with X, "
-                f"{self.precharge_bad} bad precharges")
+                f"{self.precharge_bad} bad precharges{fights}")
 
 
 _TASK = """  task automatic check(input [N-1:0] a, input [N-1:0] b);
@@ -76,25 +85,30 @@ _FROM_FILE = """    fd = $fopen("{path}", "r");
 """
 
 
-def bench(top: str, n: int, clocked: bool, vectors: Path | None) -> str:
+def bench(top: str, n: int, clocked: bool, vectors: Path | None, monitored: bool = True) -> str:
+    """``monitored``: the DUT's cells carry the contention monitor (the
+    project's models do, the kit's do not), so the summary reports fights."""
     clk = ".CLK(CLK), " if clocked else ""
     body = _EXHAUSTIVE if vectors is None else _FROM_FILE.format(path=vectors)
     return "\n".join([
         "`timescale 1ns/1ps", "module tb;", f"  localparam N = {n};",
         f"  localparam PHASE = {PHASE};",
         "  reg [N-1:0] A, B, va, vb; reg CLK; wire [N-1:0] S; wire COUT;",
-        "  integer count = 0, errors = 0, xs = 0, pre_bad = 0, ia, ib, fd;",
+        "  integer count = 0, errors = 0, xs = 0, pre_bad = 0, fights = 0, ia, ib, fd;",
         f"  {top} dut ({clk}.A(A), .B(B), .S(S), .COUT(COUT));",
         _TASK.format(), "  initial begin", body,
-        '    $display("SUMMARY vectors=%0d errors=%0d xs=%0d precharge_bad=%0d",'
-        " count, errors, xs, pre_bad);", "    $finish;", "  end", "endmodule", ""])
+        '    $display("SUMMARY vectors=%0d errors=%0d xs=%0d precharge_bad=%0d'
+        + (' fights=%0d' if monitored else '') + '", count, errors, xs, pre_bad'
+        + (', fights' if monitored else '') + ');', "    $finish;", "  end", "endmodule", ""])
 
 
 def parse(log: str) -> Result:
     m = _SUMMARY.search(log)
     if not m:
         raise SimError(f"no SUMMARY line in simulation output:\n{log[-2000:]}")
-    return Result(*(int(x) for x in m.groups()), log=log)
+    vectors, errors, xs, pre_bad, fights = m.groups()
+    return Result(int(vectors), int(errors), int(xs), int(pre_bad),
+                  None if fights is None else int(fights), log=log)
 
 
 def run_tool(cmd: list[str], what: str) -> str:
@@ -105,14 +119,14 @@ def run_tool(cmd: list[str], what: str) -> str:
 
 
 def simulate(sources: list[Path], top: str, n: int, clocked: bool, workdir: Path,
-             vectors: Path | None = None) -> Result:
+             vectors: Path | None = None, monitored: bool = True) -> Result:
     """Compile ``sources`` with a bench for module ``top`` and run it."""
     workdir.mkdir(parents=True, exist_ok=True)
     tb = workdir / f"tb_{top}.v"
-    tb.write_text(bench(top, n, clocked, vectors.resolve() if vectors else None))
+    tb.write_text(bench(top, n, clocked, vectors.resolve() if vectors else None, monitored))
     vvp = workdir / f"{top}.vvp"
-    run_tool([kit.tool("iverilog"), "-g2012", "-o", str(vvp), *map(str, sources), str(tb)],
-         f"iverilog {top}")
+    run_tool([kit.tool("iverilog"), "-g2012", f"-DWP_FIGHTS={FIGHTS}", "-o", str(vvp),
+              *map(str, sources), str(tb)], f"iverilog {top}")
     return parse(run_tool([kit.tool("vvp"), "-n", str(vvp)], f"vvp {top}"))
 
 
@@ -131,6 +145,4 @@ def write_vectors(n: int, path: Path, count: int = 3000, seed: int = 1) -> Path:
     """Corner pairs plus ``count`` seeded random pairs, one 'a b' hex pair a line."""
     rng = random.Random(seed * 1000 + n)
     pairs = corner_pairs(n) + [(rng.getrandbits(n), rng.getrandbits(n)) for _ in range(count)]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("".join(f"{a:x} {b:x}\n" for a, b in pairs))
-    return path
+    return write_atomic(path, "".join(f"{a:x} {b:x}\n" for a, b in pairs))

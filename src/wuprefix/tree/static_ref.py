@@ -58,8 +58,9 @@ def _script(src: Path, out: Path, top: str) -> str:
         f"write_verilog -noattr {out}"])
 
 
-def cell_areas() -> dict[str, float]:
-    return {c: float(a) for c, a in _AREA.findall(liberty().read_text())}
+def cell_areas(lib: Path | None = None) -> dict[str, float]:
+    """Cell -> area (µm²) of a Liberty file (default: the kit's, typical)."""
+    return {c: float(a) for c, a in _AREA.findall((lib or liberty()).read_text())}
 
 
 def synthesize(n: int, workdir: Path, top: str) -> StaticRef:
