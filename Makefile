@@ -42,13 +42,18 @@ test-fast: setup
 	@echo "test-fast: a developer subset (no 'tools' tests); CI runs 'make test'"
 	$(PY) -m pytest -q -m "not tools"
 
-# Refuses, naming the rows, while UNMET.md holds one; then packages the
-# committed tree and tags it.  (The release matrix of issue 15 goes first.)
+# Refuses, naming the rows, while UNMET.md holds one; then builds the whole
+# matrix (`make matrix`: trees x n in {8,16,32} x styles, static reference
+# per n, each checked, routed and signed off; mk/adder.mk), commits the
+# reports it rewrote, packages that commit and tags it.
 UNMET   ?= UNMET.md
 VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 release: setup
 	$(PY) -m wuprefix.unmet gate $(UNMET)
 	@git diff --quiet HEAD || { echo "error: uncommitted changes; release packages HEAD"; exit 1; }
+	$(MAKE) matrix
+	git add reports
+	git diff --cached --quiet || git commit -q -m "Release $(VERSION): reports of the full matrix (make matrix)"
 	mkdir -p build/release
 	git archive --format=tar.gz --prefix=wuprefix-$(VERSION)/ -o build/release/wuprefix-$(VERSION).tar.gz HEAD
 	git tag -a v$(VERSION) -m "wuprefix-dynamic-study $(VERSION)"

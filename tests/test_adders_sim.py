@@ -11,9 +11,7 @@ enough to show them caught.  Random/corner vector files go to tests/cases/.
 """
 from __future__ import annotations
 
-import os
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -61,39 +59,47 @@ def _without_extra_nmos(text: str) -> tuple[str, str]:
     return re.sub(rf"wp_oe_gg_even_1 {inst} ", f"wp_oe_gg_odd_1 {inst} ", text), inst
 
 
-@pytest.fixture(scope="session")
-def runs(tmp_path_factory):
-    root = tmp_path_factory.mktemp("adders")
-    adders = build.write_all(root / "good", WIDTHS)
-    results = build.simulate(adders, root / "sim", CASES)
-    return {(a.tree, a.n, a.kind): r for a, r in results.items()}
-
-
-@pytest.fixture(scope="session")
-def faults(runs, tmp_path_factory):
-    """(tree, style, fault) -> (Adder, instance, Result) for the planted faults."""
-    root = tmp_path_factory.mktemp("faults")
-    vectors = sim.write_vectors(8, CASES / "tree_vectors_8.txt")
+def _faulty(root: Path) -> list[tuple[tuple[str, str, str], Adder, str]]:
+    """Planted faults on 8-bit copies: ((tree, style, fault), adder, instance)."""
     models.write(root / build.MODELS)
-    todo = []
+    out = []
     for tree in TREES:
         for style in STYLES:
             a = build.write_dynamic(8, style, root, tree)
             text = a.netlist.read_text()
             inst = _swap_target(text)
-            todo.append((tree, style, "swap", _copy(a, root / "f", _swap_gik_gkj(text, inst),
-                                                   "swap"), inst))
+            out.append(((tree, style, "swap"),
+                        _copy(a, root / "f", _swap_gik_gkj(text, inst), "swap"), inst))
             if style == "oe":
                 bad, inst = _without_extra_nmos(text)
-                todo.append((tree, style, "nmos", _copy(a, root / "f", bad, "nmos"), inst))
+                out.append(((tree, style, "nmos"), _copy(a, root / "f", bad, "nmos"), inst))
+    return out
 
-    def one(job):
-        tree, style, kind, a, inst = job
-        vec = None if tree == "ks" else vectors       # KS: all 65,536 pairs, as before
-        r = sim.simulate(a.sources(), a.top, 8, style == "dom", root / "sim" / a.netlist.stem, vec)
-        return (tree, style, kind), (a, inst, r)
-    with ThreadPoolExecutor(int(os.environ.get("JOBS", 8))) as pool:
-        return dict(pool.map(one, todo))
+
+@pytest.fixture(scope="session")
+def simulated(tmp_path_factory):
+    """Every adder and every planted fault, in one pool of benches."""
+    root = tmp_path_factory.mktemp("adders")
+    adders = build.write_all(root / "good", WIDTHS)
+    faulty = _faulty(root / "faulty")
+    random8 = sim.write_vectors(8, CASES / "tree_vectors_8.txt")
+    # KS faults on all 65,536 pairs, as before; the other trees' on the 8-bit file.
+    files = {a: (None if key[0] == "ks" else random8) for key, a, _ in faulty}
+    results = build.simulate(adders + [a for _, a, _ in faulty], root / "sim", CASES,
+                             files=files)
+    return ({(a.tree, a.n, a.kind): results[a] for a in adders},
+            {key: (a, inst, results[a]) for key, a, inst in faulty})
+
+
+@pytest.fixture(scope="session")
+def runs(simulated):
+    return simulated[0]
+
+
+@pytest.fixture(scope="session")
+def faults(simulated):
+    """(tree, style, fault) -> (Adder, instance, Result) for the planted faults."""
+    return simulated[1]
 
 
 CASES_ALL = [(t, n, k) for t, n in build.tree_widths(WIDTHS) for k in STYLES] + \

@@ -9,7 +9,7 @@ import klayout.db as kdb
 import pytest
 
 from wuprefix.cells import CELLS, cell
-from wuprefix.pnr import (allcells, damage, design, flow, integrity, metrics, parity,
+from wuprefix.pnr import (allcells, damage, design, designs, flow, integrity, metrics, parity,
                           precharge, schematic)
 from wuprefix.verify import layer
 
@@ -249,6 +249,58 @@ def test_every_design_has_an_orfs_folder():
     assert "sg13g2_decap_4" not in flow.flow_setting("FILL_CELLS")
 
 
+# ---- generated design folders ------------------------------------------------------------
+def test_design_names_say_what_they_are():
+    assert designs.parse_name("bk32_oe") == designs.AdderName("bk", 32, "oe")
+    assert designs.parse_name("ks16_static").style == "static"
+    for bad in ("bk32_static", "xx8_oe", "ks8_cmos", "wp_allcells"):
+        with pytest.raises(designs.DesignNameError, match=bad):
+            designs.parse_name(bad)
+
+
+def test_matrix_is_every_tree_width_and_style_and_a_static_adder_per_width():
+    m = designs.matrix()
+    assert len(m) == 3 * 3 * 3 + 3 and len(set(m)) == len(m)
+    assert {"ks8_oe", "bk16_d3l", "hc32_dom", "ks32_static"} <= set(m)
+
+
+def _size(box: str) -> tuple[float, float]:
+    x0, y0, x1, y1 = map(float, box.split())
+    return x1 - x0, y1 - y0
+
+
+def test_floorplan_grows_with_cells_and_pins_on_the_site_grid():
+    small = designs.floorplan(3000, 16, 9)
+    big = designs.floorplan(20000, 64, 33)
+    assert _size(small[1]) == pytest.approx((106.56, 105.84))     # the 8-bit core
+    w, h = _size(big[1])
+    assert w * h * 0.30 >= 20000 * 0.999
+    rows = h / designs.ROW_H
+    assert rows == pytest.approx(round(rows)) and round(rows) % 2 == 0
+    assert w / designs.SITE_W == pytest.approx(round(w / designs.SITE_W))
+    # the 64 input pins of pnr/pins.tcl (24 um + 4.32 um a pin) fit with margin
+    assert _size(big[0])[1] >= 24.0 + 63 * 4.32 + 24.0
+
+
+def test_generated_folder_includes_the_shared_flow_and_its_die(tmp_path, monkeypatch):
+    monkeypatch.setattr(designs, "GENERATED", tmp_path)
+    monkeypatch.setattr(designs, "netlist", lambda d: CASES / "pnr_small.v")
+    monkeypatch.setattr(designs, "cell_area", lambda path: 9000.0)
+    out = designs.generate("hc16_d3l")
+    text = (out / "config.mk").read_text()
+    assert "export DESIGN_NAME = hc16_d3l" in text
+    assert "$(WUPREFIX_BUILD)/adders/hc16_d3l.v" in text
+    assert "include $(WUPREFIX_REPO)/pnr/flow.mk" in text
+    die = designs.setting(out / "config.mk", "DIE_AREA")
+    assert float(die[3]) > 143.64                      # grown past the 8-bit die
+    assert "create_clock -name vclk" in (out / "constraint.sdc").read_text()
+
+
+def test_own_folders_win_over_generated_ones():
+    assert designs.folder("ks8_oe") == flow.PNR / "ks8_oe"
+    assert designs.folder("bk16_oe") == designs.GENERATED / "bk16_oe"
+
+
 # ---- tools: the every-cell block through ORFS, signed off --------------------------------
 @pytest.fixture(scope="module")
 def cells_built():
@@ -303,3 +355,33 @@ def test_a_flow_that_changes_the_netlist_is_caught(cells_built):
     problems = integrity.compare(src, dump, set(flow.flow_setting("FILL_CELLS")))
     added = [p for p in problems if p.endswith(") added") and "sg13g2_buf" in p]
     assert added, problems          # port buffers found as added instances
+
+
+# ---- tools: one new tree at 16 bits through `make adder`'s steps, signed off -------------
+REDUCED = "bk16_oe"     # make test's reduced form of the release matrix (issue 15)
+
+
+@pytest.fixture(scope="module")
+def reduced(cells_built):
+    from wuprefix.pnr import adder
+    failures = adder.run(REDUCED, cores=2)
+    return failures, json.loads((flow.Run(REDUCED).work / "summary.json").read_text())
+
+
+@pytest.mark.tools
+def test_reduced_matrix_adder_routes_and_signs_off(reduced):
+    failures, s = reduced
+    assert failures == [] and s["failures"] == []
+    assert s["integrity"] == [] and s["parity"] == []
+    assert s["route"]["violations"][-1] == 0 and s["route"]["pin_access"]["stdCellPinNoAp"] == 0
+    assert s["drc_errors"] == 0 and s["lvs_match"]
+    assert all(p["unannotated"] == 0 for p in s["sta"].values())
+
+
+@pytest.mark.tools
+def test_reduced_adder_ran_in_its_generated_folder_with_a_grown_die(reduced):
+    _, s = reduced
+    assert flow.Run(REDUCED).config == designs.GENERATED / REDUCED / "config.mk"
+    die = designs.setting(flow.Run(REDUCED).config, "DIE_AREA")
+    assert float(die[3]) > 143.64                      # the 8-bit die would not hold its pins
+    assert s["instances"] == len(design.read(designs.netlist(REDUCED)).insts)

@@ -73,7 +73,7 @@ def test_make_release_refuses_while_the_list_holds_rows():
 def test_make_release_gates_before_it_packages_or_tags():
     lines = _make("-n", "release").stdout.splitlines()
     gate = next(i for i, line in enumerate(lines) if "wuprefix.unmet gate" in line)
-    for word in ("git archive", "git tag"):
+    for word in ("wuprefix.pnr.matrix", "git commit", "git archive", "git tag"):
         assert gate < next(i for i, line in enumerate(lines) if word in line), word
 
 

@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
-from . import allcells
+from . import allcells, designs
 
 ADDERS = ("ks8_dom", "ks8_d3l", "ks8_oe", "ks8_static")
 BLOCK = allcells.TOP
@@ -49,7 +49,7 @@ class Run:
 
     @property
     def config(self) -> Path:
-        return PNR / self.design / "config.mk"
+        return designs.folder(self.design) / "config.mk"
 
     @property
     def netlist(self) -> Path:
@@ -79,6 +79,8 @@ def _inputs(run: Run) -> None:
         allcells.write(run.netlist)
     if not run.netlist.exists():
         raise FlowError(f"{run.netlist}: netlist missing (run `make adders`)")
+    if run.design != BLOCK and not (PNR / run.design).is_dir():
+        designs.generate(run.design)     # a generated adder: its folder from pnr/adder/
     if not run.config.exists():
         raise FlowError(f"{run.config}: no ORFS design folder for {run.design}")
     if not list((kit.BUILD / "cells").glob("wp_*.gds")):

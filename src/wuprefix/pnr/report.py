@@ -5,7 +5,9 @@ import json
 from pathlib import Path
 
 from .. import kit
-from . import flow
+from ..tree.trees import NAMES as TREE_NAMES
+from . import designs, flow
+from .signoff import netlist_digest
 
 NAMES = {"ks8_dom": "domino", "ks8_d3l": "D3L", "ks8_oe": "odd/even", "ks8_static": "static (kit)",
          flow.BLOCK: "every-cell block"}
@@ -79,6 +81,53 @@ def table(s: dict[str, dict]) -> list[str]:
     return lines
 
 
+STYLE_NAMES = {"dom": "domino", "d3l": "D3L", "oe": "odd/even", "static": "static (kit)"}
+
+
+def current(matrix) -> dict[str, dict]:
+    """Summaries of matrix designs routed from the netlist now in build/adders."""
+    out = {}
+    for d, x in load(matrix).items():
+        src = designs.netlist(d)
+        if src.exists() and x.get("netlist_sha1") == netlist_digest(src):
+            out[d] = x
+    return out
+
+
+def _matrix_row(d: str, x: dict) -> str:
+    name = designs.parse_name(d)
+    sta = x.get("sta", {})
+    ps = lambda c: f"{sta[c]['arrival_ns'] * 1000:.0f}" if c in sta else "—"
+    return _row(f"`{d}`", [
+        "—" if name.style == "static" else TREE_NAMES[name.tree], name.n,
+        STYLE_NAMES[name.style], x["instances"], f"{x['cell_um2']:.0f}", f"{x['core_um2']:.0f}",
+        f"{100 * x['utilisation']:.1f} %", x["route"]["wirelength"],
+        " → ".join(str(v) for v in x["route"]["violations"]),
+        x["drc_errors"], "match" if x["lvs_match"] else "**MISMATCH**",
+        "intact" if not x["integrity"] else f"**{len(x['integrity'])} changes**",
+        ps("typ"), ps("slow"), f"{x['flow_s']:.0f} + {x['signoff_s']:.0f} ({x['cores']})",
+        "signed off" if not x["failures"] else "**FAILED**"])
+
+
+def matrix_section(s: dict[str, dict]) -> list[str]:
+    if not s:
+        return []
+    lines = ["## The matrix: trees x widths x styles (`make matrix`, `make release`)", "",
+             "One row per design routed from the netlist now in `build/adders/` "
+             "(`make adder N= TREE= STYLE=` or `make matrix`); dies grown to the cells and "
+             "pins by `pnr/adder/floorplan.mk`; critical paths as above (OpenSTA, SPEF).", "",
+             "| design | tree | n | style | instances | cell µm² | core µm² | utilisation | "
+             "wirelength µm | router violations | kit DRC | kit LVS | netlist | typ ps | "
+             "slow ps | ORFS + sign-off s (cores) | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    order = {d: k for k, d in enumerate(designs.matrix())}
+    lines += [_matrix_row(d, s[d]) for d in sorted(s, key=lambda d: order.get(d, len(order)))]
+    missing = [d for d in designs.matrix() if d not in s]
+    if missing:
+        lines += ["", f"Not routed in this build: {', '.join(f'`{d}`' for d in missing)}."]
+    return lines + [""]
+
+
 def _precharge(s: dict) -> list[str]:
     oe = s.get("ks8_oe", {}).get("precharge")
     if not oe:
@@ -140,8 +189,8 @@ def _settings() -> list[str]:
         "density: the static adder's cells are an eighth of the dynamic adders'.", ""]
 
 
-def write(designs, path: Path | None = None) -> Path:
-    s = load(designs)
+def write(names, path: Path | None = None) -> Path:
+    s = load(names)
     if not s:
         raise FileNotFoundError("no build/pnr/*/summary.json: run `make pnr`")
     path = path or kit.REPO / "reports" / "pnr.md"
@@ -149,7 +198,8 @@ def write(designs, path: Path | None = None) -> Path:
     lines = ["# Place and route of the 8-bit adders (ORFS, ihp-sg13g2)", "",
              "Written by `make pnr` (`wuprefix.pnr`).  Each design is an ORFS design folder "
              "under `pnr/`; results in `build/pnr/<design>/`.", "", *table(s), "",
-             *_precharge(s), *_damage(s), *_settings(),
+             *_precharge(s), *matrix_section(current(designs.matrix())), *_damage(s),
+             *_settings(),
              "Routing (Metal2–Metal5 and vias; cells and power grid left out):", "",
              " ".join(pics), ""]
     problems = [f"- {NAMES.get(d, d)}: {f}" for d, x in s.items() for f in x["failures"]]

@@ -6,6 +6,7 @@ failure), the routed database for integrity and row parity.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -91,6 +92,11 @@ def _sta(run: flow.Run, src: design.Design) -> dict:
     return out
 
 
+def netlist_digest(path: Path) -> str:
+    """Which netlist a summary belongs to (a report leaves out stale summaries)."""
+    return hashlib.sha1(path.read_bytes()).hexdigest()
+
+
 def check(design_name: str, cores: int, with_damage: bool = False) -> dict:
     """Route ``design_name`` and sign it off; the summary is also written as
     ``build/pnr/<design>/summary.json``."""
@@ -101,14 +107,18 @@ def check(design_name: str, cores: int, with_damage: bool = False) -> dict:
     fills = set(flow.flow_setting("FILL_CELLS"))
     route = metrics.route_log((run.logs / "5_2_route.log").read_text())
     s = {"design": design_name, "cores": cores, "flow_s": round(flow_s, 1),
+         "netlist_sha1": netlist_digest(run.netlist),
          "stages_s": metrics.stage_seconds((run.work / "flow.log").read_text()),
          "integrity": integrity.compare(src, dump, fills),
          "parity": parity.check(dump["rows"], dump["insts"]),
          "route": asdict(route), "abutments": abutments(dump, fills)} | areas(dump, fills)
     s |= drc_lvs(run.result("6_final.gds"), src, run.work / "signoff")
-    if design_name in flow.ADDERS:
+    if design_name != flow.BLOCK:
         s["sta"] = _sta(run, src)
-        picture.render(run.result("6_final.gds"), REPORTS / f"pnr_{design_name}.png")
+        # The 8-bit adders' pictures are in reports/pnr.md; the others stay in build/.
+        png = REPORTS / f"pnr_{design_name}.png" if design_name in flow.ADDERS \
+            else run.work / "routing.png"
+        picture.render(run.result("6_final.gds"), png)
     if any(i.cell.startswith("wp_oe_") for i in src.insts.values()):
         outs = {name: c.outputs for name, c in CELLS.items()}
         s["precharge"] = asdict(precharge.measure(dump, outs))

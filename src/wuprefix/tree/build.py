@@ -74,14 +74,20 @@ def write_vectors(widths, folder: Path) -> dict[int, Path | None]:
 
 
 def simulate(adders: list[Adder], workdir: Path, vectors: Path,
-             jobs: int = int(os.environ.get("JOBS", 8))) -> dict[Adder, sim.Result]:
-    files = write_vectors([a.n for a in adders], vectors)   # before the threads share them
+             jobs: int = int(os.environ.get("JOBS", 8)),
+             files: dict[Adder, Path | None] | None = None) -> dict[Adder, sim.Result]:
+    """Every adder's bench, ``jobs`` at a time, the longest (exhaustive) first.
+    ``files``: a vector file (or None: exhaustive) for some adders, instead of
+    the width's default."""
+    default = write_vectors([a.n for a in adders], vectors)   # before the threads share them
+    chosen = {a: (files or {}).get(a, default[a.n]) for a in adders}
 
     def one(a: Adder) -> sim.Result:
-        return sim.simulate(a.sources(), a.top, a.n, a.kind == "dom", workdir / a.top,
-                            files[a.n], monitored=a.kind != "static")
+        return sim.simulate(a.sources(), a.top, a.n, a.kind == "dom", workdir / a.netlist.stem,
+                            chosen[a], monitored=a.kind != "static")
+    order = sorted(adders, key=lambda a: (chosen[a] is not None, -a.n))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return dict(zip(adders, pool.map(one, adders)))
+        return dict(zip(order, pool.map(one, order)))
 
 
 def main(argv=None) -> None:

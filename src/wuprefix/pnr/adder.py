@@ -1,0 +1,61 @@
+"""``make adder N= TREE= STYLE=``: one generated adder from netlist to sign-off.
+
+Steps: the gate-level checks of ``tree.check`` (netlist, bench with the
+precharge phase and the contention monitor, levels, precharge chain,
+odd/even rule), then place and route of its design folder
+(``designs.folder``: its own under ``pnr/`` or one generated from
+``pnr/adder/``) and the sign-off of ``signoff.check``.  A failed gate-level
+check stops before place and route.  The comparison row (``make compare``,
+issue 13) is the Makefile's ``ADDER_COMPARE`` step after this one.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from ..tree import check as tree_check
+from ..tree.prefix import STYLES
+from ..tree.trees import TREES
+from . import designs, signoff
+
+
+def run(design: str, cores: int) -> list[str]:
+    """Every check of ``design``; returns what failed (empty: signed off)."""
+    name = designs.parse_name(design)
+    c = tree_check.check(name.tree, name.n, name.style)
+    print("\n".join(c.lines), flush=True)
+    if c.failures:
+        return [f"gate level: {f}" for f in c.failures]
+    try:
+        s = signoff.check(design, cores)
+    except Exception as err:            # the flow's own error names the log to read
+        return [f"place and route: {type(err).__name__}: {err}"]
+    r = s["route"]
+    print(f"{design}: {s['instances']} instances, {s['cell_um2']:.0f} µm² of cells in "
+          f"{s['core_um2']:.0f} µm² of core; router violations "
+          f"{' → '.join(map(str, r['violations']))}; kit DRC {s['drc_errors']}; kit LVS "
+          f"{'match' if s['lvs_match'] else 'MISMATCH'}; ORFS {s['flow_s']:.0f} s + "
+          f"sign-off {s['signoff_s']:.0f} s on {cores} core(s)", flush=True)
+    for corner, p in s.get("sta", {}).items():
+        print(f"  critical path {corner}: {p['arrival_ns'] * 1000:.0f} ps "
+              f"({p['startpoint']} → {p['endpoint']})")
+    return s["failures"]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m wuprefix.pnr.adder", description=__doc__)
+    ap.add_argument("--tree", required=True, choices=list(TREES))
+    ap.add_argument("--n", required=True, type=int)
+    ap.add_argument("--style", required=True, choices=[*STYLES, "static"])
+    ap.add_argument("--cores", type=int, default=2)
+    a = ap.parse_args(argv)
+    design = designs.AdderName("ks" if a.style == "static" else a.tree, a.n, a.style).design
+    bad = run(design, a.cores)
+    print(f"{design}: {'signed off' if not bad else 'FAILED'}")
+    for line in bad:
+        print(f"  {line}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 Is data-precharged dynamic logic worth using for a fast adder on IHP SG13G2,
 and does its extra precharge wiring still route cleanly?  This project builds
-the Kogge–Stone prefix cells in three styles — clock-precharged **domino**,
+prefix-adder cells in three styles — clock-precharged **domino**,
 conventional **D3L**, and the **odd/even** data-precharged scheme of Frustaci
 et al. (the paper is in `../shared/seeds/`) — and takes them through netlists,
 simulation, layout, extraction and place-and-route.  1.2 V `sg13_lv_nmos` /
@@ -28,7 +28,7 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | cell catalogue (networks, logic, protocol) | `src/wuprefix/cells.py` | — | — |
 | Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
 | schematic simulation (truth tables, skew), three corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
-| prefix trees, Verilog, Icarus, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
+| prefix trees (Kogge–Stone 8–64 bits; Brent–Kung, Han–Carlson 8–32), the odd/even precharge rule per tree (`src/wuprefix/tree/PRECHARGE.md`), Verilog, Icarus benches with a PUN/PDN contention monitor, level and precharge-chain checks, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
@@ -43,6 +43,8 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | even-node contention at the precharge transition | `src/wuprefix/sizing/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
 | place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 28 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
+| one adder end to end: netlist, gate-level checks, place and route with sign-off (die grown from `pnr/adder/floorplan.mk`, folder from `pnr/adder/*.in`), comparison-row hook `ADDER_COMPARE` | `mk/adder.mk`, `src/wuprefix/tree/check.py`, `src/wuprefix/pnr/{adder,designs}.py`, `pnr/adder/` | `adder N= TREE= STYLE=` | `build/pnr/designs/<design>/`, `build/pnr/<design>/` |
+| the whole matrix (trees × n ∈ {8, 16, 32} × styles, static reference per n) | `src/wuprefix/pnr/matrix.py` | `matrix` (run by `release` after its gate) | matrix table of `reports/pnr.md`, `reports/logic.md` |
 | tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
@@ -92,9 +94,9 @@ non-inverting and low after precharge.
 | `wp_dom_{gg,gp,g,p}_1` | G = GIK + PIK·GKJ, P = PIK·PKJ, g = a·b, p = a⊕b | clocked PMOS; clocked foot NMOS |
 | `wp_d3l_{gg,gp,g,p}_1` | same | data-driven: GIK,PIK / PIK / A / XOR pull-up |
 | `wp_oe_{g,p}_1` | g, p of the odd/even adder | as D3L (sized apart) |
-| `wp_oe_{gg,gp}_first_1` | first node of a column (depth 1) | precharge inputs = evaluation inputs |
-| `wp_oe_{gg,gp}_odd_1` | odd depth ≥ 3 | precharge inputs GIX, PIX from depth m−2 |
-| `wp_oe_{gg,gp}_even_1` | even depth | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
+| `wp_oe_{gg,gp}_first_1` | first dot of a column | precharge inputs = evaluation inputs |
+| `wp_oe_{gg,gp}_odd_1` | odd position ≥ 3 in its column (Kogge–Stone: odd depth) | precharge inputs GIX, PIX from two dots back (Kogge–Stone: depth m−2) |
+| `wp_oe_{gg,gp}_even_1` | even position (Kogge–Stone: even depth) | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
 | `wp_st_xor2_1`, `wp_st_buf_1`, `wp_st_bufdual_1` | sum XOR, input buffers (X, and X/XN) | static CMOS |
 | `wp_dom_clkinv_{1,2,4,8}` | domino clock-tree inverters | static CMOS |
 
