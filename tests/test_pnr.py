@@ -296,6 +296,14 @@ def test_generated_folder_includes_the_shared_flow_and_its_die(tmp_path, monkeyp
     assert "create_clock -name vclk" in (out / "constraint.sdc").read_text()
 
 
+def test_adder_refuses_a_width_below_two_before_any_run(capsys):
+    from wuprefix.pnr import adder
+    with pytest.raises(SystemExit) as stop:
+        adder.main(["--tree", "bk", "--n", "0", "--style", "oe"])
+    assert stop.value.code == 2 and "--n 0" in capsys.readouterr().err
+    assert not designs.netlist("bk0_oe").exists()
+
+
 def test_own_folders_win_over_generated_ones():
     assert designs.folder("ks8_oe") == flow.PNR / "ks8_oe"
     assert designs.folder("bk16_oe") == designs.GENERATED / "bk16_oe"

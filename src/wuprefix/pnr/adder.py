@@ -49,6 +49,8 @@ def main(argv=None) -> int:
     ap.add_argument("--style", required=True, choices=[*STYLES, "static"])
     ap.add_argument("--cores", type=int, default=2)
     a = ap.parse_args(argv)
+    if a.n < 2:
+        ap.error(f"--n {a.n}: an adder is at least 2 bits wide")
     design = designs.AdderName("ks" if a.style == "static" else a.tree, a.n, a.style).design
     bad = run(design, a.cores)
     print(f"{design}: {'signed off' if not bad else 'FAILED'}")

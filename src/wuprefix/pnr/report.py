@@ -195,9 +195,11 @@ def write(names, path: Path | None = None) -> Path:
         raise FileNotFoundError("no build/pnr/*/summary.json: run `make pnr`")
     path = path or kit.REPO / "reports" / "pnr.md"
     pics = [f"![{NAMES.get(d, d)}](pnr_{d}.png)" for d in s if d in flow.ADDERS]
-    lines = ["# Place and route of the 8-bit adders (ORFS, ihp-sg13g2)", "",
-             "Written by `make pnr` (`wuprefix.pnr`).  Each design is an ORFS design folder "
-             "under `pnr/`; results in `build/pnr/<design>/`.", "", *table(s), "",
+    lines = ["# Place and route of the adders (ORFS, ihp-sg13g2)", "",
+             "Written by `make pnr` and `make matrix` (`wuprefix.pnr`).  The 8-bit adders "
+             "and the every-cell block have ORFS design folders under `pnr/`; the other "
+             "adders' folders are generated from `pnr/adder/`; results in "
+             "`build/pnr/<design>/`.", "", *table(s), "",
              *_precharge(s), *matrix_section(current(designs.matrix())), *_damage(s),
              *_settings(),
              "Routing (Metal2–Metal5 and vias; cells and power grid left out):", "",

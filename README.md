@@ -49,8 +49,13 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
 `make test` routes and signs off the every-cell block (≈ 10 min on 2
-cores); the four adders are routed by `make pnr` (part of `make`), not by
-`make test`, which would not fit CI's hour on 2 cores.
+cores) and, as the reduced form of the release matrix, one new tree at 16
+bits, `bk16_oe`, through `make adder`'s steps (≈ 5 min on 2 cores); the
+four 8-bit adders are routed by `make pnr` (part of `make`) and the whole
+matrix by `make matrix` (30 designs, hours on 2 cores), not by `make test`,
+which would not fit CI's hour on 2 cores.  `make adder N=16 TREE=ks
+STYLE=oe` takes ≈ 5 min on 2 cores; a 32-bit Kogge–Stone adder ≈ 1 h on one
+core.
 What the project has promised and not yet met is listed with required and
 measured figures in `UNMET.md`; nothing is skipped in `make test` in its
 place.

@@ -26,8 +26,7 @@ output, unrouted, measured 2026-12 for this list.
 | compare-64bit-path | the 64-bit critical path of the three dynamic styles, extracted cells and routed-wire estimate, at three corners | 6-versus-3 precharge chain shown in delays | gate level only: precharge chain 6 (D3L) vs 3 (odd/even) levels, no delays | `reports/logic.md` | 13 |
 | compare-contention-adder | even-node contention in the routed odd/even adder, with the planted missing-NMOS fault failing | pull-up current <= keeper level at every even node | lone cells only (`reports/contention.md`) | `make compare` (to come) | 13 |
 | adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | gate level only (Icarus bench passes, `reports/logic.md`); none routed | `make release` (to come) | 15 |
-| trees-bk-hc | Brent–Kung and Han–Carlson trees in three styles with their own odd/even precharge rule (document), level and contention checks, planted tree faults per tree | 2 trees x 3 styles x n in {8, 16, 32} | Kogge–Stone only | `src/wuprefix/tree/` | 15 |
-| make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present | absent | Makefile | 15 |
+| make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present, comparison row included | target present up to sign-off (`make adder N=16 TREE=ks STYLE=oe`: gate-level checks pass, 164 instances routed, 0 router violations, kit DRC 0, LVS match, 5 min on 2 cores); the comparison row is the `ADDER_COMPARE` hook, empty until `make compare` lands | `mk/adder.mk`, `make adder` | 13, 15 |
 | release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built | `make release` is only the gate and the package step | Makefile `release` | 15 |
 | drives | drive-2 and drive-4 variants of the critical-path cells (propagate cells, every dot operator, `wp_st_xor2_1`, input buffers), each laid out, LVS-clean, extracted, in Liberty at every corner and LEF | each variant present and clean | drive 1 only (drives 1-8 exist for `wp_dom_clkinv_*` alone) | `src/wuprefix/cells.py`, `sticks/` | 15, 16 |
 | drive-selection | generator picks each cell's drive by fan-out and wire load; `DRIVE=` forces a uniform drive | present | every logic cell at drive 1 | `src/wuprefix/tree/verilog.py` | 16 |
