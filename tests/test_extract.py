@@ -77,11 +77,14 @@ def test_netlist_characterised_keeps_couplings_of_the_dynamic_node(extracted, na
 
 
 def test_even_node_couplings_are_the_ones_that_slow_its_precharge(extracted):
-    """The figures the issue measured: X-PIX and X-GIK each above 0.5 fF."""
+    """The even node's largest signal couplings in the dense layout (issue 12):
+    X-G 0.29, X-PIK 0.21, X-GKJ 0.20 fF, each above 0.15 fF.  (The pad layout
+    of issue 11 had X-PIX 0.72 and X-GIK 0.86 fF; the dense cells keep PIX and
+    GIK away from X.)"""
     netlist, _ = cell_netlist("wp_oe_gg_even_1")
     x = extract.dynamic_node(netlist, "G", CELLS["wp_oe_gg_even_1"].inputs)
     caps = extract.couplings(netlist, x)
-    assert caps["PIX"] > 0.5e-15 and caps["GIK"] > 0.5e-15 and caps["G"] > 0.2e-15
+    assert all(caps[n] > 0.15e-15 for n in ("G", "PIK", "GKJ")), caps
 
 
 def test_grounded_extraction_is_caught():

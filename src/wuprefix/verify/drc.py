@@ -48,8 +48,13 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     report = run_dir / f"{gds.stem}_{top}_full.lyrdb"
     report.unlink(missing_ok=True)      # a stale report must not pass for this run
     # --no_density only: density is a chip-level rule; no rule is disabled.
+    # --density_thr sets the deck's tiling threads (default: every core of the
+    # machine); above 1, KLayout 0.30.8 segfaults now and then in the
+    # sg13g2_maximal deck (2 of 8 runs on a routed block; 0 of 6 with 1
+    # thread, same run time; cf. KLayout issue #1907).  Parallelism comes from
+    # one process per cell instead.
     cmd = [python_exe(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", "--density_thr=1"]
     t0 = time.monotonic()
     with open(run_dir / "run_drc.log", "w") as log:
         rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=tool_env()).returncode

@@ -7,16 +7,18 @@ Why Magic C with coupling, not Magic R+C and not klayout-pex RC:
 * Magic's R+C flow (``extresist`` + ``ext2spice extresist on``) moves every
   coupling capacitor to ground (Magic issue #550).  On a dynamic node that
   hides the Miller penalty of inputs and output swinging opposite to it:
-  on wp_oe_gg_even_1 at the grid's smallest slew and load the grounded
-  netlist is 1.4-9.4 % fast (PIX->G precharge 5.5 %, GIK->G evaluate 9.4 %;
-  1-2 % at mid-grid).  Plain ``ext2spice cthresh 0`` keeps the couplings
-  (X-PIX 0.72 fF, X-GIK 0.86 fF).
+  on wp_oe_gg_even_1 (pad layout of issue 11) at the grid's smallest slew
+  and load the grounded netlist was 1.4-9.4 % fast (PIX->G precharge 5.5 %,
+  GIK->G evaluate 9.4 %; 1-2 % at mid-grid).  Plain ``ext2spice cthresh 0``
+  keeps the couplings (pad layout: X-PIX 0.72 fF, X-GIK 0.86 fF; dense
+  cells of issue 12: X-G 0.29, X-PIK 0.21, X-GKJ 0.20 fF).
 * Resistance is what plain extraction drops.  On wp_oe_gg_even_1 klayout-pex
-  RC against its own C-only extraction is 0.5-3.8 % slower (largest at the
+  RC against its own C-only extraction is 0.5-3.0 % slower (largest at the
   smallest load), while Magic's capacitances are larger than klayout-pex's
-  (3.70 against 2.64 fF on X): Magic C lands -0.2 % to +9.6 % from
+  (1.86 against 1.42 fF on X): Magic C lands -0.9 % to +4.9 % from
   klayout-pex RC, slower everywhere but at the largest loads, so its tables
-  err on the slow side (``make pex-check``, ``reports/pex_check.md``).
+  err on the slow side (``make pex-check``, ``reports/pex_check.md``; the
+  pad layout of issue 11 gave -0.2 % to +9.6 %).
 * klayout-pex needs a Python 3.12 venv and ~15 s of CPU per cell against
   Magic's 0.4 s.
 
