@@ -67,8 +67,9 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     cmd = [python_exe(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density", "--density_thr=1"]
     t0 = time.monotonic()
-    # A run that leaves no report has crashed before any verdict (seen once in
-    # CI, not reproduced here): run it once more; its log is kept beside.
+    # A run that leaves no report has crashed before any verdict (the segfault
+    # above, seen in CI with the default threads): run it once more, the log of
+    # each attempt kept; a crash twice is an error, never a pass.
     for attempt in ("run_drc.log", "run_drc.retry.log"):
         with open(run_dir / attempt, "w") as log:
             rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT,
