@@ -1,6 +1,6 @@
-# Place and route of the 8-bit adders (ORFS, ihp-sg13g2)
+# Place and route of the adders (ORFS, ihp-sg13g2)
 
-Written by `make pnr` (`wuprefix.pnr`).  Each design is an ORFS design folder under `pnr/`; results in `build/pnr/<design>/`.
+Written by `make pnr` and `make matrix` (`wuprefix.pnr`).  The 8-bit adders and the every-cell block have ORFS design folders under `pnr/`; the other adders' folders are generated from `pnr/adder/`; results in `build/pnr/<design>/`.
 
 | | domino | D3L | odd/even | static (kit) | every-cell block |
 |---|---|---|---|---|---|
@@ -32,10 +32,10 @@ Written by `make pnr` (`wuprefix.pnr`).  Each design is an ORFS design folder un
 | kit LVS, merged GDS | match | match | match | match | match |
 | critical path typ | 938 ps (CLK → COUT) | 1112 ps (A[4] → S[5]) | 1055 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
 | critical path slow | 1472 ps (CLK → S[7]) | 1813 ps (A[4] → S[5]) | 1713 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
-| ORFS runtime (s, cores) | 100 (1) | 77 (1) | 93 (1) | 72 (1) | 99 (1) |
-|   ORFS steps' own total (s) | 50 | 32 | 44 | 27 | 54 |
-|   of which global route / detailed route (s) | 14 / 23 | 11 / 12 | 14 / 20 | 8 / 9 | 25 / 21 |
-| sign-off runtime (s) | 67 | 71 | 68 | 50 | 189 |
+| ORFS runtime (s, cores) | 105 (1) | 84 (1) | 103 (1) | 73 (1) | 119 (1) |
+|   ORFS steps' own total (s) | 52 | 35 | 51 | 25 | 65 |
+|   of which global route / detailed route (s) | 16 / 26 | 11 / 14 | 16 / 25 | 6 / 9 | 25 / 30 |
+| sign-off runtime (s) | 65 | 64 | 65 | 59 | 235 |
 
 ## The odd/even adder's precharge wiring
 
@@ -43,6 +43,19 @@ Nets on a precharge pin (GIX or PIX): 20; of these, nets whose every load is a p
 
 - routed length of the 20 nets that carry precharge pins: 603.7 µm of 2697 µm (upper bound);
 - wiring the precharge pins add at this placement: rectilinear minimum spanning trees over each of those nets' placed pins, 609.9 µm with the precharge pins against 543.7 µm without, **66.2 µm added**.
+
+## The matrix: trees x widths x styles (`make matrix`, `make release`)
+
+One row per design routed from the netlist now in `build/adders/` (`make adder N= TREE= STYLE=` or `make matrix`); dies grown to the cells and pins by `pnr/adder/floorplan.mk`; critical paths as above (OpenSTA, SPEF).
+
+| design | tree | n | style | instances | cell µm² | core µm² | utilisation | wirelength µm | router violations | kit DRC | kit LVS | netlist | typ ps | slow ps | ORFS + sign-off s (cores) | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `ks8_dom` | Kogge-Stone | 8 | domino | 79 | 1433 | 11278 | 12.7 % | 2955 | 55 → 4 → 2 → 0 | 0 | match | intact | 938 | 1472 | 105 + 65 (1) | signed off |
+| `ks8_d3l` | Kogge-Stone | 8 | D3L | 68 | 1586 | 11278 | 14.1 % | 2531 | 32 → 1 → 0 | 0 | match | intact | 1112 | 1813 | 84 + 64 (1) | signed off |
+| `ks8_oe` | Kogge-Stone | 8 | odd/even | 68 | 1343 | 11278 | 11.9 % | 2697 | 32 → 7 → 4 → 0 | 0 | match | intact | 1055 | 1713 | 103 + 65 (1) | signed off |
+| `ks8_static` | — | 8 | static (kit) | 38 | 466 | 11278 | 4.1 % | 1753 | 11 → 0 | 0 | match | intact | 898 | 1410 | 73 + 59 (1) | signed off |
+
+Not routed in this build: `bk8_dom`, `bk8_d3l`, `bk8_oe`, `hc8_dom`, `hc8_d3l`, `hc8_oe`, `ks16_dom`, `ks16_d3l`, `ks16_oe`, `bk16_dom`, `bk16_d3l`, `bk16_oe`, `hc16_dom`, `hc16_d3l`, `hc16_oe`, `ks32_dom`, `ks32_d3l`, `ks32_oe`, `bk32_dom`, `bk32_d3l`, `bk32_oe`, `hc32_dom`, `hc32_d3l`, `hc32_oe`, `ks16_static`, `ks32_static`.
 
 ## Damaged copies (the checks shown failing)
 
