@@ -255,6 +255,15 @@ def test_committed_chain_shows_the_six_against_three_level_precharge_chain(commi
         assert step["oe"] < 0.6 * step["d3l"], (k, step)
 
 
+def test_committed_data_precharged_adders_precharge_within_their_evaluation(committed):
+    """The issue's figure: the data-precharged adders are ready again (last
+    dynamic net low) no later than they evaluate, routed, at every corner."""
+    for s in ("d3l", "oe"):
+        for k, e in committed["adders"][s].items():
+            d = e["delay"]
+            assert d["pre"]["s"] <= d["eval"]["s"], (s, k, d["pre"]["s"], d["eval"]["s"])
+
+
 def test_committed_areas_are_those_of_the_pnr_report(committed):
     assert committed["area"] == tables.pnr_areas()
 
@@ -290,6 +299,7 @@ def test_reduced_bench_outputs_are_the_sums(reduced):
         d = res["adders"][s]["typ"]["delay"]
         assert len(d["vectors"]) == len(vectors.corner_vectors(8))
         assert 0 < d["pre"]["s"] < bench.PHASE["typ"] and 0 < d["eval"]["s"] < bench.PHASE["typ"]
+        assert d["pre"]["s"] <= d["eval"]["s"], (s, d["pre"]["s"], d["eval"]["s"])
 
 
 @pytest.mark.tools

@@ -66,8 +66,8 @@ which runs its reduced bench instead (`tests/test_compare.py`): the D3L and
 odd/even 8-bit adders — the generator's netlists, not routed, every net
 wired as a π from the wire model of the committed full run — simulated at
 typ on the delay vectors, every output checked against the sum, both
-delays measured within the phase, every table figure traced to the run
-(precharge delay at most the evaluation delay is not met yet: `UNMET.md`);
+delays measured within the phase, precharge delay at most evaluation delay,
+every table figure traced to the run;
 and it traces every figure of the committed `reports/compare.md` to the
 committed `reports/compare.json`.
 What the project has promised and not yet met is listed with required and

@@ -19,7 +19,6 @@ output, unrouted, measured 2026-12 for this list.
 | devices-both-halves | transistors in both halves of the double-height template; kit-like Metal1 pins where the nets are, no pads in an empty half | 23 of 23 cells | 17 of 23: every dynamic cell and `wp_st_xor2_1` (no pads in any cell); the clock inverters `wp_dom_clkinv_{1,2,4,8}` and the buffers `wp_st_buf_1`, `wp_st_bufdual_1` are single-row, upper half without devices (their output would have to cross the VDD rail on a poly riser) | `sticks/*.stick` rows; `reports/cells_sheet.png` | 12 |
 | lib-screen-corners | the arc-vector screen (`make arc-vectors`: every legal side-input state per arc, worst one characterised) run at every corner, not typ alone | typ, slow and fast screened | typ only; slow and fast use the typ-screened worst vector | `src/wuprefix/liberty/vectors.py`, `make arc-vectors` | 11 |
 | lib-late-eval-arc | odd/even odd nodes: evaluation arcs (GIK, PIK, GKJ rising) also in the side-input state where the precharge inputs (GIX, PIX, depth m-2) arrive late, if the tree allows it, characterised and in the Liberty header | each legal state screened, worst kept, at three corners | odd cells' evaluation arcs are characterised with GIX/PIX settled only (`TABLE` in `src/wuprefix/liberty/vectors.py`) | `views/*.lib`, `src/wuprefix/liberty/vectors.py` | 11 |
-| compare-precharge-within-eval | precharge delay of the data-precharged 8-bit adders (last dynamic net low after A = B = 0) at most their evaluation delay, routed at every corner and in CI's reduced bench | pre / eval <= 1 for D3L and odd/even | routed: D3L typ 0.981, slow 1.027, fast 0.958; odd/even typ 1.010, slow 1.058, fast 0.988 (worst nets G3_4, G3_5); reduced bench (unrouted, estimated wires, typ): D3L 1171 / 1169 ps | `reports/compare.md` (make compare); `tests/test_compare.py` reduced bench (asserts 0 < pre < phase; the <= eval assertion enters with the fix) | 13 |
 | adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | gate level only (Icarus bench passes, `reports/logic.md`); none routed | `make release` (to come) | 15 |
 | make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present, comparison row included | target present up to sign-off (`make adder N=16 TREE=ks STYLE=oe`: gate-level checks pass, 164 instances routed, 0 router violations, kit DRC 0, LVS match, 5 min on 2 cores); the comparison row is the `ADDER_COMPARE` hook, empty until `make compare` lands | `mk/adder.mk`, `make adder` | 13, 15 |
 | release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built | `make release` is only the gate and the package step | Makefile `release` | 15 |
