@@ -239,3 +239,48 @@ def test_cli_exit_codes(tmp_path, capsys):
     assert xor.main([shifted, INV]) == 0
     assert access.main([str(pins), "pins"]) == 1
     assert "XOR FAILED" in capsys.readouterr().err
+
+
+# ---- a KLayout crash inside the kit deck: run again once, never read as clean -------------
+def _fake_deck(monkeypatch, outcomes):
+    """run_drc with the deck replaced by ``outcomes``: per run, 'crash', 'fail' or 'report'."""
+    runs = []
+
+    def run_once(cmd, log_path):
+        what = outcomes[len(runs)]
+        runs.append(what)
+        top = next(a for a in cmd if a.startswith("--topcell=")).split("=", 1)[1]
+        gds = Path(next(a for a in cmd if a.startswith("--path=")).split("=", 1)[1])
+        if what == "report":
+            rdb_ = drc.rdb.ReportDatabase("drc")
+            rdb_.create_category("M1.b")
+            rdb_.save(str(log_path.parent / f"{gds.stem}_{top}_full.lyrdb"))
+        log_path.write_text("Rule M1.b: 0 error(s)\n" + (
+            "Signal number: 11\nCrash log written to /root/.klayout/klayout_crash.log\n"
+            if what == "crash" else "ERROR: no such topcell\n" if what == "fail" else ""))
+        return {"crash": 1, "fail": 1, "report": 0}[what]
+    monkeypatch.setattr(drc, "_run_once", run_once)
+    monkeypatch.setattr(drc, "python_exe", lambda: "python")
+    monkeypatch.setattr(drc, "drc_script", lambda: Path("run_drc.py"))
+    return runs
+
+
+def test_drc_after_a_klayout_crash_runs_the_deck_again(monkeypatch, tmp_path):
+    runs = _fake_deck(monkeypatch, ["crash", "report"])
+    r = drc.run_drc(tmp_path / "x.gds", "X", tmp_path / "d")
+    assert runs == ["crash", "report"] and r.errors == 0
+    assert drc.crashed((tmp_path / "d" / "run_drc.crash1.log").read_text())
+
+
+def test_drc_crashing_twice_is_an_error(monkeypatch, tmp_path):
+    runs = _fake_deck(monkeypatch, ["crash", "crash", "report"])
+    with pytest.raises(drc.DrcError, match="wrote no x_X_full.lyrdb"):
+        drc.run_drc(tmp_path / "x.gds", "X", tmp_path / "d")
+    assert runs == ["crash", "crash"]
+
+
+def test_drc_failing_without_a_crash_is_not_run_again(monkeypatch, tmp_path):
+    runs = _fake_deck(monkeypatch, ["fail", "report"])
+    with pytest.raises(drc.DrcError):
+        drc.run_drc(tmp_path / "x.gds", "X", tmp_path / "d")
+    assert runs == ["fail"]

@@ -42,6 +42,25 @@ def count_lyrdb(path: Path) -> dict[str, int]:
     return dict(Counter(db.category_by_id(it.category_id()).name() for it in db.each_item()))
 
 
+# KLayout's own line when it dies on a signal.  The kit's maximal deck has
+# been seen to segfault while freeing its deep-mode store after its checks
+# (KLayout 0.30.8: once, on the every-cell block, in ~35 routed-design
+# sign-offs on 2026-12-16; the rerun was clean; random IHP-deck crashes
+# upstream: KLayout/klayout#1907).  Such a run wrote no full report and
+# proves nothing, so the deck runs again, once.
+KLAYOUT_CRASH = "Crash log written to"
+CRASH_RETRIES = 1
+
+
+def crashed(log_text: str) -> bool:
+    return KLAYOUT_CRASH in log_text
+
+
+def _run_once(cmd: list[str], log_path: Path) -> int:
+    with open(log_path, "w") as log:
+        return subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=tool_env()).returncode
+
+
 def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -50,16 +69,25 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     # --no_density only: density is a chip-level rule; no rule is disabled.
     cmd = [python_exe(), str(drc_script()), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", "--no_density"]
+    log_path = run_dir / "run_drc.log"
     t0 = time.monotonic()
-    with open(run_dir / "run_drc.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=tool_env()).returncode
+    rc = _run_once(cmd, log_path)
+    for attempt in range(1, CRASH_RETRIES + 1):
+        if report.exists() or not crashed(log_path.read_text(errors="replace")):
+            break
+        # The whole deck again from the start; the verdict is only ever read
+        # from the full report of a run that ended by itself.
+        log_path.rename(run_dir / f"run_drc.crash{attempt}.log")
+        print(f"DRC of {top}: KLayout crashed (exit {rc}; run_drc.crash{attempt}.log), "
+              "running the deck again", file=sys.stderr, flush=True)
+        rc = _run_once(cmd, log_path)
     seconds = time.monotonic() - t0
     if not report.exists():
-        raise DrcError(f"DRC of {top} wrote no {report.name} (exit {rc}); see {run_dir}/run_drc.log")
+        raise DrcError(f"DRC of {top} wrote no {report.name} (exit {rc}); see {log_path}")
     by_rule = count_lyrdb(report)
     errors = sum(by_rule.values())
     if rc != 0 and errors == 0:
-        raise DrcError(f"DRC of {top} exited {rc} with no violations; see {run_dir}/run_drc.log")
+        raise DrcError(f"DRC of {top} exited {rc} with no violations; see {log_path}")
     return DrcResult(errors, by_rule, seconds, top, report)
 
 
