@@ -167,7 +167,9 @@ def _settings() -> list[str]:
     get = lambda n: " ".join(flow.flow_setting(n))
     return [
         "## Settings (pnr/flow.mk, the same for every design)", "",
-        f"Die `{get('DIE_AREA')}`, core `{get('CORE_AREA')}` µm (28 rows of 3.78 µm), "
+        f"Die `{get('DIE_AREA')}`, core `{get('CORE_AREA')}` µm (28 rows of 3.78 µm) for the "
+        "8-bit adders and the block (the other adders' dies grow from it, "
+        "`pnr/adder/floorplan.mk`), "
         f"placement density {get('PLACE_DENSITY')} (0.85 for the every-cell block, so kit "
         f"cells land beside the project's), routing {get('MIN_ROUTING_LAYER')}–"
         f"{get('MAX_ROUTING_LAYER')}, pins fixed by name (`pnr/pins.tcl`).  The generator's "

@@ -25,9 +25,9 @@ output, unrouted, measured 2026-12 for this list.
 | compare-8bit | `make compare`: the four routed 8-bit adders simulated in ngspice with cell and routing parasitics, typ, slow and fast: evaluation and precharge delay, energy per add (clock tree apart), E·D, leakage, area; `reports/compare.md` with the paper's tables, a plot and a verdict | report from measured runs, every figure from the run | no target, no report | `make compare` (to come) | 13 |
 | compare-64bit-path | the 64-bit critical path of the three dynamic styles, extracted cells and routed-wire estimate, at three corners | 6-versus-3 precharge chain shown in delays | gate level only: precharge chain 6 (D3L) vs 3 (odd/even) levels, no delays | `reports/logic.md` | 13 |
 | compare-contention-adder | even-node contention in the routed odd/even adder, with the planted missing-NMOS fault failing | pull-up current <= keeper level at every even node | lone cells only (`reports/contention.md`) | `make compare` (to come) | 13 |
-| adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | gate level only (Icarus bench passes, `reports/logic.md`); none routed | `make release` (to come) | 15 |
+| adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | routed and signed off, rows in `reports/pnr.md` (0 router violations, kit DRC 0, LVS match, netlist intact; typ critical path ks16 dom/d3l/oe 1685/1695/1639 ps, ks32 2082/2132/1913 ps, static 1258/1672 ps); no rows in `reports/compare.md` (no `make compare`) | `make matrix`, `reports/pnr.md` | 13, 15 |
 | make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present, comparison row included | target present up to sign-off (`make adder N=16 TREE=ks STYLE=oe`: gate-level checks pass, 164 instances routed, 0 router violations, kit DRC 0, LVS match, 5 min on 2 cores); the comparison row is the `ADDER_COMPARE` hook, empty until `make compare` lands | `mk/adder.mk`, `make adder` | 13, 15 |
-| release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built | `make release` is only the gate and the package step | Makefile `release` | 15 |
+| release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built, `reports/pnr.md` and `reports/compare.md` extended | `make release` runs `make matrix` after its gate: all 30 designs (27 dynamic, 3 static) routed and signed off, matrix table in `reports/pnr.md`; `reports/compare.md` not extended (no `make compare`) | `make matrix` (2026-12-16: 24 designs in 84 min on 2 cores, the 3 ks32 dynamic adders 50-66 min each on 1 core) | 13, 15 |
 | drives | drive-2 and drive-4 variants of the critical-path cells (propagate cells, every dot operator, `wp_st_xor2_1`, input buffers), each laid out, LVS-clean, extracted, in Liberty at every corner and LEF | each variant present and clean | drive 1 only (drives 1-8 exist for `wp_dom_clkinv_*` alone) | `src/wuprefix/cells.py`, `sticks/` | 15, 16 |
 | drive-selection | generator picks each cell's drive by fan-out and wire load; `DRIVE=` forces a uniform drive | present | every logic cell at drive 1 | `src/wuprefix/tree/verilog.py` | 16 |
 | front | `make front`: energy–delay fronts of each style and the static adder (kit drives 1, 2, 4), at least three sizings per style, typ and slow; `reports/front.md` with plot and the delay at which each dynamic style beats static in energy | >= 3 sizings per style | one sizing; evaluate (rising-input) path: domino 1.064 ns, D3L 1.061 ns, odd/even 0.973 ns against static 0.749 ns (1.30-1.42x slower) | OpenSTA on the generator's netlists (see above) | 16 |
