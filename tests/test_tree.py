@@ -14,7 +14,8 @@ import pytest
 from wuprefix.cells import cell
 from wuprefix.tree import clock
 from wuprefix.tree.kogge_stone import kogge_stone
-from wuprefix.tree.netcheck import Netlist, cell_counts, level_errors, variant_errors
+from wuprefix.tree.netcheck import (Netlist, cell_counts, late_evaluation_errors, level_errors,
+                                     variant_errors)
 from wuprefix.tree.prefix import STYLES, Signal, Tree, TreeError, needs_p, variant
 from wuprefix.tree.trees import TREES, build_tree
 from wuprefix.tree.verilog import adder_verilog
@@ -218,6 +219,76 @@ def test_first_node_cell_off_the_first_dot_is_caught():
                   rf"wp_oe_gg_first_1 {inst} (\1", adder_verilog(tree))
     errors = level_errors(Netlist(text))
     assert errors and all(e.startswith(f"{inst}: first-node cell on dot") for e in errors)
+
+
+# ------------------------------------------------ evaluation against the pull-up
+@pytest.mark.parametrize("kind", TREES)
+def test_no_cell_evaluates_against_its_pull_up_in_any_tree(kind):
+    """An odd odd/even node's GIK, PIK rise only after its GIX or PIX has (they are
+    computed from them), so its evaluation arcs never start with GIX = PIX = 0:
+    the Liberty characterises no such state (liberty/vectors.py, issue 11).
+    Every width 2..69 (the 8-64-bit adders and any make adder N=), every style."""
+    odd = 0
+    for n in range(2, 70):
+        for style in STYLES:
+            nl = _netlist(n, style, kind)
+            assert late_evaluation_errors(nl) == [], (kind, n, style)
+            odd += sum(cell(i.cell).variant == "odd" for i in nl.insts)
+    assert odd > 0
+
+
+def _rewire(text: str, inst: str, pins: dict[str, str]) -> str:
+    """The netlist with some pins of one instance on other nets."""
+    line = next(l for l in text.splitlines() if re.search(rf"\b{inst} \(", l))
+    faulty = line
+    for pin, net in pins.items():
+        faulty = re.sub(rf"\.{pin}\(\w+\)", f".{pin}({net})", faulty)
+    assert faulty != line
+    return text.replace(line, faulty)
+
+
+def _deepest(nl: Netlist, name: str, lower: str):
+    """The deepest instance of ``name`` whose lower operand is a dot's output."""
+    return max((i for i in nl.insts if i.cell == name
+                and len(nl.column_chain(i.pins[lower], "PIK")) >= 2),
+               key=lambda i: (nl.cell_depth(i), i.name))
+
+
+def _caught(text: str, victim, name: str, pins: dict[str, str]) -> None:
+    assert late_evaluation_errors(Netlist(text)) == []
+    errors = late_evaluation_errors(Netlist(_rewire(text, victim.name, pins)))
+    assert len(errors) == 1 and errors[0].startswith(f"{victim.name} ({name})"), errors
+    assert "can rise first" in errors[0]
+
+
+@pytest.mark.parametrize("kind", TREES)
+@pytest.mark.parametrize("n", [16, 32])
+def test_planted_fault_odd_gg_precharged_from_the_lower_operand_column_is_caught(kind, n):
+    """GIX, PIX two dots back in the lower operand's column (operands mixed up):
+    the dot driving GIK does not read them, so GIK can rise with the pull-up on.
+    (Three dots back in its own column would not do: the even dot driving GIK
+    then has them on its extra NMOS, and the check, rightly, passes it.)"""
+    text = adder_verilog(build_tree(kind, n, "oe"))
+    nl = Netlist(text)
+    victim = _deepest(nl, "wp_oe_gg_odd_1", "GKJ")
+    _caught(text, victim, "wp_oe_gg_odd_1",
+            {pin: nl.column_chain(victim.pins["GKJ"], ev)[1]
+             for pin, ev in (("GIX", "GIK"), ("PIX", "PIK"))})
+
+
+@pytest.mark.parametrize("kind", TREES)
+@pytest.mark.parametrize("n", [16, 32])
+def test_planted_fault_odd_gp_precharged_from_the_g_net_is_caught(kind, n):
+    """PIX on G two dots back instead of P (G and P mixed up): neither dot driving
+    PIK, PKJ reads it, so P can evaluate with the pull-up on.  (The lower
+    operand's column would not do for gp: its series PDN needs PKJ too, whose
+    dot then reads PIX.)"""
+    text = adder_verilog(build_tree(kind, n, "oe"))
+    nl = Netlist(text)
+    victim = _deepest(nl, "wp_oe_gp_odd_1", "PKJ")
+    g = next(i.pins["GIX"] for i in nl.insts
+             if i.cell == "wp_oe_gg_odd_1" and i.pins["PIX"] == victim.pins["PIX"])
+    _caught(text, victim, "wp_oe_gp_odd_1", {"PIX": g})
 
 
 # ------------------------------------------------------------ BK and HC shapes

@@ -6,7 +6,8 @@ random pairs above, each after a precharge phase, contention monitor on),
 and for the dynamic styles recomputes from the netlist the dot levels, the
 precharge chain (odd/even: half the longest column, rounded up; D3L: the
 longest column; domino: 1) and, for odd/even, the precharge rule
-(``netcheck.level_errors``, ``variant_errors``; see PRECHARGE.md).
+(``netcheck.level_errors``, ``variant_errors``, and no evaluation against a
+pull-up, ``late_evaluation_errors``; see PRECHARGE.md).
 """
 from __future__ import annotations
 
@@ -18,7 +19,7 @@ from pathlib import Path
 
 from .. import kit
 from . import build, models, sim
-from .netcheck import Netlist, level_errors, variant_errors
+from .netcheck import Netlist, late_evaluation_errors, level_errors, variant_errors
 from .prefix import STYLES, Tree
 from .trees import TREES, build_tree
 
@@ -46,7 +47,7 @@ def _structure(c: Checked, tree: Tree) -> None:
     if chain != want:
         c.failures.append(f"precharge chain {chain}, want {want}")
     if tree.style == "oe":
-        errs = level_errors(nl) + variant_errors(nl)
+        errs = level_errors(nl) + variant_errors(nl) + late_evaluation_errors(nl)
         c.lines.append(f"odd/even rule: {'PASS' if not errs else 'FAIL'}")
         c.failures += errs
 

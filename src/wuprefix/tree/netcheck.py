@@ -9,11 +9,12 @@ precharge wave must ripple through before that cell's node is high.
 from __future__ import annotations
 
 import functools
+import itertools
 import re
 from collections import Counter
 from dataclasses import dataclass
 
-from ..cells import Cell, cell
+from ..cells import Cell, DynamicStage, cell, conducts
 
 _INST = re.compile(r"^\s*(wp_\w+|sg13g2_\w+)\s+(\S+)\s*\(([^;]*)\);", re.M)
 _PIN = re.compile(r"\.(\w+)\(([^()]*)\)")
@@ -171,4 +172,66 @@ def variant_errors(nl: Netlist) -> list[str]:
         if c.variant != want:
             errors.append(f"{inst.name} ({inst.cell}): precharge inputs low after {pre} "
                           f"dot level(s), PDN surely off after {off}: want the {want} variant")
+    return errors
+
+
+# ------------------------------------------------- evaluation against the pull-up
+def _stage(c: Cell) -> DynamicStage:
+    return next(s for s in c.stages if isinstance(s, DynamicStage))
+
+
+def _gates(net) -> list[str]:
+    return [net] if isinstance(net, str) else [g for p in net.parts for g in _gates(p)]
+
+
+def _pull_up_states(c: Cell) -> list[dict[str, int]]:
+    """Gate levels of the data-driven pull-up (PMOS: on when low) that turn it on."""
+    pun = _stage(c).pun
+    gates = list(dict.fromkeys(_gates(pun)))
+    states = (dict(zip(gates, bits)) for bits in itertools.product((0, 1), repeat=len(gates)))
+    return [v for v in states if conducts(pun, lambda g, v=v: v[g] == 0)]
+
+
+def _may_be_high(nl: Netlist, net: str, low: set[str], high: set[str]) -> bool:
+    """Can ``net`` be high in an evaluation while every net of ``low`` still is low?
+    A data-precharged cell's output rises only once its PDN conducts, and in an
+    evaluation nets only rise, so a net driven by such a cell whose PDN needs
+    one of ``low`` stays low; anything else (primary inputs, static cells) may be high."""
+    if net in low or net in high:
+        return net in high
+    d = nl.driver.get(net)
+    dc = cell(d.cell) if d is not None else None
+    if dc is None or not dc.dynamic or dc.clocked:
+        return True
+    return conducts(_stage(dc).pdn, lambda g: d.pins[g] not in low)
+
+
+def late_evaluation_errors(nl: Netlist) -> list[str]:
+    """No data-precharged cell evaluates against its pull-up: in no evaluation can
+    its PDN conduct while its pull-up is on, given how its inputs are driven.
+
+    What it is for: an odd/even odd node (no extra NMOS) takes its pull-up from
+    GIX, PIX, two dots back; its evaluation arcs (GIK, PIK, GKJ rising) would
+    fight the pull-up if GIK or PIK could rise while GIX and PIX are both still
+    low.  They cannot where the dot driving GIK has GIX, PIX on its GIK, PIK
+    pins and the dot driving PIK has PIX on its PIK pin (GIK = GIX + PIX*GXK,
+    PIK = PIX*PXK); this check reads that from the wiring, one dot upstream,
+    for every data-precharged cell (D3L, first-node and even cells pass by
+    their own networks).  Unit-delay view: a net has one level at all its pins,
+    and every evaluation starts from the precharged state (all outputs low).
+    """
+    errors = []
+    for inst in nl.insts:
+        c = cell(inst.cell)
+        if not c.dynamic or c.clocked:
+            continue
+        for state in _pull_up_states(c):
+            low = {inst.pins[g] for g, v in state.items() if v == 0}
+            high = {inst.pins[g] for g, v in state.items() if v == 1}
+            can = {g: _may_be_high(nl, inst.pins[g], low, high) for g in c.inputs}
+            if conducts(_stage(c).pdn, lambda g: can[g]):
+                on = ", ".join(f"{g}={v} on {inst.pins[g]}" for g, v in state.items())
+                rise = ", ".join(g for g in c.inputs if can[g] and inst.pins[g] not in high)
+                errors.append(f"{inst.name} ({inst.cell}): the PDN can conduct while the "
+                              f"pull-up is on ({on}): {rise} can rise first")
     return errors

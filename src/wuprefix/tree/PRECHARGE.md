@@ -1,9 +1,9 @@
 # The odd/even precharge rule for Kogge–Stone, Brent–Kung and Han–Carlson trees
 
 Code: `prefix.py` (`_precharge_source`, `Tree.chain`, `needs_extra_nmos`,
-`variant`); checks: `netcheck.py` (`level_errors`, `variant_errors`) and the
-contention monitor of the cell models (`models.py`, run by every adder bench in
-`sim.py`).  Tree formulas: `kogge_stone.py`, `brent_kung.py`, `han_carlson.py`.
+`variant`); checks: `netcheck.py` (`level_errors`, `variant_errors`,
+`late_evaluation_errors`) and the contention monitor of the cell models
+(`models.py`, run by every adder bench in `sim.py`).  Tree formulas: `kogge_stone.py`, `brent_kung.py`, `han_carlson.py`.
 
 ## Kogge–Stone: the paper's rule
 
@@ -91,6 +91,18 @@ cell on a column's first dot is a netlist error (`level_errors`).
 - `variant_errors` (from the netlist): precharge chains recomputed from the
   wiring; the even variant iff precharge inputs fall before the PDN is surely
   off.  Catches both a missing and an unneeded extra NMOS.
+- `late_evaluation_errors` (from the netlist): no data-precharged cell can
+  evaluate against its pull-up.  For each cell, with its pull-up on (odd/even
+  odd node: GIX = PIX = 0), an input may be high only if the cell driving it
+  could have evaluated with those nets low (a data-precharged driver needs its
+  PDN to conduct; primary inputs and static cells may be anything); the cell's
+  PDN must then still be off.  It holds because GIK and PIK are computed from
+  GIX, PIX (above), so an odd node's GIK, PIK, GKJ arcs never start with
+  GIX = PIX = 0, and the Liberty characterises no such state
+  (`src/wuprefix/liberty/vectors.py`).  Every tree, every width 2–69, every
+  style (`tests/test_tree.py`); also run by `make adder`.  Planted faults: an
+  odd gg node's GIX, PIX from the lower operand's column, an odd gp node's PIX
+  on the G net — each caught, for each tree.
 - Contention in simulation: every dynamic stage of the cell models counts the
   time its PDN and PUN conduct together (longer than a quarter of a cell
   delay; cells one unit late each).  Every adder bench (exhaustive at 8 bits,
