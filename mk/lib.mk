@@ -8,8 +8,9 @@
 lib: extract
 	$(PY) -m wuprefix.liberty.generate
 
-# Screen every legal side-input state of every arc and write the worst into
-# src/wuprefix/liberty/vectors.py (the table lib, the check and the header use).
+# Screen every legal side-input state of every arc at every corner and write
+# the worst at each corner into src/wuprefix/liberty/vectors.py (the table lib,
+# the check and the header use) and reports/arc_vectors.md.
 arc-vectors: extract
 	$(PY) -m wuprefix.liberty.screen
 

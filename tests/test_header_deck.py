@@ -1,7 +1,8 @@
-"""An independent deck for every odd/even precharge arc (issue 11): built here
-from the vector printed in the Liberty header (not from the project's arc or
-deck code), on the coupling-keeping extraction, with its own time step, and
-compared with the committed table within 10 %."""
+"""An independent deck for every odd/even precharge arc at every corner (issue
+11): built here from the vector printed in that corner's Liberty header (not
+from the project's arc or deck code; the worst state differs between corners),
+on the coupling-keeping extraction, with its own time step, and compared with
+the committed table within 10 %."""
 import re
 import shutil
 import subprocess
@@ -15,16 +16,20 @@ from wuprefix.cells import CELLS
 from wuprefix.verify.extract import extracted_path
 
 pytestmark = pytest.mark.tools
-CORNER = "typ"
+CORNERS = ("typ", "slow", "fast")
 POINTS = ((0, 0), (3, 3), (6, 6))
 SETTLE = 15e-9
-LIB = kit.REPO / "views" / f"wuprefix_{kit.CORNERS[CORNER].liberty}.lib"
 LINE = re.compile(r"^ \*     (\w+)->(\w+) fall \(precharge[^)]*\): (.*)$", re.M)
 
 
-def header_arcs() -> list[tuple[str, str, str, dict[str, str]]]:
-    """(cell, pin, output, tokens) of every odd/even precharge arc in the header."""
-    text = LIB.read_text()
+def lib(corner: str):
+    return kit.REPO / "views" / f"wuprefix_{kit.CORNERS[corner].liberty}.lib"
+
+
+def header_arcs(corner: str) -> list[tuple[str, str, str, str, dict[str, str]]]:
+    """(corner, cell, pin, output, tokens) of every odd/even precharge arc in the
+    corner's header."""
+    text = lib(corner).read_text()
     head = text[:text.index("*/")]
     out, cell = [], None
     for line in head.splitlines():
@@ -32,12 +37,12 @@ def header_arcs() -> list[tuple[str, str, str, dict[str, str]]]:
         cell = m.group(1) if m else cell
         m = LINE.match(line)
         if m and cell.startswith("wp_oe_"):
-            out.append((cell, m.group(1), m.group(2),
+            out.append((corner, cell, m.group(1), m.group(2),
                         dict(t.split("=") for t in m.group(3).split())))
     return out
 
 
-ARCS = header_arcs()
+ARCS = [a for corner in CORNERS for a in header_arcs(corner)]
 
 
 def _levels(tokens: dict[str, str], comp: dict[str, str]) -> dict[str, tuple[int, int, int]]:
@@ -60,10 +65,10 @@ def _pwl(levels, vdd, t_eval, t_early, t_edge, ramp, edge_pins) -> str:
     return "PWL(" + " ".join(f"{t:.5e} {v * vdd:.3f}" for t, v in pts) + ")"
 
 
-def simulate(cell: str, pin: str, out: str, tokens: dict, slew: float, load: float,
-             folder) -> float:
+def simulate(corner_name: str, cell: str, pin: str, out: str, tokens: dict, slew: float,
+             load: float, folder) -> float:
     c = CELLS[cell]
-    corner = kit.CORNERS[CORNER]
+    corner = kit.CORNERS[corner_name]
     netlist = extracted_path(cell).read_text()
     ports = re.search(rf"^\.subckt {cell} (.*)$", netlist, re.M | re.I).group(1).split()
     ramp, t_eval = slew / 0.6, 0.2e-9
@@ -95,24 +100,26 @@ def simulate(cell: str, pin: str, out: str, tokens: dict, slew: float, load: flo
     return t_out - t_in
 
 
-def table(cell: str, pin: str, out: str):
-    lib = parse_liberty(LIB.read_text())
-    p = lib.get_group("cell", cell).get_group("pin", out)
+def table(corner: str, cell: str, pin: str, out: str):
+    parsed = parse_liberty(lib(corner).read_text())
+    p = parsed.get_group("cell", cell).get_group("pin", out)
     t = next(t for t in p.get_groups("timing") if str(t["related_pin"]).strip('"') == pin)
     tab = t.get_group("cell_fall")
     return tab.get_array("index_1")[0], tab.get_array("index_2")[0], tab.get_array("values")
 
 
-def test_every_odd_even_cell_with_a_precharge_arc_is_covered():
-    cells = {a[0] for a in ARCS}
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_odd_even_cell_with_a_precharge_arc_is_covered(corner):
+    cells = {a[1] for a in ARCS if a[0] == corner}
     assert {"wp_oe_gg_even_1", "wp_oe_gg_odd_1", "wp_oe_gp_even_1", "wp_oe_gp_odd_1"} <= cells
 
 
-@pytest.mark.parametrize("cell,pin,out,tokens", ARCS, ids=[f"{a[0]}-{a[1]}" for a in ARCS])
+@pytest.mark.parametrize("corner,cell,pin,out,tokens", ARCS,
+                         ids=[f"{a[0]}-{a[1]}-{a[2]}" for a in ARCS])
 def test_independent_deck_lands_within_10_percent_of_the_table(laid_out_netlists, tmp_path,
-                                                               cell, pin, out, tokens):
-    slews, loads, values = table(cell, pin, out)
+                                                               corner, cell, pin, out, tokens):
+    slews, loads, values = table(corner, cell, pin, out)
     for i, j in POINTS:
-        got = simulate(cell, pin, out, tokens, slews[i] * 1e-9, loads[j] * 1e-12,
+        got = simulate(corner, cell, pin, out, tokens, slews[i] * 1e-9, loads[j] * 1e-12,
                        tmp_path / f"p{i}{j}") * 1e9
         assert abs(got - values[i, j]) <= 0.10 * values[i, j], (i, j, got, values[i, j])

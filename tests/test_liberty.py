@@ -116,18 +116,24 @@ def test_halved_delay_table_fails_the_resimulation(laid_out_netlists, tmp_path):
 
 
 # ---- (e) the vector table holds the worst legal state of every arc ------------
-def test_vector_table_holds_the_worst_legal_state(laid_out_netlists, tmp_path):
-    """Re-screen every arc with more than one legal state (typ, three grid points);
-    the table's vector must be the slowest, or within 0.5 % of it (a near tie)."""
+def test_vector_table_holds_the_worst_legal_state_at_every_corner(laid_out_netlists, tmp_path):
+    """Re-screen every arc with more than one legal state at every corner (three
+    grid points of that corner); the table's vector for the corner must be the
+    slowest there, or within 0.5 % of it (a near tie)."""
     result = screen.screen(NAMES, int(os.environ.get("JOBS", os.cpu_count() or 2)), tmp_path)
-    bad = []
-    for name, rows in result.items():
-        for r in rows:
-            if len(r["states"]) == 1:
-                continue
-            mine = r["sums"][r["states"].index(TABLE[name][r["key"]][0])]
-            if mine < 0.995 * max(r["sums"]):
-                bad.append(f"{name} {r['key']}: table {TABLE[name][r['key']][0]} "
-                           f"{mine * 1e12:.1f} ps, worst {r['states'][r['worst']]} "
-                           f"{max(r['sums']) * 1e12:.1f} ps")
+    assert sorted(result) == sorted(CORNER_NAMES)
+    bad, screened = [], 0
+    for corner, cells in result.items():
+        for name, rows in cells.items():
+            for r in rows:
+                if len(r["states"]) == 1:
+                    continue
+                screened += 1
+                vec = TABLE[name][r["key"]][1][corner]
+                if screen.cost(r, vec) > 0.005:
+                    bad.append(f"{name} {r['key']} at {corner}: table {vec} "
+                               f"{r['sums'][r['states'].index(vec)] * 1e12:.1f} ps, worst "
+                               f"{r['states'][r['worst']]} {max(r['sums']) * 1e12:.1f} ps")
+    assert screened == len(CORNER_NAMES) * sum(1 for n in NAMES for legal, _ in TABLE[n].values()
+                                               if legal > 1)
     assert bad == []

@@ -20,7 +20,7 @@ A state is written per input as a token: ``0``/``1`` (held), ``rise`` or
 ``fall`` (the arc's pin), ``early`` (1 in evaluation, fallen before the
 edge), ``with`` (1 in evaluation, falls with the pin, same ramp).
 Complement pins (AN, BN) follow their true pin and carry no arc or token.
-Which state each arc is characterised in is ``vectors.TABLE``.
+Which state each arc is characterised in, at each corner, is ``vectors.TABLE``.
 """
 from __future__ import annotations
 

@@ -1,7 +1,7 @@
 """NLDM characterisation of catalogue cells with ngspice (``make lib``).
 
-Netlists: ``sources.cell_netlist``; arcs and their side-input vectors:
-``vectors.cell_arcs``; grid: ``views.grid`` (the kit's 7x7).  Thresholds as
+Netlists: ``sources.cell_netlist``; arcs and their side-input vectors at
+the corner: ``vectors.cell_arcs``; grid: ``views.grid`` (the kit's 7x7).  Thresholds as
 the kit: delays 50 % -> 50 %, transitions 20 %-80 % with slew derate 1, so
 an input ramp of table slew ``s`` is a linear 0-100 % ramp of ``s / 0.6``.
 
@@ -78,7 +78,7 @@ def arc_table(name: str, corner_name: str, k: int, folder: Path) -> list[dict]:
     """Every table point of arc ``k`` of a cell: one loop deck."""
     c = lookup(name)
     slews, loads = grid(corner_name)
-    arc = cell_arcs(c)[k]
+    arc = cell_arcs(c, corner_name)[k]
     pts = [(arc, s * 1e-9, l * 1e-12) for j, l in enumerate(loads) for i, s in enumerate(slews)]
     netlist, _ = cell_netlist(name)
     res = simulate_points(c, kit.CORNERS[corner_name], netlist, pts, folder, f"arc{k}")
@@ -184,7 +184,7 @@ def _cost(job) -> tuple:
     """Longest decks first (slow corner, precharge arcs wait for an evaluation at
     every load), so the pool's tail is short."""
     _, name, corner_name, what = job
-    kind = cell_arcs(lookup(name))[what].kind if isinstance(what, int) else what
+    kind = cell_arcs(lookup(name), corner_name)[what].kind if isinstance(what, int) else what
     return (corner_name != "slow", {"precharge": 0, "evaluate": 1, "static": 2}.get(kind, 3))
 
 
@@ -197,7 +197,7 @@ def _cell_record(name: str, corner_name: str, res: dict) -> dict:
     return {"source": source, "area": area(name),
             "arcs": [{f: getattr(a, f) for f in ARC_FIELDS}
                      | {"legal": legal_count(c, a.key), "points": res[(name, corner_name, i)]}
-                     for i, a in enumerate(cell_arcs(c))],
+                     for i, a in enumerate(cell_arcs(c, corner_name))],
             "caps": res[(name, corner_name, "caps")],
             "leakage": res[(name, corner_name, "leak")]}
 
@@ -208,7 +208,7 @@ def characterise(names: list[str], corners=CORNER_NAMES, workers: int = 2,
     decks and waveforms go under ``work``.  Decks run in parallel processes."""
     t0 = time.time()
     jobs = [(work, n, k, i) for k in corners for n in names
-            for i in range(len(cell_arcs(lookup(n))))]
+            for i in range(len(cell_arcs(lookup(n), k)))]
     jobs += [(work, n, k, w) for k in corners for n in names for w in ("caps", "leak")]
     with ProcessPoolExecutor(max(1, workers)) as pool:
         res = dict(pool.map(_job, sorted(jobs, key=_cost)))
@@ -226,7 +226,7 @@ def measure(name: str, corner_name: str, points: list[tuple[int, float, float]],
     """(arc index, slew ns, load pF) points of one cell in a copies deck (the check)."""
     c = lookup(name)
     netlist, _ = cell_netlist(name)
-    arcs = cell_arcs(c)
+    arcs = cell_arcs(c, corner_name)
     pts = [(arcs[k], s * 1e-9, l * 1e-12) for k, s, l in points]
     return simulate_copies(c, kit.CORNERS[corner_name], netlist, pts, folder, tag)
 

@@ -1,6 +1,6 @@
 """Arc re-simulation: one arc per cell and corner, re-simulated in ngspice on
-the extracted netlist under the arc's own side-input vector (``vectors``) and
-compared with its Liberty table value.
+the extracted netlist under the arc's own side-input vector at that corner
+(``vectors``) and compared with its Liberty table value.
 
 The re-simulation is a deck of parallel copies (``characterise.simulate_copies``),
 not the loop deck the table came from.  The arc and table point vary between
@@ -29,7 +29,7 @@ def choice(name: str, corner: str | None = None) -> dict:
     n = NAMES.index(name)
     corner = corner or CORNER_NAMES[n % len(CORNER_NAMES)]
     m = n + 5 * CORNER_NAMES.index(corner)
-    arcs = cell_arcs(CELLS[name])
+    arcs = cell_arcs(CELLS[name], corner)
     slews, loads = grid(corner)
     k = (3 * m + 1) % len(arcs)
     return {"k": k, "arc": arcs[k], "corner": corner,

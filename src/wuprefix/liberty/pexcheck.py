@@ -58,9 +58,10 @@ def delays(netlist: str, folder: Path, tag: str) -> dict[tuple[str, int, int], f
     """Delay (s) of every arc of the cell at ``POINTS``, under the table's vectors."""
     c = CELLS[CELL]
     slews, loads = grid(CORNER)
-    pts = [(a, slews[i] * 1e-9, loads[j] * 1e-12) for a in cell_arcs(c) for i, j in POINTS]
+    arcs = cell_arcs(c, CORNER)
+    pts = [(a, slews[i] * 1e-9, loads[j] * 1e-12) for a in arcs for i, j in POINTS]
     res = simulate_points(c, kit.CORNERS[CORNER], netlist, pts, folder, tag)
-    keys = [(a.key, i, j) for a in cell_arcs(c) for i, j in POINTS]
+    keys = [(a.key, i, j) for a in arcs for i, j in POINTS]
     return {k: r["delay"] for k, r in zip(keys, res)}
 
 

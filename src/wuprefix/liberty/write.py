@@ -90,8 +90,15 @@ input does what it does in the adder's precharge wave (unit-delay model over the
 64-bit trees, src/wuprefix/liberty/wave.py): one that falls earlier has fallen, one that
 falls at the same time has fallen or falls with the pin, one that falls later (an even
 odd/even node's GIK, PIK, GKJ from depth m-1; domino data after CLK) holds 1.  Where an
-arc has several legal states, the worst (largest delay summed over three typ grid
-points) is characterised, and the line says of how many."""
+arc has several legal states, each is simulated at every corner and the worst at this
+corner (largest delay summed over three points of this corner's grid) is characterised;
+the line says of how many (make arc-vectors, reports/arc_vectors.md).  It is the slowest
+by that sum, not at every table point: at large input slews another legal state can be
+slower (UNMET.md, lib-state-envelope).  An odd odd/even node never evaluates against its
+pull-up: GIK and PIK are computed from its GIX, PIX, so one of those is high before GIK
+or PIK rises (and GKJ moves G only while PIK is high); checked on the netlist of every
+tree and width built (src/wuprefix/tree/netcheck.py, late_evaluation_errors), so
+GIX = PIX = 0 is no legal state of an evaluation arc."""
 
 
 def _arc_line(a: dict) -> str:
