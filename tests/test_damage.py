@@ -61,7 +61,7 @@ def outcomes():
 @pytest.mark.tools
 def test_every_damage_is_caught_by_its_check(outcomes):
     hits = [o for o in outcomes if o.damage != damage.CONTROL]
-    assert len(hits) == len(damage.DAMAGES) >= 9
+    assert len(hits) == len(damage.DAMAGES) >= 11
     assert all(o.caught for o in hits), [o for o in hits if not o.caught]
 
 
@@ -85,3 +85,6 @@ def test_damage_names_the_right_rule_net_and_pin(outcomes):
         assert f"circuit {cell}: NoMatch" in said, said
     assert by["pin GIX shrunk to its contact and boxed in", "wp_oe_gg_even_1"].endswith(": GIX")
     assert "pin B" in by["LEF pin rectangle of B moved off its metal", "wp_dom_g_1"]
+    # ...and on single-height cells (frame single)
+    assert by["pin A shrunk to its contact and boxed in", "wp_dom_clkinv_4"].endswith(": A")
+    assert "pin Y" in by["LEF pin rectangle of Y moved off its metal", "wp_dom_clkinv_1"]

@@ -34,19 +34,19 @@ def test_kit_counterparts_at_most_twice_the_kit_cell(areas):
 
 
 def test_layout_report_gives_sites_density_and_kit_ratio(monkeypatch):
-    """One cell of 3 sites, 2 transistors, beside sg13g2_inv_1 (1.44 x 3.78)."""
+    """One single-height cell of 3 sites, 2 transistors, beside sg13g2_inv_1 (1.44 x 3.78)."""
     from wuprefix.layout import compile as C
-    monkeypatch.setattr(C, "cell_width", lambda name: 3 * T.SITE_W)
+    monkeypatch.setattr(C, "cell_size", lambda name: (3 * T.SITE_W, T.ROW_H))
     res = {"cells": [{"cell": "wp_dom_clkinv_1", "drc": {"errors": 0}, "lvs": {"match": True},
                       "xor": [], "access": {"A": {"min": 4, "max": 9, "on_track_min": 0,
                                                   "ok": True}}}],
            "abutment": {"errors": 0, "by_rule": {}}, "seconds": 1.0}
     text = library.report(res)
     assert "| sites |" in text and "| per µm² |" in text and "| kit ratio |" in text
-    area = 3 * T.SITE_W * T.CELL_H
+    area = 3 * T.SITE_W * T.ROW_H
     row = next(line for line in text.splitlines() if line.startswith("| wp_dom_clkinv_1 |"))
     cols = [c.strip() for c in row.strip("|").split("|")]
-    assert cols[1] == "3" and cols[3] == f"{area:.2f}" and cols[4] == "2"
+    assert cols[1] == "3" and cols[2] == "1.44 x 3.78" and cols[3] == f"{area:.2f}" and cols[4] == "2"
     assert cols[5] == f"{2 / area:.3f}" and cols[6] == "sg13g2_inv_1"
     assert cols[7] == f"{area / (1.44 * 3.78):.2f}"
     assert f"{area:.1f} µm² (target <= 600)" in text

@@ -31,6 +31,9 @@ def rules():
     ("stick_unknown_row", 2, "unknown statement 'lower.x'"),
     ("stick_duplicate_row", 3, "given twice (first on line 2)"),
     ("stick_rise_supply", 2, "expected 'rise <net>' (a signal net)"),
+    ("stick_frame_unknown", 2, "expected one 'frame <double | single>' line"),
+    ("stick_single_upper_row", 4, "row 'upper.p' in a single-height cell (frame single, line 2)"),
+    ("stick_single_rise", 5, "'rise A' in a single-height cell"),
 ])
 def test_malformed_stick_names_file_and_line(case, line, words):
     path = CASES / f"{case}.stick"
@@ -61,13 +64,48 @@ def test_missing_stick_file_is_named(rules, tmp_path):
 def test_cell_compiles_on_the_template(rules, path):
     layout, top, b = compile_stick(path, rules)
     box = top.dbbox_per_layer(layout.layer(*gds("prBoundary.boundary")))
-    assert box.height() == pytest.approx(T.CELL_H)
+    assert box.height() == pytest.approx(T.FRAMES[parse(path).frame].height)
     assert round(box.width() / T.SITE_W, 6) == round(box.width() / T.SITE_W)
     rails = kdb.Region(top.shapes(layout.layer(*gds("Metal1")))) & kdb.Region(
         T._box(0, -0.22, box.width(), 0.22))
     assert rails.area() == pytest.approx(box.width() * 0.44 / T.DBU ** 2, rel=1e-6)
     for pin in b.cell.inputs + b.cell.outputs:      # the compiler shaped every pin for access
         assert pins.access_of(b, pin).ok, pin
+
+
+SINGLE = sorted(p.stem for p in STICK_FILES if parse(p).frame == "single")
+
+
+def test_one_and_two_stage_static_cells_are_single_height():
+    """The clock inverters and buffers fill one row: they take the kit's CoreSite frame."""
+    assert SINGLE == ["wp_dom_clkinv_1", "wp_dom_clkinv_2", "wp_dom_clkinv_4",
+                      "wp_dom_clkinv_8", "wp_st_buf_1", "wp_st_bufdual_1"]
+
+
+@pytest.mark.parametrize("name", SINGLE)
+def test_single_height_cell_has_the_kit_cross_section(rules, name):
+    """Against sg13g2_inv_1 (FACTS.md): prBoundary 0..3.78, VSS rail -0.22..0.22 and
+    VDD 3.56..4.00, ptap Activ -0.15..0.15 under pSD -0.18..0.18, ntap Activ
+    3.63..3.93, NWell 1.75..4.17, PMOS-band pSD 1.76..3.60; nothing above the row."""
+    layout, top, b = compile_stick(STICKS / f"{name}.stick", rules)
+    w = b.width
+    region = lambda layer: kdb.Region(top.shapes(layout.layer(*gds(layer)))).merged()  # noqa: E731
+    box = lambda *v: kdb.Region(T._box(*v))  # noqa: E731
+    assert top.dbbox_per_layer(layout.layer(*gds("prBoundary.boundary"))).height() == pytest.approx(3.78)
+    m1 = region("Metal1")
+    for y0, y1 in ((-0.22, 0.22), (3.56, 4.0)):
+        assert (box(0, y0, w, y1) - m1).is_empty()
+    assert m1.bbox().top == round(4.0 / T.DBU) and m1.bbox().bottom == round(-0.22 / T.DBU)
+    activ = region("Activ")
+    assert (box(0, -0.15, w, 0.15) - activ).is_empty() and (box(0, 3.63, w, 3.93) - activ).is_empty()
+    nwell = region("NWell").bbox()
+    assert (nwell.bottom, nwell.top) == (round(1.75 / T.DBU), round(4.17 / T.DBU))
+    psd = region("pSD")
+    assert (box(0, -0.18, w, 0.18) - psd).is_empty() and (box(0, 1.76, w, 3.6) - psd).is_empty()
+    assert psd.bbox().top == round(3.6 / T.DBU)
+    labels = {t.string: t.y * T.DBU for t in kdb.Texts(top.shapes(layout.layer(*gds("Metal1.text")))).each()
+              if t.string in ("VDD", "VSS")}
+    assert labels == {"VSS": 0.0, "VDD": pytest.approx(3.78)}
 
 
 def test_gate_column_point_shifts_to_clear_one_side(rules):

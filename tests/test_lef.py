@@ -22,6 +22,7 @@ os.environ["PDK"] = "ihp-sg13g2"
 STICK_FILES = sorted(STICKS.glob("*.stick"))
 NAMES = [p.stem for p in STICK_FILES]
 DAMAGED = "wp_dom_g_1"
+SINGLE = "wp_st_buf_1"          # a single-height cell (frame single)
 
 
 @pytest.fixture(scope="module")
@@ -84,6 +85,32 @@ def test_macro_header_and_pin_uses(fresh):
     assert sorted(round((r[1] + r[3]) / 2, 3) for r in full) == [0.0, 7.56]
     site = (views / lef.SITES_FILE).read_text()
     assert re.search(r"SITE DoubleSite\s+CLASS CORE ;\s+SYMMETRY Y ;\s+SIZE 0.48 BY 7.56 ;", site)
+
+
+def test_single_height_macro_sits_on_the_kit_core_site(fresh):
+    """One kit row: SITE CoreSite (the kit's), 3.78 high, VSS rail at 0 and VDD at 3.78,
+    as the kit's sg13g2_buf_1 declares them."""
+    _, views = fresh
+    m = lefcheck.parse(lef.cell_lef(views, SINGLE))[SINGLE]
+    kit_buf = lefcheck.parse(kit.stdcell_lef())["sg13g2_buf_1"]
+    assert m.site == kit_buf.site == "CoreSite"
+    assert m.size[1] == pytest.approx(kit_buf.size[1]) == pytest.approx(3.78)
+    for pin, y in (("VSS", 0.0), ("VDD", 3.78)):
+        full = [r for _, r in m.pins[pin].rects if r[0] == 0 and r[2] == pytest.approx(m.size[0])]
+        assert [round((r[1] + r[3]) / 2, 3) for r in full] == [y], pin
+    assert "SITE CoreSite" not in (views / lef.SITES_FILE).read_text()   # the kit defines it
+
+
+def test_site_of_the_wrong_frame_fails(fresh, tmp_path):
+    """A single-height cell declared on DoubleSite (or the reverse) is caught."""
+    cells, views = fresh
+    out = tmp_path / "views"
+    for name, good, wrong in ((SINGLE, "CoreSite", "DoubleSite"), (DAMAGED, "DoubleSite", "CoreSite")):
+        shutil.copytree(views / name, out / name)
+        path = lef.cell_lef(out, name)
+        path.write_text(path.read_text().replace(f"SITE {good} ;", f"SITE {wrong} ;"))
+        bad = lefcheck.check(path, cells / f"{name}.gds", name)
+        assert len(bad) == 1 and f"SITE '{wrong}', expected {good}" in bad[0], bad
 
 
 # ---- damages: a copy of one LEF, edited ----------------------------------------
@@ -157,8 +184,8 @@ def test_openroad_reads_all_lefs(tmp_path):
 foreach lib [[ord::get_db] getLibs] {
   foreach m [$lib getMasters] {
     set s [$m getSite]
-    if {$s != "NULL" && [$s getName] == "DoubleSite"} {
-      puts "MASTER [$m getName] [$m getWidth] [$m getHeight] [llength [$m getMTerms]]"
+    if {$s != "NULL" && [string match wp_* [$m getName]]} {
+      puts "MASTER [$m getName] [$m getWidth] [$m getHeight] [llength [$m getMTerms]] [$s getName]"
     }
   }
 }
@@ -173,7 +200,9 @@ foreach lib [[ord::get_db] getLibs] {
     assert len(re.findall(r"\[INFO ODB-0227\] LEF file", log)) == len(reads)
     masters = {w[1]: w[2:] for w in (l.split() for l in log.splitlines()) if w[:1] == ["MASTER"]}
     assert sorted(masters) == sorted(NAMES)
-    for name, (w, h, nterms) in masters.items():
+    for name, (w, h, nterms, site) in masters.items():
         m = lefcheck.parse(views / name / f"{name}.lef")[name]
         assert (int(w), int(h)) == (round(m.size[0] * 1000), round(m.size[1] * 1000))
         assert int(nterms) == len(m.pins)
+        assert site == ("CoreSite" if int(h) == 3780 else "DoubleSite"), name
+    assert {w[3] for w in masters.values()} == {"3780", "7560"}   # both frames in the library

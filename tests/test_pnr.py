@@ -94,11 +94,37 @@ def test_cells_on_their_rails_pass(routed):
     assert parity.check(routed["rows"], routed["insts"]) == []
 
 
+def _double(y: float, orient: str = "R0") -> dict:
+    """A double-height project cell (wp_dom_g_1, DoubleSite) at ``y``."""
+    return {"master": "wp_dom_g_1", "x": 10.0, "y": y, "orient": orient, "width": 2.4,
+            "height": 7.56, "site": "DoubleSite", "type": "CORE", "pins": {}, "pin_xy": {}}
+
+
+def test_double_height_cell_on_vss_rows_passes_in_either_orientation(routed):
+    routed["insts"]["ud"] = _double(0.0)
+    routed["insts"]["ud2"] = _double(7.56, "MX")
+    assert parity.check(routed["rows"], routed["insts"]) == []
+
+
 def test_double_height_cell_one_row_off_is_caught(routed):
-    routed["insts"]["u3"]["y"] = 3.78            # VSS edge on the VDD rail
+    routed["insts"]["ud"] = _double(3.78)          # VSS edge on the VDD rail
     problems = parity.check(routed["rows"], routed["insts"])
-    assert len(problems) == 1 and problems[0].startswith("u3 (wp_st_buf_1, R0 at y=3.78)")
+    assert len(problems) == 1 and problems[0].startswith("ud (wp_dom_g_1, R0 at y=3.78)")
     assert "its VSS rail at y=3.78 lies on VDD rail" in problems[0]
+
+
+def test_single_height_project_cell_unflipped_on_a_flipped_row_is_caught(routed):
+    """The buffers sit on CoreSite rows as kit cells do: R0 on row 1 (MX, VDD at its
+    bottom) puts their VSS rail on VDD."""
+    routed["insts"]["u2"]["orient"] = "R0"
+    problems = parity.check(routed["rows"], routed["insts"])
+    assert len(problems) == 1 and problems[0].startswith("u2 (wp_st_buf_1, R0 at y=3.78)")
+    assert "its VSS rail at y=3.78 lies on VDD rail" in problems[0]
+
+
+def test_single_height_project_cell_one_row_off_is_caught(routed):
+    routed["insts"]["u3"]["y"] = 3.78              # R0 on the flipped row 1
+    assert len(parity.check(routed["rows"], routed["insts"])) == 1
 
 
 def test_kit_cell_unflipped_on_a_flipped_row_is_caught(routed):

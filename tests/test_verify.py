@@ -71,7 +71,9 @@ def tool_runs(tmp_path_factory):
     """Every kit-tool run of this file, started in parallel."""
     d = tmp_path_factory.mktemp("verify")
     inv = write_kit_cell(d / "inv.gds")
-    standin = [(write_standin(d / "standin.gds"), "standin")] * 2
+    # Double-height stand-ins and kit buf_1 as a single-height project cell.
+    buf = write_kit_cell(d / "buf.gds", "sg13g2_buf_1")
+    standin = [(write_standin(d / "standin.gds"), "standin")] * 2 + [(buf, "sg13g2_buf_1")] * 2
     clean = abut.build(standin, d / "abut/abut_array.gds")
     gapped = abut.build(standin, d / "gap/abut_array.gds", gap=0.1)
     (d / "good.cdl").write_text(CDL.format(name=INV, wn="740n"))
@@ -128,26 +130,44 @@ def test_abutment_gap_gives_space_violations(tool_runs):
 
 
 def test_abutment_array_shares_rails(tmp_path):
-    """Every kit half-row sits with VSS on an even multiple of 3.78 (rails shared)."""
-    gds = abut.build([(write_standin(tmp_path / "s.gds"), "standin")], tmp_path / "a.gds")
+    """Every single-height half-row (kit cells and single-height project cells) sits
+    with VSS on an even multiple of 3.78 (rails shared); double-height cells start
+    on one; single-height project cells abut the double-height ones beside them
+    and sit over and under them."""
+    single = write_kit_cell(tmp_path / "inv.gds", "sg13g2_buf_1")
+    gds = abut.build([(write_standin(tmp_path / "s.gds"), "standin"), (single, "sg13g2_buf_1")],
+                     tmp_path / "a.gds")
     ly = db.Layout()
     ly.read(str(gds))
     top = ly.cell(abut.TOP)
     bnd = ly.layer(layer("prBoundary.boundary"))
-    rows = {}
+    rows, doubles, project = {}, [], []
     for inst in top.each_inst():
-        if inst.cell.name.startswith("sg13g2_"):
-            box = inst.cell.bbox_per_layer(bnd).transformed(inst.trans)
-            rows.setdefault(box.bottom, set()).add(inst.trans.is_mirror())
+        box = inst.cell.bbox_per_layer(bnd).transformed(inst.trans)
+        if inst.cell.name == "standin":
+            doubles.append(box)
+            continue
+        rows.setdefault(box.bottom, set()).add(inst.trans.is_mirror())
+        if inst.cell.name == "sg13g2_buf_1":
+            project.append(box)
     h = 3780
     assert sorted(rows) == [-h, 0, h, 2 * h, 3 * h, 4 * h]
     for y, mirrors in rows.items():
         assert mirrors == {(y // h) % 2 == 1}, y
+    assert sorted(b.bottom for b in doubles) == [0, 2 * h]
+    assert sorted(b.bottom for b in project) == [-h, 0, h, 2 * h, 3 * h, 4 * h]
+    right = max(b.right for b in doubles)
+    assert sum(b.left == right for b in project) == 4          # beside the double-height cells
+    assert {b.left for b in project if b.bottom in (-h, 4 * h)} == {0}   # under and over them
 
 
-def test_abutment_rejects_single_height(tmp_path):
-    with pytest.raises(ValueError, match="double height"):
-        abut.build([(write_kit_cell(tmp_path / "inv.gds"), INV)], tmp_path / "a.gds")
+def test_abutment_rejects_other_heights(tmp_path):
+    ly = _new(0.001)
+    c = ly.create_cell("tall")
+    c.shapes(ly.layer(layer("prBoundary.boundary"))).insert(db.Box(0, 0, 1440, 5000))
+    ly.write(str(tmp_path / "tall.gds"))
+    with pytest.raises(ValueError, match=r"tall: height 5000 dbu, expected single \(3780\) or double"):
+        abut.build([(tmp_path / "tall.gds", "tall")], tmp_path / "a.gds")
 
 
 # --- LVS ---------------------------------------------------------------

@@ -26,7 +26,8 @@ def stick_paths(names: list[str]) -> list[Path]:
     return paths
 
 
-def build_cell(path: Path, rules: RuleTable) -> float:
+def build_cell(path: Path, rules: RuleTable) -> tuple[float, float]:
+    """Compile one stick; the cell's width and height (µm)."""
     layout, top, b = compile_stick(path, rules)
     CELLS_DIR.mkdir(parents=True, exist_ok=True)
     out = CELLS_DIR / f"{top.name}.gds"
@@ -34,7 +35,7 @@ def build_cell(path: Path, rules: RuleTable) -> float:
     layout.write(str(tmp))
     tmp.replace(out)
     write(top.name, CELLS_DIR)
-    return b.width
+    return b.width, b.frame.height
 
 
 def main(argv: list[str]) -> int:
@@ -42,8 +43,8 @@ def main(argv: list[str]) -> int:
     failed = 0
     for path in stick_paths(argv[1:]):
         try:
-            width = build_cell(path, rules)
-            print(f"{path.stem}: {width:.2f} x 7.56 um")
+            width, height = build_cell(path, rules)
+            print(f"{path.stem}: {width:.2f} x {height:.2f} um")
         except (StickError, LayoutError) as err:
             print(f"error: {err}", file=sys.stderr)
             (CELLS_DIR / f"{path.stem}.gds").unlink(missing_ok=True)

@@ -270,10 +270,12 @@ def draw_metal(b: Build) -> None:
 
 
 def draw_wells(b: Build) -> None:
+    """pSD over each half's PMOS band (the single frame has the lower half only)."""
     lo, hi = PSD_BAND
     o = T.PSD_TAP_OVERHANG
     b.rect("pSD", -o, lo, b.width + o, hi)
-    b.rect("pSD", -o, T.CELL_H - hi, b.width + o, T.CELL_H - lo)
+    if b.frame.rows == 2:
+        b.rect("pSD", -o, T.CELL_H - hi, b.width + o, T.CELL_H - lo)
 
 
 def _gate_columns(st: Stick) -> dict[str, list[tuple[str, int]]]:
@@ -438,7 +440,7 @@ def _compile(st: Stick, c: Cell, rules: RuleTable, sizes, layout):
     layout = layout or kdb.Layout()
     layout.dbu = T.DBU
     top = layout.create_cell(c.name)
-    T.draw_frame(layout, top, sites, rules)
+    T.draw_frame(layout, top, sites, rules, b.frame)
     for name, boxes in b.shapes.items():
         li = layout.layer(*gds(name))
         region = kdb.Region()
@@ -463,10 +465,15 @@ def _merge(layout: kdb.Layout, top: kdb.Cell) -> None:
         top.shapes(li).insert(merged)
 
 
-def cell_width(name: str) -> float:
-    """Width (µm) of a built cell, from its GDS boundary."""
+def cell_size(name: str) -> tuple[float, float]:
+    """Width and height (µm) of a built cell, from its GDS boundary."""
     from .. import kit
     layout = kdb.Layout()
     layout.read(str(kit.BUILD / "cells" / f"{name}.gds"))
     box = layout.cell(name).dbbox_per_layer(layout.layer(*gds("prBoundary.boundary")))
-    return round(box.width(), 3)
+    return round(box.width(), 3), round(box.height(), 3)
+
+
+def cell_width(name: str) -> float:
+    """Width (µm) of a built cell, from its GDS boundary."""
+    return cell_size(name)[0]

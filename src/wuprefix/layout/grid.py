@@ -145,6 +145,11 @@ class Build:
     rng: object = None                             # the router's seeded jitter (None: none)
     jitter: float = 0.0
 
+    @property
+    def frame(self) -> T.Frame:
+        """The template the stick asks for (``frame`` statement; double by default)."""
+        return T.FRAMES[self.stick.frame]
+
     def x(self, col: int) -> float:
         return self.xs[col]
 
@@ -274,7 +279,7 @@ def wire_boxes(b: Build) -> dict[str, list[tuple[float, float, float, float]]]:
                 x, y, rail = b.x(col), _y(half, row), _rail_y(half, net)
                 boxes.append((x - g.m1 / 2, min(y, rail), x + g.m1 / 2, max(y, rail)))
                 boxes.append((x - g.m1 / 2, y - g.m1 / 2 - g.endcap, x + g.m1 / 2, y + g.m1 / 2 + g.endcap))
-        for y, rail_net in T.Rails().lines:
+        for y, rail_net in b.frame.rails:
             if rail_net == net:
                 boxes.append((0.0, y - T.RAIL_HALF, b.width, y + T.RAIL_HALF))
     return out

@@ -3,10 +3,14 @@
 Writes ``views/wuprefix_sites.lef`` (the one ``SITE DoubleSite``) and
 ``views/<cell>/<cell>.lef`` (one MACRO each) from ``build/cells/<cell>.gds``.
 
-* **Site.**  The site is defined once, in its own file, which is read after the
-  tech LEF and before the cell LEFs.  Defining it in every cell LEF would also
-  load, but OpenROAD reports each repeat (ODB-0394, "Duplicate site"), and a
-  cell LEF read without its site gets ODB-0186 ("references unknown site").
+* **Site.**  A cell's site is its frame's (``layout/template.py``), found from
+  its prBoundary height: double-height cells ``DoubleSite``, single-height
+  cells the kit's own ``CoreSite`` (defined in the kit's stdcell LEF), so they
+  sit on the kit cells' rows.  DoubleSite is defined once, in its own file,
+  which is read after the tech LEF and before the cell LEFs.  Defining it in
+  every cell LEF would also load, but OpenROAD reports each repeat
+  (ODB-0394, "Duplicate site"), and a cell LEF read without its site gets
+  ODB-0186 ("references unknown site").
 * **Geometry.**  Coordinates are relative to the prBoundary's lower-left
   corner (ORIGIN 0 0); SIZE is the prBoundary.  A pin is the merged Metal1
   under its label (``verify.pin_regions``, the same rule as the pin-access
@@ -40,7 +44,7 @@ from .rects import rects
 VIEWS = kit.REPO / "views"
 CELLS_DIR = kit.BUILD / "cells"
 SITES_FILE = "wuprefix_sites.lef"
-SITE = T.SITE_NAME
+SITE = T.SITE_NAME          # the site this file defines (the double frame's)
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 # GDS layer (kit lyp name) -> LEF layer (tech LEF name), in OBS order.
 OBS_LAYERS = (("Metal1.drawing", "Metal1"), ("Via1.drawing", "Via1"), ("Metal2.drawing", "Metal2"))
@@ -53,6 +57,14 @@ VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
 """
+
+
+SYMMETRY_NOTE = {
+    "double": ["  # VSS on both edges, VDD in the middle: mirrored about either axis the",
+               "  # rails still land on rails, so MX (flipped rows) and MY are both legal."],
+    "single": ["  # One kit row, VSS below and VDD above, as the kit's cells: MX on the",
+               "  # flipped rows (VDD below), MY anywhere."],
+}
 
 
 class LefError(ValueError):
@@ -127,11 +139,10 @@ def macro_text(gds: Path, name: str) -> str:
     if extra:
         raise LefError(f"{gds}: pin label(s) {', '.join(extra)} are not ports of {name}")
 
+    frame = T.frame_of_height(box.height() * dbu)
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {um(box.width(), dbu)} BY {um(box.height(), dbu)} ;",
-             "  # VSS on both edges, VDD in the middle: mirrored about either axis the",
-             "  # rails still land on rails, so MX (flipped rows) and MY are both legal.",
-             "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+             *SYMMETRY_NOTE[frame.name], "  SYMMETRY X Y ;", f"  SITE {frame.site} ;"]
     for pin in ports:
         direction, use = _direction(name, pin)
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]

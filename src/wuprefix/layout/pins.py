@@ -36,7 +36,7 @@ def access_of(b: Build, pin: str, regions: dict[str, kdb.Region] | None = None) 
             others += r
     d = lambda v: round(v / T.DBU)  # noqa: E731
     return pin_access(pin, regions.get(pin, kdb.Region()), others.merged(), d(b.width),
-                      d(T.CELL_H), grid(T.DBU))
+                      d(b.frame.height), grid(T.DBU))
 
 
 def shape_pins(b: Build, steps) -> None:

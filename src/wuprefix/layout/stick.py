@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROWS = ("lower.n", "lower.p", "upper.n", "upper.p")
+FRAMES = ("double", "single")   # layout/template.py; a stick without 'frame' is double
 EMPTY = "."
 POLY_ONLY = "^"          # a gate token '^net': poly of net crosses the row, no transistor
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -27,6 +28,8 @@ class Stick:
     row_lines: dict[str, int] = field(default_factory=dict)
     pins: dict[str, int] = field(default_factory=dict)     # pin -> line
     rises: dict[str, int] = field(default_factory=dict)    # net routed through the upper half -> line
+    frame: str = "double"                                  # the template (layout/template.py)
+    frame_line: int = 0                                    # its 'frame' line (0: not given)
 
     @property
     def columns(self) -> int:
@@ -73,12 +76,16 @@ def _statement(st: Stick, no: int, key: str, words: list[str]) -> None:
         if len(words) != 1 or not _NAME.match(words[0]):
             _fail(st.path, no, "expected 'pin <net>'")
         st.pins[words[0]] = no
+    elif key == "frame":
+        if st.frame_line or len(words) != 1 or words[0] not in FRAMES:
+            _fail(st.path, no, f"expected one 'frame <{' | '.join(FRAMES)}>' line")
+        st.frame, st.frame_line = words[0], no
     elif key == "rise":
         if len(words) != 1 or not _NAME.match(words[0]) or words[0] in ("VDD", "VSS"):
             _fail(st.path, no, "expected 'rise <net>' (a signal net)")
         st.rises[words[0]] = no
     else:
-        _fail(st.path, no, f"unknown statement '{key}'; expected cell, pin, rise or one of "
+        _fail(st.path, no, f"unknown statement '{key}'; expected cell, frame, pin, rise or one of "
                             f"{', '.join(ROWS)}")
 
 
@@ -105,6 +112,15 @@ def _whole(st: Stick) -> None:
         _fail(st.path, 1, "no 'cell <name>' line")
     if not st.rows:
         _fail(st.path, 1, "no diffusion rows")
+    if st.frame == "single":
+        # One row: no upper half to draw devices in or to route through.
+        for key in ("upper.n", "upper.p"):
+            if key in st.rows:
+                _fail(st.path, st.row_lines[key], f"row '{key}' in a single-height cell "
+                                                  f"(frame single, line {st.frame_line}) has no upper half")
+        for net, no in st.rises.items():
+            _fail(st.path, no, f"'rise {net}' in a single-height cell (frame single, line "
+                               f"{st.frame_line}): there is no upper half to rise to")
     for row in ROWS:
         if row not in st.rows:
             st.rows[row] = [EMPTY]

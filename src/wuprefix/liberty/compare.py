@@ -133,12 +133,12 @@ def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
              "the evaluate arc and fall the precharge arc. Ratios are project / kit.", ""]
     for corner, rows in by_corner.items():
         lines += _corner_table(corner, rows)
-    lines += ["Reading: the project's cells are double-height (7.56 µm); the dynamic AND "
-              "cells (eight transistors: keeper, skewed inverter, clocked or data precharge) "
-              "take two halves where the kit's and2_1 takes one row, the clock inverters and "
-              "buffer sit in one row of the double height as the kit's do in theirs, and the "
-              "static XOR is the kit's NOR + AOI21 form with kit-like widths "
-              "(reports/layout.md).", ""]
+    lines += ["Reading: the project's dynamic cells and XOR are double-height (7.56 µm); "
+              "the dynamic AND cells (eight transistors: keeper, skewed inverter, clocked or "
+              "data precharge) take two rows where the kit's and2_1 takes one, the clock "
+              "inverters and buffers are single-height on the kit's CoreSite (3.78 µm) as the "
+              "kit's are, and the static XOR is the kit's NOR + AOI21 form with kit-like "
+              "widths (reports/layout.md).", ""]
     return "\n".join(lines)
 
 

@@ -5,8 +5,9 @@ VSS rails (declared on CoreSite, one lands on flipped rows, VDD on VSS).
 
 Rails of the block come from its CoreSite rows: a row in R0 has VSS at its
 bottom and VDD at its top, a flipped row (MX) the reverse.  A cell of k row
-heights has rails at every row boundary it spans: single-height kit cells
-VSS at the bottom in R0/MY and VDD at the bottom in MX/R180; the project's
+heights has rails at every row boundary it spans: single-height cells (the
+kit's, and the project's clock inverters and buffers on CoreSite) VSS at the
+bottom in R0/MY and VDD at the bottom in MX/R180; the project's
 double-height cells VSS at both edges and VDD in the middle, in any
 orientation (their LEF says SYMMETRY X Y).
 """

@@ -2,16 +2,22 @@
 
 Rows are stacked so rails are always shared (h = kit row height 3.78):
 
-    y 2H .. 2H+h   kit row, R0          (its VSS on the project's top VSS)
-    y H  .. 2H     project row, MX      (side kit cells: R0 below, MX above)
-    y 0  .. H      project row, R0      (side kit cells: R0 below, MX above)
-    y -h .. 0      kit row, MX          (its VSS on y = 0, VDD at -h)
+    y 4h .. 5h     top row, R0:      single-height project cells, then kit cells
+    y 2h .. 4h     project row, MX   (double-height cells, then the single-height
+                                      ones in both half-rows, kit cells beside)
+    y 0  .. 2h     project row, R0   (likewise)
+    y -h .. 0      bottom row, MX:   single-height project cells, then kit cells
 
-with H = 2h.  Kit half-rows follow the row parity of a kit floorplan: a
-half-row whose bottom is an even multiple of h has VSS at the bottom (R0),
-an odd one VDD at the bottom (MX).  Side columns (kit cells beside the
-project rows) are one run of the kit cells left and right.  ``gap`` inserts
-space between neighbouring project cells, to prove the check can fail.
+Double-height project cells (VSS, VDD, VSS) fill a project row from x = 0;
+the single-height ones follow them in each half-row (R0 below, MX above,
+sharing VDD), so they abut the double-height cells beside them, each other
+above and below, and the kit cells; in the top and bottom rows they sit
+over and under the double-height cells.  Half-rows follow the row parity
+of a kit floorplan: a half-row whose bottom is an even multiple of h has VSS
+at the bottom (R0), an odd one VDD at the bottom (MX).  Side columns (kit
+cells beside the project rows) are one run of the kit cells left and right.
+``gap`` inserts space between neighbouring project cells, to prove the
+check can fail.
 
 Kit cells are copied into the array layout at run time; the array is
 written under build/ (or wherever the caller says), never into the repo.
@@ -31,6 +37,9 @@ from .drc import DrcError, DrcResult, run_drc, summary
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_fill_2", "sg13g2_nand2_1")
 TOP = "abut_array"
+DESCRIPTION = ("double-height cells in a row and its mirrored row, single-height cells beside "
+               "them in both half-rows and in the rows above and below them, kit "
+               "`sg13g2_inv_1`, `sg13g2_fill_2`, `sg13g2_nand2_1` above, below and beside")
 
 
 class _Array:
@@ -83,32 +92,48 @@ def build(project: list[tuple[Path, str]], out: Path, gap: float = 0.0) -> Path:
     kit_ly.read(str(stdcell_gds()))
     arr = _Array(kit_ly.dbu)
     h = arr.cell(kit_ly, "kit", KIT_CELLS[0])[1].height()
-    cells = _project_cells(arr, project, 2 * h)
+    cells = _project_cells(arr, project, h)
+    doubles = [cb for cb in cells if cb[1].height() == 2 * h]
+    singles = [cb for cb in cells if cb[1].height() == h]
     gap_dbu = round(gap / kit_ly.dbu)
-    width = sum(b.width() for _, b in cells) + gap_dbu * (len(cells) - 1)
     side = _side_width(arr, kit_ly)
+    start = _span(doubles, gap_dbu) + (gap_dbu if doubles and singles else 0)
+    width = start + _span(singles, gap_dbu)
     for row, mirror in ((0, False), (1, True)):
-        x = 0
-        for c, box in cells:
-            arr.place(c, box, x, row * 2 * h, mirror)
-            x += box.width() + gap_dbu
+        _run(arr, doubles, 0, row * 2 * h, mirror, gap_dbu)
         for half in range(2 * row, 2 * row + 2):
+            _run(arr, singles, start, half * h, half % 2 == 1, gap_dbu)
             _kit_run(arr, kit_ly, -side, 0, half * h, h)
             _kit_run(arr, kit_ly, width, width + side, half * h, h)
-    _kit_run(arr, kit_ly, -side, width + side, -h, h)
-    _kit_run(arr, kit_ly, -side, width + side, 4 * h, h)
+    for y in (-h, 4 * h):                 # single-height cells over and under the row pair
+        x = _run(arr, singles, 0, y, (y // h) % 2 == 1, gap_dbu)
+        _kit_run(arr, kit_ly, -side, 0, y, h)
+        _kit_run(arr, kit_ly, x, max(x, width) + side, y, h)
     out.parent.mkdir(parents=True, exist_ok=True)
     arr.ly.write(str(out))
     return out
 
 
-def _project_cells(arr: _Array, project, height: int) -> list[tuple[db.Cell, db.Box]]:
+def _span(cells: list[tuple[db.Cell, db.Box]], gap: int) -> int:
+    return sum(b.width() for _, b in cells) + gap * max(0, len(cells) - 1)
+
+
+def _run(arr: _Array, cells, x: int, y: int, mirror: bool, gap: int) -> int:
+    """Project cells side by side from ``x`` (``gap`` between them); the x after them."""
+    for k, (c, box) in enumerate(cells):
+        arr.place(c, box, x, y, mirror)
+        x += box.width() + (gap if k < len(cells) - 1 else 0)
+    return x
+
+
+def _project_cells(arr: _Array, project, row: int) -> list[tuple[db.Cell, db.Box]]:
     cells, layouts = [], {}
     for gds, name in project:
         src = layouts.setdefault(str(gds), _read(gds))
         c, box = arr.cell(src, str(gds), name)
-        if box.height() != height:
-            raise ValueError(f"{name}: height {box.height()} dbu, expected double height {height}")
+        if box.height() not in (row, 2 * row):
+            raise ValueError(f"{name}: height {box.height()} dbu, expected single ({row}) "
+                             f"or double height ({2 * row})")
         cells.append((c, box))
     return cells
 

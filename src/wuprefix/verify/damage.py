@@ -95,10 +95,10 @@ def series_node(b, net: str) -> bool:
 
 # ------------------------------------------------------------------ damages
 def spacing_cut(cell: str, folder: Path) -> Path:
-    """A Metal1 block 0.03 µm closer to the top VSS rail than M1.b allows."""
+    """A Metal1 block 0.03 µm closer to the top rail than M1.b allows."""
     layout, top, b = _layout(cell)
     gap = b.geo.rules["M1_b"] - 0.03
-    y1 = T.CELL_H - T.RAIL_HALF - gap
+    y1 = b.frame.height - T.RAIL_HALF - gap
     top.shapes(layout.layer(*gds("Metal1"))).insert(T._box(0.5, y1 - 0.4, 0.9, y1))
     return _save(layout, cell, folder)
 
@@ -172,7 +172,8 @@ def lef_pin_moved(cell: str, folder: Path, pin: str) -> Path:
     block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", text, re.S)[0]
     rect = re.search(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", block)
     x0, y0, x1, y1 = map(float, rect.groups())
-    dy = T.CELL_H             # a whole cell height: no metal of the pin can be there
+    dy = float(re.search(r"SIZE [\d.]+ BY ([\d.]+) ;", text)[1])   # a whole cell height:
+    # no metal of the pin can be there
     moved = f"RECT {x0:g} {y0 + dy:g} {x1:g} {y1 + dy:g} ;"
     path.write_text(text.replace(block, block.replace(rect[0], moved, 1)))
     return path
@@ -278,6 +279,11 @@ DAMAGES = [
            ACCESS, (("pin", "GIX"),)),
     Damage("LEF pin rectangle of B moved off its metal", "wp_dom_g_1", lef_pin_moved, LEF,
            (("pin", "B"),)),
+    # The single-height frame (clock inverters): the same checks fail it.
+    Damage("pin A shrunk to its contact and boxed in", "wp_dom_clkinv_4", pin_boxed_in,
+           ACCESS, (("pin", "A"),)),
+    Damage("LEF pin rectangle of Y moved off its metal", "wp_dom_clkinv_1", lef_pin_moved, LEF,
+           (("pin", "Y"),)),
     Damage("Liberty delay table halved", "wp_oe_gg_odd_1", liberty_halved, ARC),
 ]
 CONTROLS = [Damage(CONTROL, cell, check.control, check)

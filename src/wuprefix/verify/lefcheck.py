@@ -4,6 +4,8 @@ For each ``<cell>.lef`` against ``<cell>.gds`` (coordinates shifted to the
 prBoundary's lower-left corner, as the LEF's ORIGIN 0 0):
 
 * SIZE equals the prBoundary's width and height, and the MACRO names the cell;
+* SITE is the site of the cell's frame (``layout/template.py``, from its height):
+  DoubleSite for double-height cells, the kit's CoreSite for single-height ones;
 * every RECT of a pin's PORT on Metal1 lies inside that pin's Metal1 in the
   GDS: the merged Metal1 under the pin's label (``verify.pin_regions``, the
   rule the pin-access check uses), so a rectangle on another net, or off
@@ -25,6 +27,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..layout import lef as writer
+from ..layout import template as T
 from . import cell_box, layer_index, pin_regions, read_cell
 
 
@@ -167,8 +170,14 @@ def check(lef_path: Path, gds: Path, name: str) -> list[str]:
     if m.size is None or any(round(a / dbu) != round(b / dbu) for a, b in zip(m.size, size)):
         bad.append(f"{where}: MACRO {name}: SIZE {m.size} differs from the prBoundary "
                    f"{size[0]:.3f} x {size[1]:.3f} of {gds}")
-    if m.site != writer.SITE:
-        bad.append(f"{where}: MACRO {name}: SITE '{m.site}', expected {writer.SITE}")
+    try:
+        site = T.frame_of_height(size[1]).site
+    except T.TemplateError as err:
+        bad.append(f"{where}: MACRO {name}: {err}")
+    else:
+        if m.site != site:
+            bad.append(f"{where}: MACRO {name}: SITE '{m.site}', expected {site} "
+                       f"(the site of a {size[1]:.2f} µm cell)")
     found = pin_regions(ly, cell)
     for pname in sorted(set(found) - set(m.pins)):
         bad.append(f"{where}: pin {pname} of {gds} is missing from the LEF")

@@ -4,7 +4,9 @@ Beside the project's model (``verify/access.py``) the detailed router's
 ``pin_access`` is run on instances of the LEF views: every cell at each of
 the seven x placements (k sites from a Metal2 track, k = 0..6 for
 0.48 / 0.42) in both row orientations (R0, MX), each on a different row so
-that the four Metal1 y phases (7.56 m mod 0.48) are covered too.  Every
+that every Metal1 y phase of its height is covered too: a double-height
+cell sits on even kit rows (7.56 m mod 0.48: four phases), a single-height
+cell on any kit row (3.78 m mod 0.48: eight phases).  Every
 signal pin is tied to a net of its own.  The run passes when the router
 reports ``#stdCellPinNoAp = 0``: no pin of any placement without an access
 point.  Tech LEF, site LEF and tracks are the flow's; the floorplan is
@@ -61,26 +63,30 @@ class Result:
         return self.counts.get("stdCellPinNoAp", -1) == 0 and self.counts.get("stdCellPinCnt", 0) > 0
 
 
-def placements(names: list[str], widths: dict[str, int]) -> list[Placement]:
+def placements(names: list[str], widths: dict[str, int], heights: dict[str, int]) -> list[Placement]:
     """Each cell at x phases k = 0..n-1 in R0 and MX, on as many rows as there are
-    y phases (rows of height H sit at m * H; m * H mod the Metal1 pitch repeats)."""
-    site, height = round(T.SITE_W * 1000), round(T.CELL_H * 1000)
+    y phases (a cell of k kit rows sits at y = m * k * row; m * height mod the
+    Metal1 pitch repeats), every row of a cell's own."""
+    site, row_h = round(T.SITE_W * 1000), round(T.ROW_H * 1000)
     m2 = round(kit.tracks("Metal2")["x_pitch"] * 1000)
     m1 = round(kit.tracks("Metal1")["y_pitch"] * 1000)
     x_phases = math.lcm(site, m2) // site
-    y_phases = math.lcm(height, m1) // height
-    out, row = [], 0
+    out, y = [], 0
     for name in names:
+        height = heights[name]
+        if height % row_h:
+            raise RouterAccessError(f"{name}: height {height} nm is not a whole number of rows")
+        y_phases = math.lcm(height, m1) // height
+        y = -(-y // height) * height          # rows of this cell's height: y a multiple of it
         step = widths[name] // site + ROW_GAP_SITES
-        for _ in range(y_phases):
+        for j in range(y_phases):
             x = 0
             for orient in ("R0", "MX"):
                 for k in range(x_phases):
                     x = _next_slot(x, x_phases, k)
-                    out.append(Placement(f"{name}__{orient}_{k}_{row % y_phases}", name,
-                                         x * site, row * height, orient))
+                    out.append(Placement(f"{name}__{orient}_{k}_{j}", name, x * site, y, orient))
                     x += step
-            row += 1
+            y += height
     return out
 
 
@@ -129,10 +135,12 @@ def parse(log: str) -> tuple[dict[str, int], list[str]]:
 
 
 def run(names: list[str], out: Path = OUT, views: Path = L.VIEWS) -> Result:
-    widths = {n: round(lefcheck.parse(views / n / f"{n}.lef")[n].size[0] * 1000) for n in names}
-    places = placements(names, widths)
+    sizes = {n: lefcheck.parse(views / n / f"{n}.lef")[n].size for n in names}
+    widths = {n: round(w * 1000) for n, (w, _) in sizes.items()}
+    heights = {n: round(h * 1000) for n, (_, h) in sizes.items()}
+    places = placements(names, widths, heights)
     die_w = max(p.x + widths[p.cell] for p in places) + 2 * round(T.SITE_W * 1000)
-    die_h = max(p.y for p in places) + 2 * round(T.CELL_H * 1000)
+    die_h = max(p.y + heights[p.cell] for p in places) + 2 * round(T.CELL_H * 1000)
     out.mkdir(parents=True, exist_ok=True)
     (out / "pa_top.v").write_text(verilog(places))
     threads = max(1, int(os.environ.get("JOBS", "1")))

@@ -1,10 +1,11 @@
 """XOR of a project cell against every kit standard cell of the same width.
 
 A project cell that equals a kit cell on Activ, GatPoly and Metal1 is a
-copy, not a new design.  Project cells are double height, so each half is
-compared with the single-height kit cell: the lower half as is, the upper
-half mirrored about the cell's mid-line (it is placed MX on the shared VDD
-rail); the whole cell is compared too.  Both sides are cut to the same
+copy, not a new design.  A single-height project cell is compared whole
+with each kit cell.  A double-height one is compared in halves with the
+single-height kit cell too: the lower half as is, the upper half mirrored
+about the cell's mid-line (it is placed MX on the shared VDD rail); the
+whole cell is compared too.  Both sides are cut to the same
 window (the half's y range, unbounded in x) because kit shapes overhang the
 boundary (rails, taps).  Kit cells are tried as drawn (R0) and mirrored
 left-right (MY), since a flipped copy is still a copy.

@@ -32,8 +32,8 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler, grid router, pin shapes | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
-| OpenROAD `pin_access` on every LEF view, 7 x phases × 4 y phases × R0/MX | `src/wuprefix/verify/router_access.py` | `router-access` | `build/verify/router_access/` |
-| LEF views (SITE DoubleSite, one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
+| OpenROAD `pin_access` on every LEF view, 7 x phases × the y phases of its height (4 double, 8 single) × R0/MX | `src/wuprefix/verify/router_access.py` | `router-access` | `build/verify/router_access/` |
+| LEF views (SITE DoubleSite for double-height cells, the kit's CoreSite for single-height ones; one MACRO per cell) from the GDS; LEF-vs-GDS check | `src/wuprefix/layout/lef.py`, `src/wuprefix/verify/lefcheck.py` | `lef`, `lefcheck` | `views/wuprefix_sites.lef`, `views/<cell>/<cell>.lef` |
 | Magic extraction (C with coupling kept; why not R+C: module doc), extracted truth tables at three corners | `src/wuprefix/verify/extract.py` | `extract` | `build/extract/`, `reports/extracted.md` |
 | Liberty (NLDM 7×7 on the kit's grid; typ, slow, fast) by ngspice on the extracted netlists, one loop deck per arc; dynamic arcs, protocol and every arc's side-input vector in the file header: precharge wave of the tree, arcs and legal states, vector table, decks, characterisation, writer | `src/wuprefix/liberty/{wave,arcs,vectors,decks,characterise,write,generate}.py` | `lib` | `views/wuprefix_{typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C}.lib` |
 | worst legal side-input state of every arc, written into the vector table | `src/wuprefix/liberty/screen.py` | `arc-vectors` | `src/wuprefix/liberty/vectors.py` |
@@ -80,9 +80,13 @@ netlist, and so every layout, simulation and extraction, is drawn with them
 
 ## Layout
 
-Double-height cells (7.56 µm, two kit rows, width in 0.48 µm sites): VSS
-rails on both edges, VDD in the middle, taps under the rails as in the kit
-cells, so kit cells abut above, below and beside.  Each cell is compiled
+Two templates (a stick's `frame`), width in 0.48 µm sites.  The dynamic
+cells and the XOR are double-height (7.56 µm, two kit rows, site
+`DoubleSite`): VSS rails on both edges, VDD in the middle.  The clock
+inverters and buffers are single-height on the kit's own `CoreSite`
+(3.78 µm, VSS below, VDD above), like `sg13g2_inv_*`/`buf_1`, at the kit
+cells' area.  Taps sit under the rails as in the kit cells, so kit cells
+abut above, below and beside either kind.  Each cell is compiled
 from its hand-written stick file: diffusion and gate order only; widths come
 from the netlist, all spacings from the rule table.  Columns sit as close as
 a contact beside a gate allows (0.255 µm); Metal1 is routed on that grid,
@@ -90,15 +94,15 @@ a gate-column point (and a gate contact with its poly pad) drawn shifted to
 one side so two nets keep the Metal1 space (`layout/grid.py`,
 `layout/route.py`).  Devices wider than a template band (NMOS 0.90 µm, PMOS
 0.98 µm) are parallel fingers in the netlist too, so LVS compares like with
-like.  Both halves carry devices: a dynamic cell has its pull-down (and
+like.  In a double-height cell both halves carry devices: a dynamic cell has its pull-down (and
 data-driven pull-up) below and its keeper and output inverter above, the
 node X crossing the VDD rail on the inverter's gate poly; the XOR-type
 cells put the pull-up above and bring its gates down on poly risers.  Pins
 are their nets' Metal1, as in the kit's cells: a pin short of two Via1
 access points in its worst placement (the router's view,
-`layout/access_points.py`) is widened on free grid points.  The clock
-inverters and buffers are single-row, as the kit's.  DRC-clean, LVS-matched,
-clean in an abutment array with kit cells, and reached by OpenROAD's
+`layout/access_points.py`) is widened on free grid points.  DRC-clean, LVS-matched,
+clean in an abutment array with kit cells and each other (single-height
+cells beside, over and under double-height ones), and reached by OpenROAD's
 `pin_access` in every placement (`verify/router_access.py`).
 Status in `reports/layout.md`: all 23 cells.
 

@@ -5,6 +5,7 @@ One file per cell, hand-written.  `#` starts a comment.  Statements, one per lin
 | statement | meaning |
 |---|---|
 | `cell <name>` | first statement; the cell in `src/wuprefix/cells.py` |
+| `frame double` / `frame single` | the template (`src/wuprefix/layout/template.py`); `double` if not given |
 | `lower.n: <tokens>` | NMOS diffusion row of the lower half (next to the bottom VSS rail) |
 | `lower.p: <tokens>` | PMOS row of the lower half (next to the middle VDD rail) |
 | `upper.p: <tokens>` | PMOS row of the upper half (mirrored: next to the VDD rail) |
@@ -37,6 +38,15 @@ gate allows; a gate-column Metal1 point (and a gate contact with its poly
 pad) is drawn shifted to one side so the other side's column stays free, as
 in the kit's cells.  A diffusion taller than the device beside it (a contact
 on a narrow device) widens that column pair.
+
+Two frames.  `double` (7.56 µm, two kit rows, site `DoubleSite`): VSS rails
+on both edges, VDD in the middle, both halves available.  `single` (3.78 µm,
+one kit row on the kit's own `CoreSite`): the lower half alone, VSS below
+and VDD above, rails, taps, NWell and pSD as the kit's single-height cells
+draw them; only `lower.n` and `lower.p` rows, no `rise` (there is no upper
+half).  A one- or two-stage static cell that fills one row (the clock
+inverters, the buffers) is drawn single, so it sits at the kit's area with
+no empty half (`wp_st_buf_1.stick`).
 
 Errors name the file and line: e.g.
 `sticks/x.stick:4: row 'lower.n' has 6 tokens; a row alternates diffusion and gate and starts and ends on diffusion (odd count)`.
