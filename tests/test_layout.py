@@ -82,6 +82,18 @@ def test_one_and_two_stage_static_cells_are_single_height():
                       "wp_dom_clkinv_8", "wp_st_buf_1", "wp_st_bufdual_1"]
 
 
+def test_every_half_of_every_cell_carries_transistors(rules):
+    """UNMET row devices-both-halves (issue 12): no cell has an empty half.  A
+    double-height cell places transistors in both halves; a single-height cell
+    has one half (3.78 µm) and transistors in it."""
+    for path in STICK_FILES:
+        _, _, b = compile_stick(path, rules)
+        halves = {p.half for p in b.placed if not p.pseudo}
+        want = {"lower", "upper"} if b.frame.rows == 2 else {"lower"}
+        assert halves == want, (path.stem, sorted(halves))
+        assert b.frame.height == pytest.approx(b.frame.rows * T.ROW_H)
+
+
 @pytest.mark.parametrize("name", SINGLE)
 def test_single_height_cell_has_the_kit_cross_section(rules, name):
     """Against sg13g2_inv_1 (FACTS.md): prBoundary 0..3.78, VSS rail -0.22..0.22 and

@@ -205,4 +205,4 @@ foreach lib [[ord::get_db] getLibs] {
         assert (int(w), int(h)) == (round(m.size[0] * 1000), round(m.size[1] * 1000))
         assert int(nterms) == len(m.pins)
         assert site == ("CoreSite" if int(h) == 3780 else "DoubleSite"), name
-    assert {w[3] for w in masters.values()} == {"3780", "7560"}   # both frames in the library
+    assert {w[1] for w in masters.values()} == {"3780", "7560"}   # both frames in the library

@@ -16,7 +16,6 @@ output, unrouted, measured 2026-12 for this list.
 
 | id | what | required | measured | where measured | issue |
 |---|---|---|---|---|---|
-| devices-both-halves | transistors in both halves of the double-height template; kit-like Metal1 pins where the nets are, no pads in an empty half | 23 of 23 cells | 17 of 23: every dynamic cell and `wp_st_xor2_1` (no pads in any cell); the clock inverters `wp_dom_clkinv_{1,2,4,8}` and the buffers `wp_st_buf_1`, `wp_st_bufdual_1` are single-row, upper half without devices (their output would have to cross the VDD rail on a poly riser) | `sticks/*.stick` rows; `reports/cells_sheet.png` | 12 |
 | lib-screen-corners | the arc-vector screen (`make arc-vectors`: every legal side-input state per arc, worst one characterised) run at every corner, not typ alone | typ, slow and fast screened | typ only; slow and fast use the typ-screened worst vector | `src/wuprefix/liberty/vectors.py`, `make arc-vectors` | 11 |
 | lib-late-eval-arc | odd/even odd nodes: evaluation arcs (GIK, PIK, GKJ rising) also in the side-input state where the precharge inputs (GIX, PIX, depth m-2) arrive late, if the tree allows it, characterised and in the Liberty header | each legal state screened, worst kept, at three corners | odd cells' evaluation arcs are characterised with GIX/PIX settled only (`TABLE` in `src/wuprefix/liberty/vectors.py`) | `views/*.lib`, `src/wuprefix/liberty/vectors.py` | 11 |
 | adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | routed and signed off on the pad-layout cells before the dense redraw (branch commit 0a72167: 0 router violations, kit DRC 0, LVS match, netlist intact; typ critical path ks16 dom/d3l/oe 1685/1695/1639 ps, ks32 2082/2132/1913 ps, static 1258/1672 ps); not yet re-run on the dense cells, so `reports/pnr.md` holds the 8-bit rows only; no rows in `reports/compare.md` (the comparison is 8-bit only) | `make matrix`, `reports/pnr.md` | 13, 15 |

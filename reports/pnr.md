@@ -6,43 +6,43 @@ Written by `make pnr` and `make matrix` (`wuprefix.pnr`).  The 8-bit adders and 
 |---|---|---|---|---|---|
 | instances (no fill) | 79 | 68 | 68 | 38 | 40 |
 | core area (µm²) | 11278 | 11278 | 11278 | 11278 | 11278 |
-| cell area (µm²) | 1433.4 | 1585.8 | 1342.7 | 466.3 | 1121.3 |
-| utilisation | 12.7 % | 14.1 % | 11.9 % | 4.1 % | 9.9 % |
-| #stdCellGenAp | 2405 | 1715 | 2139 | 927 | 1335 |
-| #stdCellValidViaAp | 1376 | 1053 | 1282 | 538 | 818 |
+| cell area (µm²) | 1230.2 | 1455.1 | 1212.0 | 466.3 | 1043.3 |
+| utilisation | 10.9 % | 12.9 % | 10.8 % | 4.1 % | 9.2 % |
+| #stdCellGenAp | 2502 | 2097 | 2080 | 927 | 1322 |
+| #stdCellValidViaAp | 1444 | 1302 | 1196 | 538 | 824 |
 | #stdCellValidPlanarAp | 0 | 0 | 0 | 0 | 0 |
 | #stdCellPinNoAp | 0 | 0 | 0 | 0 | 0 |
 | #stdCellPinCnt | 300 | 235 | 259 | 125 | 152 |
-| wirelength (µm) | 2955 | 2531 | 2697 | 1753 | 1588 |
+| wirelength (µm) | 2778 | 2510 | 2605 | 1753 | 1526 |
 |   on Metal1 | 0 | 0 | 0 | 0 | 0 |
-|   on Metal2 | 1080 | 814 | 901 | 282 | 668 |
-|   on Metal3 | 1867 | 1716 | 1778 | 1470 | 920 |
-|   on Metal4 | 6 | 0 | 17 | 0 | 0 |
+|   on Metal2 | 948 | 825 | 901 | 282 | 610 |
+|   on Metal3 | 1804 | 1685 | 1703 | 1470 | 916 |
+|   on Metal4 | 25 | 0 | 0 | 0 | 0 |
 |   on Metal5 | 0 | 0 | 0 | 0 | 0 |
-| vias | 543 | 399 | 496 | 209 | 277 |
-|   Via1 | 301 | 235 | 260 | 125 | 153 |
-|   Via2 | 238 | 164 | 232 | 84 | 124 |
-|   Via3 | 4 | 0 | 4 | 0 | 0 |
+| vias | 559 | 408 | 456 | 209 | 273 |
+|   Via1 | 301 | 236 | 260 | 125 | 155 |
+|   Via2 | 253 | 172 | 196 | 84 | 118 |
+|   Via3 | 5 | 0 | 0 | 0 | 0 |
 |   Via4 | 0 | 0 | 0 | 0 | 0 |
-| router violations per iteration | 55 → 4 → 2 → 0 | 32 → 1 → 0 | 32 → 7 → 4 → 0 | 11 → 0 | 7 → 1 → 0 |
+| router violations per iteration | 50 → 8 → 2 → 0 | 38 → 0 | 50 → 2 → 0 | 11 → 0 | 25 → 3 → 1 → 0 |
 | antenna violations (router check) | 0 | 0 | 0 | 0 | 0 |
 | netlist integrity | intact | intact | intact | intact | intact |
 | row parity | correct | correct | correct | correct | correct |
 | kit DRC, merged GDS | 0 | 0 | 0 | 0 | 0 |
 | kit LVS, merged GDS | match | match | match | match | match |
-| critical path typ | 938 ps (CLK → COUT) | 1112 ps (A[4] → S[5]) | 1055 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
-| critical path slow | 1472 ps (CLK → S[7]) | 1813 ps (A[4] → S[5]) | 1713 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
-| ORFS runtime (s, cores) | 105 (1) | 84 (1) | 103 (1) | 73 (1) | 119 (1) |
-|   ORFS steps' own total (s) | 52 | 35 | 51 | 25 | 65 |
-|   of which global route / detailed route (s) | 16 / 26 | 11 / 14 | 16 / 25 | 6 / 9 | 25 / 30 |
-| sign-off runtime (s) | 65 | 64 | 65 | 59 | 235 |
+| critical path typ | 941 ps (CLK → S[7]) | 1096 ps (A[4] → S[5]) | 1067 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
+| critical path slow | 1479 ps (CLK → S[7]) | 1787 ps (A[4] → S[5]) | 1732 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
+| ORFS runtime (s, cores) | 74 (1) | 65 (1) | 74 (1) | 55 (1) | 77 (1) |
+|   ORFS steps' own total (s) | 35 | 27 | 34 | 16 | 42 |
+|   of which global route / detailed route (s) | 12 / 16 | 10 / 11 | 11 / 14 | 4 / 6 | 17 / 19 |
+| sign-off runtime (s) | 42 | 44 | 41 | 40 | 118 |
 
 ## The odd/even adder's precharge wiring
 
 Nets on a precharge pin (GIX or PIX): 20; of these, nets whose every load is a precharge pin: 0 (routed length 0.0 µm). Every net that reaches a GIX/PIX pin in the 8-bit adder also feeds an evaluation input, so the precharge wiring shares its nets and is measured two ways:
 
-- routed length of the 20 nets that carry precharge pins: 603.7 µm of 2697 µm (upper bound);
-- wiring the precharge pins add at this placement: rectilinear minimum spanning trees over each of those nets' placed pins, 609.9 µm with the precharge pins against 543.7 µm without, **66.2 µm added**.
+- routed length of the 20 nets that carry precharge pins: 604.5 µm of 2605 µm (upper bound);
+- wiring the precharge pins add at this placement: rectilinear minimum spanning trees over each of those nets' placed pins, 596.6 µm with the precharge pins against 526.2 µm without, **70.5 µm added**.
 
 ## The matrix: trees x widths x styles (`make matrix`, `make release`)
 
@@ -50,10 +50,10 @@ One row per design routed from the netlist now in `build/adders/` (`make adder N
 
 | design | tree | n | style | instances | cell µm² | core µm² | utilisation | wirelength µm | router violations | kit DRC | kit LVS | netlist | typ ps | slow ps | ORFS + sign-off s (cores) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ks8_dom` | Kogge-Stone | 8 | domino | 79 | 1433 | 11278 | 12.7 % | 2955 | 55 → 4 → 2 → 0 | 0 | match | intact | 938 | 1472 | 105 + 65 (1) | signed off |
-| `ks8_d3l` | Kogge-Stone | 8 | D3L | 68 | 1586 | 11278 | 14.1 % | 2531 | 32 → 1 → 0 | 0 | match | intact | 1112 | 1813 | 84 + 64 (1) | signed off |
-| `ks8_oe` | Kogge-Stone | 8 | odd/even | 68 | 1343 | 11278 | 11.9 % | 2697 | 32 → 7 → 4 → 0 | 0 | match | intact | 1055 | 1713 | 103 + 65 (1) | signed off |
-| `ks8_static` | — | 8 | static (kit) | 38 | 466 | 11278 | 4.1 % | 1753 | 11 → 0 | 0 | match | intact | 898 | 1410 | 73 + 59 (1) | signed off |
+| `ks8_dom` | Kogge-Stone | 8 | domino | 79 | 1230 | 11278 | 10.9 % | 2778 | 50 → 8 → 2 → 0 | 0 | match | intact | 941 | 1479 | 74 + 42 (1) | signed off |
+| `ks8_d3l` | Kogge-Stone | 8 | D3L | 68 | 1455 | 11278 | 12.9 % | 2510 | 38 → 0 | 0 | match | intact | 1096 | 1787 | 65 + 44 (1) | signed off |
+| `ks8_oe` | Kogge-Stone | 8 | odd/even | 68 | 1212 | 11278 | 10.8 % | 2605 | 50 → 2 → 0 | 0 | match | intact | 1067 | 1732 | 74 + 41 (1) | signed off |
+| `ks8_static` | — | 8 | static (kit) | 38 | 466 | 11278 | 4.1 % | 1753 | 11 → 0 | 0 | match | intact | 898 | 1410 | 55 + 40 (1) | signed off |
 
 Not routed in this build: `bk8_dom`, `bk8_d3l`, `bk8_oe`, `hc8_dom`, `hc8_d3l`, `hc8_oe`, `ks16_dom`, `ks16_d3l`, `ks16_oe`, `bk16_dom`, `bk16_d3l`, `bk16_oe`, `hc16_dom`, `hc16_d3l`, `hc16_oe`, `ks32_dom`, `ks32_d3l`, `ks32_oe`, `bk32_dom`, `bk32_d3l`, `bk32_oe`, `hc32_dom`, `hc32_d3l`, `hc32_oe`, `ks16_static`, `ks32_static`.
 
@@ -63,12 +63,12 @@ Each damage on a copy of the merged GDS; the kit's tools exit 0 either way, the 
 
 | design | damage | kit DRC | kit LVS |
 |---|---|---|---|
-| every-cell block | Metal3 wire of net A[0] cut at (47.77, 23.90)-(47.87, 24.10) µm | 1 (M3.b: 1) | mismatch |
-| every-cell block | nets B[0] and CLK shorted on Metal3 at (61.85, 20.64)-(62.05, 21.12) µm | 0 | mismatch |
+| every-cell block | Metal3 wire of net A[0] cut at (49.24, 23.90)-(49.34, 24.10) µm | 1 (M3.b: 1) | mismatch |
+| every-cell block | nets A[0] and RST_N shorted on Metal3 at (71.30, 24.00)-(71.50, 24.48) µm | 0 | mismatch |
 
 ## Settings (pnr/flow.mk, the same for every design)
 
-Die `0 0 144.00 143.64`, core `18.72 18.90 125.28 124.74` µm (28 rows of 3.78 µm), placement density 0.60 (0.85 for the every-cell block, so kit cells land beside the project's), routing Metal2–Metal5, pins fixed by name (`pnr/pins.tcl`).  The generator's netlist is given as `SYNTH_NETLIST_FILES`; the flow may not change it (`DONT_BUFFER_PORTS`, `SKIP_BUFFER_REMOVAL`, `SKIP_INCREMENTAL_REPAIR`, `SKIP_CTS_REPAIR_TIMING`, `SKIP_REPAIR_TIE_FANOUT`, `SKIP_ANTENNA_REPAIR`, `GPL_TIMING_DRIVEN=0`) and the integrity check compares the routed database with it.  Fill: `sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8` (no decap: its devices are not in the schematic).
+Die `0 0 144.00 143.64`, core `18.72 18.90 125.28 124.74` µm (28 rows of 3.78 µm) for the 8-bit adders and the block (the other adders' dies grow from it, `pnr/adder/floorplan.mk`), placement density 0.60 (0.85 for the every-cell block, so kit cells land beside the project's), routing Metal2–Metal5, pins fixed by name (`pnr/pins.tcl`).  The generator's netlist is given as `SYNTH_NETLIST_FILES`; the flow may not change it (`DONT_BUFFER_PORTS`, `SKIP_BUFFER_REMOVAL`, `SKIP_INCREMENTAL_REPAIR`, `SKIP_CTS_REPAIR_TIMING`, `SKIP_REPAIR_TIE_FANOUT`, `SKIP_ANTENNA_REPAIR`, `GPL_TIMING_DRIVEN=0`) and the integrity check compares the routed database with it.  Fill: `sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8` (no decap: its devices are not in the schematic).
 
 Sign-off on ORFS's merged `6_final.gds`: kit `run_drc.py --no_density`; kit `run_lvs.py --run_mode=deep` against a schematic assembled from the generator's Verilog, the project cells' Hdl21 LVS netlists and the kit's CDL (`wuprefix.pnr.schematic`).  Critical paths: OpenSTA with OpenROAD's extracted SPEF (one extraction, used at both corners), the project and kit Liberty at the corner, inputs driven by `sg13g2_buf_1` at time 0 (CLK too), outputs loaded by the D pin of `sg13g2_dfrbp_1`.  The domino adder's path starts at CLK and runs through its own four-stage clock tree (evaluation starts when CLK rises); the other adders' paths start at an operand.  Utilisation differs with the same die and placement density: the static adder's cells are an eighth of the dynamic adders'.
 
