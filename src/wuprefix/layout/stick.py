@@ -9,8 +9,10 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .template import FRAMES as TEMPLATES
+
 ROWS = ("lower.n", "lower.p", "upper.n", "upper.p")
-FRAMES = ("double", "single")   # layout/template.py; a stick without 'frame' is double
+FRAMES = tuple(TEMPLATES)       # the templates' names; a stick without 'frame' is double
 EMPTY = "."
 POLY_ONLY = "^"          # a gate token '^net': poly of net crosses the row, no transistor
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
