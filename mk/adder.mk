@@ -6,23 +6,25 @@
 # builds build/adders/<tree><n>_<style>.v, runs its gate-level checks
 # (wuprefix.tree.check), places, routes and signs it off (wuprefix.pnr.adder;
 # design folder generated from pnr/adder/ unless pnr/<design>/ exists), then
-# runs ADDER_COMPARE, the hook for its comparison row.
+# ADDER_COMPARE: its comparison row (wuprefix.compare --design: the routed
+# design in ngspice at typ, slow and fast, stored in reports/compare_matrix.json,
+# and the matrix section of reports/compare.md rewritten).
 # `make matrix` does every tree x n in {8,16,32} x style and the static
-# reference per n, PNR_JOBS at a time, and rewrites reports/pnr.md.
+# reference per n, PNR_JOBS at a time, rewrites reports/pnr.md, then the
+# comparison rows of every design, COMPARE_JOBS ngspice processes at a time.
 
 ADDER_CORES ?= 2
-# The comparison row: `make compare` (issue 13) is not on main yet.  When it
-# lands, this becomes its one-design entry, e.g.
-#   ADDER_COMPARE = $(PY) -m wuprefix.compare $(TREE)$(N)_$(STYLE)
-ADDER_COMPARE ?= @echo "adder: comparison row not built: make compare (issue 13) has not landed (UNMET.md make-adder)"
+ADDER_DESIGN = $(if $(filter static,$(STYLE)),ks,$(TREE))$(N)_$(STYLE)
+ADDER_COMPARE ?= $(PY) -m wuprefix.compare --design $(ADDER_DESIGN) --jobs $(ADDER_CORES)
 
 .PHONY: adder matrix
-adder: setup cells
+adder: setup extract
 	@test -n "$(N)" -a -n "$(TREE)" -a -n "$(STYLE)" || \
 	  { echo "usage: make adder N=<width> TREE=<ks|bk|hc> STYLE=<dom|d3l|oe|static>"; exit 2; }
 	TMPDIR=/tmp $(PY) -m wuprefix.pnr.adder --tree $(TREE) --n $(N) --style $(STYLE) --cores $(ADDER_CORES)
 	$(ADDER_COMPARE)
 
-matrix: setup cells
+matrix: setup extract
 	TMPDIR=/tmp $(PY) -m wuprefix.pnr.matrix
+	$(PY) -m wuprefix.compare --matrix --jobs $(COMPARE_JOBS)
 	$(MAKE) logic-report

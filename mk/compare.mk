@@ -6,6 +6,9 @@
 # `make test` (about an hour on 2 cores): CI runs the reduced bench of
 # tests/test_compare.py instead.  After cells change (sticks, sizing, views),
 # `make compare` alone re-routes the adders and regenerates the report.
+# The report's last section, the matrix of generated adders, is written from
+# reports/compare_matrix.json (`make adder`, `make matrix`; mk/adder.mk) and
+# kept when `make compare` rewrites the 8-bit sections.
 # Included from the main Makefile, which defines PY and exports PDK.
 # COMPARE_JOBS ngspice processes run side by side.
 

@@ -25,6 +25,32 @@ def laid_out_netlists():
     return laid
 
 
+@pytest.fixture(scope="session")
+def cells_gds():
+    """The cells' GDS (ORFS's ADDITIONAL_GDS), built here on a clean clone."""
+    from wuprefix.layout.__main__ import CELLS_DIR, build_cell, stick_paths
+    from wuprefix.rules import RuleTable, build
+    missing = [p for p in stick_paths([]) if not (CELLS_DIR / f"{p.stem}.gds").exists()]
+    if missing:
+        rules = RuleTable(build())
+        for p in missing:
+            build_cell(p, rules)
+    return CELLS_DIR
+
+
+MATRIX_ADDER = "bk16_oe"    # make test's reduced form of the release matrix (issue 15)
+
+
+@pytest.fixture(scope="session")
+def matrix_adder(cells_gds):
+    """``MATRIX_ADDER`` through make adder's steps, once a session: test_pnr signs it
+    off, test_compare_matrix simulates its comparison row.  (failures, summary)."""
+    import json
+    from wuprefix.pnr import adder, flow
+    failures = adder.run(MATRIX_ADDER, cores=2)
+    return failures, json.loads((flow.Run(MATRIX_ADDER).work / "summary.json").read_text())
+
+
 # The project's skip policy (issue 14): the one list of what is not yet met is
 # UNMET.md; no test may be skipped or expected to fail, and CI deselects none.
 # tests/test_skip_policy.py checks the tree for the markers; this guard fails

@@ -13,6 +13,8 @@ from wuprefix.pnr import (allcells, damage, design, designs, flow, integrity, me
                           precharge, schematic)
 from wuprefix.verify import layer
 
+from conftest import MATRIX_ADDER
+
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 FILL = {"sg13g2_fill_1", "sg13g2_fill_2"}
@@ -311,16 +313,9 @@ def test_own_folders_win_over_generated_ones():
 
 # ---- tools: the every-cell block through ORFS, signed off --------------------------------
 @pytest.fixture(scope="module")
-def cells_built():
-    """The cells' GDS (ORFS's ADDITIONAL_GDS), built here on a clean clone."""
-    from wuprefix.layout.__main__ import CELLS_DIR, build_cell, stick_paths
-    from wuprefix.rules import RuleTable, build
-    missing = [p for p in stick_paths([]) if not (CELLS_DIR / f"{p.stem}.gds").exists()]
-    if missing:
-        rules = RuleTable(build())
-        for p in missing:
-            build_cell(p, rules)
-    return CELLS_DIR
+def cells_built(cells_gds):
+    """The cells' GDS (ORFS's ADDITIONAL_GDS), built here on a clean clone (conftest)."""
+    return cells_gds
 
 
 @pytest.fixture(scope="module")
@@ -366,14 +361,13 @@ def test_a_flow_that_changes_the_netlist_is_caught(cells_built):
 
 
 # ---- tools: one new tree at 16 bits through `make adder`'s steps, signed off -------------
-REDUCED = "bk16_oe"     # make test's reduced form of the release matrix (issue 15)
+REDUCED = MATRIX_ADDER  # make test's reduced form of the release matrix (issue 15)
 
 
 @pytest.fixture(scope="module")
-def reduced(cells_built):
-    from wuprefix.pnr import adder
-    failures = adder.run(REDUCED, cores=2)
-    return failures, json.loads((flow.Run(REDUCED).work / "summary.json").read_text())
+def reduced(matrix_adder):
+    """Routed once a session (conftest), shared with test_compare_matrix's row."""
+    return matrix_adder
 
 
 @pytest.mark.tools

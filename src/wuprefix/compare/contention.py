@@ -22,6 +22,7 @@ replaced by a wire, ``probe.remove_extra_nmos``); it must fail.
 from __future__ import annotations
 
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -58,7 +59,7 @@ def probed(blk: Block, fault: bool) -> tuple[Block, list[str], list[str]]:
     return out, evens, [f"{p}_{i}" for i in evens for p in probe.SPLIT_PINS]
 
 
-def adder(blk: Block, corner: str, n: int, fault: bool) -> dict:
+def adder(blk: Block, corner: str, n: int, fault: bool, decks: Path = OUT / "decks") -> dict:
     c = kit.CORNERS[corner]
     pb, evens, nodes = probed(blk, fault)
     lines = [f"V{x} {x} 0 {0 if x.startswith('VSS') else c.vdd}" for x in nodes]
@@ -66,7 +67,7 @@ def adder(blk: Block, corner: str, n: int, fault: bool) -> dict:
     seq = vectors.corner_vectors(n) + vectors.random_vectors(n, RANDOM, vectors.SEED + 1)
     sch = bench.dynamic_schedule(n, False, seq, corner)
     tag = f"contention_{corner}_{'fault' if fault else 'intact'}"
-    w = bench.run(pb, sch, c, OUT / "decks", tag, {}, extra=lines, extra_cols=cols)
+    w = bench.run(pb, sch, c, decks, tag, {}, extra=lines, extra_cols=cols)
     start = sch.phases[2].start            # after the warm-up cycle
     sel = w.t >= start
     per = {}

@@ -29,6 +29,7 @@ DYNAMIC = ("dom", "d3l", "oe")
 CORNERS = ("typ", "slow", "fast")
 LEAK_HOLD = 20e-9          # each leakage state is held this long ...
 LEAK_AVERAGE = 5e-9        # ... and its supply current averaged over the last part
+DECKS = OUT / "decks"
 
 
 @dataclass(frozen=True)
@@ -52,14 +53,19 @@ REDUCED = Plan(styles=("d3l", "oe"), corners=("typ",), random=0, chunks=1, chain
                contention=False, leakage=False, wiring="estimated", name="reduced")
 
 
-def design_of(style: str, n: int = 8) -> str:
-    return f"ks{n}_{style}"
+def design_of(style: str, n: int = 8, tree: str = "ks") -> str:
+    return f"{tree}{n}_{style}"
 
 
-def routed_block(style: str, n: int = 8) -> Block:
-    run = flow.Run(design_of(style, n))
-    design = read(run.netlist)
-    return _clock_apart(block(design, spef.read(run.result("6_final.spef")), OUT,
+def routed_block(style: str, n: int = 8, tree: str = "ks") -> Block:
+    return routed_design(design_of(style, n, tree))
+
+
+def routed_design(design: str) -> Block:
+    """Any routed design (``make pnr``, ``make adder``) as one ngspice netlist."""
+    run = flow.Run(design)
+    cells = read(run.netlist)
+    return _clock_apart(block(cells, spef.read(run.result("6_final.spef")), OUT,
                               str(run.results)))
 
 
@@ -117,7 +123,7 @@ def _schedule(style: str, n: int, seq, corner: str, **kw) -> bench.Schedule:
     return bench.dynamic_schedule(n, style == "dom", seq, corner, **kw)
 
 
-def delay_job(blk: Block, style: str, corner: str, n: int) -> dict:
+def delay_job(blk: Block, style: str, corner: str, n: int, decks: Path = DECKS) -> dict:
     c = kit.CORNERS[corner]
     seq = vectors.static_pairs(n) if style == "static" else vectors.corner_vectors(n)
     sch = _schedule(style, n, seq, corner)
@@ -126,7 +132,7 @@ def delay_job(blk: Block, style: str, corner: str, n: int) -> dict:
     clk = clock_nets(blk)
     probes = {**{f"out:{p}": v for p, v in outs.items()}, **{f"net:{k}": v for k, v in dyn.items()},
               **{f"clk:{k}": v for k, v in clk.items()}}
-    w = bench.run(blk, sch, c, OUT / "decks", f"delay_{style}_{corner}", probes)
+    w = bench.run(blk, sch, c, decks, f"delay_{style}_{corner}", probes)
     w.v.update({p: w.v[f"out:{p}"] for p in outs})
     bad = bench.functional(sch, w, c.vdd, {p: p for p in outs})
     ev = bench.delays(sch, w, c.vdd, {"evaluate": list(outs), "vector": list(outs),
@@ -151,19 +157,20 @@ def _worst(ds: list[bench.PhaseDelay]) -> dict:
     return {"s": d.delay, "operands": list(d.operands), "net": d.net.split(":", 1)[-1]}
 
 
-def energy_job(blk: Block, style: str, corner: str, n: int, seq, part: int) -> dict:
+def energy_job(blk: Block, style: str, corner: str, n: int, seq, part: int,
+               decks: Path = DECKS) -> dict:
     c = kit.CORNERS[corner]
     sch = _schedule(style, n, seq, corner)
     outs = outputs(blk.design)
     tag = f"energy_{style}_{corner}_{part}"
-    w = bench.run(blk, sch, c, OUT / "decks", tag, {p: v for p, v in outs.items()},
+    w = bench.run(blk, sch, c, decks, tag, {p: v for p, v in outs.items()},
                   step=bench.ENERGY_STEP)
     e, adds = bench.energy(sch, w, c.vdd)
     return {"failures": bench.functional(sch, w, c.vdd, {p: p for p in outs}), "J": e,
             "adds": adds, "step_s": w.step}
 
 
-def leakage_job(blk: Block, style: str, corner: str, n: int) -> dict:
+def leakage_job(blk: Block, style: str, corner: str, n: int, decks: Path = DECKS) -> dict:
     """Mean supply current in each output state, held ``LEAK_HOLD``: outputs low
     (A = B = 0; a dynamic adder precharged, CLK low) and outputs high (the
     evaluated ``high`` vector, CLK high)."""
@@ -179,7 +186,7 @@ def leakage_job(blk: Block, style: str, corner: str, n: int) -> dict:
                                      phase=LEAK_HOLD)
         spans = {"low": sch.phases[0], "high": sch.phases[3]}
     outs = outputs(blk.design)
-    w = bench.run(blk, sch, c, OUT / "decks", f"leak_{style}_{corner}", dict(outs),
+    w = bench.run(blk, sch, c, decks, f"leak_{style}_{corner}", dict(outs),
                   step=bench.ENERGY_STEP)
     out = {"failures": bench.functional(sch, w, c.vdd, {p: p for p in outs}), "step_s": w.step}
     for state, p in spans.items():
@@ -189,7 +196,7 @@ def leakage_job(blk: Block, style: str, corner: str, n: int) -> dict:
 
 
 # ------------------------------------------------------------------ gather
-def _energy(parts: list[dict]) -> dict:
+def energy_of(parts: list[dict]) -> dict:
     adds = sum(p["adds"] for p in parts)
     keys = parts[0]["J"].keys()
     return {"per_add_J": {k: sum(p["J"][k] for p in parts) / adds for k in keys}, "adds": adds,
@@ -216,7 +223,7 @@ class CompareError(RuntimeError):
     pass
 
 
-def _guarded(key: tuple, job) -> dict:
+def guarded(key: tuple, job) -> dict:
     """One job; its failure is recorded, so the others still run to the end."""
     try:
         return job()
@@ -252,7 +259,7 @@ def run(plan: Plan, jobs: int) -> dict:
     # Longest first (energy and chains), so the pool ends together.
     order = sorted(tasks, key=lambda t: {"energy": 0, "chain": 1, "delay": 2}.get(t[0], 3))
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        done = dict(zip(order, pool.map(lambda t: _guarded(t, tasks[t]), order)))
+        done = dict(zip(order, pool.map(lambda t: guarded(t, tasks[t]), order)))
     errors = {k: v["error"] for k, v in done.items() if isinstance(v, dict) and "error" in v}
     if errors:
         raise CompareError("; ".join(f"{' '.join(map(str, k))}: {e}" for k, e in errors.items()))
@@ -289,7 +296,7 @@ def gather(plan: Plan, done: dict, model, seconds: float, jobs: int) -> dict:
         res["adders"][s] = {}
         for k in plan.corners:
             parts = [v for key, v in done.items() if key[:3] == ("energy", s, k)]
-            entry = {"delay": done[("delay", s, k)], "energy": _energy(parts)}
+            entry = {"delay": done[("delay", s, k)], "energy": energy_of(parts)}
             if ("leak", s, k) in done:
                 entry["leakage"] = done[("leak", s, k)]
             res["adders"][s][k] = entry
@@ -303,17 +310,26 @@ def gather(plan: Plan, done: dict, model, seconds: float, jobs: int) -> dict:
     return res
 
 
+def output_failures(by_corner: dict, who: str) -> list[str]:
+    """Wrong outputs of one adder's benches (corner -> delay/energy/leakage results)."""
+    return [f"{who}/{k} {part}: {f}" for k, e in by_corner.items()
+            for part in ("delay", "energy", "leakage")
+            for f in e.get(part, {}).get("failures", [])]
+
+
+def contention_failures(by_corner: dict, who: str = "") -> list[str]:
+    """Contention verdicts that are not the expected ones (intact passes, fault caught)."""
+    bad = []
+    for k, c in by_corner.items():
+        if not c["intact"]["passed"]:
+            bad.append(f"{who}contention {k}: an even node of the intact adder exceeds its "
+                       "keeper")
+        if c["fault"]["passed"]:
+            bad.append(f"{who}contention {k}: the planted fault (no extra NMOS) was not caught")
+    return bad
+
+
 def failures(res: dict) -> list[str]:
     """Everything that makes the run fail: wrong outputs, contention verdicts."""
-    bad = []
-    for s, by in res["adders"].items():
-        for k, e in by.items():
-            for part in ("delay", "energy", "leakage"):
-                for f in e.get(part, {}).get("failures", []):
-                    bad.append(f"{s}/{k} {part}: {f}")
-    for k, c in res["contention"].items():
-        if not c["intact"]["passed"]:
-            bad.append(f"contention {k}: an even node of the intact adder exceeds its keeper")
-        if c["fault"]["passed"]:
-            bad.append(f"contention {k}: the planted fault (no extra NMOS) was not caught")
-    return bad
+    bad = [f for s, by in res["adders"].items() for f in output_failures(by, s)]
+    return bad + contention_failures(res["contention"])

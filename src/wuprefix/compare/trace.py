@@ -99,3 +99,96 @@ def _regenerated(text: str, res: dict) -> list[str]:
             bad.append(f"table '{heading}' differs from the results: "
                        f"{next((g for g, w in zip(got, want) if g != w), 'length')}")
     return bad
+
+
+# ---------------------------------------------------------------- matrix section
+def _matrix_tables(text: str):
+    """(title, header cells, rows of cells) of each table in the matrix section."""
+    from .matrix_report import HEADING
+    at = text.find(HEADING)
+    if at < 0:
+        return
+    for m in re.finditer(r"^### (.+?)\n\n((?:\|.*\n)+)(?:\n((?:\|.*\n)+))?", text[at:], re.M):
+        for block in (m.group(2), m.group(3)):
+            if block:
+                split = [[c.strip() for c in l.strip().strip("|").split("|")]
+                         for l in block.strip().splitlines()]
+                yield m.group(1), split[0], split[2:]
+
+
+def _matrix_cell(entries, design, col, corner, printed) -> str | None:
+    """The problem with one printed cell of a corner table, or None."""
+    from . import matrix_report as mr
+    e = entries[design]
+    info = {"tree": mr.TREE_NAMES[e["tree"]], "n": str(e["n"]), "style": TITLE[e["style"]]}
+    absolute = dict(mr.ABSOLUTE)
+    norm = {h: (label, ref) for h, label, ref in mr.NORMALISED}
+    got = printed[col]
+    if col in info:
+        want = info[col]
+    elif col in absolute:
+        row = mr._ROW[absolute[col]]
+        want = report._fmt(row.fmt, mr.value(entries, design, absolute[col], corner))
+    elif col in norm:
+        label, ref = norm[col]
+        want = report._fmt(NORM, mr.ratio(entries, design, label, ref, corner))
+        if want != got:
+            return f"printed {got!r}, the results give {want!r}"
+        return _matrix_ratio_follows(entries, design, label, ref, corner, got)
+    else:
+        return "unknown column"
+    return None if got == want else f"printed {got!r}, the results give {want!r}"
+
+
+def _matrix_ratio_follows(entries, design, label, ref, corner, got) -> str | None:
+    """A normalised figure must follow from the two absolute figures as printed."""
+    from . import matrix_report as mr
+    fmt = mr._ROW[label].fmt
+    a = mr.value(entries, design, label, corner)
+    d = mr.value(entries, mr.reference(entries, design, ref), label, corner)
+    if got == "—" or a is None or not d:
+        return None
+    pa, pd = float(report._fmt(fmt, a)), float(report._fmt(fmt, d))
+    lo, hi = _ratio_bounds(pa, pd, fmt)
+    return None if lo - 0.005 <= float(got) <= hi + 0.005 else \
+        f"{got} does not follow from {pa} / {pd}"
+
+
+def check_matrix(text: str, entries: dict) -> list[str]:
+    """Every figure of the matrix section against ``entries`` (compare_matrix.json);
+    the runs table must be exactly what the entries give.  No section and no
+    entries: nothing to check."""
+    from . import matrix_report as mr
+    if mr.HEADING not in text:
+        return ["compare_matrix.json holds entries but the report has no matrix section"] \
+            if entries else []
+    bad, seen, rows = [], set(), set()
+    titles = {v: k for k, v in report.CORNER_TITLE.items()}
+    for title, head, body in _matrix_tables(text):
+        if title == "Runs":
+            want = mr.runs_table(entries)
+            got = ["| " + " | ".join(c) + " |" for c in [head] + body]
+            if len(got) != len(want) - 1 or got != [want[0]] + want[2:]:
+                bad.append("runs table differs from the results")
+            continue
+        corner = titles.get(title)
+        if corner is None:
+            bad.append(f"matrix: unknown table '{title}'")
+            continue
+        for cells in body:
+            design = cells[0]
+            if design not in entries or corner not in entries[design]["corners"]:
+                bad.append(f"matrix {corner}: row '{design}' is not in the results")
+                continue
+            rows.add((design, corner, head[1]))
+            printed = dict(zip(head[1:], cells[1:]))
+            for col in printed:
+                problem = _matrix_cell(entries, design, col, corner, printed)
+                seen.add(col)
+                if problem:
+                    bad.append(f"matrix {corner} / {design} / {col}: {problem}")
+    kinds = {"tree": "absolute", mr.NORMALISED[0][0]: "normalised"}
+    want = {(d, k, h) for d, e in entries.items() for k in e["corners"] for h in kinds}
+    bad += [f"matrix {k}: {d} has results but no row in the {kinds[h]} table"
+            for d, k, h in sorted(want - rows)]
+    return bad

@@ -5,8 +5,9 @@ precharge phase and the contention monitor, levels, precharge chain,
 odd/even rule), then place and route of its design folder
 (``designs.folder``: its own under ``pnr/`` or one generated from
 ``pnr/adder/``) and the sign-off of ``signoff.check``.  A failed gate-level
-check stops before place and route.  The comparison row (``make compare``,
-issue 13) is the Makefile's ``ADDER_COMPARE`` step after this one.
+check stops before place and route.  The comparison row is the Makefile's
+``ADDER_COMPARE`` step after this one (``python -m wuprefix.compare --design``;
+the comparison imports place and route, not the other way round).
 """
 from __future__ import annotations
 

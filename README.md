@@ -45,19 +45,23 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
 | place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 8 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
 | the answer: each routed 8-bit adder (domino, D3L, odd/even, static) simulated in ngspice with its extracted cells and the routed wiring's SPEF at typ, slow and fast (delays, energy per add with the clock tree apart, E·D, leakage, area); the 64-bit critical path of each dynamic style as a chain of extracted cells with wires estimated from the routed adders; even-node contention in the routed odd/even adder with its planted fault; the paper's Tables I and II beside them; CI's reduced bench on unrouted netlists with estimated wires | `src/wuprefix/compare/` | `compare` (`compare-report` rewrites the report from its results) | `reports/compare.md`, `reports/compare.json`, `reports/compare_energy_delay.png` |
-| one adder end to end: netlist, gate-level checks, place and route with sign-off (die grown from `pnr/adder/floorplan.mk`, folder from `pnr/adder/*.in`), comparison-row hook `ADDER_COMPARE` | `mk/adder.mk`, `src/wuprefix/tree/check.py`, `src/wuprefix/pnr/{adder,designs}.py`, `pnr/adder/` | `adder N= TREE= STYLE=` | `build/pnr/designs/<design>/`, `build/pnr/<design>/` |
-| the whole matrix (trees × n ∈ {8, 16, 32} × styles, static reference per n) | `src/wuprefix/pnr/matrix.py` | `matrix` (run by `release` after its gate) | matrix table of `reports/pnr.md`, `reports/logic.md` |
+| one adder end to end: netlist, gate-level checks, place and route with sign-off (die grown from `pnr/adder/floorplan.mk`, folder from `pnr/adder/*.in`), then its comparison row (`ADDER_COMPARE`) | `mk/adder.mk`, `src/wuprefix/tree/check.py`, `src/wuprefix/pnr/{adder,designs}.py`, `pnr/adder/` | `adder N= TREE= STYLE=` | `build/pnr/designs/<design>/`, `build/pnr/<design>/` |
+| the comparison row of any routed generated adder: the 8-bit benches at typ, slow and fast on its extracted cells and SPEF, delay vectors checked on its netlist to reach every dot level and its longest precharge chain, energy over fewer random vectors at 16 and 32 bits (stated), odd/even contention at typ; one entry per design with the digests of what it simulated; the matrix section of the report (normalised to the same tree and width's domino and to the static adder of the width), traced to the entries | `src/wuprefix/compare/{matrix,sensitise,store,matrix_report,trace}.py` | `adder`, `matrix` (`python -m wuprefix.compare --design <design>`; `--matrix-report` rewrites the section) | `reports/compare_matrix.json`, matrix section of `reports/compare.md` |
+| the whole matrix (trees × n ∈ {8, 16, 32} × styles, static reference per n), then every design's comparison row | `src/wuprefix/pnr/matrix.py`, `src/wuprefix/compare/matrix.py` | `matrix` (run by `release` after its gate) | matrix table of `reports/pnr.md`, `reports/logic.md`, matrix section of `reports/compare.md` |
 | tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
 `make test` routes and signs off the every-cell block (≈ 10 min on 2
 cores) and, as the reduced form of the release matrix, one new tree at 16
-bits, `bk16_oe`, through `make adder`'s steps (≈ 5 min on 2 cores); the
+bits, `bk16_oe`, through `make adder`'s steps (≈ 5 min on 2 cores), and
+simulates its comparison row at typ on the delay vectors only (≈ 40 s on 2
+cores, `tests/test_compare_matrix.py`); the
 four 8-bit adders are routed by `make pnr` (part of `make`) and the whole
 matrix by `make matrix` (30 designs, hours on 2 cores), not by `make test`,
 which would not fit CI's hour on 2 cores.  `make adder N=16 TREE=ks
-STYLE=oe` takes ≈ 5 min on 2 cores; a 32-bit Kogge–Stone adder ≈ 1 h on one
-core.
+STYLE=oe` takes ≈ 25 min on 2 cores, of which its comparison row at three
+corners ≈ 20 min (domino ≈ 20 min, D3L ≈ 14 min, the static adder ≈ 6 min in
+all); routing a 32-bit Kogge–Stone adder takes ≈ 1 h on one core.
 `make compare` is the last stage of `make` (43 min on 3 cores); on
 its own it routes the adders again first when they are missing or older
 than the sticks, LEF views, sizing or `pnr/` settings, so after a cell change
