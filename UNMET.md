@@ -19,9 +19,9 @@ output, unrouted, measured 2026-12 for this list.
 | devices-both-halves | transistors in both halves of the double-height template; kit-like Metal1 pins where the nets are, no pads in an empty half | 23 of 23 cells | 17 of 23: every dynamic cell and `wp_st_xor2_1` (no pads in any cell); the clock inverters `wp_dom_clkinv_{1,2,4,8}` and the buffers `wp_st_buf_1`, `wp_st_bufdual_1` are single-row, upper half without devices (their output would have to cross the VDD rail on a poly riser) | `sticks/*.stick` rows; `reports/cells_sheet.png` | 12 |
 | lib-screen-corners | the arc-vector screen (`make arc-vectors`: every legal side-input state per arc, worst one characterised) run at every corner, not typ alone | typ, slow and fast screened | typ only; slow and fast use the typ-screened worst vector | `src/wuprefix/liberty/vectors.py`, `make arc-vectors` | 11 |
 | lib-late-eval-arc | odd/even odd nodes: evaluation arcs (GIK, PIK, GKJ rising) also in the side-input state where the precharge inputs (GIX, PIX, depth m-2) arrive late, if the tree allows it, characterised and in the Liberty header | each legal state screened, worst kept, at three corners | odd cells' evaluation arcs are characterised with GIX/PIX settled only (`TABLE` in `src/wuprefix/liberty/vectors.py`) | `views/*.lib`, `src/wuprefix/liberty/vectors.py` | 11 |
-| adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | routed and signed off on the pad-layout cells before the dense redraw (branch commit 0a72167: 0 router violations, kit DRC 0, LVS match, netlist intact; typ critical path ks16 dom/d3l/oe 1685/1695/1639 ps, ks32 2082/2132/1913 ps, static 1258/1672 ps); not yet re-run on the dense cells, so `reports/pnr.md` holds the 8-bit rows only; no rows in `reports/compare.md` (the comparison is 8-bit only) | `make matrix`, `reports/pnr.md` | 13, 15 |
-| make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present, comparison row included | target present up to sign-off (`make adder N=16 TREE=ks STYLE=oe`: gate-level checks pass, 164 instances routed, 0 router violations, kit DRC 0, LVS match, 5 min on 2 cores); the comparison row is the `ADDER_COMPARE` hook, empty: `make compare` covers the four 8-bit adders only | `mk/adder.mk`, `make adder` | 13, 15 |
-| release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built, `reports/pnr.md` and `reports/compare.md` extended | `make release` runs `make matrix` after its gate: all 30 designs (27 dynamic, 3 static) routed and signed off on the pre-dense cells; on the dense cells only the 8-bit rows so far; `reports/compare.md` not extended beyond 8 bits | `make matrix` (2026-12-16: 24 designs in 84 min on 2 cores, the 3 ks32 dynamic adders 50-66 min each on 1 core) | 13, 15 |
+| adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | routed and signed off on the pad-layout cells before the dense redraw (branch commit 0a72167: 0 router violations, kit DRC 0, LVS match, netlist intact; typ critical path ks16 dom/d3l/oe 1685/1695/1639 ps, ks32 2082/2132/1913 ps, static 1258/1672 ps); on the dense cells (branch wt-matrix, `make adder` on 2 cores, 2026-12-16) the four ks16 adders routed (0 router violations, kit DRC 0, LVS match) and compared in ngspice with their SPEF: evaluation dom/d3l/oe/static typ 1296/1174/1150/1243 ps, slow 2023/1850/1798/1949 ps, fast 868/782/769/838 ps; precharge typ dom/d3l/oe 719/1123/963 ps; energy per add typ 3.23/2.54/2.60/0.82 pJ (64 random + 8 delay vectors); those rows not committed (cells still changing); no 32-bit row measured; `reports/pnr.md` and `reports/compare.md` hold 8-bit rows only until `make matrix` runs on the final cells | `make matrix`, `make adder`, `reports/pnr.md`, `reports/compare.md` | 13, 15 |
+| make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present, comparison row included | target complete on branch wt-matrix: `make adder N=16 TREE=ks STYLE=oe` checks, routes, signs off, then simulates its comparison row (`python -m wuprefix.compare --design ks16_oe`: typ/slow/fast, delay vectors checked on the netlist to reach every dot level and the longest precharge chain, 72 energy vectors, odd/even contention at typ: intact passes, fault caught) into `reports/compare_matrix.json` and the matrix section of `reports/compare.md`: 25 min on 2 cores, of which the row 20 min (ks16 dom 20 min, d3l 14 min, static 6 min in all); `make test` simulates bk16_oe's row at typ on the delay vectors (40 s); the row leaves the list when the full matrix has run on the final cells | `mk/adder.mk`, `make adder`, `src/wuprefix/compare/matrix.py` | 13, 15 |
+| release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built, `reports/pnr.md` and `reports/compare.md` extended | `make release` runs `make matrix` after its gate; `make matrix` routes every design, then runs every design's comparison row (COMPARE_JOBS ngspice processes) and rewrites the matrix section of `reports/compare.md`; all 30 designs routed and signed off on the pre-dense cells; on the dense cells only the 8-bit rows of `reports/pnr.md` and the four ks16 rows of branch wt-matrix (not committed); the comparison of the whole matrix not yet run: a 16-bit row costs 370-2440 s of ngspice (measured, static to odd/even), 8- and 32-bit rows not measured | `make matrix` (2026-12-16: 24 designs in 84 min on 2 cores, the 3 ks32 dynamic adders 50-66 min each on 1 core); `src/wuprefix/compare/matrix.py` | 13, 15 |
 | drives | drive-2 and drive-4 variants of the critical-path cells (propagate cells, every dot operator, `wp_st_xor2_1`, input buffers), each laid out, LVS-clean, extracted, in Liberty at every corner and LEF | each variant present and clean | drive 1 only (drives 1-8 exist for `wp_dom_clkinv_*` alone) | `src/wuprefix/cells.py`, `sticks/` | 15, 16 |
 | drive-selection | generator picks each cell's drive by fan-out and wire load; `DRIVE=` forces a uniform drive | present | every logic cell at drive 1 | `src/wuprefix/tree/verilog.py` | 16 |
 | front | `make front`: energy–delay fronts of each style and the static adder (kit drives 1, 2, 4), at least three sizings per style, typ and slow; `reports/front.md` with plot and the delay at which each dynamic style beats static in energy | >= 3 sizings per style | one sizing; evaluate (rising-input) path: domino 1.064 ns, D3L 1.061 ns, odd/even 0.973 ns against static 0.749 ns (1.30-1.42x slower) | OpenSTA on the generator's netlists (see above) | 16 |
