@@ -1,18 +1,19 @@
 # Liberty (issues 6, 11): NLDM 7x7 characterisation of every cell with ngspice
 # on the extracted netlists (Magic, C with coupling), at the kit's
-# typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C corners.  Writes
-# views/wuprefix_<corner>.lib (committed) and build/lib/ (decks, JSON record).
-# JOBS sets the processes.
+# typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C corners, every arc in
+# every legal side-input state; each table is their per-point envelope.
+# Writes views/wuprefix_<corner>.lib and reports/arc_vectors.md (committed)
+# and build/lib/ (decks, JSON record).  JOBS sets the processes.
 
 .PHONY: lib arc-vectors pex-check
 lib: extract
 	$(PY) -m wuprefix.liberty.generate
 
-# Screen every legal side-input state of every arc at every corner and write
-# the worst at each corner into src/wuprefix/liberty/vectors.py (the table lib,
-# the check and the header use) and reports/arc_vectors.md.
-arc-vectors: extract
-	$(PY) -m wuprefix.liberty.screen
+# Write every arc's legal side-input states into src/wuprefix/liberty/vectors.py
+# (the table lib, the check and the header read; no simulation).  Run it when a
+# cell is added or its networks or the trees change.
+arc-vectors: setup
+	$(PY) -m wuprefix.liberty.tablegen
 
 # Magic against klayout-pex on one cell (reports/pex_check.md).  klayout-pex
 # needs Python 3.12: its own venv in build/kpex.

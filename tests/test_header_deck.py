@@ -1,8 +1,10 @@
 """An independent deck for every odd/even precharge arc at every corner (issue
-11): built here from the vector printed in that corner's Liberty header (not
-from the project's arc or deck code; the worst state differs between corners),
-on the coupling-keeping extraction, with its own time step, and compared with
-the committed table within 10 %."""
+11): built here from the states printed in that corner's Liberty header (not
+from the project's arc or deck code), one copy of the cell per legal state in
+one transient, on the coupling-keeping extraction, with its own time step;
+the slowest state's delay is compared with the committed table (their
+envelope) within 10 %.  The three points of an arc run as parallel ngspice
+processes."""
 import re
 import shutil
 import subprocess
@@ -18,27 +20,34 @@ from wuprefix.verify.extract import extracted_path
 pytestmark = pytest.mark.tools
 CORNERS = ("typ", "slow", "fast")
 POINTS = ((0, 0), (3, 3), (6, 6))
-SETTLE = 15e-9
-LINE = re.compile(r"^ \*     (\w+)->(\w+) fall \(precharge[^)]*\): (.*)$", re.M)
+SETTLE = 6e-9   # before the early fall and after the edge; 15 ns gave the same delays within 0.01 %
+LINE = re.compile(r"^ \*     (\w+)->(\w+) (\w+) \((\w+)[^)]*\):(.*)$")
+STATE = re.compile(r"^ \*       (\w+=\w+( \w+=\w+)*)$")
 
 
 def lib(corner: str):
     return kit.REPO / "views" / f"wuprefix_{kit.CORNERS[corner].liberty}.lib"
 
 
-def header_arcs(corner: str) -> list[tuple[str, str, str, str, dict[str, str]]]:
-    """(corner, cell, pin, output, tokens) of every odd/even precharge arc in the
-    corner's header."""
+def header_arcs(corner: str) -> list[tuple[str, str, str, str, list[dict[str, str]]]]:
+    """(corner, cell, pin, output, states) of every odd/even precharge arc in the
+    corner's header; states: one {pin: token} per legal state listed."""
     text = lib(corner).read_text()
     head = text[:text.index("*/")]
-    out, cell = [], None
+    out, cell, arc = [], None, None
     for line in head.splitlines():
         m = re.match(r"^ \*   (wp_\w+): ", line)
         cell = m.group(1) if m else cell
-        m = LINE.match(line)
-        if m and cell.startswith("wp_oe_"):
-            out.append((corner, cell, m.group(1), m.group(2),
-                        dict(t.split("=") for t in m.group(3).split())))
+        m, s = LINE.match(line), STATE.match(line)
+        if m:
+            arc = None
+            if m.group(3) == "fall" and m.group(4) == "precharge" and cell.startswith("wp_oe_"):
+                arc = (corner, cell, m.group(1), m.group(2), [])
+                out.append(arc)
+                if m.group(5).strip():
+                    arc[4].append(dict(t.split("=") for t in m.group(5).split()))
+        elif s and arc:
+            arc[4].append(dict(t.split("=") for t in s.group(1).split()))
     return out
 
 
@@ -65,8 +74,9 @@ def _pwl(levels, vdd, t_eval, t_early, t_edge, ramp, edge_pins) -> str:
     return "PWL(" + " ".join(f"{t:.5e} {v * vdd:.3f}" for t, v in pts) + ")"
 
 
-def simulate(corner_name: str, cell: str, pin: str, out: str, tokens: dict, slew: float,
-             load: float, folder) -> float:
+def deck(corner_name: str, cell: str, pin: str, out: str, states: list[dict], slew: float,
+         load: float) -> tuple[str, float]:
+    """One copy of the cell per state (nodes suffixed _k), and the edge time."""
     c = CELLS[cell]
     corner = kit.CORNERS[corner_name]
     netlist = extracted_path(cell).read_text()
@@ -74,30 +84,56 @@ def simulate(corner_name: str, cell: str, pin: str, out: str, tokens: dict, slew
     ramp, t_eval = slew / 0.6, 0.2e-9
     t_early = t_eval + SETTLE
     t_edge = t_early + 0.3e-9
-    levels = _levels(tokens, c.complements)
-    moving = {p for p, t in tokens.items() if t in ("with", "fall")}
-    moving |= {cp for cp, true in c.complements.items() if true in moving}
-    src = [f"V{p} {p} 0 {_pwl(levels[p], corner.vdd, t_eval, t_early, t_edge, ramp, p in moving)}"
-           for p in c.inputs]
-    deck = "\n".join([f"* independent deck: {cell} {pin}->{out} fall",
-                      f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp}", netlist,
-                      f"VVDD VDD 0 {corner.vdd}", "VVSS VSS 0 0", *src,
-                      f"X1 {' '.join(ports)} {cell}", f"CL {out} 0 {load:.4e}",
-                      ".control", f"tran 1e-12 {t_edge + ramp + SETTLE:.4e} 0 5e-12",
-                      f"wrdata out.dat v({pin}) v({out})", "quit", ".endc", ".end", ""])
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    (folder / "deck.cir").write_text(deck)
-    subprocess.run([kit.tool("ngspice"), "-b", "deck.cir"], cwd=folder, env=kit.tool_env(),
-                   capture_output=True, timeout=300, check=True)
+    lines = [f"* independent deck: {cell} {pin}->{out} fall, {len(states)} states",
+             f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp}", netlist,
+             f"VVDD VDD 0 {corner.vdd}", "VVSS VSS 0 0"]
+    for k, tokens in enumerate(states):
+        levels = _levels(tokens, c.complements)
+        moving = {p for p, t in tokens.items() if t in ("with", "fall")}
+        moving |= {cp for cp, true in c.complements.items() if true in moving}
+        lines += [f"V{p}_{k} {p}_{k} 0 "
+                  f"{_pwl(levels[p], corner.vdd, t_eval, t_early, t_edge, ramp, p in moving)}"
+                  for p in c.inputs]
+        nodes = [p if p in ("VDD", "VSS") else f"{p}_{k}" for p in ports]
+        lines += [f"X{k} {' '.join(nodes)} {cell}", f"CL{k} {out}_{k} 0 {load:.4e}"]
+    probes = " ".join(f"v({pin}_{k}) v({out}_{k})" for k in range(len(states)))
+    lines += [".control", f"tran 1e-12 {t_edge + ramp + SETTLE:.4e} 0 5e-12",
+              f"wrdata out.dat {probes}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), t_edge
+
+
+def delays(folder, t_edge: float, n: int, vdd: float) -> list[float]:
+    """Input 50 % to output 50 % of each copy, after the measured edge."""
     d = np.loadtxt(folder / "out.dat", skiprows=1)
-    t, vin, vout = d[:, 0], d[:, 1], d[:, 3]
-    half = corner.vdd / 2
+    t = d[:, 0]
     sel = t >= t_edge
-    t_in = np.interp(-half, -vin[sel], t[sel])
-    assert vout[sel][0] > 0.95 * corner.vdd, "output not high before the precharge edge"
-    t_out = np.interp(-half, -vout[sel], t[sel])
-    return t_out - t_in
+    half, out = vdd / 2, []
+    for k in range(n):
+        vin, vout = d[:, 1 + 4 * k], d[:, 3 + 4 * k]
+        assert vout[sel][0] > 0.95 * vdd, f"state {k}: output not high before the precharge edge"
+        out.append(np.interp(-half, -vout[sel], t[sel]) - np.interp(-half, -vin[sel], t[sel]))
+    return out
+
+
+def simulate(corner: str, cell: str, pin: str, out: str, states: list[dict],
+             points: list[tuple[float, float]], folder) -> list[float]:
+    """The slowest state's delay (s) at each (slew, load), one ngspice per point, in
+    parallel."""
+    runs = []
+    for n, (slew, load) in enumerate(points):
+        text, t_edge = deck(corner, cell, pin, out, states, slew, load)
+        where = folder / f"p{n}"
+        where.mkdir(parents=True, exist_ok=True)
+        shutil.copy(kit.spiceinit(), where / ".spiceinit")
+        (where / "deck.cir").write_text(text)
+        proc = subprocess.Popen([kit.tool("ngspice"), "-b", "deck.cir"], cwd=where,
+                                env=kit.tool_env(), stdout=subprocess.DEVNULL,
+                                stderr=subprocess.DEVNULL)
+        runs.append((proc, where, t_edge))
+    for proc, where, _ in runs:
+        assert proc.wait(timeout=600) == 0, f"ngspice failed in {where}"
+    vdd = kit.CORNERS[corner].vdd
+    return [max(delays(where, t_edge, len(states), vdd)) for _, where, t_edge in runs]
 
 
 def table(corner: str, cell: str, pin: str, out: str):
@@ -114,12 +150,13 @@ def test_every_odd_even_cell_with_a_precharge_arc_is_covered(corner):
     assert {"wp_oe_gg_even_1", "wp_oe_gg_odd_1", "wp_oe_gp_even_1", "wp_oe_gp_odd_1"} <= cells
 
 
-@pytest.mark.parametrize("corner,cell,pin,out,tokens", ARCS,
+@pytest.mark.parametrize("corner,cell,pin,out,states", ARCS,
                          ids=[f"{a[0]}-{a[1]}-{a[2]}" for a in ARCS])
 def test_independent_deck_lands_within_10_percent_of_the_table(laid_out_netlists, tmp_path,
-                                                               corner, cell, pin, out, tokens):
+                                                               corner, cell, pin, out, states):
+    assert states, (cell, pin)
     slews, loads, values = table(corner, cell, pin, out)
-    for i, j in POINTS:
-        got = simulate(corner, cell, pin, out, tokens, slews[i] * 1e-9, loads[j] * 1e-12,
-                       tmp_path / f"p{i}{j}") * 1e9
-        assert abs(got - values[i, j]) <= 0.10 * values[i, j], (i, j, got, values[i, j])
+    got = simulate(corner, cell, pin, out, states,
+                   [(slews[i] * 1e-9, loads[j] * 1e-12) for i, j in POINTS], tmp_path)
+    for (i, j), worst in zip(POINTS, got):
+        assert abs(worst * 1e9 - values[i, j]) <= 0.10 * values[i, j], (i, j, worst, values[i, j])

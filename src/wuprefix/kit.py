@@ -76,6 +76,15 @@ def ngspice_models() -> Path:
     return _need(pdk_root() / "libs.tech/ngspice/models")
 
 
+def lv_model_files() -> list[Path]:
+    """What an ngspice run of the 1.2 V devices reads from the kit: the .spiceinit,
+    the lv corner and model libraries and the PSP compact-model binaries."""
+    models, osdi = ngspice_models(), pdk_root() / "libs.tech/ngspice/osdi"
+    files = [spiceinit(), _need(models / "cornerMOSlv.lib"),
+             *sorted(models.glob("sg13g2_moslv_*.lib")), *sorted(osdi.glob("psp103*.osdi"))]
+    return [_need(f) for f in files]
+
+
 def stdcell_liberty(corner: Corner) -> Path:
     return _need(pdk_root() / f"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner.liberty}.lib")
 

@@ -20,12 +20,13 @@ A state is written per input as a token: ``0``/``1`` (held), ``rise`` or
 ``fall`` (the arc's pin), ``early`` (1 in evaluation, fallen before the
 edge), ``with`` (1 in evaluation, falls with the pin, same ramp).
 Complement pins (AN, BN) follow their true pin and carry no arc or token.
-Which state each arc is characterised in, at each corner, is ``vectors.TABLE``.
+Every legal state of an arc is characterised and its tables hold, point by
+point, the worst over them (``envelope``); ``vectors.TABLE`` records the states.
 """
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from ..cells import Cell, DynamicStage, Net, conducts
 from .wave import precharge_pins, relations
@@ -48,7 +49,12 @@ class Arc:
     kind: str                       # "evaluate", "precharge" or "static"
     sense: str                      # positive_unate / negative_unate
     when: str = ""                  # static state-dependent arcs only
-    vector: dict[str, str] = field(default_factory=dict)   # token per true input
+    vector: dict[str, str] = field(default_factory=dict)   # the state simulated: token per true input
+    states: list[dict[str, str]] = field(default_factory=list)  # every legal state (vectors.TABLE)
+
+    def at(self, state: dict[str, str]) -> "Arc":
+        """This arc simulated in one of its states."""
+        return replace(self, vector=dict(state))
 
     @property
     def key(self) -> str:
@@ -207,6 +213,20 @@ def static_arcs(c: Cell) -> list[tuple[Arc, list[dict[str, str]]]]:
 def candidate_arcs(c: Cell) -> list[tuple[Arc, list[dict[str, str]]]]:
     """Every arc of the cell (no vector yet) with its legal side-input states."""
     return dynamic_arcs(c) if c.dynamic else static_arcs(c)
+
+
+def leak_states(c: Cell):
+    """(start state, held states, expected output levels) of the leakage runs:
+    dynamic cells precharged and in each evaluation vector, static cells in every
+    input state."""
+    if c.dynamic:
+        pre = precharged(c)
+        st = _stage(c)
+        level = lambda v: {st.out: int(conducts(st.pdn, lambda g: v[g] == 1))}  # noqa: E731
+        return pre, [pre] + [v for v in evaluations(c) if v != pre], level
+    states = [dict(zip(c.inputs, [(b >> k) & 1 for k in reversed(range(len(c.inputs)))]))
+              for b in range(2 ** len(c.inputs))]
+    return {p: 0 for p in c.inputs}, states, c.logic
 
 
 # ---------------------------------------------------------------- timeline

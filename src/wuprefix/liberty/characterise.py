@@ -1,11 +1,12 @@
 """NLDM characterisation of catalogue cells with ngspice (``make lib``).
 
-Netlists: ``sources.cell_netlist``; arcs and their side-input vectors at
-the corner: ``vectors.cell_arcs``; grid: ``views.grid`` (the kit's 7x7).  Thresholds as
+Netlists: ``sources.cell_netlist``; arcs and their legal side-input states:
+``vectors.cell_arcs``; grid: ``views.grid`` (the kit's 7x7).  Thresholds as
 the kit: delays 50 % -> 50 %, transitions 20 %-80 % with slew derate 1, so
 an input ramp of table slew ``s`` is a linear 0-100 % ramp of ``s / 0.6``.
 
-One loop deck per (cell, corner, arc) runs all 49 table points (``decks``).
+One loop deck per (cell, corner, arc, legal state) runs all 49 table points
+(``decks``); the arc's tables are the envelope of its states (``envelope``).
 Internal energy: supply energy over the measured edge, less C_load*VDD^2
 for a rising output.  Input capacitance: charge drawn by a pin's ramp
 (middle grid slew and load) from the precharged state, over VDD, per edge.
@@ -19,13 +20,15 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import kit
-from ..cells import Cell, conducts, cell as lookup
-from .arcs import Arc, _setup, _stage, _when, evaluations, precharged, timeline
+from ..cells import Cell, cell as lookup
+from .arcs import Arc, _setup, _when, format_vector, leak_states, precharged, timeline
 from .decks import (SLEW_SPAN, DeckError, copies_deck, edge_figures, integral, loop_deck, pwl,
                     pwl_points, run_loop, settle, tran, waves)
 from ..spice.bench import run_deck
 from .sources import area, cell_netlist
-from .vectors import cell_arcs, legal_count
+from .digest import inputs_digest
+from .envelope import envelope
+from .vectors import cell_arcs
 from .views import CORNER_NAMES, grid
 
 LEAK_HOLD = 20e-6         # leakage states are held this long (settled to ~1 %)
@@ -74,14 +77,15 @@ def simulate_copies(c: Cell, corner: kit.Corner, netlist: str,
     return res
 
 
-def arc_table(name: str, corner_name: str, k: int, folder: Path) -> list[dict]:
-    """Every table point of arc ``k`` of a cell: one loop deck."""
+def arc_state_table(name: str, corner_name: str, k: int, m: int, folder: Path) -> list[dict]:
+    """Every table point of arc ``k`` of a cell in its legal state ``m``: one loop deck."""
     c = lookup(name)
     slews, loads = grid(corner_name)
-    arc = cell_arcs(c, corner_name)[k]
-    pts = [(arc, s * 1e-9, l * 1e-12) for j, l in enumerate(loads) for i, s in enumerate(slews)]
+    arc = cell_arcs(c)[k]
+    state = arc.at(arc.states[m])
+    pts = [(state, s * 1e-9, l * 1e-12) for j, l in enumerate(loads) for i, s in enumerate(slews)]
     netlist, _ = cell_netlist(name)
-    res = simulate_points(c, kit.CORNERS[corner_name], netlist, pts, folder, f"arc{k}")
+    res = simulate_points(c, kit.CORNERS[corner_name], netlist, pts, folder, f"arc{k}_s{m}")
     ij = [(i, j) for j in range(len(loads)) for i in range(len(slews))]
     return [r | {"i": i, "j": j} for r, (i, j) in zip(res, ij)]
 
@@ -118,18 +122,6 @@ def pin_caps(c: Cell, corner: kit.Corner, netlist: str, folder: Path) -> dict[st
     return out
 
 
-def _leak_states(c: Cell):
-    """(start state, held states, expected output levels) of the leakage runs."""
-    if c.dynamic:
-        pre = precharged(c)
-        st = _stage(c)
-        level = lambda v: {st.out: int(conducts(st.pdn, lambda g: v[g] == 1))}  # noqa: E731
-        return pre, [pre] + [v for v in evaluations(c) if v != pre], level
-    states = [dict(zip(c.inputs, [(b >> k) & 1 for k in reversed(range(len(c.inputs)))]))
-              for b in range(2 ** len(c.inputs))]
-    return {p: 0 for p in c.inputs}, states, c.logic
-
-
 def leakage(c: Cell, corner: kit.Corner, netlist: str, folder: Path) -> list[dict]:
     """Supply leakage (W) in each held state: ``when`` over the primary inputs (and CLK).
 
@@ -141,7 +133,7 @@ def leakage(c: Cell, corner: kit.Corner, netlist: str, folder: Path) -> list[dic
     sit at its protocol level then, or the run fails.
     """
     pins = [p for p in c.inputs if p not in c.complements]
-    pre, states, level = _leak_states(c)
+    pre, states, level = leak_states(c)
     copies = []
     for v in states:
         steps = _setup(c, pre, v) if c.dynamic else [(0.0, v)]
@@ -169,11 +161,12 @@ def leakage(c: Cell, corner: kit.Corner, netlist: str, folder: Path) -> list[dic
 
 # ------------------------------------------------------------------- driver
 def _job(args) -> tuple:
-    """One deck: an arc's table (``what`` = arc index), or a cell's "caps" or "leak"."""
+    """One deck: an arc in one state (``what`` = ("arc", arc index, state index)),
+    or a cell's "caps" or "leak"."""
     work, name, corner_name, what = args
     folder = work / corner_name / name
-    if isinstance(what, int):
-        return args[1:], arc_table(name, corner_name, what, folder)
+    if isinstance(what, tuple):
+        return args[1:], arc_state_table(name, corner_name, what[1], what[2], folder)
     c, corner = lookup(name), kit.CORNERS[corner_name]
     netlist, _ = cell_netlist(name)
     run = pin_caps if what == "caps" else leakage
@@ -184,22 +177,36 @@ def _cost(job) -> tuple:
     """Longest decks first (slow corner, precharge arcs wait for an evaluation at
     every load), so the pool's tail is short."""
     _, name, corner_name, what = job
-    kind = cell_arcs(lookup(name), corner_name)[what].kind if isinstance(what, int) else what
+    kind = cell_arcs(lookup(name))[what[1]].kind if isinstance(what, tuple) else what
     return (corner_name != "slow", {"precharge": 0, "evaluate": 1, "static": 2}.get(kind, 3))
 
 
-ARC_FIELDS = ("pin", "out", "edge", "kind", "sense", "when", "vector")
+ARC_FIELDS = ("pin", "out", "edge", "kind", "sense", "when")
 
 
-def _cell_record(name: str, corner_name: str, res: dict) -> dict:
+def _arc_record(c: Cell, a, k: int, corner_name: str, res: dict) -> dict:
+    """An arc's fields, its states, each state's points and their envelope."""
+    per_state = [res[(c.name, corner_name, ("arc", k, m))] for m in range(len(a.states))]
+    return ({f: getattr(a, f) for f in ARC_FIELDS}
+            | {"states": [format_vector(c, s) for s in a.states],
+               "points": envelope(per_state), "state_points": per_state})
+
+
+def _cell_record(name: str, corner_name: str, res: dict, digest: str) -> dict:
     c = lookup(name)
     _, source = cell_netlist(name)
-    return {"source": source, "area": area(name),
-            "arcs": [{f: getattr(a, f) for f in ARC_FIELDS}
-                     | {"legal": legal_count(c, a.key), "points": res[(name, corner_name, i)]}
-                     for i, a in enumerate(cell_arcs(c, corner_name))],
+    return {"source": source, "area": area(name), "digest": digest,
+            "arcs": [_arc_record(c, a, k, corner_name, res) for k, a in enumerate(cell_arcs(c))],
             "caps": res[(name, corner_name, "caps")],
             "leakage": res[(name, corner_name, "leak")]}
+
+
+def jobs(names: list[str], corners, work: Path) -> list[tuple]:
+    """Every deck: each arc in each legal state, and each cell's caps and leakage."""
+    out = [(work, n, k, ("arc", i, m)) for k in corners for n in names
+           for i, a in enumerate(cell_arcs(lookup(n))) for m in range(len(a.states))]
+    out += [(work, n, k, w) for k in corners for n in names for w in ("caps", "leak")]
+    return sorted(out, key=_cost)
 
 
 def characterise(names: list[str], corners=CORNER_NAMES, workers: int = 2,
@@ -207,26 +214,26 @@ def characterise(names: list[str], corners=CORNER_NAMES, workers: int = 2,
     """Everything the Liberty writer needs, per corner and cell (SI units);
     decks and waveforms go under ``work``.  Decks run in parallel processes."""
     t0 = time.time()
-    jobs = [(work, n, k, i) for k in corners for n in names
-            for i in range(len(cell_arcs(lookup(n), k)))]
-    jobs += [(work, n, k, w) for k in corners for n in names for w in ("caps", "leak")]
+    # Digests of the inputs as they are before the first deck reads them.
+    digests = {(n, k): inputs_digest(n, k) for k in corners for n in names}
+    todo = jobs(names, corners, work)
     with ProcessPoolExecutor(max(1, workers)) as pool:
-        res = dict(pool.map(_job, sorted(jobs, key=_cost)))
-    data: dict = {"corners": {}}
+        res = dict(pool.map(_job, todo))
+    data: dict = {"corners": {}, "decks": len(todo)}
     for k in corners:
         slews, loads = grid(k)
-        cells = {n: _cell_record(n, k, res) for n in names}
+        cells = {n: _cell_record(n, k, res, digests[(n, k)]) for n in names}
         data["corners"][k] = {"slews": slews, "loads": loads, "cells": cells}
     data["seconds"] = round(time.time() - t0, 1)
     return data
 
 
-def measure(name: str, corner_name: str, points: list[tuple[int, float, float]],
+def measure(name: str, corner_name: str, points: list[tuple[int, int, float, float]],
             folder: Path, tag: str) -> list[dict]:
-    """(arc index, slew ns, load pF) points of one cell in a copies deck (the check)."""
+    """(arc index, state index, slew ns, load pF) points of one cell in a copies deck
+    (the re-simulation check)."""
     c = lookup(name)
     netlist, _ = cell_netlist(name)
-    arcs = cell_arcs(c, corner_name)
-    pts = [(arcs[k], s * 1e-9, l * 1e-12) for k, s, l in points]
+    arcs = cell_arcs(c)
+    pts = [(arcs[k].at(arcs[k].states[m]), s * 1e-9, l * 1e-12) for k, m, s, l in points]
     return simulate_copies(c, kit.CORNERS[corner_name], netlist, pts, folder, tag)
-

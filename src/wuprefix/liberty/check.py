@@ -1,11 +1,12 @@
 """Arc re-simulation: one arc per cell and corner, re-simulated in ngspice on
-the extracted netlist under the arc's own side-input vector at that corner
-(``vectors``) and compared with its Liberty table value.
+the extracted netlist in every legal side-input state (``vectors``) at one
+table point, and the table compared with the slowest state there (delay)
+and the largest transition there: the table is their envelope.
 
-The re-simulation is a deck of parallel copies (``characterise.simulate_copies``),
-not the loop deck the table came from.  The arc and table point vary between
-cells and corners (by the cell's place in the catalogue), so the check does
-not always read the same table point.
+The re-simulation is a deck of parallel copies, one per state
+(``characterise.simulate_copies``), not the loop deck the table came from.
+The arc and table point vary between cells and corners (by the cell's place
+in the catalogue), so the check does not always read the same table point.
 """
 from __future__ import annotations
 
@@ -15,8 +16,8 @@ import numpy as np
 
 from ..cells import CELLS
 from . import characterise as ch
-from .vectors import cell_arcs
 from .read import read, timing_table
+from .vectors import cell_arcs
 from .views import CORNER_NAMES, grid
 
 TOLERANCE = 0.10
@@ -29,7 +30,7 @@ def choice(name: str, corner: str | None = None) -> dict:
     n = NAMES.index(name)
     corner = corner or CORNER_NAMES[n % len(CORNER_NAMES)]
     m = n + 5 * CORNER_NAMES.index(corner)
-    arcs = cell_arcs(CELLS[name], corner)
+    arcs = cell_arcs(CELLS[name])
     slews, loads = grid(corner)
     k = (3 * m + 1) % len(arcs)
     return {"k": k, "arc": arcs[k], "corner": corner,
@@ -37,21 +38,23 @@ def choice(name: str, corner: str | None = None) -> dict:
 
 
 def recheck(lib: Path, name: str, folder: Path, pick: dict | None = None) -> list[str]:
-    """Re-simulate the chosen arc at its table point; differences above 10 %."""
+    """Re-simulate the chosen arc in every legal state at its table point;
+    differences above 10 % between the table and the worst state."""
     pick = pick or choice(name)
     arc = pick["arc"]
     parsed = read(lib)
-    bad = []
-    sim = None
+    bad, sims = [], None
     for kind, key in ((f"cell_{arc.edge}", "delay"), (f"{arc.edge}_transition", "transition")):
         slews, loads, values = timing_table(parsed, name, arc.out, arc.pin, kind, arc.when)
         slew, load, table = slews[pick["i"]], loads[pick["j"]], values[pick["i"], pick["j"]]
-        if sim is None:
-            sim = ch.measure(name, pick["corner"], [(pick["k"], slew, load)], folder, "recheck")[0]
-        got = sim[key] * 1e9
+        if sims is None:
+            points = [(pick["k"], m, slew, load) for m in range(len(arc.states))]
+            sims = ch.measure(name, pick["corner"], points, folder, "recheck")
+        got = max(s[key] for s in sims) * 1e9
         if abs(got - table) > TOLERANCE * abs(got):
             bad.append(f"{name} {arc.key} {kind} at slew {slew} ns, load {load} pF "
-                       f"({pick['corner']}): table {table:.4g} ns, simulated {got:.4g} ns")
+                       f"({pick['corner']}): table {table:.4g} ns, worst of "
+                       f"{len(arc.states)} legal states simulated {got:.4g} ns")
     return bad
 
 

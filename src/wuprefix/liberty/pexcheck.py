@@ -55,14 +55,17 @@ def node_caps(netlist: str) -> dict[str, float]:
 
 
 def delays(netlist: str, folder: Path, tag: str) -> dict[tuple[str, int, int], float]:
-    """Delay (s) of every arc of the cell at ``POINTS``, under the table's vectors."""
+    """Delay (s) of every arc of the cell at ``POINTS``: the slowest of its legal
+    states there (what its table holds)."""
     c = CELLS[CELL]
     slews, loads = grid(CORNER)
-    arcs = cell_arcs(c, CORNER)
-    pts = [(a, slews[i] * 1e-9, loads[j] * 1e-12) for a in arcs for i, j in POINTS]
+    runs = [(a, a.at(s), i, j) for a in cell_arcs(c) for s in a.states for i, j in POINTS]
+    pts = [(arc, slews[i] * 1e-9, loads[j] * 1e-12) for _, arc, i, j in runs]
     res = simulate_points(c, kit.CORNERS[CORNER], netlist, pts, folder, tag)
-    keys = [(a.key, i, j) for a in arcs for i, j in POINTS]
-    return {k: r["delay"] for k, r in zip(keys, res)}
+    out: dict[tuple[str, int, int], float] = {}
+    for (a, _, i, j), r in zip(runs, res):
+        out[(a.key, i, j)] = max(out.get((a.key, i, j), 0.0), r["delay"])
+    return out
 
 
 def _pct(a: float, b: float) -> str:
@@ -88,7 +91,7 @@ def report(caps: dict[str, dict], runs: dict[str, dict], seconds: float) -> str:
     lines += [f"| **total** | {tm:.3f} | {tk:.3f} | {tm / tk:.2f} |", "",
               "Internal stack nodes have different names in the two netlists (Magic "
               "`a_<x>_<y>#`, klayout-pex `$<n>`); they are listed apart.", "",
-              f"## Delays at {CORNER}, table vectors (ps)", "",
+              f"## Delays at {CORNER}, slowest legal state per arc and point (ps)", "",
               "| arc | point (slew, load) | Magic C | kpex CC | kpex RC | Magic vs kpex RC "
               "| R effect (kpex RC vs CC) |", "|---|---|---|---|---|---|---|"]
     for key in runs["magic"]:

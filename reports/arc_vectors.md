@@ -1,80 +1,80 @@
-# Worst side-input state of every arc, per corner
+# Side-input states of every arc and their envelope, per corner
 
-Written by `make arc-vectors` (`wuprefix.liberty.screen`); the table itself is `TABLE` in `src/wuprefix/liberty/vectors.py`, which the Liberty files, their header and the arc re-simulation check read.  Each legal state of an arc is simulated at grid points (slew, load index) (1, 1), (3, 3), (5, 5) of the corner's grid on the extracted netlist; the worst is the largest delay summed over them.  Margin: how much slower the worst state is than the next-slowest at that corner (below 0.5 % the states are a near tie).  Typ's state there: how much faster the state typ picks would be at that corner (0 where it is the same state).
+Written by `make lib` (`wuprefix.liberty.statereport`).  Every legal state of an arc (`TABLE` in `src/wuprefix/liberty/vectors.py`) is characterised at all 49 points of the corner's grid on the extracted netlist, and each of the arc's tables holds, point by point, the largest value over the states (`wuprefix.liberty.envelope`).  Per arc with more than one legal state and per corner: how many states are the slowest (delay) at one point or more; the state slowest at most points (how many of 49); the best single state (the one whose largest shortfall of the envelope's delay is smallest) and that shortfall, i.e. what a table built from any one state would lose at its worst point.
 
-| cell | arc | states | corner | worst state | sum (ps) | margin | typ's state there |
+| cell | arc | states | corner | slowest somewhere | slowest at most points | best single state | its largest shortfall |
 |---|---|---|---|---|---|---|---|
-| wp_d3l_g_1 | A_G_fall | 2 | typ | A=fall B=early | 2003.2 | 0.59 % | 0.00 % |
-| wp_d3l_g_1 | A_G_fall | 2 | slow | = typ | 3323.0 | 1.19 % | 0.00 % |
-| wp_d3l_g_1 | A_G_fall | 2 | fast | A=fall B=with | 1279.9 | 4.10 % | 3.94 % |
-| wp_d3l_gg_1 | GIK_G_rise | 3 | typ | GIK=rise PIK=0 GKJ=1 | 2108.2 | 0.01 % | 0.00 % |
-| wp_d3l_gg_1 | GIK_G_rise | 3 | slow | GIK=rise PIK=0 GKJ=0 | 2827.2 | 0.01 % | 0.01 % |
-| wp_d3l_gg_1 | GIK_G_rise | 3 | fast | = typ | 1589.2 | 0.01 % | 0.00 % |
-| wp_d3l_gg_1 | GIK_G_fall | 6 | typ | GIK=fall PIK=0 GKJ=with | 2170.9 | 0.17 % | 0.00 % |
-| wp_d3l_gg_1 | GIK_G_fall | 6 | slow | = typ | 3548.8 | 0.19 % | 0.00 % |
-| wp_d3l_gg_1 | GIK_G_fall | 6 | fast | = typ | 1405.7 | 0.09 % | 0.00 % |
-| wp_d3l_gg_1 | PIK_G_fall | 5 | typ | GIK=early PIK=fall GKJ=early | 2223.0 | 0.71 % | 0.00 % |
-| wp_d3l_gg_1 | PIK_G_fall | 5 | slow | = typ | 3628.4 | 0.61 % | 0.00 % |
-| wp_d3l_gg_1 | PIK_G_fall | 5 | fast | GIK=0 PIK=fall GKJ=with | 1423.3 | 0.02 % | 2.45 % |
-| wp_d3l_gp_1 | PIK_P_fall | 2 | typ | PIK=fall PKJ=early | 2003.2 | 0.59 % | 0.00 % |
-| wp_d3l_gp_1 | PIK_P_fall | 2 | slow | = typ | 3323.0 | 1.19 % | 0.00 % |
-| wp_d3l_gp_1 | PIK_P_fall | 2 | fast | PIK=fall PKJ=with | 1279.9 | 4.10 % | 3.94 % |
-| wp_dom_gg_1 | CLK_G_rise | 5 | typ | CLK=rise GIK=0 PIK=1 GKJ=1 | 1617.9 | 1.76 % | 0.00 % |
-| wp_dom_gg_1 | CLK_G_rise | 5 | slow | = typ | 2283.7 | 1.78 % | 0.00 % |
-| wp_dom_gg_1 | CLK_G_rise | 5 | fast | = typ | 1133.5 | 1.82 % | 0.00 % |
-| wp_dom_gg_1 | CLK_G_fall | 5 | typ | CLK=fall GIK=1 PIK=1 GKJ=1 | 3011.7 | 1.26 % | 0.00 % |
-| wp_dom_gg_1 | CLK_G_fall | 5 | slow | = typ | 4828.7 | 1.05 % | 0.00 % |
-| wp_dom_gg_1 | CLK_G_fall | 5 | fast | = typ | 2102.4 | 1.62 % | 0.00 % |
-| wp_dom_gg_1 | GIK_G_rise | 3 | typ | CLK=1 GIK=rise PIK=1 GKJ=0 | 1792.7 | 3.26 % | 0.00 % |
-| wp_dom_gg_1 | GIK_G_rise | 3 | slow | = typ | 2413.2 | 3.27 % | 0.00 % |
-| wp_dom_gg_1 | GIK_G_rise | 3 | fast | = typ | 1328.9 | 3.82 % | 0.00 % |
-| wp_dom_p_1 | CLK_P_rise | 2 | typ | CLK=rise A=0 B=1 | 1633.3 | 0.01 % | 0.00 % |
-| wp_dom_p_1 | CLK_P_rise | 2 | slow | CLK=rise A=1 B=0 | 2306.0 | 0.02 % | 0.02 % |
-| wp_dom_p_1 | CLK_P_rise | 2 | fast | = typ | 1146.5 | 0.12 % | 0.00 % |
-| wp_dom_p_1 | CLK_P_fall | 2 | typ | CLK=fall A=0 B=1 | 3018.2 | 0.03 % | 0.00 % |
-| wp_dom_p_1 | CLK_P_fall | 2 | slow | = typ | 4848.5 | 0.08 % | 0.00 % |
-| wp_dom_p_1 | CLK_P_fall | 2 | fast | = typ | 2100.7 | 0.02 % | 0.00 % |
-| wp_oe_g_1 | A_G_fall | 2 | typ | A=fall B=early | 2067.8 | 0.74 % | 0.00 % |
-| wp_oe_g_1 | A_G_fall | 2 | slow | = typ | 3400.5 | 1.32 % | 0.00 % |
-| wp_oe_g_1 | A_G_fall | 2 | fast | A=fall B=with | 1337.0 | 3.79 % | 3.65 % |
-| wp_oe_gg_even_1 | GIK_G_rise | 8 | typ | GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1 | 1795.3 | 0.90 % | 0.00 % |
-| wp_oe_gg_even_1 | GIK_G_rise | 8 | slow | = typ | 2418.6 | 0.77 % | 0.00 % |
-| wp_oe_gg_even_1 | GIK_G_rise | 8 | fast | = typ | 1331.0 | 1.02 % | 0.00 % |
-| wp_oe_gg_even_1 | GIX_G_rise | 2 | typ | GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0 | 1625.4 | 1.37 % | 0.00 % |
-| wp_oe_gg_even_1 | GIX_G_rise | 2 | slow | = typ | 2296.4 | 1.33 % | 0.00 % |
-| wp_oe_gg_even_1 | GIX_G_rise | 2 | fast | = typ | 1148.3 | 1.57 % | 0.00 % |
-| wp_oe_gg_even_1 | GIX_G_fall | 12 | typ | GIK=1 PIK=1 GKJ=with GIX=fall PIX=early | 2512.8 | 0.70 % | 0.00 % |
-| wp_oe_gg_even_1 | GIX_G_fall | 12 | slow | = typ | 3997.5 | 0.93 % | 0.00 % |
-| wp_oe_gg_even_1 | GIX_G_fall | 12 | fast | = typ | 1694.9 | 0.34 % | 0.00 % |
-| wp_oe_gg_even_1 | PIX_G_rise | 5 | typ | GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise | 1643.1 | 1.81 % | 0.00 % |
-| wp_oe_gg_even_1 | PIX_G_rise | 5 | slow | = typ | 2319.8 | 1.82 % | 0.00 % |
-| wp_oe_gg_even_1 | PIX_G_rise | 5 | fast | = typ | 1159.8 | 1.87 % | 0.00 % |
-| wp_oe_gg_even_1 | PIX_G_fall | 19 | typ | GIK=1 PIK=1 GKJ=with GIX=early PIX=fall | 2555.6 | 0.00 % | 0.00 % |
-| wp_oe_gg_even_1 | PIX_G_fall | 19 | slow | GIK=1 PIK=1 GKJ=with GIX=0 PIX=fall | 4023.0 | 0.00 % | 0.00 % |
-| wp_oe_gg_even_1 | PIX_G_fall | 19 | fast | = typ | 1748.8 | 0.00 % | 0.00 % |
-| wp_oe_gg_first_1 | GIK_G_rise | 3 | typ | GIK=rise PIK=0 GKJ=1 | 2052.3 | 0.00 % | 0.00 % |
-| wp_oe_gg_first_1 | GIK_G_rise | 3 | slow | GIK=rise PIK=0 GKJ=0 | 2736.5 | 0.01 % | 0.01 % |
-| wp_oe_gg_first_1 | GIK_G_rise | 3 | fast | GIK=rise PIK=0 GKJ=0 | 1547.7 | 0.01 % | 0.01 % |
-| wp_oe_gg_first_1 | GIK_G_fall | 6 | typ | GIK=fall PIK=0 GKJ=with | 2204.5 | 0.00 % | 0.00 % |
-| wp_oe_gg_first_1 | GIK_G_fall | 6 | slow | GIK=fall PIK=0 GKJ=early | 3588.4 | 0.02 % | 0.02 % |
-| wp_oe_gg_first_1 | GIK_G_fall | 6 | fast | = typ | 1442.6 | 0.02 % | 0.00 % |
-| wp_oe_gg_first_1 | PIK_G_fall | 5 | typ | GIK=early PIK=fall GKJ=early | 2283.4 | 0.89 % | 0.00 % |
-| wp_oe_gg_first_1 | PIK_G_fall | 5 | slow | = typ | 3704.8 | 0.79 % | 0.00 % |
-| wp_oe_gg_first_1 | PIK_G_fall | 5 | fast | GIK=0 PIK=fall GKJ=with | 1474.2 | 0.01 % | 2.31 % |
-| wp_oe_gg_odd_1 | GIK_G_rise | 8 | typ | GIK=rise PIK=1 GKJ=0 GIX=1 PIX=1 | 2058.5 | 0.03 % | 0.00 % |
-| wp_oe_gg_odd_1 | GIK_G_rise | 8 | slow | GIK=rise PIK=0 GKJ=0 GIX=1 PIX=0 | 2745.2 | 0.01 % | 0.12 % |
-| wp_oe_gg_odd_1 | GIK_G_rise | 8 | fast | = typ | 1548.5 | 0.02 % | 0.00 % |
-| wp_oe_gg_odd_1 | GIX_G_fall | 24 | typ | GIK=early PIK=with GKJ=early GIX=fall PIX=early | 2298.5 | 0.79 % | 0.00 % |
-| wp_oe_gg_odd_1 | GIX_G_fall | 24 | slow | = typ | 3732.8 | 0.74 % | 0.00 % |
-| wp_oe_gg_odd_1 | GIX_G_fall | 24 | fast | GIK=with PIK=with GKJ=with GIX=fall PIX=early | 1510.1 | 2.24 % | 3.73 % |
-| wp_oe_gg_odd_1 | PIX_G_fall | 40 | typ | GIK=early PIK=with GKJ=early GIX=early PIX=fall | 2310.6 | 0.37 % | 0.00 % |
-| wp_oe_gg_odd_1 | PIX_G_fall | 40 | slow | = typ | 3741.7 | 0.33 % | 0.00 % |
-| wp_oe_gg_odd_1 | PIX_G_fall | 40 | fast | GIK=with PIK=with GKJ=with GIX=0 PIX=fall | 1542.7 | 0.00 % | 5.33 % |
-| wp_oe_gp_first_1 | PIK_P_fall | 2 | typ | PIK=fall PKJ=early | 2067.8 | 0.74 % | 0.00 % |
-| wp_oe_gp_first_1 | PIK_P_fall | 2 | slow | = typ | 3400.5 | 1.32 % | 0.00 % |
-| wp_oe_gp_first_1 | PIK_P_fall | 2 | fast | PIK=fall PKJ=with | 1337.0 | 3.79 % | 3.65 % |
-| wp_oe_gp_odd_1 | PIX_P_fall | 4 | typ | PIK=with PKJ=early PIX=fall | 2076.4 | 0.84 % | 0.00 % |
-| wp_oe_gp_odd_1 | PIX_P_fall | 4 | slow | = typ | 3411.8 | 0.67 % | 0.00 % |
-| wp_oe_gp_odd_1 | PIX_P_fall | 4 | fast | PIK=with PKJ=with PIX=fall | 1341.6 | 3.60 % | 3.48 % |
+| wp_d3l_g_1 | A_G_fall | 2 | typ | 2 | A=fall B=early (35) | A=fall B=with | 11.4 ps (0.9 %) at 0.6408 ns, 0.18 pF |
+| wp_d3l_gg_1 | GIK_G_rise | 3 | typ | 2 | GIK=rise PIK=0 GKJ=1 (30) | GIK=rise PIK=0 GKJ=1 | 0.1 ps (0.0 %) at 0.6408 ns, 0.108 pF |
+| wp_d3l_gg_1 | GIK_G_fall | 6 | typ | 1 | GIK=fall PIK=0 GKJ=with (49) | GIK=fall PIK=0 GKJ=with | 0 |
+| wp_d3l_gg_1 | PIK_G_fall | 5 | typ | 3 | GIK=early PIK=fall GKJ=early (42) | GIK=0 PIK=fall GKJ=with | 22.6 ps (1.2 %) at 0.6408 ns, 0.3 pF |
+| wp_d3l_gp_1 | PIK_P_fall | 2 | typ | 2 | PIK=fall PKJ=early (35) | PIK=fall PKJ=with | 11.4 ps (0.9 %) at 0.6408 ns, 0.18 pF |
+| wp_dom_gg_1 | CLK_G_rise | 5 | typ | 2 | CLK=rise GIK=0 PIK=1 GKJ=1 (47) | CLK=rise GIK=0 PIK=1 GKJ=1 | 0.5 ps (0.1 %) at 2.5074 ns, 0.0234 pF |
+| wp_dom_gg_1 | CLK_G_fall | 5 | typ | 1 | CLK=fall GIK=1 PIK=1 GKJ=1 (49) | CLK=fall GIK=1 PIK=1 GKJ=1 | 0 |
+| wp_dom_gg_1 | GIK_G_rise | 3 | typ | 1 | CLK=1 GIK=rise PIK=1 GKJ=0 (49) | CLK=1 GIK=rise PIK=1 GKJ=0 | 0 |
+| wp_dom_p_1 | CLK_P_rise | 2 | typ | 2 | CLK=rise A=0 B=1 (38) | CLK=rise A=0 B=1 | 0.1 ps (0.0 %) at 0.6408 ns, 0.108 pF |
+| wp_dom_p_1 | CLK_P_fall | 2 | typ | 1 | CLK=fall A=0 B=1 (49) | CLK=fall A=0 B=1 | 0 |
+| wp_oe_g_1 | A_G_fall | 2 | typ | 2 | A=fall B=early (35) | A=fall B=with | 13.1 ps (1.1 %) at 0.6408 ns, 0.18 pF |
+| wp_oe_gg_even_1 | GIK_G_rise | 8 | typ | 2 | GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1 (42) | GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1 | 13.1 ps (1.4 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_even_1 | GIX_G_rise | 2 | typ | 1 | GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0 (49) | GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0 | 0 |
+| wp_oe_gg_even_1 | GIX_G_fall | 12 | typ | 2 | GIK=1 PIK=1 GKJ=with GIX=fall PIX=early (40) | GIK=1 PIK=1 GKJ=with GIX=fall PIX=early | 5.8 ps (0.9 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_even_1 | PIX_G_rise | 5 | typ | 2 | GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise (48) | GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise | 0.2 ps (0.0 %) at 2.5074 ns, 0.0234 pF |
+| wp_oe_gg_even_1 | PIX_G_fall | 19 | typ | 4 | GIK=1 PIK=1 GKJ=with GIX=early PIX=fall (21) | GIK=1 PIK=1 GKJ=with GIX=early PIX=fall | 6.0 ps (0.9 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_first_1 | GIK_G_rise | 3 | typ | 3 | GIK=rise PIK=0 GKJ=1 (24) | GIK=rise PIK=0 GKJ=1 | 6.9 ps (0.3 %) at 2.5074 ns, 0.3 pF |
+| wp_oe_gg_first_1 | GIK_G_fall | 6 | typ | 4 | GIK=fall PIK=0 GKJ=with (22) | GIK=fall PIK=0 GKJ=early | 0.4 ps (0.1 %) at 0.0186 ns, 0.0648 pF |
+| wp_oe_gg_first_1 | PIK_G_fall | 5 | typ | 3 | GIK=early PIK=fall GKJ=early (42) | GIK=early PIK=fall GKJ=with | 26.0 ps (1.3 %) at 0.6408 ns, 0.3 pF |
+| wp_oe_gg_odd_1 | GIK_G_rise | 8 | typ | 3 | GIK=rise PIK=0 GKJ=0 GIX=1 PIX=0 (19) | GIK=rise PIK=0 GKJ=1 GIX=1 PIX=0 | 9.4 ps (0.4 %) at 2.5074 ns, 0.3 pF |
+| wp_oe_gg_odd_1 | GIX_G_fall | 24 | typ | 2 | GIK=early PIK=with GKJ=early GIX=fall PIX=early (42) | GIK=with PIK=with GKJ=with GIX=fall PIX=early | 21.0 ps (1.1 %) at 0.6408 ns, 0.3 pF |
+| wp_oe_gg_odd_1 | PIX_G_fall | 40 | typ | 3 | GIK=early PIK=with GKJ=early GIX=early PIX=fall (35) | GIK=with PIK=with GKJ=with GIX=0 PIX=fall | 19.5 ps (1.6 %) at 0.3294 ns, 0.18 pF |
+| wp_oe_gp_first_1 | PIK_P_fall | 2 | typ | 2 | PIK=fall PKJ=early (35) | PIK=fall PKJ=with | 13.1 ps (1.1 %) at 0.6408 ns, 0.18 pF |
+| wp_oe_gp_odd_1 | PIX_P_fall | 4 | typ | 2 | PIK=with PKJ=early PIX=fall (35) | PIK=with PKJ=with PIX=fall | 14.0 ps (0.7 %) at 0.6408 ns, 0.3 pF |
+| wp_d3l_g_1 | A_G_fall | 2 | slow | 2 | A=fall B=early (42) | A=fall B=early | 7.3 ps (1.1 %) at 2.5074 ns, 0.0234 pF |
+| wp_d3l_gg_1 | GIK_G_rise | 3 | slow | 2 | GIK=rise PIK=0 GKJ=1 (27) | GIK=rise PIK=0 GKJ=1 | 0.2 ps (0.0 %) at 0.6408 ns, 0.0648 pF |
+| wp_d3l_gg_1 | GIK_G_fall | 6 | slow | 1 | GIK=fall PIK=0 GKJ=with (49) | GIK=fall PIK=0 GKJ=with | 0 |
+| wp_d3l_gg_1 | PIK_G_fall | 5 | slow | 1 | GIK=early PIK=fall GKJ=early (49) | GIK=early PIK=fall GKJ=early | 0 |
+| wp_d3l_gp_1 | PIK_P_fall | 2 | slow | 2 | PIK=fall PKJ=early (42) | PIK=fall PKJ=early | 7.3 ps (1.1 %) at 2.5074 ns, 0.0234 pF |
+| wp_dom_gg_1 | CLK_G_rise | 5 | slow | 2 | CLK=rise GIK=0 PIK=1 GKJ=1 (48) | CLK=rise GIK=0 PIK=1 GKJ=1 | 0.1 ps (0.0 %) at 2.5074 ns, 0.0234 pF |
+| wp_dom_gg_1 | CLK_G_fall | 5 | slow | 1 | CLK=fall GIK=1 PIK=1 GKJ=1 (49) | CLK=fall GIK=1 PIK=1 GKJ=1 | 0 |
+| wp_dom_gg_1 | GIK_G_rise | 3 | slow | 1 | CLK=1 GIK=rise PIK=1 GKJ=0 (49) | CLK=1 GIK=rise PIK=1 GKJ=0 | 0 |
+| wp_dom_p_1 | CLK_P_rise | 2 | slow | 2 | CLK=rise A=1 B=0 (39) | CLK=rise A=1 B=0 | 0.2 ps (0.0 %) at 0.0186 ns, 0.108 pF |
+| wp_dom_p_1 | CLK_P_fall | 2 | slow | 1 | CLK=fall A=0 B=1 (49) | CLK=fall A=0 B=1 | 0 |
+| wp_oe_g_1 | A_G_fall | 2 | slow | 2 | A=fall B=early (42) | A=fall B=early | 3.1 ps (0.4 %) at 2.5074 ns, 0.0234 pF |
+| wp_oe_gg_even_1 | GIK_G_rise | 8 | slow | 2 | GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1 (42) | GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1 | 18.3 ps (1.7 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_even_1 | GIX_G_rise | 2 | slow | 1 | GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0 (49) | GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0 | 0 |
+| wp_oe_gg_even_1 | GIX_G_fall | 12 | slow | 2 | GIK=1 PIK=1 GKJ=with GIX=fall PIX=early (47) | GIK=1 PIK=1 GKJ=with GIX=fall PIX=early | 1.7 ps (0.2 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_even_1 | PIX_G_rise | 5 | slow | 1 | GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise (49) | GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise | 0 |
+| wp_oe_gg_even_1 | PIX_G_fall | 19 | slow | 3 | GIK=1 PIK=1 GKJ=with GIX=early PIX=fall (31) | GIK=1 PIK=1 GKJ=with GIX=early PIX=fall | 1.5 ps (0.2 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_first_1 | GIK_G_rise | 3 | slow | 3 | GIK=rise PIK=0 GKJ=1 (24) | GIK=rise PIK=0 GKJ=1 | 7.3 ps (0.2 %) at 2.5074 ns, 0.3 pF |
+| wp_oe_gg_first_1 | GIK_G_fall | 6 | slow | 2 | GIK=fall PIK=0 GKJ=early (37) | GIK=fall PIK=0 GKJ=early | 0.5 ps (0.0 %) at 0.0186 ns, 0.18 pF |
+| wp_oe_gg_first_1 | PIK_G_fall | 5 | slow | 1 | GIK=early PIK=fall GKJ=early (49) | GIK=early PIK=fall GKJ=early | 0 |
+| wp_oe_gg_odd_1 | GIK_G_rise | 8 | slow | 3 | GIK=rise PIK=0 GKJ=0 GIX=1 PIX=0 (18) | GIK=rise PIK=0 GKJ=1 GIX=1 PIX=0 | 11.0 ps (0.4 %) at 2.5074 ns, 0.3 pF |
+| wp_oe_gg_odd_1 | GIX_G_fall | 24 | slow | 1 | GIK=early PIK=with GKJ=early GIX=fall PIX=early (49) | GIK=early PIK=with GKJ=early GIX=fall PIX=early | 0 |
+| wp_oe_gg_odd_1 | PIX_G_fall | 40 | slow | 3 | GIK=early PIK=with GKJ=early GIX=early PIX=fall (42) | GIK=early PIK=with GKJ=early GIX=early PIX=fall | 10.2 ps (0.4 %) at 2.5074 ns, 0.18 pF |
+| wp_oe_gp_first_1 | PIK_P_fall | 2 | slow | 2 | PIK=fall PKJ=early (42) | PIK=fall PKJ=early | 3.1 ps (0.4 %) at 2.5074 ns, 0.0234 pF |
+| wp_oe_gp_odd_1 | PIX_P_fall | 4 | slow | 2 | PIK=with PKJ=early PIX=fall (46) | PIK=with PKJ=early PIX=fall | 0.2 ps (0.0 %) at 2.5074 ns, 0.0234 pF |
+| wp_d3l_g_1 | A_G_fall | 2 | fast | 2 | A=fall B=early (28) | A=fall B=with | 5.8 ps (0.8 %) at 0.174 ns, 0.18 pF |
+| wp_d3l_gg_1 | GIK_G_rise | 3 | fast | 2 | GIK=rise PIK=0 GKJ=0 (26) | GIK=rise PIK=0 GKJ=1 | 0.2 ps (0.1 %) at 0.0966 ns, 0.108 pF |
+| wp_d3l_gg_1 | GIK_G_fall | 6 | fast | 2 | GIK=fall PIK=0 GKJ=with (45) | GIK=fall PIK=0 GKJ=with | 0.1 ps (0.0 %) at 2.5074 ns, 0.0648 pF |
+| wp_d3l_gg_1 | PIK_G_fall | 5 | fast | 3 | GIK=early PIK=fall GKJ=early (28) | GIK=early PIK=fall GKJ=with | 10.4 ps (1.3 %) at 0.174 ns, 0.18 pF |
+| wp_d3l_gp_1 | PIK_P_fall | 2 | fast | 2 | PIK=fall PKJ=early (28) | PIK=fall PKJ=with | 5.8 ps (0.8 %) at 0.174 ns, 0.18 pF |
+| wp_dom_gg_1 | CLK_G_rise | 5 | fast | 2 | CLK=rise GIK=0 PIK=1 GKJ=1 (47) | CLK=rise GIK=0 PIK=1 GKJ=1 | 0.4 ps (0.1 %) at 2.5074 ns, 0.0234 pF |
+| wp_dom_gg_1 | CLK_G_fall | 5 | fast | 1 | CLK=fall GIK=1 PIK=1 GKJ=1 (49) | CLK=fall GIK=1 PIK=1 GKJ=1 | 0 |
+| wp_dom_gg_1 | GIK_G_rise | 3 | fast | 1 | CLK=1 GIK=rise PIK=1 GKJ=0 (49) | CLK=1 GIK=rise PIK=1 GKJ=0 | 0 |
+| wp_dom_p_1 | CLK_P_rise | 2 | fast | 2 | CLK=rise A=0 B=1 (31) | CLK=rise A=0 B=1 | 0.4 ps (0.0 %) at 2.5074 ns, 0.3 pF |
+| wp_dom_p_1 | CLK_P_fall | 2 | fast | 2 | CLK=fall A=0 B=1 (48) | CLK=fall A=0 B=1 | 0.0 ps (0.0 %) at 0.0186 ns, 0.108 pF |
+| wp_oe_g_1 | A_G_fall | 2 | fast | 2 | A=fall B=early (28) | A=fall B=with | 6.5 ps (1.9 %) at 0.174 ns, 0.0648 pF |
+| wp_oe_gg_even_1 | GIK_G_rise | 8 | fast | 2 | GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1 (42) | GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1 | 8.0 ps (1.1 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_even_1 | GIX_G_rise | 2 | fast | 1 | GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0 (49) | GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0 | 0 |
+| wp_oe_gg_even_1 | GIX_G_fall | 12 | fast | 2 | GIK=1 PIK=1 GKJ=with GIX=fall PIX=early (33) | GIK=1 PIK=1 GKJ=with GIX=fall PIX=early | 7.6 ps (1.6 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_even_1 | PIX_G_rise | 5 | fast | 1 | GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise (49) | GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise | 0 |
+| wp_oe_gg_even_1 | PIX_G_fall | 19 | fast | 4 | GIK=1 PIK=1 GKJ=with GIX=early PIX=fall (18) | GIK=1 PIK=1 GKJ=1 GIX=0 PIX=fall | 7.8 ps (6.3 %) at 0.0186 ns, 0.001 pF |
+| wp_oe_gg_first_1 | GIK_G_rise | 3 | fast | 3 | GIK=rise PIK=0 GKJ=0 (29) | GIK=rise PIK=0 GKJ=1 | 0.2 ps (0.0 %) at 0.6408 ns, 0.18 pF |
+| wp_oe_gg_first_1 | GIK_G_fall | 6 | fast | 6 | GIK=fall PIK=0 GKJ=with (28) | GIK=fall PIK=0 GKJ=with | 0.2 ps (0.1 %) at 2.5074 ns, 0.001 pF |
+| wp_oe_gg_first_1 | PIK_G_fall | 5 | fast | 3 | GIK=early PIK=fall GKJ=early (28) | GIK=0 PIK=fall GKJ=with | 12.3 ps (1.5 %) at 0.3294 ns, 0.18 pF |
+| wp_oe_gg_odd_1 | GIK_G_rise | 8 | fast | 3 | GIK=rise PIK=0 GKJ=1 GIX=1 PIX=0 (21) | GIK=rise PIK=0 GKJ=0 GIX=1 PIX=0 | 5.9 ps (0.3 %) at 2.5074 ns, 0.3 pF |
+| wp_oe_gg_odd_1 | GIX_G_fall | 24 | fast | 2 | GIK=early PIK=with GKJ=early GIX=fall PIX=early (28) | GIK=with PIK=with GKJ=with GIX=fall PIX=early | 10.2 ps (1.3 %) at 0.174 ns, 0.18 pF |
+| wp_oe_gg_odd_1 | PIX_G_fall | 40 | fast | 3 | GIK=early PIK=with GKJ=early GIX=early PIX=fall (28) | GIK=with PIK=with GKJ=with GIX=0 PIX=fall | 10.5 ps (1.3 %) at 0.174 ns, 0.18 pF |
+| wp_oe_gp_first_1 | PIK_P_fall | 2 | fast | 2 | PIK=fall PKJ=early (28) | PIK=fall PKJ=with | 6.5 ps (1.9 %) at 0.174 ns, 0.0648 pF |
+| wp_oe_gp_odd_1 | PIX_P_fall | 4 | fast | 2 | PIK=with PKJ=early PIX=fall (28) | PIK=with PKJ=with PIX=fall | 6.8 ps (2.0 %) at 0.174 ns, 0.0648 pF |
 
-16 arc and corner pairs pick a state other than typ's; 9 of them by 0.5 % or more: wp_d3l_g_1 A_G_fall at fast (3.9 %); wp_d3l_gg_1 PIK_G_fall at fast (2.4 %); wp_d3l_gp_1 PIK_P_fall at fast (3.9 %); wp_oe_g_1 A_G_fall at fast (3.7 %); wp_oe_gg_first_1 PIK_G_fall at fast (2.3 %); wp_oe_gg_odd_1 GIX_G_fall at fast (3.7 %); wp_oe_gg_odd_1 PIX_G_fall at fast (5.3 %); wp_oe_gp_first_1 PIK_P_fall at fast (3.7 %); wp_oe_gp_odd_1 PIX_P_fall at fast (3.5 %).  Screen time 52 s.
+72 arc and corner pairs; in 54 no single state is the slowest at every point, in 1 the best single state falls more than 2 % short somewhere; the largest: wp_oe_gg_even_1 PIX_G_fall at fast 6.3 %; wp_oe_gp_odd_1 PIX_P_fall at fast 2.0 %; wp_oe_gp_first_1 PIK_P_fall at fast 1.9 %; wp_oe_g_1 A_G_fall at fast 1.9 %; wp_oe_gg_even_1 GIK_G_rise at slow 1.7 %.  Characterisation (855 loop decks, three corners): 912 s.

@@ -47,7 +47,7 @@ Written by `make views-report` (`wuprefix.liberty.compare`) from the committed L
 | `wp_dom_clkinv_4` | `sg13g2_inv_4` | 21.77 / 10.89 (2.00) | 0.0803 / 0.06302 (1.27) | 0.07295 / 0.06406 (1.14) | 186.4 / 473.8 (0.39) |
 | `wp_dom_clkinv_8` | `sg13g2_inv_8` | 36.29 / 18.14 (2.00) | 0.05894 / 0.04308 (1.37) | 0.05425 / 0.04538 (1.20) | 373.2 / 947.6 (0.39) |
 | `wp_dom_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2023 / 0.1635 (1.24) | 0.3727 / 0.1511 (2.47) | 82.2 / 284.8 (0.29) |
-| `wp_d3l_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2186 / 0.1635 (1.34) | 0.2312 / 0.1511 (1.53) | 119.2 / 284.8 (0.42) |
-| `wp_oe_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.216 / 0.1635 (1.32) | 0.2414 / 0.1511 (1.60) | 110.4 / 284.8 (0.39) |
+| `wp_d3l_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2186 / 0.1635 (1.34) | 0.2365 / 0.1511 (1.57) | 119.2 / 284.8 (0.42) |
+| `wp_oe_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.216 / 0.1635 (1.32) | 0.2475 / 0.1511 (1.64) | 110.4 / 284.8 (0.39) |
 
 Reading: the project's cells are double-height (7.56 µm); the dynamic AND cells (eight transistors: keeper, skewed inverter, clocked or data precharge) take two halves where the kit's and2_1 takes one row, the clock inverters and buffer sit in one row of the double height as the kit's do in theirs, and the static XOR is the kit's NOR + AOI21 form with kit-like widths (reports/layout.md).
