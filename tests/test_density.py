@@ -2,7 +2,7 @@
 and the density columns of reports/layout.md."""
 import pytest
 
-from wuprefix import cells
+from wuprefix import cells, kit
 from wuprefix.layout import lef
 from wuprefix.layout import template as T
 from wuprefix.verify import library
@@ -21,14 +21,18 @@ def test_lef_areas_reads_every_macro():
 
 
 def test_library_area_within_target(areas):
-    assert len(areas) == len(cells.CELLS) == 23
+    sticks = {p.stem for p in (kit.REPO / "sticks").glob("*.stick")}
+    assert set(areas) == set(cells.CELLS) == sticks
     assert sum(areas.values()) <= library.LIBRARY_AREA_MAX, sum(areas.values())
 
 
 def test_kit_counterparts_at_most_twice_the_kit_cell(areas):
-    kit = library.kit_areas()
-    ratios = {c: areas[c] / kit[k] for c, k in cells.KIT_COUNTERPART.items()}
-    assert len(ratios) == 9
+    kit_area = library.kit_areas()
+    ratios = {c: areas[c] / kit_area[k] for c, k in cells.KIT_COUNTERPART.items()}
+    # Every drive of the clock inverters and buffers is held against the kit cell of its drive.
+    drives = ({f"wp_dom_clkinv_{d}" for d in cells.CLOCK_DRIVES}
+              | {f"wp_st_{f}_{d}" for f in ("buf", "bufdual") for d in cells.BUF_DRIVES})
+    assert drives <= set(ratios) <= set(areas)
     over = {c: round(r, 3) for c, r in ratios.items() if r > library.KIT_RATIO_MAX + 1e-9}
     assert not over, over
 

@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from wuprefix import kit
+from wuprefix.cells import BUF_DRIVES, CELLS, CLOCK_DRIVES
 from wuprefix.layout import pins, template as T
 from wuprefix.layout.__main__ import STICKS, build_cell
 from wuprefix.layout.compile import LayoutError, compile_stick
@@ -78,8 +79,10 @@ SINGLE = sorted(p.stem for p in STICK_FILES if parse(p).frame == "single")
 
 def test_one_and_two_stage_static_cells_are_single_height():
     """The clock inverters and buffers fill one row: they take the kit's CoreSite frame."""
-    assert SINGLE == ["wp_dom_clkinv_1", "wp_dom_clkinv_2", "wp_dom_clkinv_4",
-                      "wp_dom_clkinv_8", "wp_st_buf_1", "wp_st_bufdual_1"]
+    static_one_row = sorted(n for n, c in CELLS.items()
+                            if c.function in ("clkinv", "buf", "bufdual"))
+    assert len(static_one_row) == len(CLOCK_DRIVES) + 2 * len(BUF_DRIVES)
+    assert SINGLE == static_one_row
 
 
 def test_every_half_of_every_cell_carries_transistors(rules):

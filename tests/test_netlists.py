@@ -18,6 +18,9 @@ DEVICES = {
     "wp_oe_g_1": 7, "wp_oe_p_1": 12, "wp_oe_gg_first_1": 9, "wp_oe_gp_first_1": 7,
     "wp_oe_gg_odd_1": 9, "wp_oe_gg_even_1": 11, "wp_oe_gp_odd_1": 7, "wp_oe_gp_even_1": 8,
     "wp_st_xor2_1": 10, "wp_st_buf_1": 4, "wp_st_bufdual_1": 4,
+    # Buffers: the first stage stays 1x (buf) or scales (bufdual), the output stage
+    # is one 0.74/0.98 µm finger pair per drive.
+    "wp_st_buf_2": 6, "wp_st_buf_4": 10, "wp_st_bufdual_2": 8, "wp_st_bufdual_4": 16,
     "wp_dom_clkinv_1": 2, "wp_dom_clkinv_2": 4, "wp_dom_clkinv_4": 8, "wp_dom_clkinv_8": 15,
 }
 

@@ -115,6 +115,9 @@ class StaticStage:
     out: str
     pdn: Net
     role: str = "logic"   # "logic" or "inv" (sized by the inverter widths)
+    # The stage's own drive where it differs from the cell's: a buffer's first
+    # stage stays at 1x, as in the kit's sg13g2_buf_2/_4.  None: the cell's drive.
+    drive: int | None = None
 
 
 Stage = Union[DynamicStage, StaticStage]
@@ -289,13 +292,19 @@ def _catalogue() -> dict[str, Cell]:
     cells.append(Cell("wp_st_xor2_1", "st", "xor2", "", 1, ("A", "B"), ("Y",), (
         StaticStage("N", P("A", "B")),
         StaticStage("Y", P(S("A", "B"), "N"))), _xor_y, doc="sum XOR (NOR + AOI21)"))
-    cells.append(Cell("wp_st_buf_1", "st", "buf", "", 1, ("A",), ("X",), (
-        StaticStage("XN", "A", "inv"), StaticStage("X", "XN", "inv")),
-        lambda v: {"X": v["A"]}, doc="input buffer"))
-    cells.append(Cell("wp_st_bufdual_1", "st", "bufdual", "", 1, ("A",), ("X", "XN"), (
-        StaticStage("XN", "A", "inv"), StaticStage("X", "XN", "inv")),
-        lambda v: {"X": v["A"], "XN": 1 - v["A"]},
-        doc="input buffer with both polarities, for the propagate cell"))
+    for drive in BUF_DRIVES:
+        # As the kit's buffers: the first stage stays at 1x (its fan-out to the
+        # output stage is the drive), only the output stage scales.
+        cells.append(Cell(f"wp_st_buf_{drive}", "st", "buf", "", drive, ("A",), ("X",), (
+            StaticStage("XN", "A", "inv", drive=1), StaticStage("X", "XN", "inv")),
+            lambda v: {"X": v["A"]}, doc="input buffer"))
+        # XN is an output too (the propagate cells' complement inputs, loaded
+        # like X) and X's delay includes XN's, so both stages scale with the drive.
+        cells.append(Cell(f"wp_st_bufdual_{drive}", "st", "bufdual", "", drive, ("A",),
+                          ("X", "XN"), (
+            StaticStage("XN", "A", "inv"), StaticStage("X", "XN", "inv")),
+            lambda v: {"X": v["A"], "XN": 1 - v["A"]},
+            doc="input buffer with both polarities, for the propagate cell"))
     for drive in CLOCK_DRIVES:
         cells.append(Cell(f"wp_dom_clkinv_{drive}", "dom", "clkinv", "", drive, ("A",), ("Y",),
                           (StaticStage("Y", "A", "inv"),), lambda v: {"Y": 1 - v["A"]},
@@ -304,11 +313,15 @@ def _catalogue() -> dict[str, Cell]:
 
 
 CLOCK_DRIVES = (1, 2, 4, 8)
+BUF_DRIVES = (1, 2, 4)          # wp_st_buf_<d>, wp_st_bufdual_<d>
 
 # The kit cell of the same function, where there is one (area and timing are
 # compared against it).
 KIT_COUNTERPART = {
-    "wp_st_xor2_1": "sg13g2_xor2_1", "wp_st_buf_1": "sg13g2_buf_1",
+    "wp_st_xor2_1": "sg13g2_xor2_1",
+    **{f"wp_st_buf_{d}": f"sg13g2_buf_{d}" for d in BUF_DRIVES},
+    # The kit has no two-output buffer: the dual-rail one is held against its buffer.
+    **{f"wp_st_bufdual_{d}": f"sg13g2_buf_{d}" for d in BUF_DRIVES},
     **{f"wp_dom_clkinv_{d}": f"sg13g2_inv_{d}" for d in CLOCK_DRIVES},
     **{f"wp_{s}_g_1": "sg13g2_and2_1" for s in ("dom", "d3l", "oe")},
 }

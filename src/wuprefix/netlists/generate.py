@@ -117,10 +117,13 @@ def chosen_sizes(style: str) -> Sizes:
 
 def module(name_or_cell, sizes: Sizes | None = None, form: str = "sim") -> h.Module:
     c = cell(name_or_cell) if isinstance(name_or_cell, str) else name_or_cell
-    sz = (sizes or chosen_sizes(c.style)).scaled(c.drive)
+    base = sizes or chosen_sizes(c.style)
     b = _Builder(c, form)
     for st in c.stages:
-        (_dynamic if isinstance(st, DynamicStage) else _static)(b, st, sz)
+        if isinstance(st, DynamicStage):
+            _dynamic(b, st, base.scaled(c.drive))
+        else:
+            _static(b, st, base.scaled(st.drive or c.drive))
     return b.m
 
 

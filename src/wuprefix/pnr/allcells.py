@@ -7,7 +7,9 @@ slice (g/p of bits 0 and 1 from dual-rail buffers, one gg and one gp); the
 odd/even chain first -> odd -> even takes its precharge inputs (GIX, PIX)
 from two levels down as in the adder; the domino cells' clock comes through
 the four clock inverters (four inversions keep CLK's polarity); the static
-XOR and buffer feed flops too.  Ports: CLK, RST_N, A[1:0], B[1:0], Q[k].
+XOR and the buffer chain (drives 1, 2, 4) feed flops too; bit 1's operands
+come through the drive-2 and drive-4 dual-rail buffers.  Ports: CLK, RST_N,
+A[1:0], B[1:0], Q[k].
 """
 from __future__ import annotations
 
@@ -46,9 +48,10 @@ def _dots(style: str, var: str, clk: str | None, up: tuple[str, str], low: tuple
 
 def instances() -> list[Inst]:
     insts = []
-    for i in (0, 1):
-        for bus, net in (("A", "a"), ("B", "b")):
-            insts.append(Inst("wp_st_bufdual_1", f"ubuf_{net}{i}",
+    # Bit 0's operands through drive-1 buffers, bit 1's through drives 2 and 4.
+    for i, drives in ((0, (1, 1)), (1, (2, 4))):
+        for (bus, net), d in zip((("A", "a"), ("B", "b")), drives):
+            insts.append(Inst(f"wp_st_bufdual_{d}", f"ubuf_{net}{i}",
                               {"A": f"{bus}[{i}]", "X": f"{net}{i}", "XN": f"{net}{i}_n"}))
     clk = "CLK"
     for k, d in enumerate((1, 2, 4, 8)):
@@ -64,7 +67,9 @@ def instances() -> list[Inst]:
     insts += _dots("oe", "odd", None, first, g("oe", 0), g("oe", 1), "3")
     insts += _dots("oe", "even", None, ("oe_gg3", "oe_gp3"), first, first, "2")
     insts += [Inst("wp_st_xor2_1", "uxor", {"A": "d3l_gp1", "B": "dom_gg1", "Y": "sum"}),
-              Inst("wp_st_buf_1", "ubuf", {"A": "d3l_gg1", "X": "carry"})]
+              Inst("wp_st_buf_1", "ubuf", {"A": "d3l_gg1", "X": "carry_1"}),
+              Inst("wp_st_buf_2", "ubuf2", {"A": "carry_1", "X": "carry_2"}),
+              Inst("wp_st_buf_4", "ubuf4", {"A": "carry_2", "X": "carry"})]
     captured = ["dom_gg1", "dom_gp1", "d3l_gg1", "d3l_gp1", "oe_gg2", "oe_gp2", "sum", "carry"]
     for k, net in enumerate(captured):
         insts.append(Inst(FLOP, f"uff{k}", {"CLK": "CLK", "D": net, "RESET_B": "RST_N",

@@ -67,9 +67,21 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 | wp_st_buf_1 | fast | 2 | pass | 30.7 | 33.1 |
 | wp_st_buf_1 | slow | 2 | pass | 63.5 | 70.7 |
 | wp_st_buf_1 | typ | 2 | pass | 42.6 | 47.5 |
+| wp_st_buf_2 | fast | 2 | pass | 35.2 | 40.0 |
+| wp_st_buf_2 | slow | 2 | pass | 74.3 | 87.2 |
+| wp_st_buf_2 | typ | 2 | pass | 49.0 | 58.3 |
+| wp_st_buf_4 | fast | 2 | pass | 45.8 | 55.0 |
+| wp_st_buf_4 | slow | 2 | pass | 100.1 | 122.5 |
+| wp_st_buf_4 | typ | 2 | pass | 64.8 | 81.6 |
 | wp_st_bufdual_1 | fast | 2 | pass | 34.8 | 38.4 |
 | wp_st_bufdual_1 | slow | 2 | pass | 72.7 | 82.7 |
 | wp_st_bufdual_1 | typ | 2 | pass | 48.3 | 55.4 |
+| wp_st_bufdual_2 | fast | 2 | pass | 30.7 | 33.8 |
+| wp_st_bufdual_2 | slow | 2 | pass | 63.6 | 72.5 |
+| wp_st_bufdual_2 | typ | 2 | pass | 42.4 | 48.7 |
+| wp_st_bufdual_4 | fast | 2 | pass | 28.5 | 31.5 |
+| wp_st_bufdual_4 | slow | 2 | pass | 59.0 | 67.3 |
+| wp_st_bufdual_4 | typ | 2 | pass | 39.4 | 45.2 |
 | wp_st_xor2_1 | fast | 4 | pass | 53.5 | 59.3 |
 | wp_st_xor2_1 | slow | 4 | pass | 119.9 | 138.5 |
 | wp_st_xor2_1 | typ | 4 | pass | 78.3 | 89.8 |
@@ -92,4 +104,4 @@ Output peak during evaluation / lowest dynamic-node voltage, volts. "Ends low": 
 
 Domino applies its data while CLK is low (footed), so skew inside the setup window cannot discharge the node. The data-driven propagate cells have no clock: with single-rail inputs that are low in precharge, one XOR path conducts while the later input is still low, so a large skew discharges the node; their pull-up also conducts when A = B = 1 and restores it, so the cell always ends right. Downstream, a transient p = 1 occurs only where g = 1, which leaves every carry unchanged (p acts as the transmit a + b).
 
-Run time: 37 s.
+Run time: 49 s.

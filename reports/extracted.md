@@ -67,11 +67,23 @@ Each cell's layout extracted by Magic (kit magicrc, `ext2spice cthresh 0`: every
 | wp_st_buf_1 | fast | pass | 30.7 / 34.5 | 33.1 / 37.5 |
 | wp_st_buf_1 | slow | pass | 63.5 / 73.3 | 70.7 / 82.3 |
 | wp_st_buf_1 | typ | pass | 42.6 / 48.4 | 47.5 / 54.6 |
+| wp_st_buf_2 | fast | pass | 35.2 / 38.1 | 40.0 / 43.8 |
+| wp_st_buf_2 | slow | pass | 74.3 / 81.8 | 87.2 / 96.8 |
+| wp_st_buf_2 | typ | pass | 49.0 / 53.5 | 58.3 / 64.4 |
+| wp_st_buf_4 | fast | pass | 45.8 / 49.2 | 55.0 / 59.4 |
+| wp_st_buf_4 | slow | pass | 100.1 / 108.6 | 122.5 / 133.4 |
+| wp_st_buf_4 | typ | pass | 64.8 / 69.9 | 81.6 / 88.6 |
 | wp_st_bufdual_1 | fast | pass | 34.8 / 38.5 | 38.4 / 42.7 |
 | wp_st_bufdual_1 | slow | pass | 72.7 / 82.5 | 82.7 / 94.3 |
 | wp_st_bufdual_1 | typ | pass | 48.3 / 54.2 | 55.4 / 62.5 |
+| wp_st_bufdual_2 | fast | pass | 30.7 / 31.6 | 33.8 / 35.0 |
+| wp_st_bufdual_2 | slow | pass | 63.6 / 65.4 | 72.5 / 74.9 |
+| wp_st_bufdual_2 | typ | pass | 42.4 / 43.7 | 48.7 / 50.4 |
+| wp_st_bufdual_4 | fast | pass | 28.5 / 29.0 | 31.5 / 32.1 |
+| wp_st_bufdual_4 | slow | pass | 59.0 / 59.5 | 67.3 / 68.2 |
+| wp_st_bufdual_4 | typ | pass | 39.4 / 39.9 | 45.2 / 46.1 |
 | wp_st_xor2_1 | fast | pass | 53.5 / 56.2 | 59.3 / 65.1 |
 | wp_st_xor2_1 | slow | pass | 119.9 / 125.1 | 138.5 / 153.5 |
 | wp_st_xor2_1 | typ | pass | 78.3 / 81.9 | 89.8 / 99.2 |
 
-Run time: 26 s.
+Run time: 41 s.
