@@ -84,8 +84,9 @@ Two templates (a stick's `frame`), width in 0.48 µm sites.  The dynamic
 cells and the XOR are double-height (7.56 µm, two kit rows, site
 `DoubleSite`): VSS rails on both edges, VDD in the middle.  The clock
 inverters and buffers are single-height on the kit's own `CoreSite`
-(3.78 µm, VSS below, VDD above), like `sg13g2_inv_*`/`buf_1`, at the kit
-cells' area.  Taps sit under the rails as in the kit cells, so kit cells
+(3.78 µm, VSS below, VDD above), like `sg13g2_inv_*`/`buf_*`, at the kit
+cells' area or less (the dual-rail buffers of drive 2 and 4, whose first
+stage scales too, at 1.20x and 1.25x `sg13g2_buf_2`/`_4`).  Taps sit under the rails as in the kit cells, so kit cells
 abut above, below and beside either kind.  Each cell is compiled
 from its hand-written stick file: diffusion and gate order only; widths come
 from the netlist, all spacings from the rule table.  Columns sit as close as
@@ -104,7 +105,7 @@ access points in its worst placement (the router's view,
 clean in an abutment array with kit cells and each other (single-height
 cells beside, over and under double-height ones), and reached by OpenROAD's
 `pin_access` in every placement (`verify/router_access.py`).
-Status in `reports/layout.md`: all 23 cells.
+Status in `reports/layout.md`: all 27 cells.
 
 ## Cells
 
@@ -121,7 +122,7 @@ non-inverting and low after precharge.
 | `wp_oe_{gg,gp}_first_1` | first dot of a column | precharge inputs = evaluation inputs |
 | `wp_oe_{gg,gp}_odd_1` | odd position ≥ 3 in its column (Kogge–Stone: odd depth) | precharge inputs GIX, PIX from two dots back (Kogge–Stone: depth m−2) |
 | `wp_oe_{gg,gp}_even_1` | even position (Kogge–Stone: even depth) | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
-| `wp_st_xor2_1`, `wp_st_buf_1`, `wp_st_bufdual_1` | sum XOR (NOR + AOI21, as the kit's), input buffers (X, and X/XN) | static CMOS |
+| `wp_st_xor2_1`, `wp_st_buf_{1,2,4}`, `wp_st_bufdual_{1,2,4}` | sum XOR (NOR + AOI21, as the kit's), input buffers (X, and X/XN); `buf_2`/`_4` keep a 1x first stage as the kit's, `bufdual` scales both stages (XN is an output) | static CMOS |
 | `wp_dom_clkinv_{1,2,4,8}` | domino clock-tree inverters | static CMOS |
 
 The propagate cell's hazard: with data precharge, A = B = 0 before every
