@@ -455,7 +455,75 @@ TABLE: dict[str, dict[str, tuple[int, dict[str, str]]]] = {
             'fast': 'A=fall',
         }),
     },
+    'wp_st_buf_2': {
+        'A_X_rise': (1, {
+            'typ': 'A=rise',
+            'slow': 'A=rise',
+            'fast': 'A=rise',
+        }),
+        'A_X_fall': (1, {
+            'typ': 'A=fall',
+            'slow': 'A=fall',
+            'fast': 'A=fall',
+        }),
+    },
+    'wp_st_buf_4': {
+        'A_X_rise': (1, {
+            'typ': 'A=rise',
+            'slow': 'A=rise',
+            'fast': 'A=rise',
+        }),
+        'A_X_fall': (1, {
+            'typ': 'A=fall',
+            'slow': 'A=fall',
+            'fast': 'A=fall',
+        }),
+    },
     'wp_st_bufdual_1': {
+        'A_X_rise': (1, {
+            'typ': 'A=rise',
+            'slow': 'A=rise',
+            'fast': 'A=rise',
+        }),
+        'A_X_fall': (1, {
+            'typ': 'A=fall',
+            'slow': 'A=fall',
+            'fast': 'A=fall',
+        }),
+        'A_XN_rise': (1, {
+            'typ': 'A=fall',
+            'slow': 'A=fall',
+            'fast': 'A=fall',
+        }),
+        'A_XN_fall': (1, {
+            'typ': 'A=rise',
+            'slow': 'A=rise',
+            'fast': 'A=rise',
+        }),
+    },
+    'wp_st_bufdual_2': {
+        'A_X_rise': (1, {
+            'typ': 'A=rise',
+            'slow': 'A=rise',
+            'fast': 'A=rise',
+        }),
+        'A_X_fall': (1, {
+            'typ': 'A=fall',
+            'slow': 'A=fall',
+            'fast': 'A=fall',
+        }),
+        'A_XN_rise': (1, {
+            'typ': 'A=fall',
+            'slow': 'A=fall',
+            'fast': 'A=fall',
+        }),
+        'A_XN_fall': (1, {
+            'typ': 'A=rise',
+            'slow': 'A=rise',
+            'fast': 'A=rise',
+        }),
+    },
+    'wp_st_bufdual_4': {
         'A_X_rise': (1, {
             'typ': 'A=rise',
             'slow': 'A=rise',

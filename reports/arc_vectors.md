@@ -77,4 +77,4 @@ Written by `make arc-vectors` (`wuprefix.liberty.screen`); the table itself is `
 | wp_oe_gp_odd_1 | PIX_P_fall | 4 | slow | = typ | 3411.8 | 0.67 % | 0.00 % |
 | wp_oe_gp_odd_1 | PIX_P_fall | 4 | fast | PIK=with PKJ=with PIX=fall | 1341.6 | 3.60 % | 3.48 % |
 
-16 arc and corner pairs pick a state other than typ's; 9 of them by 0.5 % or more: wp_d3l_g_1 A_G_fall at fast (3.9 %); wp_d3l_gg_1 PIK_G_fall at fast (2.4 %); wp_d3l_gp_1 PIK_P_fall at fast (3.9 %); wp_oe_g_1 A_G_fall at fast (3.7 %); wp_oe_gg_first_1 PIK_G_fall at fast (2.3 %); wp_oe_gg_odd_1 GIX_G_fall at fast (3.7 %); wp_oe_gg_odd_1 PIX_G_fall at fast (5.3 %); wp_oe_gp_first_1 PIK_P_fall at fast (3.7 %); wp_oe_gp_odd_1 PIX_P_fall at fast (3.5 %).  Screen time 52 s.
+16 arc and corner pairs pick a state other than typ's; 9 of them by 0.5 % or more: wp_d3l_g_1 A_G_fall at fast (3.9 %); wp_d3l_gg_1 PIK_G_fall at fast (2.4 %); wp_d3l_gp_1 PIK_P_fall at fast (3.9 %); wp_oe_g_1 A_G_fall at fast (3.7 %); wp_oe_gg_first_1 PIK_G_fall at fast (2.3 %); wp_oe_gg_odd_1 GIX_G_fall at fast (3.7 %); wp_oe_gg_odd_1 PIX_G_fall at fast (5.3 %); wp_oe_gp_first_1 PIK_P_fall at fast (3.7 %); wp_oe_gp_odd_1 PIX_P_fall at fast (3.5 %).  Screen time 48 s.
