@@ -11,10 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from wuprefix.cells import cell, leaves
+from wuprefix.cells import BUF_DRIVES, cell, leaves
 from wuprefix.netlists.generate import netlist_text
 from wuprefix.netlists.sizes import INV_RATIO, Sizes, microns
 from wuprefix.netlists.chosen import SIZING_JSON, SizingError, load_sizes, um
+from wuprefix.sizing import buffers
 from wuprefix.sizing import chain as sizing_chain
 from wuprefix.sizing import sweep as sizing
 
@@ -85,6 +86,29 @@ def test_netlist_carries_the_style_pull_up_width(style, name):
     assert all(w == pytest.approx(want) for w in pull_up.values()), pull_up
     rest = sorted(w for k, w in per_gate.items() if k[0] not in pun)   # keeper, inverter
     assert rest == pytest.approx([microns(sz.wkeep), INV_RATIO * microns(sz.winv_n)])
+
+
+@pytest.mark.parametrize("name", [f"wp_st_{f}_{d}" for f in buffers.FUNCTIONS
+                                  for d in BUF_DRIVES])
+def test_buffer_stages_follow_the_stated_sizing(name):
+    """buf: first stage 1x, output stage at the drive; bufdual: both stages at the
+    drive (XN is an output).  1x = one finger pair at the static widths."""
+    c, sz = cell(name), load_sizes("st")
+    first = 1 if c.function == "buf" else c.drive
+    stages = buffers.project_stages(name)
+    for net, drive in (("XN", first), ("X", c.drive)):
+        assert stages[net]["n"] == (pytest.approx(drive * microns(sz.wst_n)), drive), net
+        assert stages[net]["p"] == (pytest.approx(drive * microns(sz.wst_p)), drive), net
+
+
+def test_buffer_section_of_the_report_is_the_generators():
+    """reports/sizing.md holds the input-buffer section as sizing.buffers writes it
+    (project and kit widths read from the netlists and the kit's CDL)."""
+    text = (Path(__file__).parents[1] / "reports" / "sizing.md").read_text()
+    section = "\n".join(buffers.section())
+    assert section in text
+    kit4 = buffers.kit_stages("sg13g2_buf_4")          # read from the kit's CDL
+    assert kit4["X"]["n"] == (pytest.approx(2.96), 4) and kit4["XN"]["p"][1] == 2
 
 
 @pytest.mark.parametrize("case,message", [("sizing_no_unit.json", "unit"),

@@ -19,21 +19,15 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
+from ..cells import CELLS, KIT_COUNTERPART
 from .read import read
 from .views import CORNER_NAMES, liberty_path
 
-# (project cell, kit cell, output pin of each): same function.
-PAIRS = [
-    ("wp_st_xor2_1", "sg13g2_xor2_1", "Y", "X"),
-    ("wp_st_buf_1", "sg13g2_buf_1", "X", "X"),
-    ("wp_dom_clkinv_1", "sg13g2_inv_1", "Y", "Y"),
-    ("wp_dom_clkinv_2", "sg13g2_inv_2", "Y", "Y"),
-    ("wp_dom_clkinv_4", "sg13g2_inv_4", "Y", "Y"),
-    ("wp_dom_clkinv_8", "sg13g2_inv_8", "Y", "Y"),
-    ("wp_dom_g_1", "sg13g2_and2_1", "G", "X"),
-    ("wp_d3l_g_1", "sg13g2_and2_1", "G", "X"),
-    ("wp_oe_g_1", "sg13g2_and2_1", "G", "X"),
-]
+# (project cell, kit cell, output pin of each): the catalogue's kit counterparts
+# (same function), compared on the project cell's first output (a dual-rail
+# buffer's X); the kit's inverters name their output Y, its other cells X.
+PAIRS = [(mine, theirs, CELLS[mine].outputs[0], "Y" if theirs.startswith("sg13g2_inv_") else "X")
+         for mine, theirs in KIT_COUNTERPART.items()]
 POINT = (2, 2)          # (slew index, load index) in both grids
 
 
@@ -138,7 +132,13 @@ def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
               "data precharge) take two rows where the kit's and2_1 takes one, the clock "
               "inverters and buffers are single-height on the kit's CoreSite (3.78 µm) as the "
               "kit's are, and the static XOR is the kit's NOR + AOI21 form with kit-like "
-              "widths (reports/layout.md).", ""]
+              "widths (reports/layout.md). `wp_st_buf_2`/`_4` keep a 1x first stage "
+              "(reports/sizing.md), so their input is `wp_st_buf_1`'s; at drive 4 the kit's "
+              "larger first stage gives it the faster fall. The dual-rail buffers have no kit "
+              "counterpart and are held against the kit buffer of their drive on X: their "
+              "tables carry the load on XN as well (as in the adder, where XN feeds the "
+              "complement inputs), and X waits for XN, so at drives 1 and 2 X is well behind "
+              "the kit buffer; at drive 4 it is as fast as `wp_st_buf_4`'s.", ""]
     return "\n".join(lines)
 
 

@@ -4,6 +4,7 @@ from __future__ import annotations
 from .. import kit
 from ..tree.kogge_stone import level_count
 from ..spice.kitlib import flop_load
+from . import buffers
 from .sweep import CORNERS, STEP, STYLES, WIDTHS, WN_TOLERANCE
 
 NAMES = {"d3l": "D3L", "oe": "odd/even"}
@@ -43,6 +44,7 @@ def report(rec: dict, raw: dict) -> str:
     out += _levels(raw)
     out += _domino(raw)
     out += _clock(raw)
+    out += buffers.section()
     out += _remains()
     return "\n".join(out) + "\n"
 

@@ -392,6 +392,19 @@ Eq. 4, C_g2/C_g1 = 6 C_g3/C_g2 = C_g4/C_g3 = C_L^m/C_g4, is a four-inverter chai
 
 `tree/clock.py` builds every domino adder's clock tree by this eq. 4 sizing (stage 2 and the per-level stages 3/4 as parallel clkinv cells), from the pin capacitances recorded in `sizing.json` (`clock_pin_fF`); a test checks that it reproduces these tables.
 
+## Input buffers (drives 1, 2, 4)
+
+Not swept: static CMOS, every finger at `wst_n` / `wst_p` (one finger pair = 1x). `wp_st_buf_<d>` keeps its first stage (A → XN) at 1x and puts the drive in its output stage (XN → X), the kit's pattern: `sg13g2_buf_2`/`_4` grow the first stage far less than the output stage (widths below, from the kit's CDL); at drive 4 a 1x first stage makes the stage fan-out larger than the kit's, a 2x one would make it smaller and double the input. `wp_st_bufdual_<d>` scales both stages: XN is an output too, feeding the propagate cells' complement inputs with a load like X's, and X's delay contains XN's, so a 1x XN stage would slow both outputs; the price is an input *d* times `wp_st_bufdual_1`'s. Widths in µm, fingers summed: NMOS (fingers) / PMOS (fingers); stage fan-out = output-stage gate width over first-stage gate width.
+
+| cell | first stage → XN | output stage → X | stage fan-out | kit cell | kit first stage | kit output stage | kit fan-out |
+|---|---|---|---|---|---|---|---|
+| `wp_st_buf_1` | 0.74 (1) / 0.98 (1) | 0.74 (1) / 0.98 (1) | 1.00 | `sg13g2_buf_1` | 0.55 (1) / 0.84 (1) | 0.74 (1) / 1.12 (1) | 1.34 |
+| `wp_st_buf_2` | 0.74 (1) / 0.98 (1) | 1.48 (2) / 1.96 (2) | 2.00 | `sg13g2_buf_2` | 0.64 (1) / 1.00 (1) | 1.48 (2) / 2.24 (2) | 2.27 |
+| `wp_st_buf_4` | 0.74 (1) / 0.98 (1) | 2.96 (4) / 3.92 (4) | 4.00 | `sg13g2_buf_4` | 0.74 (1) / 1.68 (2) | 2.96 (4) / 4.48 (4) | 3.07 |
+| `wp_st_bufdual_1` | 0.74 (1) / 0.98 (1) | 0.74 (1) / 0.98 (1) | 1.00 | `sg13g2_buf_1` | 0.55 (1) / 0.84 (1) | 0.74 (1) / 1.12 (1) | 1.34 |
+| `wp_st_bufdual_2` | 1.48 (2) / 1.96 (2) | 1.48 (2) / 1.96 (2) | 1.00 | `sg13g2_buf_2` | 0.64 (1) / 1.00 (1) | 1.48 (2) / 2.24 (2) | 2.27 |
+| `wp_st_bufdual_4` | 2.96 (4) / 3.92 (4) | 2.96 (4) / 3.92 (4) | 1.00 | `sg13g2_buf_4` | 0.74 (1) / 1.68 (2) | 2.96 (4) / 4.48 (4) | 3.07 |
+
 ## What remains
 
 - Post-layout re-check (the paper's figures are post-layout); plots need matplotlib, which is not installed — the tables above carry the data.
