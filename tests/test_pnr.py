@@ -3,6 +3,7 @@ every-cell block routed by ORFS and signed off (tools)."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import klayout.db as kdb
@@ -387,7 +388,11 @@ def test_a_flow_that_changes_the_netlist_is_caught(cells_built):
     dump = flow.dump(run, "3_place.odb")
     src = design.read(run.netlist)
     problems = integrity.compare(src, dump, set(flow.flow_setting("FILL_CELLS")))
-    added = [p for p in problems if p.endswith(") added") and "sg13g2_buf" in p]
+    # ORFS names its port buffers inputN/outputN; the buffer cell is the resizer's
+    # pick among the libraries' buffers (wp_st_buf_1 since drives 2 and 4 exist,
+    # sg13g2_buf_* before), so it is matched as a buffer of either library.
+    port_buffer = re.compile(r"instance (input|output)\d+ \((sg13g2|wp_st)_buf_\d+\) added")
+    added = [p for p in problems if port_buffer.fullmatch(p)]
     assert added, problems          # port buffers found as added instances
 
 
