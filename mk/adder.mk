@@ -2,6 +2,8 @@
 # main Makefile, which defines PY and exports PDK.
 #
 #   make adder N=32 TREE=bk STYLE=oe     (STYLE=static: the static reference)
+#   make adder N=8 TREE=ks STYLE=oe DRIVE=2   (every cell that has it at drive 2;
+#                                        default DRIVE=auto: by logical effort)
 #
 # builds build/adders/<tree><n>_<style>.v, runs its gate-level checks
 # (wuprefix.tree.check), places, routes and signs it off (wuprefix.pnr.adder;
@@ -19,8 +21,8 @@ ADDER_COMPARE ?= @echo "adder: comparison row not built: make compare (issue 13)
 .PHONY: adder matrix
 adder: setup cells
 	@test -n "$(N)" -a -n "$(TREE)" -a -n "$(STYLE)" || \
-	  { echo "usage: make adder N=<width> TREE=<ks|bk|hc> STYLE=<dom|d3l|oe|static>"; exit 2; }
-	TMPDIR=/tmp $(PY) -m wuprefix.pnr.adder --tree $(TREE) --n $(N) --style $(STYLE) --cores $(ADDER_CORES)
+	  { echo "usage: make adder N=<width> TREE=<ks|bk|hc> STYLE=<dom|d3l|oe|static> [DRIVE=auto|1|2|4]"; exit 2; }
+	TMPDIR=/tmp $(PY) -m wuprefix.pnr.adder --tree $(TREE) --n $(N) --style $(STYLE) --drive $(DRIVE) --cores $(ADDER_CORES)
 	$(ADDER_COMPARE)
 
 matrix: setup cells

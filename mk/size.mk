@@ -3,7 +3,7 @@
 # committed sizing.json and reports/sizing.md.  Included from the main
 # Makefile, which defines PY and exports JOBS (parallel ngspice runs).
 
-.PHONY: size size-report
+.PHONY: size size-report size-drives
 
 size: setup
 	$(PY) -m wuprefix.sizing
@@ -11,3 +11,8 @@ size: setup
 # Rewrite reports/sizing.md from the last run's records (build/sim/sizing).
 size-report: setup
 	$(PY) -m wuprefix.sizing --report-only
+
+# The drive-2 and -4 widths alone (the last step of `make size`), on the
+# committed drive-1 widths; rewrites their section of reports/sizing.md.
+size-drives: setup
+	$(PY) -m wuprefix.sizing --drives-only

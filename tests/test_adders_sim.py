@@ -16,6 +16,7 @@ from pathlib import Path
 
 import pytest
 
+from wuprefix.cells import DRIVES
 from wuprefix.tree import build, cellsim, models, sim
 from wuprefix.tree.build import Adder
 from wuprefix.tree.netcheck import Netlist, variant_errors
@@ -53,10 +54,10 @@ def _copy(a: Adder, folder: Path, text: str, tag: str) -> Adder:
 
 
 def _without_extra_nmos(text: str) -> tuple[str, str]:
-    """The deepest even gg node built with the odd cell (no extra NMOS)."""
-    evens = re.findall(r"wp_oe_gg_even_1 (ugg_(\d+)_(\d+)) ", text)
-    inst = max(evens, key=lambda e: (int(e[1]), int(e[2])))[0]
-    return re.sub(rf"wp_oe_gg_even_1 {inst} ", f"wp_oe_gg_odd_1 {inst} ", text), inst
+    """The deepest even gg node built with the odd cell of its drive (no extra NMOS)."""
+    evens = re.findall(r"wp_oe_gg_even_(\d) (ugg_(\d+)_(\d+)) ", text)
+    drive, inst, _, _ = max(evens, key=lambda e: (int(e[2]), int(e[3])))
+    return re.sub(rf"wp_oe_gg_even_{drive} {inst} ", f"wp_oe_gg_odd_{drive} {inst} ", text), inst
 
 
 def _faulty(root: Path) -> list[tuple[tuple[str, str, str], Adder, str]]:
@@ -76,18 +77,27 @@ def _faulty(root: Path) -> list[tuple[tuple[str, str, str], Adder, str]]:
     return out
 
 
+def _uniform(root: Path) -> list[Adder]:
+    """The 8-bit Kogge–Stone adders of every style with every cell at one drive."""
+    models.write(root / build.MODELS)
+    return [build.write_dynamic(8, s, root, "ks", d) for s in STYLES for d in DRIVES]
+
+
 @pytest.fixture(scope="session")
 def simulated(tmp_path_factory):
-    """Every adder and every planted fault, in one pool of benches."""
+    """Every adder (drives chosen by the generator), the 8-bit adders at each
+    forced drive, and every planted fault, in one pool of benches."""
     root = tmp_path_factory.mktemp("adders")
     adders = build.write_all(root / "good", WIDTHS)
+    uniform = _uniform(root / "drives")
     faulty = _faulty(root / "faulty")
     random8 = sim.write_vectors(8, CASES / "tree_vectors_8.txt")
     # KS faults on all 65,536 pairs, as before; the other trees' on the 8-bit file.
     files = {a: (None if key[0] == "ks" else random8) for key, a, _ in faulty}
-    results = build.simulate(adders + [a for _, a, _ in faulty], root / "sim", CASES,
+    results = build.simulate(adders + uniform + [a for _, a, _ in faulty], root / "sim", CASES,
                              files=files)
-    return ({(a.tree, a.n, a.kind): results[a] for a in adders},
+    return ({(a.tree, a.n, a.kind): results[a] for a in adders} |
+            {("ks", 8, a.kind, a.drive): results[a] for a in uniform},
             {key: (a, inst, results[a]) for key, a, inst in faulty})
 
 
@@ -112,6 +122,14 @@ def test_8bit_exhaustive(runs, tree, n, kind):
     assert r.vectors == 1 << 16
     assert r.ok, f"{tree} {kind}: {r}\n{r.log[-1500:]}"
     assert r.fights == (None if kind == "static" else 0)   # kit cells carry no monitor
+
+
+@pytest.mark.parametrize("drive", DRIVES)
+@pytest.mark.parametrize("kind", STYLES)
+def test_8bit_exhaustive_at_each_forced_drive(runs, kind, drive):
+    r = runs[("ks", 8, kind, drive)]
+    assert r.vectors == 1 << 16
+    assert r.ok and r.fights == 0, f"ks8 {kind} DRIVE={drive}: {r}\n{r.log[-1500:]}"
 
 
 @pytest.mark.parametrize("tree,n,kind", [c for c in CASES_ALL if c[1] > 8])

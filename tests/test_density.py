@@ -21,8 +21,11 @@ def test_lef_areas_reads_every_macro():
 
 
 def test_library_area_within_target(areas):
-    assert len(areas) == len(cells.CELLS) == 23
-    assert sum(areas.values()) <= library.LIBRARY_AREA_MAX, sum(areas.values())
+    """Issue 12's target is for the library it was set on: the 23 drive-1 cells and
+    clock inverters; the larger drives (issues 15, 16) come on top."""
+    first = library.issue12_library()
+    assert len(first) == 23 and set(first) <= set(areas)
+    assert sum(areas[c] for c in first) <= library.LIBRARY_AREA_MAX, sum(areas[c] for c in first)
 
 
 def test_kit_counterparts_at_most_twice_the_kit_cell(areas):
@@ -50,3 +53,4 @@ def test_layout_report_gives_sites_density_and_kit_ratio(monkeypatch):
     assert cols[5] == f"{2 / area:.3f}" and cols[6] == "sg13g2_inv_1"
     assert cols[7] == f"{area / (1.44 * 3.78):.2f}"
     assert f"{area:.1f} µm² (target <= 600)" in text
+    assert "the 23 cells of issue 12" in text

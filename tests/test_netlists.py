@@ -19,11 +19,61 @@ DEVICES = {
     "wp_oe_gg_odd_1": 9, "wp_oe_gg_even_1": 11, "wp_oe_gp_odd_1": 7, "wp_oe_gp_even_1": 8,
     "wp_st_xor2_1": 10, "wp_st_buf_1": 4, "wp_st_bufdual_1": 4,
     "wp_dom_clkinv_1": 2, "wp_dom_clkinv_2": 4, "wp_dom_clkinv_4": 8, "wp_dom_clkinv_8": 15,
+    # Drive 2: two pull-down copies, the pull-up copies (domino: one 0.3 µm PMOS; data-driven:
+    # four, sizing.json's 3.7 / 3.65 µm in 0.98 µm fingers), keeper, inverter 1 N + 3 P.
+    "wp_dom_gg_2": 2 * 4 + 1 + 1 + 4, "wp_dom_gp_2": 2 * 3 + 1 + 1 + 4,
+    "wp_d3l_gg_2": 2 * 3 + 4 * 2 + 1 + 4, "wp_d3l_gp_2": 2 * 2 + 4 + 1 + 4,
+    "wp_oe_gg_first_2": 2 * 3 + 4 * 2 + 1 + 4, "wp_oe_gp_first_2": 2 * 2 + 4 + 1 + 4,
+    "wp_oe_gg_odd_2": 2 * 3 + 4 * 2 + 1 + 4, "wp_oe_gp_odd_2": 2 * 2 + 4 + 1 + 4,
+    "wp_oe_gg_even_2": 2 * 5 + 4 * 2 + 1 + 4, "wp_oe_gp_even_2": 2 * 3 + 4 + 1 + 4,
+    # The XOR at drives 2 and 4: every device as 2 and 4 fingers.
+    "wp_st_xor2_2": 20, "wp_st_xor2_4": 40,
 }
 
 
 def test_catalogue_is_the_expected_library():
     assert set(CELLS) == set(DEVICES)
+
+
+# The larger drives: the drive-1 cell's networks as copies (netlists.generate).
+LARGER = ["wp_dom_gg_2", "wp_dom_gp_2", "wp_d3l_gg_2", "wp_d3l_gp_2", "wp_oe_gg_first_2",
+          "wp_oe_gp_first_2", "wp_oe_gg_odd_2", "wp_oe_gp_odd_2", "wp_oe_gg_even_2",
+          "wp_oe_gp_even_2", "wp_st_xor2_2", "wp_st_xor2_4"]
+
+
+def _totals(name: str) -> dict[tuple[str, str], float]:
+    """Total width per (polarity, gate) of a cell's netlist (µm)."""
+    out: dict[tuple[str, str], float] = {}
+    for d in parse(netlist_text(name))[2]:
+        out[(d.kind, d.g)] = out.get((d.kind, d.g), 0.0) + d.w
+    return out
+
+
+@pytest.mark.parametrize("name", LARGER)
+def test_a_larger_drive_scales_pull_down_and_inverter_and_keeps_the_keeper(name):
+    """Drive d: every pull-down gate d times its drive-1 width (the equal-path rule at
+    d x wn), the inverter d times with its skew, the keeper at the minimum, the
+    pull-up the width sizing.json measured for that drive."""
+    import json
+    from wuprefix.netlists.chosen import SIZING_JSON
+    c = cell(name)
+    one, mine = _totals(c.with_drive(1)), _totals(name)
+    d = c.drive
+    assert problems(c, netlist_text(name), len(parse(netlist_text(name))[2])) == []
+    if not c.dynamic:
+        assert mine == pytest.approx({k: d * w for k, w in one.items()}, abs=0.011)
+        return
+    out = c.outputs[0]
+    pun = {g for g, _ in leaves(c.stages[0].pun)}
+    for (kind, g), w in one.items():
+        if kind == "n":                          # pull-down gates and the inverter NMOS
+            assert mine[(kind, g)] == pytest.approx(d * w), g
+    assert mine[("p", "X")] == pytest.approx(d * one[("p", "X")])       # inverter PMOS
+    assert mine[("p", out)] == pytest.approx(0.15)                     # keeper
+    sizing = json.loads(SIZING_JSON.read_text())["widths"][c.style]
+    key = "wclk_p" if c.clocked else "wpre"
+    for g in pun:                                 # each pull-up device's total width
+        assert mine[("p", g)] == pytest.approx(sizing[f"{key}_{d}"]["value"], abs=0.021), g
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -51,7 +101,7 @@ def test_klayout_reads_lvs_form_as_mos_devices(name, tmp_path):
 
 def test_dynamic_cells_have_keeper_and_skewed_inverter():
     dyn = [c for c in CELLS.values() if c.dynamic]
-    assert len(dyn) == 16
+    assert len(dyn) == 16 + 10                 # drive 1, and the ten dots at drive 2
     for c in dyn:
         _, _, devs = parse(netlist_text(c))
         keeper = [d for d in devs if d.kind == "p" and d.g == c.outputs[0] and d.d == "X"]

@@ -59,7 +59,11 @@ def test_load_sizes_gives_the_json_widths(style):
     for name, entry in rec["widths"]["common"].items():
         assert microns(getattr(sz, name)) == entry["value"], name
     for name, entry in rec["widths"].get(style, {}).items():
-        assert microns(getattr(sz, name)) == entry["value"], name
+        key, _, drive = name.rpartition("_")
+        if drive.isdigit():                      # wpre_2: the pull-up of drive 2
+            assert microns(dict(getattr(sz, f"{key}_drives"))[int(drive)]) == entry["value"]
+        else:
+            assert microns(getattr(sz, name)) == entry["value"], name
 
 
 _DEVICE = re.compile(r"^x(M[NP]\d+)\n\+ (\S+) (\S+) (\S+) \S+ \n\+ sg13_lv_(\w)mos\n"
@@ -153,3 +157,57 @@ def test_recorded_figures_still_hold(runs, style):
         rec = ev["at"][str(n)] if kind == "chosen" else ev["one_step_smaller"][str(n)]
         assert r.eval_delay * 1e12 == pytest.approx(rec["eval_ps"], rel=0.01)
         assert r.pre_delay * 1e12 == pytest.approx(rec["pre_ps"], rel=0.01)
+
+
+# ------------------------------------------------------------ larger drives
+def _drive_runs(folder, drive: int) -> dict:
+    """Each style's governing chain at DRIVE=drive: at the chosen pull-up and one step smaller."""
+    ev = _record()["drive_evidence"]["pull_ups"]
+    jobs = {}
+    for style in STYLES:
+        e = ev[f"{style}/{drive}"]
+        sz = load_sizes(style)
+        small = replace(sz, wpre_drives=tuple(
+            (d, um(Decimal(str(microns(w))) - sizing.STEP) if d == drive else w)
+            for d, w in sz.wpre_drives))
+        for n in e["governing_n"]:
+            jobs[("chosen", style, n)] = (sz, n)
+            jobs[("smaller", style, n)] = (small, n)
+
+    def one(item):
+        (kind, style, n), (sz, _) = item
+        chain = sizing_chain.build(n, style, drive)
+        return sizing_chain.run(chain, sz, "typ", folder, f"d{drive}_{kind}_{style}_{n}")
+    with ThreadPoolExecutor(int(os.environ.get("JOBS", 2))) as pool:
+        return dict(zip(jobs, pool.map(one, jobs.items())))
+
+
+@pytest.fixture(scope="module")
+def drive2_runs(tmp_path_factory):
+    return _drive_runs(tmp_path_factory.mktemp("sizing_d2"), 2)
+
+
+def test_every_larger_drive_has_its_pull_up_with_evidence():
+    rec = _record()
+    for style in STYLES:
+        for d in (2,):
+            entry = rec["widths"][style][f"wpre_{d}"]
+            ev = rec["drive_evidence"]["pull_ups"][f"{style}/{d}"]
+            assert entry["value"] == ev["wpre"] and entry["unit"] == "um"
+            assert all(a["ok"] for a in ev["at"].values())
+            assert ev["governing_n"] and not all(
+                a["ok"] for a in ev["one_step_smaller"].values())
+    assert rec["widths"]["dom"]["wclk_p_2"]["value"] >= 0.15
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("style", STYLES)
+def test_drive2_pull_up_is_the_smallest_meeting_the_criterion(drive2_runs, style):
+    """On the adder built at DRIVE=2: ok at the chosen width, fails one step smaller,
+    and the figures sizing.json records are those of today's netlists."""
+    ev = _record()["drive_evidence"]["pull_ups"][f"{style}/2"]
+    for n in ev["governing_n"]:
+        chosen, small = drive2_runs[("chosen", style, n)], drive2_runs[("smaller", style, n)]
+        assert chosen.ok and small.pre_delay > small.eval_delay
+        assert chosen.eval_delay * 1e12 == pytest.approx(ev["at"][str(n)]["eval_ps"], rel=0.01)
+        assert chosen.pre_delay * 1e12 == pytest.approx(ev["at"][str(n)]["pre_ps"], rel=0.01)

@@ -195,7 +195,7 @@ def test_planted_fault_even_node_without_extra_nmos_is_caught(kind, n):
     tree = build_tree(kind, n, "oe")
     victim = _deepest_non_first(tree, want_even=True)
     inst = f"ugg_{victim.depth}_{victim.column}"
-    text = _swap_variant(adder_verilog(tree), inst, "wp_oe_gg_even_1", "wp_oe_gg_odd_1")
+    text = _swap_variant(adder_verilog(tree, 1), inst, "wp_oe_gg_even_1", "wp_oe_gg_odd_1")
     errors = variant_errors(Netlist(text))
     assert len(errors) == 1 and errors[0].startswith(inst) and "want the even" in errors[0]
 
@@ -205,7 +205,7 @@ def test_an_unneeded_extra_nmos_is_caught(kind):
     tree = build_tree(kind, 16, "oe")
     victim = _deepest_non_first(tree, want_even=False)
     inst = f"ugg_{victim.depth}_{victim.column}"
-    text = _swap_variant(adder_verilog(tree), inst, "wp_oe_gg_odd_1", "wp_oe_gg_even_1")
+    text = _swap_variant(adder_verilog(tree, 1), inst, "wp_oe_gg_odd_1", "wp_oe_gg_even_1")
     errors = variant_errors(Netlist(text))
     assert len(errors) == 1 and errors[0].startswith(inst) and "want the odd" in errors[0]
 
@@ -215,7 +215,7 @@ def test_first_node_cell_off_the_first_dot_is_caught():
     victim = _deepest_non_first(tree, want_even=False)
     inst = f"ugg_{victim.depth}_{victim.column}"
     text = re.sub(rf"wp_oe_gg_odd_1 {inst} \((.*), \.GIX\(\w+\), \.PIX\(\w+\)",
-                  rf"wp_oe_gg_first_1 {inst} (\1", adder_verilog(tree))
+                  rf"wp_oe_gg_first_1 {inst} (\1", adder_verilog(tree, 1))
     errors = level_errors(Netlist(text))
     assert errors and all(e.startswith(f"{inst}: first-node cell on dot") for e in errors)
 
@@ -280,7 +280,7 @@ def test_gp_cells_only_where_p_is_read():
     """KS: P of a column is read only while the column continues, so the last
     node of each column (the one reaching bit 0) has no gp cell."""
     tree = kogge_stone(64, "d3l")
-    counts = cell_counts(adder_verilog(tree))
+    counts = cell_counts(adder_verilog(tree, 1))
     columns_with_dots = 63
     assert counts["wp_d3l_gg_1"] == len(tree.nodes)
     assert counts["wp_d3l_gp_1"] == len(tree.nodes) - columns_with_dots
@@ -316,7 +316,7 @@ def test_domino_clock_is_four_inverting_stages(kind, n):
 def test_clock_tree_is_the_eq4_table_of_make_size(n):
     """tree/clock.py builds what reports/sizing.md tabulates (sizing.json)."""
     record = json.loads((Path(__file__).parents[1] / "sizing.json").read_text())["clock_tree"][str(n)]
-    nl = Netlist(adder_verilog(kogge_stone(n, "dom")))
+    nl = Netlist(adder_verilog(kogge_stone(n, "dom"), 1))     # the table is the drive-1 adder's
     # A bank's cells each drive their own net: y itself (one cell) or y_<k>.
     bank = lambda y: sorted((cell(i.cell).drive for i in nl.insts
                              if re.fullmatch(re.escape(y) + r"(_\d+)?", i.pins.get("Y", ""))),

@@ -31,7 +31,8 @@ def test_report_is_regenerated_from_the_views_at_every_corner():
     assert set(by_corner) == {"typ", "slow", "fast"}
     assert all(len(rows) == len(compare.PAIRS) for rows in by_corner.values())
     text = (kit.REPO / "reports" / "views.md").read_text()
-    assert compare.report(by_corner) == text
+    assert compare.report(by_corner, compare.drive_rows("typ")) == text
+    assert "## Drives 1, 2 and 4 (typ)" in text
     for k in by_corner:
         assert f"## {kit.CORNERS[k].liberty}" in text
     xor, kit_xor = by_corner["typ"][0]

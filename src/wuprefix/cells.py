@@ -19,7 +19,7 @@ dot, ``gp`` grouped-propagate dot, ``g`` generate AND, ``p`` propagate XOR.
 from __future__ import annotations
 
 import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from typing import Callable, Union
 
 from .errors import UnknownCellError  # noqa: F401  (raised here; re-exported for callers)
@@ -174,6 +174,10 @@ class Cell:
             full[comp] = 1 - full[true]
         return full
 
+    def with_drive(self, drive: int) -> str:
+        """The name of this cell's function and variant at ``drive``."""
+        return cell_name(self.style, self.function, self.variant, drive)
+
     def precharge_vector(self) -> dict[str, int]:
         """All data inputs low (complements therefore high)."""
         return self.complete({i: 0 for i in self.primary_inputs})
@@ -296,6 +300,7 @@ def _catalogue() -> dict[str, Cell]:
         StaticStage("XN", "A", "inv"), StaticStage("X", "XN", "inv")),
         lambda v: {"X": v["A"], "XN": 1 - v["A"]},
         doc="input buffer with both polarities, for the propagate cell"))
+    cells = _with_drives(cells)
     for drive in CLOCK_DRIVES:
         cells.append(Cell(f"wp_dom_clkinv_{drive}", "dom", "clkinv", "", drive, ("A",), ("Y",),
                           (StaticStage("Y", "A", "inv"),), lambda v: {"Y": 1 - v["A"]},
@@ -304,6 +309,37 @@ def _catalogue() -> dict[str, Cell]:
 
 
 CLOCK_DRIVES = (1, 2, 4, 8)
+# Drives of the cells on the adder's critical path (issues 15, 16).  A drive-d
+# cell has d times the pull-down (every evaluation path still one reference
+# device of d x wn), d times the output inverter (skew kept at 4), its own
+# measured pull-up and the minimum keeper (``netlists.sizes.Sizes.scaled``).
+# Drawn so far (UNMET.md ``drives``): the dot operators at drive 2 and the sum
+# XOR at drives 2 and 4.  Not yet: the propagate cells (p) at drives 2 and 4,
+# whose XOR pull-up and pull-down cross on one Metal1 layer, and the dots at
+# drive 4 (drafts in sticks/drafts/), whose pull-up cannot be sized by the
+# paper's criterion while the propagate cells stay at drive 1: in the D3L
+# adder built at drive 4 no pull-up up to 12 µm gets the precharge within the
+# evaluation (the drive-1 propagate cell's inverter precharges the drive-4
+# dots' inputs last).
+DRIVES = (1, 2, 4)
+CELL_DRIVES = {"gg": (1, 2), "gp": (1, 2), "xor2": (1, 2, 4)}
+DRIVEN_FUNCTIONS = tuple(CELL_DRIVES)
+
+
+def cell_name(style: str, function: str, variant: str = "", drive: int = 1) -> str:
+    """``wp_<style>_<function>[_variant]_<drive>``."""
+    return f"wp_{style}_{function}{'_' + variant if variant else ''}_{drive}"
+
+
+def _with_drives(cells: list[Cell]) -> list[Cell]:
+    """Each drive-1 cell of a driven function, followed by its other drives."""
+    out = []
+    for c in cells:
+        out.append(c)
+        if c.function in DRIVEN_FUNCTIONS and c.drive == 1:
+            out += [replace(c, name=c.with_drive(d), drive=d)
+                    for d in CELL_DRIVES[c.function][1:]]
+    return out
 
 # The kit cell of the same function, where there is one (area and timing are
 # compared against it).

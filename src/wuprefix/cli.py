@@ -8,10 +8,11 @@ from __future__ import annotations
 import sys
 from typing import Callable
 
-from .errors import KitError, RuleError, UnknownCellError, UnmetFormatError, WidthUnitsError
+from .errors import (KitError, RuleError, SizingError, UnknownCellError, UnmetFormatError,
+                     WidthUnitsError)
 
 EXPECTED = (KitError, UnknownCellError, WidthUnitsError, RuleError, UnmetFormatError,
-            FileNotFoundError)
+            SizingError, FileNotFoundError)
 
 
 def run(main: Callable[[list[str]], int]) -> None:

@@ -28,5 +28,9 @@ class WidthUnitsError(ValueError):
     pass
 
 
+class SizingError(ValueError):
+    """sizing.json (or a width it should give) is missing or malformed."""
+
+
 class UnmetFormatError(ValueError):
     """UNMET.md cannot be read as its one table; names the file and line."""

@@ -80,9 +80,13 @@ class Geometry:
     @property
     def edge(self) -> float:
         """First column (a diffusion) from the cell edge: its Activ half Act.b from
-        the edge, where a neighbour's Activ may sit across it."""
+        the edge, where a neighbour's Activ may sit across it, and a PMOS diffusion
+        there still pSD.c inside the pSD band, which ends PSD_TAP_OVERHANG past the
+        edge (found on wp_oe_gg_odd_2, whose centred columns left 0.175 µm)."""
         r = self.rules
-        need = max(self.cont / 2 + r["Cnt_c"] + r["Act_b"] / 2, self.clear / 2)
+        half = self.cont / 2 + r["Cnt_c"]
+        need = max(half + r["Act_b"] / 2, self.clear / 2,
+                   half + r["pSD_c"] - T.PSD_TAP_OVERHANG)
         return _grid_up(need, r["grid"])
 
     def check_columns(self) -> None:
@@ -144,6 +148,9 @@ class Build:
     contacts: dict = field(default_factory=dict)   # diffusion contact point -> its net
     rng: object = None                             # the router's seeded jitter (None: none)
     jitter: float = 0.0
+    # The router's second pass (``route.route``): another net's Metal1 on a gate's
+    # pad spot draws no pad there, so it may shift towards a pad or bar end.
+    others_pass_pads: bool = False
 
     def x(self, col: int) -> float:
         return self.xs[col]
@@ -171,7 +178,8 @@ class Build:
                 nx += dc * g.shift       # a held pad not drawn yet will move away (take())
             if abs(nx - x) < g.clear - 1e-9:
                 return False
-        if s and node in self.pad_spots:
+        passing = self.others_pass_pads and self.pad_nets.get(node, net) != net
+        if s and node in self.pad_spots and not passing:
             # Its poly pad moves too: two pads (or a pad and a poly bar's end) two
             # columns apart keep Gat.b only if the one ahead is shifted the same way
             # (a spot held for a gate but not drawn yet takes its shift later).

@@ -98,18 +98,32 @@ def _states(b: Build, net: str, nodes) -> list:
 
 def route(b: Build, pieces: list, pins: set[str], finish=None) -> dict[int, list]:
     """Route every net; if one order of nets fails, try others (seeded, repeatable).
-    ``finish(b, steps)``, if given, completes a routing (pin shapes) or fails it."""
+    ``finish(b, steps)``, if given, completes a routing (pin shapes) or fails it.
+    If every order fails, every order is tried again letting a net's Metal1 pass
+    another gate's pad spot shifted either way (``Build.others_pass_pads``), every
+    other order without the jitter: a second pass, so a cell the first pass
+    routes keeps its layout."""
+    failed, base_used = None, held(b, pieces)
+    for passing in (False, True):
+        b.others_pass_pads = passing
+        try:
+            return _route_orders(b, pieces, pins, finish, base_used)
+        except LayoutError as err:
+            failed = err
+    raise failed
+
+
+def _route_orders(b: Build, pieces: list, pins: set[str], finish, base_used: dict) -> dict[int, list]:
     groups = _groups(b, pieces)
     nets = [n for n in groups if n not in ("VDD", "VSS")]
     orders = [sorted(nets, key=lambda n: -len(groups[n])), sorted(nets, key=lambda n: len(groups[n]))]
     rng = random.Random(1)
     for _ in range(ORDERS):
         orders.append(rng.sample(nets, len(nets)))
-    base_used = held(b, pieces)
     failed, finished, seen = None, 0, set()
     for k, order in enumerate(orders):
         b.used, b.shifts, b.wires = dict(base_used), {}, {}
-        b.rng = random.Random(k) if k else None
+        b.rng = random.Random(k) if k and not (b.others_pass_pads and k % 2 == 0) else None
         b.jitter = 0.5 if k % 2 else 3.0     # every other order wanders further
         try:
             pads = _route_order(b, pieces, pins, groups, order)

@@ -33,6 +33,9 @@ PAIRS = [
     ("wp_dom_g_1", "sg13g2_and2_1", "G", "X"),
     ("wp_d3l_g_1", "sg13g2_and2_1", "G", "X"),
     ("wp_oe_g_1", "sg13g2_and2_1", "G", "X"),
+    # The kit has one XOR2, sg13g2_xor2_1: the larger drives against it.
+    ("wp_st_xor2_2", "sg13g2_xor2_1", "Y", "X"),
+    ("wp_st_xor2_4", "sg13g2_xor2_1", "Y", "X"),
 ]
 POINT = (2, 2)          # (slew index, load index) in both grids
 
@@ -123,7 +126,37 @@ def _corner_table(corner: str, rows: list[tuple[Figures, Figures]]) -> list[str]
     return lines + [""]
 
 
-def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
+def drive_rows(corner: str = "typ") -> list[list[Figures]]:
+    """Each cell that has drives 2 and 4: its figures at every drive, same table point."""
+    from ..cells import CELLS
+    slew, load = table_point(corner)
+    path = project_lib(corner)
+    names = [n for n, c in sorted(CELLS.items()) if c.drive == 1 and
+             all(c.with_drive(d) in CELLS for d in (2, 4))]
+    return [[figures(path, CELLS[n].with_drive(d), CELLS[n].outputs[0], slew, load)
+             for d in (1, 2, 4)] for n in names]
+
+
+def _drive_table(rows: list[list[Figures]]) -> list[str]:
+    lines = ["## Drives 1, 2 and 4 (typ)", "",
+             f"Each cell with larger drives, at the same table point (input slew "
+             f"{rows[0][0].slew:g} ns, load {rows[0][0].load * 1e3:g} fF); rise is a dynamic "
+             "cell's evaluate arc, fall its precharge arc; in brackets the ratio to drive 1.", "",
+             "| cell (drive 1) | area µm² d1 / d2 / d4 | rise ns d1 / d2 / d4 | "
+             "fall ns d1 / d2 / d4 | leakage pW d1 / d2 / d4 |", "|---|---|---|---|---|"]
+    for r in rows:
+        cols = []
+        for attr, fmt in (("area", "{:.2f}"), ("rise", "{:.4g}"), ("fall", "{:.4g}"),
+                          ("leakage", "{:.4g}")):
+            v = [getattr(f, attr) for f in r]
+            cols.append(" / ".join(fmt.format(x) for x in v) +
+                        f" ({v[1] / v[0]:.2f}, {v[2] / v[0]:.2f})")
+        lines.append(f"| `{r[0].cell}` | " + " | ".join(cols) + " |")
+    return lines + [""]
+
+
+def report(by_corner: dict[str, list[tuple[Figures, Figures]]],
+           drives: list[list[Figures]] | None = None) -> str:
     lines = ["# Project cells against kit cells", "",
              "Written by `make views-report` (`wuprefix.liberty.compare`) from the committed "
              "Liberty views and the kit's standard-cell Liberty of the same corner. Same table "
@@ -133,18 +166,21 @@ def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
              "the evaluate arc and fall the precharge arc. Ratios are project / kit.", ""]
     for corner, rows in by_corner.items():
         lines += _corner_table(corner, rows)
+    lines += _drive_table(drives) if drives else []
     lines += ["Reading: the project's cells are double-height (7.56 µm); the dynamic AND "
               "cells (eight transistors: keeper, skewed inverter, clocked or data precharge) "
               "take two halves where the kit's and2_1 takes one row, the clock inverters and "
               "buffer sit in one row of the double height as the kit's do in theirs, and the "
               "static XOR is the kit's NOR + AOI21 form with kit-like widths "
-              "(reports/layout.md).", ""]
+              "(reports/layout.md). The kit has no XOR2 of drive 2 or 4: `wp_st_xor2_2` and "
+              "`wp_st_xor2_4` (every device 2 and 4 times the drive-1 width) stand against "
+              "`sg13g2_xor2_1`, so their area ratio is not a like-for-like figure.", ""]
     return "\n".join(lines)
 
 
 def main(argv: list[str]) -> int:
     by_corner = {k: compare(k) for k in CORNER_NAMES}
-    (kit.REPO / "reports" / "views.md").write_text(report(by_corner))
+    (kit.REPO / "reports" / "views.md").write_text(report(by_corner, drive_rows("typ")))
     for k, rows in by_corner.items():
         for a, b in rows:
             print(f"{k}: {a.cell} vs {b.cell}: area {a.area / b.area:.2f}x, "

@@ -46,7 +46,7 @@ def _fall_time(c: Cell, inst: Inst, time) -> int:
 
 def fall_times(style: str, width: int) -> tuple[list[Inst], dict[str, int]]:
     """The adder's instances and the unit-delay fall time of every net."""
-    insts = instances(kogge_stone(width, style), clock=False)
+    insts = instances(kogge_stone(width, style), clock=False, drive=1)
     driven = {net: i for i in insts for p, net in i.pins.items() if p in lookup(i.cell).outputs}
     fall: dict[str, int] = {}
 
@@ -73,7 +73,9 @@ def relations(name: str) -> dict[tuple[str, str], frozenset[str]]:
     out: dict[tuple[str, str], set[str]] = {}
     for width in WIDTHS:
         insts, fall = fall_times(c.style, width)
-        for inst in (i for i in insts if i.cell == name):
+        # Every drive of a cell sits at the same places of the tree (the wave is
+        # a unit-delay model): its relations are its drive-1 cell's.
+        for inst in (i for i in insts if lookup(i.cell).with_drive(1) == c.with_drive(1)):
             for pin in precharge_pins(c):
                 t_pin = 0 if pin == "CLK" else fall[inst.pins[pin]]
                 for side in (q for q in c.inputs if q not in c.complements and q != pin):

@@ -17,16 +17,14 @@ import hdl21 as h
 from hdl21.prefix import Prefix
 
 from .. import kit
+from ..cells import DRIVES
+from ..errors import SizingError
 from .sizes import INV_RATIO, Sizes
 
 SIZING_JSON = kit.REPO / "sizing.json"
 GRID = Decimal("0.005")       # layout grid (µm)
 KIT_MIN = Decimal("0.15")     # the kit's minimum MOS width (µm)
 UNIT = "um"
-
-
-class SizingError(ValueError):
-    pass
 
 
 # ------------------------------------------------------------ width values
@@ -50,6 +48,17 @@ def read_width(name: str, entry) -> Decimal:
     if v % GRID:
         raise SizingError(f"width '{name}' = {v} µm is not on the {GRID} µm grid")
     return v
+
+
+def section(key: str, what: str, target: str, path: Path = SIZING_JSON):
+    """One top-level section of ``sizing.json`` (``what`` names it in the error;
+    ``target`` is the make target that writes it)."""
+    try:
+        return json.loads(Path(path).read_text())[key]
+    except FileNotFoundError:
+        raise SizingError(f"{path} not found: run `make size`") from None
+    except KeyError:
+        raise SizingError(f"{path}: no '{key}' ({what}); run `make {target}`") from None
 
 
 def load_sizes(style: str, path: Path = SIZING_JSON) -> Sizes:
@@ -76,4 +85,15 @@ def load_sizes(style: str, path: Path = SIZING_JSON) -> Sizes:
     fields = {k: um(v) for k, v in common.items() if k in need}
     fields["wclk_p"] = um(own.get("wclk_p", KIT_MIN))
     fields["wpre"] = um(own.get("wpre", KIT_MIN))
+    for key in ("wpre", "wclk_p"):
+        fields[f"{key}_drives"] = _drive_widths(own, key, key in want)
     return Sizes(**fields)
+
+
+def _drive_widths(own: dict, key: str, used: bool) -> tuple:
+    """((drive, width), ...) of the pull-up above drive 1 (``<key>_<drive>`` entries);
+    the kit minimum at every drive for a pull-up the style never uses.  A drive
+    whose entry is missing is left out: ``Sizes.scaled`` refuses it by name."""
+    if not used:
+        return tuple((d, um(KIT_MIN)) for d in DRIVES[1:])
+    return tuple((d, um(own[f"{key}_{d}"])) for d in DRIVES[1:] if f"{key}_{d}" in own)

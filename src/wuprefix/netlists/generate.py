@@ -17,8 +17,8 @@ import ihp_hdl21.primitives as ihp
 from ..cells import Cell, DynamicStage, Net, Parallel, Series, StaticStage, cell, dual, leaves
 from hdl21.prefix import µ
 
-from .chosen import load_sizes
-from .sizes import INV_RATIO, L, Sizes, fingers, microns, require_units
+from .chosen import load_sizes, um
+from .sizes import GRID, INV_RATIO, L, Sizes, fingers, microns, require_units
 
 FORMS = ("sim", "lvs")
 
@@ -66,14 +66,17 @@ class _Builder:
             self.m.add(inst, name=f"M{kind.upper()}{self.count[kind]}")
             self.count[kind] += 1
 
-    def network(self, kind: str, net: Net, top: str, bottom: str, width, prefix: str) -> None:
+    def network(self, kind: str, net: Net, top: str, bottom: str, width, prefix: str,
+                counter: list[int] | None = None) -> None:
         """Place a series/parallel network between ``top`` and ``bottom``.
 
         ``width(gate, path_length)`` gives each device's width.  The first
-        element of a series sits nearest ``top``.
+        element of a series sits nearest ``top``.  Copies of one network share
+        ``counter``, so each copy's internal nodes get names of their own.
         """
         paths = iter(leaves(net))
-        self._place(kind, net, top, bottom, lambda: next(paths), width, prefix, [0])
+        self._place(kind, net, top, bottom, lambda: next(paths), width, prefix,
+                    counter if counter is not None else [0])
 
     def _place(self, kind, net, top, bottom, nextleaf, width, prefix, counter):
         if isinstance(net, str):
@@ -92,10 +95,45 @@ class _Builder:
                 self._place(kind, part, top, bottom, nextleaf, width, prefix, counter)
 
 
-def _dynamic(b: _Builder, st: DynamicStage, sz: Sizes) -> None:
-    b.network("n", st.pdn, st.node, "VSS", lambda g, k: sz.wn * k, f"{st.node}_n")
+def pull_up_copies(pre_um: float, drive: int, clocked: bool) -> tuple[int, float]:
+    """(copies, width of each) of a drive-``drive`` cell's pull-up network.
+
+    A data-driven pull-up is drawn as the smallest multiple of the drive whose
+    devices fit the template's band, so its copies split evenly over the
+    cell's pull-down copies (the layout pairs them); a clocked pull-up (one
+    device) as the fingers its width needs.
+    """
+    need, each = fingers("p", pre_um)
+    if clocked:
+        return need, each
+    copies = drive * -(-need // drive)
+    return copies, round(round(pre_um / copies / GRID) * GRID, 3)
+
+
+def _dynamic(b: _Builder, st: DynamicStage, sz: Sizes, drive: int = 1, wn1=None) -> None:
+    """Pull-down, pull-up, keeper and skewed inverter of one dynamic stage.
+
+    Drive 1: one pull-down and one pull-up network, a device wider than the
+    template's band drawn as parallel fingers sharing its nodes.  Drive d > 1:
+    the pull-down is d copies of the drive-1 pull-down (``wn1``: each path of a
+    copy one reference device, so the d copies together one d x wn device per
+    path, the equal-path rule at that drive) and the pull-up the copies of
+    ``pull_up_copies`` (together its measured width); each copy has internal
+    nodes of its own, so the layout draws copies side by side with no wiring
+    between their stacks.  The inverter's devices stay fingers (no stacks).
+    """
     pre = sz.wclk_p if st.clocked else sz.wpre
-    b.network("p", st.pun, "VDD", st.node, lambda g, k: pre, f"{st.node}_p")
+    if drive == 1:
+        b.network("n", st.pdn, st.node, "VSS", lambda g, k: sz.wn * k, f"{st.node}_n")
+        b.network("p", st.pun, "VDD", st.node, lambda g, k: pre, f"{st.node}_p")
+    else:
+        named = [0]
+        for _ in range(drive):
+            b.network("n", st.pdn, st.node, "VSS", lambda g, k: wn1 * k, f"{st.node}_n", named)
+        copies, each = pull_up_copies(microns(pre), drive, st.clocked)
+        named = [0]
+        for _ in range(copies):
+            b.network("p", st.pun, "VDD", st.node, lambda g, k: um(each), f"{st.node}_p", named)
     b.mos("p", st.node, st.out, "VDD", sz.wkeep)                 # keeper
     b.mos("n", st.out, st.node, "VSS", sz.winv_n)                # skewed inverter
     b.mos("p", st.out, st.node, "VDD", sz.winv_n * INV_RATIO)
@@ -117,10 +155,14 @@ def chosen_sizes(style: str) -> Sizes:
 
 def module(name_or_cell, sizes: Sizes | None = None, form: str = "sim") -> h.Module:
     c = cell(name_or_cell) if isinstance(name_or_cell, str) else name_or_cell
-    sz = (sizes or chosen_sizes(c.style)).scaled(c.drive)
+    base = sizes or chosen_sizes(c.style)
+    sz = base.scaled(c.drive, c.dynamic)
     b = _Builder(c, form)
     for st in c.stages:
-        (_dynamic if isinstance(st, DynamicStage) else _static)(b, st, sz)
+        if isinstance(st, DynamicStage):
+            _dynamic(b, st, sz, c.drive, base.wn)
+        else:
+            _static(b, st, sz)
     return b.m
 
 

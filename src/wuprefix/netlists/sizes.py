@@ -15,7 +15,7 @@ from decimal import Decimal
 import hdl21 as h
 from hdl21.prefix import µ, n
 
-from ..errors import WidthUnitsError  # noqa: F401  (raised here; re-exported for callers)
+from ..errors import SizingError, WidthUnitsError  # noqa: F401  (raised here; re-exported)
 
 L = 130 * n
 INV_RATIO = 4          # output inverter PMOS/NMOS of every dynamic cell
@@ -42,13 +42,41 @@ class Sizes:
     winv_n: h.Prefixed = 0.30 * µ    # output inverter NMOS (PMOS = INV_RATIO x)
     wst_n: h.Prefixed = 0.74 * µ     # static gates, per series device
     wst_p: h.Prefixed = 0.98 * µ     # fits the template PMOS band (kit inv_1 has 1.12)
+    # The pull-up of a drive above 1, measured by ``make size`` (not scaled:
+    # the smallest width with precharge <= evaluation at that drive), as
+    # ((drive, width), ...): data-driven (wpre) and domino clocked (wclk_p).
+    wpre_drives: tuple[tuple[int, h.Prefixed], ...] = ()
+    wclk_p_drives: tuple[tuple[int, h.Prefixed], ...] = ()
 
     def __post_init__(self):
         for f in fields(self):
-            require_units(f.name, getattr(self, f.name))
+            if f.name.endswith("_drives"):
+                for d, w in getattr(self, f.name):
+                    require_units(f"{f.name}[{d}]", w)
+            else:
+                require_units(f.name, getattr(self, f.name))
 
-    def scaled(self, drive: int) -> "Sizes":
-        return replace(self, wst_n=self.wst_n * drive, wst_p=self.wst_p * drive)
+    def scaled(self, drive: int, dynamic: bool = True) -> "Sizes":
+        """The widths of a drive-``drive`` cell (the paper's rules at that drive):
+        static gates times the drive; for a dynamic cell (``dynamic``) also the
+        pull-down reference wn and the output inverter times the drive (every
+        evaluation path one reference device of drive x wn, the inverter's
+        skew still INV_RATIO), the keeper at its minimum and the pull-up the
+        measured width of that drive."""
+        if drive == 1:
+            return self
+        static = replace(self, wst_n=self.wst_n * drive, wst_p=self.wst_p * drive)
+        if not dynamic:
+            return static
+        pull = {"wpre": dict(self.wpre_drives).get(drive),
+                "wclk_p": dict(self.wclk_p_drives).get(drive)}
+        missing = [k for k, v in pull.items() if v is None]
+        if missing:
+            raise SizingError(f"no drive-{drive} {' or '.join(missing)} in these sizes "
+                              "(sizing.json: run `make size-drives`)")
+        return replace(static, wn=self.wn * drive, winv_n=self.winv_n * drive,
+                       wpre=pull["wpre"], wclk_p=pull["wclk_p"],
+                       wpre_drives=(), wclk_p_drives=())
 
 
 def require_units(name: str, value) -> h.Prefixed:

@@ -14,6 +14,7 @@ import argparse
 import sys
 
 from ..tree import check as tree_check
+from ..tree import drives
 from ..tree.prefix import STYLES
 from ..tree.trees import TREES
 from . import designs, signoff
@@ -22,7 +23,7 @@ from . import designs, signoff
 def run(design: str, cores: int) -> list[str]:
     """Every check of ``design``; returns what failed (empty: signed off)."""
     name = designs.parse_name(design)
-    c = tree_check.check(name.tree, name.n, name.style)
+    c = tree_check.check(name.tree, name.n, name.style, drive=name.drive)
     print("\n".join(c.lines), flush=True)
     if c.failures:
         return [f"gate level: {f}" for f in c.failures]
@@ -48,10 +49,17 @@ def main(argv=None) -> int:
     ap.add_argument("--n", required=True, type=int)
     ap.add_argument("--style", required=True, choices=[*STYLES, "static"])
     ap.add_argument("--cores", type=int, default=2)
+    ap.add_argument("--drive", default=drives.AUTO,
+                    help="auto (each cell by logical effort, tree.drives) or 1, 2, 4 for all")
     a = ap.parse_args(argv)
     if a.n < 2:
         ap.error(f"--n {a.n}: an adder is at least 2 bits wide")
-    design = designs.AdderName("ks" if a.style == "static" else a.tree, a.n, a.style).design
+    try:
+        drive = drives.parse(a.drive)
+    except drives.DriveError as err:
+        ap.error(str(err))
+    design = designs.AdderName("ks" if a.style == "static" else a.tree, a.n, a.style,
+                               drives.AUTO if a.style == "static" else drive).design
     bad = run(design, a.cores)
     print(f"{design}: {'signed off' if not bad else 'FAILED'}")
     for line in bad:

@@ -13,7 +13,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..cells import CELLS
+from ..cells import CELLS, DRIVEN_FUNCTIONS, DRIVES
 from ..tree.verilog import Inst
 
 TOP = "wp_allcells"
@@ -66,10 +66,27 @@ def instances() -> list[Inst]:
     insts += [Inst("wp_st_xor2_1", "uxor", {"A": "d3l_gp1", "B": "dom_gg1", "Y": "sum"}),
               Inst("wp_st_buf_1", "ubuf", {"A": "d3l_gg1", "X": "carry"})]
     captured = ["dom_gg1", "dom_gp1", "d3l_gg1", "d3l_gp1", "oe_gg2", "oe_gp2", "sum", "carry"]
+    extra = _drives(insts)
+    insts += extra
+    captured += [next(n for p, n in i.pins.items() if p in CELLS[i.cell].outputs) for i in extra]
     for k, net in enumerate(captured):
         insts.append(Inst(FLOP, f"uff{k}", {"CLK": "CLK", "D": net, "RESET_B": "RST_N",
                                             "Q": f"Q[{k}]"}))
     return insts
+
+
+def _drives(insts: list[Inst]) -> list[Inst]:
+    """Each drive-1 cell that has other drives again at those drives, on the same
+    inputs, its output a net of its own (captured by a flop)."""
+    out = []
+    for inst in [i for i in insts if i.cell in CELLS]:
+        c = CELLS[inst.cell]
+        if c.drive != 1 or c.function not in DRIVEN_FUNCTIONS:
+            continue
+        for d in (d for d in DRIVES[1:] if c.with_drive(d) in CELLS):
+            pins = {p: (f"{n}_d{d}" if p in c.outputs else n) for p, n in inst.pins.items()}
+            out.append(Inst(c.with_drive(d), f"{inst.name}_d{d}", pins))
+    return out
 
 
 def missing(insts: list[Inst]) -> list[str]:

@@ -1,7 +1,8 @@
 """ORFS design folders of the generated adders, from one template.
 
-A design name says what it is: ``<tree><n>_<style>`` (``bk32_oe``) or
-``ks<n>_static``.  A design with a folder of its own under ``pnr/`` (the four
+A design name says what it is: ``<tree><n>_<style>`` (``bk32_oe``, drives
+chosen by the generator), ``<tree><n>_<style>_d<drive>`` (``ks8_oe_d2``, one
+drive forced, ``make adder DRIVE=2``) or ``ks<n>_static``.  A design with a folder of its own under ``pnr/`` (the four
 8-bit adders, the every-cell block) uses it; any other generated adder gets
 ``build/pnr/designs/<design>/`` written from ``pnr/adder/*.in``, with a die
 grown to its cells and pins by the settings of ``pnr/adder/floorplan.mk``.
@@ -15,7 +16,8 @@ from pathlib import Path
 from string import Template
 
 from .. import kit
-from ..tree import static_ref
+from ..tree import drives, static_ref
+from ..tree.verilog import module_name
 from ..tree.build import MATRIX_WIDTHS
 from ..tree.prefix import STYLES
 from ..tree.trees import TREES
@@ -25,7 +27,7 @@ PNR = kit.REPO / "pnr"
 TEMPLATE = PNR / "adder"
 GENERATED = kit.BUILD / "pnr" / "designs"
 SITE_W, ROW_H = 0.48, 3.78          # CoreSite (FACTS: tech LEF)
-_NAME = re.compile(r"^(ks|bk|hc)(\d+)_(dom|d3l|oe|static)$")
+_NAME = re.compile(r"^(ks|bk|hc)(\d+)_(dom|d3l|oe|static)(?:_d(\d+))?$")
 
 
 class DesignNameError(ValueError):
@@ -37,10 +39,13 @@ class AdderName:
     tree: str
     n: int
     style: str                      # a style, or "static"
+    drive: str | int = drives.AUTO  # the generator's DRIVE (tree.drives)
 
     @property
     def design(self) -> str:
-        return f"{self.tree}{self.n}_{self.style}"
+        if self.style == "static":
+            return f"{self.tree}{self.n}_static"
+        return module_name(self.n, self.style, self.tree, self.drive)
 
 
 def parse_name(design: str) -> AdderName:
@@ -52,7 +57,14 @@ def parse_name(design: str) -> AdderName:
     tree, n, style = m.group(1), int(m.group(2)), m.group(3)
     if style == "static" and tree != "ks":
         raise DesignNameError(f"'{design}': the static reference is ks<n>_static")
-    return AdderName(tree, n, style)
+    if m.group(4) is None:
+        return AdderName(tree, n, style)
+    if style == "static":
+        raise DesignNameError(f"'{design}': the static reference has no DRIVE (its cells are the kit's)")
+    try:
+        return AdderName(tree, n, style, drives.parse(m.group(4)))
+    except drives.DriveError as err:
+        raise DesignNameError(f"'{design}': {err}") from None
 
 
 def matrix(widths=MATRIX_WIDTHS) -> list[str]:

@@ -13,7 +13,7 @@ other inputs held at given values.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -73,10 +73,13 @@ PATHS: list[tuple[str, str, tuple[str, ...], tuple[str, ...]]] = [
 ]
 
 
-def get_cell(name: str) -> Cell:
+def get_cell(name: str, drive: int = 1) -> Cell:
+    """The cell ``name`` (a drive-1 name of ``PATHS``) at ``drive``."""
     if name.startswith("wp_ref_"):
-        return reference_cell(name.split("_")[2])
-    return lookup(name)
+        ref = reference_cell(name.split("_")[2])
+        return ref if drive == 1 else replace(ref, name=f"{ref.name}_{drive}", drive=drive)
+    c = lookup(name)
+    return c if drive == 1 else lookup(c.with_drive(drive))
 
 
 @dataclass
@@ -108,13 +111,15 @@ def _path_schedule(c: Cell, runs) -> tuple[Schedule, list[float]]:
     return sch, starts
 
 
-def path_delays(name: str, corner_name: str, sizes: Sizes, folder: Path) -> list[PathDelay]:
-    c = get_cell(name)
+def path_delays(name: str, corner_name: str, sizes: Sizes, folder: Path,
+                drive: int = 1) -> list[PathDelay]:
+    """The paths ``PATHS`` lists for ``name``, measured on its drive-``drive`` cell."""
+    c = get_cell(name, drive)
     corner = kit.CORNERS[corner_name]
     runs = [(r, e) for n, _, r, e in PATHS if n == name]
     labels = [lab for n, lab, _, _ in PATHS if n == name]
     sch, starts = _path_schedule(c, runs)
-    tag = f"paths_{name}_{corner_name}"
+    tag = f"paths_{c.name}_{corner_name}"
     cols = run_deck(deck(c, corner, sch, sizes, f"{tag}.dat", probes=("v(x1.x)",)), folder, tag)
     t = cols[:, 0]
     out, node = cols[:, 1 + len(c.inputs)], cols[:, -1]
@@ -125,7 +130,7 @@ def path_delays(name: str, corner_name: str, sizes: Sizes, folder: Path) -> list
         orr = crossing(t, out, corner.vdd / 2, t0, t0 + PHASE, True)
         if nf is None or orr is None:
             raise RuntimeError(f"{name} path {lab} at {corner_name}: did not discharge")
-        res.append(PathDelay(name, lab, corner_name, nf - trig, orr - trig))
+        res.append(PathDelay(c.name, lab, corner_name, nf - trig, orr - trig))
     return res
 
 

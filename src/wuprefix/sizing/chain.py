@@ -108,6 +108,7 @@ class Placed:
 class Chain:
     n: int
     style: str
+    drive: int                       # the generator's uniform DRIVE (tree.drives)
     levels: int
     placed: list[Placed]
     inputs: dict[str, int]           # spice net of each driven primary input -> value in evaluation
@@ -150,11 +151,12 @@ def _path(tree: Tree) -> tuple[list[str], list[str]]:
     return gg[::-1], gp[::-1]
 
 
-def build(n: int, style: str) -> Chain:
+def build(n: int, style: str, drive: int = 1) -> Chain:
+    """The chain of the n-bit adder built with every cell at ``drive`` (those that have it)."""
     if style not in ("d3l", "oe"):
         raise ValueError(f"chain sizing is for the data-precharged styles, not '{style}'")
     tree = kogge_stone(n, style)
-    insts = instances(tree)
+    insts = instances(tree, drive=drive)
     a, b = vector(n)
     val = _net_values(insts, n, a, b)
     gg, gp = _path(tree)
@@ -226,7 +228,7 @@ def build(n: int, style: str) -> Chain:
         if val[x] != 1:
             raise SimError(f"chain: net {x} is not 1 in the worst-case vector")
     top_net = g_net(tree.carry(n - 1))
-    return Chain(n, style, tree.levels, placed, inputs, chain_nets, top_net, extra, loads)
+    return Chain(n, style, drive, tree.levels, placed, inputs, chain_nets, top_net, extra, loads)
 
 
 # ------------------------------------------------------------------ decks
@@ -245,7 +247,7 @@ def _pwl(value: int, vdd: float) -> str:
 
 def deck(chain: Chain, sizes: Sizes, corner: kit.Corner, data: str, step: float = STEP) -> str:
     load = flop_load(corner.name)
-    lines = [f"* ks{chain.n} {chain.style} critical-path chain at {corner.name}",
+    lines = [f"* ks{chain.n} {chain.style} drive-{chain.drive} critical-path chain at {corner.name}",
              f".lib cornerMOSlv.lib {corner.section}", f".temp {corner.temp}",
              _subckts(chain, sizes),
              f"VVDD VDD 0 {corner.vdd}", "VVSS VSS 0 0"]
@@ -317,13 +319,15 @@ def measure(chain: Chain, corner: kit.Corner, cols: np.ndarray, sizes: Sizes) ->
     # comparison with the precharge is the stricter).  A chain that did not
     # precharge cannot evaluate again: its delay is then infinite.
     ev = float("inf") if again is None else again - (t3 + EDGE / 2)
-    return ChainResult(chain.n, chain.style, corner.name, microns(sizes.wn), microns(sizes.wpre),
+    at = sizes.scaled(chain.drive)
+    return ChainResult(chain.n, chain.style, corner.name, microns(at.wn), microns(at.wpre),
                        ev, pres[last], per[chain.top][0], last, per)
 
 
 def tag(chain: Chain, sizes: Sizes, corner: str) -> str:
-    return (f"ks{chain.n}_{chain.style}_{corner}_wn{microns(sizes.wn):.3f}"
-            f"_wp{microns(sizes.wpre):.3f}")
+    at = sizes.scaled(chain.drive)
+    return (f"ks{chain.n}_{chain.style}_d{chain.drive}_{corner}_wn{microns(at.wn):.3f}"
+            f"_wp{microns(at.wpre):.3f}")
 
 
 def run(chain: Chain, sizes: Sizes, corner_name: str, folder: Path, tag: str,

@@ -43,6 +43,7 @@ def report(rec: dict, raw: dict) -> str:
     out += _levels(raw)
     out += _domino(raw)
     out += _clock(raw)
+    out += drives_section(rec) if "drive_evidence" in rec else []
     out += _remains()
     return "\n".join(out) + "\n"
 
@@ -369,6 +370,104 @@ def _clock(raw) -> list[str]:
             "capacitances recorded in `sizing.json` (`clock_pin_fF`); a test checks that it "
             "reproduces these tables.", ""]
     return out
+
+
+DRIVES_HEADING = "## Drives 2 and 4"
+
+
+def drives_section(rec: dict) -> list[str]:
+    """The drive-2 and -4 widths (``sizing.drive_sweep``) from sizing.json alone."""
+    ev, w = rec["drive_evidence"], rec["widths"]
+    c = w["common"]
+    wn, winv, keep = c["wn"]["value"], c["winv_n"]["value"], c["wkeep"]["value"]
+    ratio = rec["ratios"]["inv_ratio"]["value"]
+    out = [DRIVES_HEADING, "",
+           "Written by `make size-drives` (the last step of `make size`, "
+           f"`sizing.drive_sweep`, {ev['seconds'] / 60:.0f} min). The paper's rules at each "
+           "drive *d*: reference NMOS *d* × *W*n, so every evaluation path is still one "
+           "reference device of that drive (series devices *k* × *d* × *W*n); output inverter "
+           f"*d* × the drive-1 inverter, PMOS/NMOS still {ratio}; keeper at the kit minimum; "
+           "the pull-up measured, not scaled: the smallest width on the "
+           f"{STEP} µm step with precharge ≤ evaluation on the 8- and 64-bit critical-path "
+           "chains of the adder the generator builds with every cell that has the drive at "
+           "*d* (`DRIVE=d`; its generate and propagate cells and input buffers stay at drive 1, "
+           "as the catalogue draws them). "
+           "Drawn as copies (`netlists.generate`): the pull-down of a drive-*d* cell is *d* "
+           "copies of the drive-1 pull-down, the data-driven pull-up the smallest multiple of "
+           "*d* copies of its network whose devices fit the template's 0.98 µm PMOS band, each "
+           "copy with internal nodes of its own; the widths below are the totals.", "",
+           "| style | drive | *W*n × d (µm) | inverter N / P (µm) | keeper (µm) | pull-up (µm) | "
+           "×drive-1 | 8-bit eval / pre (ps) | 64-bit eval / pre (ps) | one step smaller | "
+           "slow minimum (µm) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for s in STYLES:
+        w1 = w[s]["wpre"]["value"]
+        out.append(f"| {NAMES[s]} | 1 | {wn:g} | {winv:g} / {winv * ratio:g} | {keep:g} | "
+                   f"{w1:g} | 1.00 | see above | see above | see above | see above |")
+        for key in sorted(k for k in ev["pull_ups"] if k.startswith(s + "/")):
+            e = ev["pull_ups"][key]
+            d = e["drive"]
+            at = " | ".join(f"{a['eval_ps']:.0f} / {a['pre_ps']:.0f}" for a in e["at"].values())
+            small = "; ".join(f"{n}-bit {a['eval_ps']:.0f} / {a['pre_ps']:.0f} "
+                              f"{'ok' if a['ok'] else 'fails'}"
+                              for n, a in (e["one_step_smaller"] or {}).items()) or "—"
+            out.append(f"| {NAMES[s]} | {d} | {wn * d:g} | {winv * d:g} / {winv * d * ratio:g} | "
+                       f"{keep:g} | **{e['wpre']:g}** | {e['wpre'] / w1:.2f} | {at} | {small} | "
+                       f"{_f(e['slow_min_wpre'])} |")
+    out += ["", "The pull-up does not scale with the drive: the ratio column is the measured "
+            "factor over the drive-1 width.", "", "Domino (clocked PMOS, checked as at drive 1):",
+            "", "| drive | *W*clk,p (µm) | corner | slowest precharge (ps) | fastest evaluation "
+            "(ps) | 8-bit evaluation ≥ (ps) | check |", "|---|---|---|---|---|---|---|"]
+    for d, v in sorted(ev["domino"].items()):
+        k = v["levels"] + 1
+        for corner in CORNERS:
+            xs = [x for x in v["cells"] if x["corner"] == corner]
+            pre = max(x["pre_delay"] for x in xs) * 1e12
+            fast = min(x["eval_delay"] for x in xs) * 1e12
+            out.append(f"| {d} | {v['wclk_p']:g} | {corner} | {pre:.0f} | {fast:.0f} | "
+                       f"{k} × {fast:.0f} = {k * fast:.0f} | "
+                       f"{'precharge shorter' if pre <= k * fast else 'precharge NOT shorter'} |")
+    out += ["", "Equal evaluation paths at each drive (as the drive-1 table above: node fall "
+            "from the last input edge, flip-flop load; ratio over a reference cell with one "
+            "NMOS of *d* × *W*n and the same pull-up, keeper and inverter):", "",
+            "| cell | path | drive | node typ (ps) | ratio typ | node slow (ps) | ratio slow |",
+            "|---|---|---|---|---|---|---|"]
+    paths = ev["paths"]
+    refs = {(p["cell"].split("_")[2], p["drive"], p["corner"]): p["node_ps"]
+            for p in paths if p["cell"].startswith("wp_ref_")}
+    rows: dict[tuple, dict] = {}
+    for p in paths:
+        rows.setdefault((p["drive"], p["cell"], p["path"]), {})[p["corner"]] = p
+    for (d, name, path), by in sorted(rows.items()):
+        style = name.split("_")[2] if name.startswith("wp_ref_") else name.split("_")[1]
+        cells = [f"{by[k]['node_ps']:.1f} | {by[k]['node_ps'] / refs[(style, d, k)]:.2f}"
+                 for k in CORNERS]
+        out.append(f"| `{name}` | {path} | {d} | " + " | ".join(cells) + " |")
+    out += ["", "Input capacitance (fF, typ; `pin_fF`, what the generator's drive choice "
+            "reads), largest pin of each cell at its drives:", "",
+            "| cell (drive 1) | largest pin | fF at drive 1 / 2 / 4 | over drive 1 |",
+            "|---|---|---|---|"]
+    caps = rec["pin_fF"]
+    for name in sorted(caps):
+        drives = [d for d in (1, 2, 4) if name[:-1] + str(d) in caps]
+        if not name.endswith("_1") or len(drives) < 2:
+            continue
+        pin = max(caps[name], key=lambda p: (p != "CLK", caps[name][p]))
+        row = [caps[name[:-1] + str(d)][pin] for d in drives]
+        out.append(f"| `{name}` | {pin} | " + " / ".join(f"{x:.2f}" for x in row) +
+                   f" | {' / '.join(f'{x / row[0]:.2f}' for x in row[1:])} |")
+    out.append("")
+    return out
+
+
+def splice_drives(text: str, section: list[str]) -> str:
+    """``text`` (reports/sizing.md) with its drives section replaced or added."""
+    body = "\n".join(section) + "\n"
+    if DRIVES_HEADING in text:
+        head, rest = text.split(DRIVES_HEADING, 1)
+        tail = rest[rest.index("\n## "):] if "\n## " in rest else ""
+        return head + body + tail.lstrip("\n")
+    head, tail = text.split("## What remains", 1)
+    return head + body + "## What remains" + tail
 
 
 def _drv(ds: list[int]) -> str:

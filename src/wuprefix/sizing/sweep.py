@@ -73,37 +73,60 @@ def grid_range(lo: Decimal, hi: Decimal, step: Decimal = STEP) -> list[Decimal]:
 
 # ----------------------------------------------------------------- runner
 class Runner:
-    """Chain runs, memoised, at most ``jobs`` ngspice processes at a time."""
+    """Chain runs, memoised, at most ``jobs`` ngspice processes at a time.
 
-    def __init__(self, jobs: int, base: Sizes):
+    A run is keyed by (n, style, corner, wn, wpre, drive): the chain of the
+    adder built at DRIVE=drive, its drive-``drive`` cells with pull-up
+    ``wpre`` and pull-down ``drive`` x ``wn`` (``Sizes.scaled``); its
+    drive-1 cells (generate cells, buffers) keep ``wpre1`` of the style.
+    """
+
+    def __init__(self, jobs: int, base: Sizes, wpre1: dict[str, Decimal] | None = None):
         self.jobs, self.base = max(1, jobs), base
-        self.chains = {(n, s): chains.build(n, s) for n in WIDTHS for s in STYLES}
+        self.wpre1 = wpre1 or {}
+        # Pull-ups already chosen for the drives below the one being swept: a
+        # chain at DRIVE=4 holds the cells the catalogue draws only up to drive 2.
+        self.known: dict[str, dict[int, Decimal]] = {}
+        self.chains = {(n, s, 1): chains.build(n, s) for n in WIDTHS for s in STYLES}
         self.memo: dict[tuple, chains.ChainResult] = {}
 
-    def sizes(self, wn: Decimal, wpre: Decimal) -> Sizes:
-        return replace(self.base, wn=um(wn), wpre=um(wpre))
+    def chain(self, n: int, style: str, drive: int) -> chains.Chain:
+        if (n, style, drive) not in self.chains:
+            self.chains[(n, style, drive)] = chains.build(n, style, drive)
+        return self.chains[(n, style, drive)]
 
-    def one(self, n: int, style: str, corner: str, wn: Decimal, wpre: Decimal):
-        key = (n, style, corner, wn, wpre)
+    def sizes(self, wn: Decimal, wpre: Decimal, style: str | None = None, drive: int = 1) -> Sizes:
+        if drive == 1:
+            return replace(self.base, wn=um(wn), wpre=um(wpre))
+        pulls = self.known.get(style, {}) | {drive: wpre}
+        return replace(self.base, wn=um(wn), wpre=um(self.wpre1[style]),
+                       wpre_drives=tuple((d, um(w)) for d, w in sorted(pulls.items())),
+                       wclk_p_drives=tuple((d, um(KIT_MIN)) for d in sorted(pulls)))
+
+    def one(self, n: int, style: str, corner: str, wn: Decimal, wpre: Decimal, drive: int = 1):
+        key = (n, style, corner, wn, wpre, drive)
         if key not in self.memo:
-            ch = self.chains[(n, style)]
-            sz = self.sizes(wn, wpre)
+            ch = self.chain(n, style, drive)
+            sz = self.sizes(wn, wpre, style, drive)
             self.memo[key] = chains.run(ch, sz, corner, SIM_DIR, chains.tag(ch, sz, corner))
         return self.memo[key]
 
     def many(self, keys: list[tuple]) -> list[chains.ChainResult]:
+        for k in keys:              # build the chains before the threads share the dict
+            self.chain(k[0], k[1], k[5] if len(k) > 5 else 1)
         with ThreadPoolExecutor(self.jobs) as pool:
             return list(pool.map(lambda k: self.one(*k), keys))
 
-    def min_wpre(self, n, style, corner, wn) -> Decimal | None:
-        """Smallest grid wpre with precharge <= evaluation (bisection; None if none up to WPRE_MAX)."""
-        grid = grid_range(KIT_MIN, WPRE_MAX)
-        if not self.one(n, style, corner, wn, grid[-1]).ok:
+    def min_wpre(self, n, style, corner, wn, drive: int = 1) -> Decimal | None:
+        """Smallest grid wpre with precharge <= evaluation (bisection; None if none up
+        to drive x WPRE_MAX)."""
+        grid = grid_range(KIT_MIN, WPRE_MAX * drive)
+        if not self.one(n, style, corner, wn, grid[-1], drive).ok:
             return None
         lo, hi = -1, len(grid) - 1          # grid[hi] ok; grid[lo] not ok (or below range)
         while hi - lo > 1:
             mid = (lo + hi) // 2
-            if self.one(n, style, corner, wn, grid[mid]).ok:
+            if self.one(n, style, corner, wn, grid[mid], drive).ok:
                 hi = mid
             else:
                 lo = mid
@@ -197,7 +220,7 @@ def resolution_check(r: Runner, wn: Decimal, wpre: dict[str, Decimal], gov: dict
 
     def one(k):
         n, s, w = k
-        ch, sz = r.chains[(n, s)], r.sizes(wn, w)
+        ch, sz = r.chain(n, s, 1), r.sizes(wn, w)
         x = chains.run(ch, sz, "typ", SIM_DIR, chains.tag(ch, sz, "typ") + "_fine", step=fine)
         y = r.one(n, s, "typ", wn, w)
         return {"style": s, "n": n, "wpre": float(w), "step_ps": fine * 1e12,
@@ -231,7 +254,7 @@ def path_check(sizes: dict[str, Sizes], jobs: int) -> list[dict]:
 
 
 def domino_cells(sz: Sizes, jobs: int) -> list[dict]:
-    names = [n for n, c in CELLS.items() if c.style == "dom" and c.dynamic]
+    names = [n for n, c in CELLS.items() if c.style == "dom" and c.dynamic and c.drive == 1]
 
     def one(args):
         return asdict(simulate(args[0], args[1], SIM_DIR / "dom", sz))
@@ -241,20 +264,21 @@ def domino_cells(sz: Sizes, jobs: int) -> list[dict]:
 
 # ------------------------------------------------------------- clock tree
 def clocked_loads(n: int) -> dict[int, dict[str, int]]:
-    """Clocked cells per depth level of the n-bit domino adder, by cell."""
+    """Clocked cells per depth level of the n-bit domino adder at drive 1, by cell."""
     from ..tree.kogge_stone import kogge_stone
     from ..tree.verilog import instances
     loads: dict[int, dict[str, int]] = {}
-    for inst in instances(kogge_stone(n, "dom"), clock=False):
+    for inst in instances(kogge_stone(n, "dom"), clock=False, drive=1):
         if "CLK" in CELLS[inst.cell].inputs and inst.level is not None:
             lv = loads.setdefault(inst.level, {})
             lv[inst.cell] = lv.get(inst.cell, 0) + 1
     return loads
 
 
-def clock_caps(sz: Sizes, jobs: int) -> dict[str, float]:
-    """CLK pin capacitance of every clocked cell, A pin of clkinv_1 (F, typ)."""
-    pins = [(n, "CLK") for n, c in CELLS.items() if c.clocked] + [("wp_dom_clkinv_1", "A")]
+def clock_caps(sz: Sizes, jobs: int, drives: tuple[int, ...] = (1,)) -> dict[str, float]:
+    """CLK pin capacitance of every clocked cell of ``drives``, A pin of clkinv_1 (F, typ)."""
+    pins = [(n, "CLK") for n, c in CELLS.items() if c.clocked and c.drive in drives]
+    pins += [("wp_dom_clkinv_1", "A")] if 1 in drives else []
     with ThreadPoolExecutor(jobs) as pool:
         caps = pool.map(lambda p: pin_cap(p[0], p[1], {}, "typ", sz, SIM_DIR / "caps"), pins)
     return {n: c for (n, _), c in zip(pins, caps)}
@@ -398,7 +422,7 @@ def run(jobs: int, json_path: Path) -> tuple[dict, dict]:
            "chains": {f"{n}/{s}": {"loads": c.loads, "extra": c.extra,
                                    "cells": [(p.name, p.cell, p.pins) for p in c.placed
                                              if not p.load]}
-                      for (n, s), c in r.chains.items()},
+                      for (n, s, d), c in r.chains.items() if d == 1},
            "seconds": time.time() - t0}
     SIM_DIR.mkdir(parents=True, exist_ok=True)
     (SIM_DIR / "sizing_raw.json").write_text(json.dumps(raw, indent=1, default=str))

@@ -2,7 +2,9 @@
 
 Writes into one folder: ``wp_cells.v`` (models of every catalogue cell),
 ``<tree><n>_<style>.v`` for each tree, width and style (Kogge–Stone at 8 to
-64 bits, Brent–Kung and Han–Carlson at 8 to 32), ``ks<n>_static.v`` (Yosys).
+64 bits, Brent–Kung and Han–Carlson at 8 to 32; ``--drive 2`` writes
+``<tree><n>_<style>_d2.v`` with every cell that has it at drive 2, see
+``drives``), ``ks<n>_static.v`` (Yosys).
 ``simulate`` runs the Icarus benches of a set of written adders in parallel
 (each bench is a separate vvp process, so threads only wait on them).
 """
@@ -16,6 +18,7 @@ from pathlib import Path
 
 from .. import kit
 from . import models, sim, static_ref
+from . import drives
 from .prefix import STYLES
 from .trees import TREES, build_tree
 from .verilog import adder_verilog, module_name
@@ -38,10 +41,13 @@ class Adder:
     kind: str          # a style, or "static"
     netlist: Path
     tree: str = "ks"   # the static reference is Yosys's Kogge–Stone
+    drive: str | int = drives.AUTO   # the dynamic adders' DRIVE (tree.drives)
 
     @property
     def top(self) -> str:
-        return module_name(self.n, self.kind, self.tree)
+        if self.kind == "static":
+            return module_name(self.n, self.kind, self.tree)
+        return module_name(self.n, self.kind, self.tree, self.drive)
 
     def sources(self) -> list[Path]:
         if self.kind == "static":
@@ -49,10 +55,12 @@ class Adder:
         return [self.netlist.parent / MODELS, self.netlist]
 
 
-def write_dynamic(n: int, style: str, outdir: Path, tree: str = "ks") -> Adder:
-    path = outdir / f"{module_name(n, style, tree)}.v"
-    path.write_text(adder_verilog(build_tree(tree, n, style)))
-    return Adder(n, style, path, tree)
+def write_dynamic(n: int, style: str, outdir: Path, tree: str = "ks",
+                  drive: str | int = drives.AUTO) -> Adder:
+    drive = drives.parse(drive)
+    path = outdir / f"{module_name(n, style, tree, drive)}.v"
+    path.write_text(adder_verilog(build_tree(tree, n, style), drive))
+    return Adder(n, style, path, tree, drive)
 
 
 def write_static(n: int, outdir: Path) -> Adder:
@@ -60,10 +68,11 @@ def write_static(n: int, outdir: Path) -> Adder:
     return Adder(n, "static", static_ref.synthesize(n, outdir, top).netlist)
 
 
-def write_all(outdir: Path, widths=WIDTHS) -> list[Adder]:
+def write_all(outdir: Path, widths=WIDTHS, drive: str | int = drives.AUTO) -> list[Adder]:
     outdir.mkdir(parents=True, exist_ok=True)
     models.write(outdir / MODELS)
-    adders = [write_dynamic(n, s, outdir, t) for t, n in tree_widths(widths) for s in STYLES]
+    adders = [write_dynamic(n, s, outdir, t, drive) for t, n in tree_widths(widths)
+              for s in STYLES]
     return adders + [write_static(n, outdir) for n in widths]
 
 
@@ -93,8 +102,10 @@ def simulate(adders: list[Adder], workdir: Path, vectors: Path,
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("outdir", nargs="?", type=Path, default=kit.BUILD / "adders")
+    ap.add_argument("--drive", default=drives.AUTO,
+                    help="auto (each cell by logical effort, tree.drives) or 1, 2, 4 for all")
     args = ap.parse_args(argv)
-    for a in write_all(args.outdir):
+    for a in write_all(args.outdir, drive=args.drive):
         print(a.netlist)
 
 

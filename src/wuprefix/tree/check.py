@@ -17,7 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit
-from . import build, models, sim
+from . import build, drives, models, sim
 from .netcheck import Netlist, level_errors, variant_errors
 from .prefix import STYLES, Tree
 from .trees import TREES, build_tree
@@ -51,14 +51,15 @@ def _structure(c: Checked, tree: Tree) -> None:
         c.failures += errs
 
 
-def check(tree: str, n: int, style: str, outdir: Path | None = None) -> Checked:
+def check(tree: str, n: int, style: str, outdir: Path | None = None,
+          drive: str | int = drives.AUTO) -> Checked:
     outdir = outdir or kit.BUILD / "adders"
     outdir.mkdir(parents=True, exist_ok=True)
     models.write(outdir / build.MODELS)
     if style == "static":
         a = build.write_static(n, outdir)
     else:
-        a = build.write_dynamic(n, style, outdir, tree)
+        a = build.write_dynamic(n, style, outdir, tree, drive)
     vectors = None if n <= 8 else sim.write_vectors(n, outdir / "vectors" / f"tree_vectors_{n}.txt")
     r = sim.simulate(a.sources(), a.top, n, style == "dom", outdir / "sim" / a.top, vectors,
                      monitored=style != "static")
@@ -78,8 +79,9 @@ def main(argv=None) -> int:
     ap.add_argument("--n", required=True, type=int)
     ap.add_argument("--style", required=True, choices=[*STYLES, "static"])
     ap.add_argument("--outdir", type=Path)
+    ap.add_argument("--drive", default=drives.AUTO, help="auto (by logical effort) or 1, 2, 4")
     a = ap.parse_args(argv)
-    c = check(a.tree, a.n, a.style, a.outdir)
+    c = check(a.tree, a.n, a.style, a.outdir, a.drive)
     print("\n".join(c.lines + [f"FAIL: {f}" for f in c.failures]))
     return 1 if c.failures else 0
 

@@ -28,6 +28,8 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import CLOCK_DRIVES
+from ..errors import SizingError
+from ..netlists.chosen import section
 
 UNIT = "wp_dom_clkinv_1"
 
@@ -60,7 +62,8 @@ class Eq4:
         return drives(self.drive2)
 
     def map3(self, m: int) -> list[int]:
-        return drives(self.levels[m][1])
+        # A bank drives the next one cell by cell: no more cells than it has loads.
+        return at_most(drives(self.levels[m][1]), len(self.map4(m)))
 
     def map4(self, m: int) -> list[int]:
         return drives(self.levels[m][2])
@@ -76,6 +79,16 @@ def drives(x: float) -> list[int]:
     return out
 
 
+def at_most(ds: list[int], n: int) -> list[int]:
+    """``ds`` with its two smallest cells merged into the nearest whole drive until at
+    most ``n`` cells are left (a cell with no load of its own would dangle)."""
+    ds = sorted(ds, reverse=True)
+    while len(ds) > max(1, n):
+        a, b = ds.pop(), ds.pop()
+        ds = sorted(ds + [min(CLOCK_DRIVES, key=lambda d: (abs(d - a - b), -d))], reverse=True)
+    return ds
+
+
 def eq4(loads: dict[int, dict[str, int]], caps: dict[str, float]) -> Eq4:
     """``loads``: level -> {clocked cell: count}; ``caps``: CLK pin (and clkinv_1 A) in fF."""
     missing = {c for lv in loads.values() for c in lv} - caps.keys() | ({UNIT} - caps.keys())
@@ -88,14 +101,11 @@ def eq4(loads: dict[int, dict[str, int]], caps: dict[str, float]) -> Eq4:
 
 
 def sizing_caps(path: Path | None = None) -> dict[str, float]:
-    path = path or kit.REPO / "sizing.json"
     try:
-        caps = json.loads(path.read_text())["clock_pin_fF"]
-    except FileNotFoundError:
-        raise ClockError(f"{path} not found: run `make size`") from None
-    except KeyError:
-        raise ClockError(f"{path}: no 'clock_pin_fF' (CLK pin capacitances); run `make size`") \
-            from None
+        caps = section("clock_pin_fF", "CLK pin capacitances", "size",
+                       path or kit.REPO / "sizing.json")
+    except SizingError as err:
+        raise ClockError(str(err)) from None
     return {cell: float(v) for cell, v in caps.items()}
 
 
@@ -103,13 +113,28 @@ def split(loads: list[tuple[str, float]], outputs: list[tuple[str, int]]) -> dic
     """Give each load ``(key, capacitance)`` one of the ``(net, drive)`` outputs.
 
     Largest load first, each to the net whose load per unit drive would stay
-    lowest, so the nets' stage efforts stay as close as whole cells allow.
+    lowest, so the nets' stage efforts stay as close as whole cells allow.  If
+    that leaves a net without a load while there are loads enough, each net
+    first takes one load (largest to the strongest), then the rest as before:
+    an output with nothing on it would be a dangling cell.
     """
     if not outputs:
         raise ClockError("no output net to split the load over")
-    held = [0.0] * len(outputs)
-    out = {}
-    for key, c in sorted(loads, key=lambda kc: -kc[1]):
+    out = _greedy(sorted(loads, key=lambda kc: -kc[1]), outputs, [0.0] * len(outputs), {})
+    if len(set(out.values())) < len(outputs) <= len(loads):
+        order = sorted(loads, key=lambda kc: -kc[1])
+        nets = sorted(range(len(outputs)), key=lambda i: (-outputs[i][1], i))
+        held = [0.0] * len(outputs)
+        seeded = {}
+        for (key, c), i in zip(order, nets):
+            held[i] += c
+            seeded[key] = outputs[i][0]
+        out = _greedy(order[len(outputs):], outputs, held, seeded)
+    return out
+
+
+def _greedy(loads, outputs, held, out) -> dict[str, str]:
+    for key, c in loads:
         k = min(range(len(outputs)), key=lambda i: ((held[i] + c) / outputs[i][1], i))
         held[k] += c
         out[key] = outputs[k][0]

@@ -10,7 +10,8 @@ import argparse
 from pathlib import Path
 
 from .. import kit
-from . import build, cellsim, sim, static_ref
+from ..cells import DRIVEN_FUNCTIONS, DRIVES, cell
+from . import build, cellsim, drives, models, sim, static_ref
 from .netcheck import Netlist, cell_counts, level_errors, variant_errors
 from .trees import NAMES as TREE_NAMES
 
@@ -86,7 +87,41 @@ def _summary(adders: list[build.Adder], results) -> list[str]:
     return lines + [""]
 
 
-def render(adders: list[build.Adder], results, cells: sim.Result) -> str:
+def _drive_counts(a: build.Adder) -> str:
+    counts = cell_counts(a.netlist.read_text())
+    by = {d: sum(k for c, k in counts.items() if cell(c).function in DRIVEN_FUNCTIONS
+                 and cell(c).drive == d) for d in DRIVES}
+    return " / ".join(str(by[d]) for d in DRIVES)
+
+
+def _drives_section(adders: list[build.Adder], uniform: list[build.Adder], results) -> list[str]:
+    lines = ["## Drives", "",
+             "Each cell's drive is the generator's (`wuprefix.tree.drives`, `DRIVE=auto`, the "
+             "default): from the outputs back, a cell's load is its readers' input "
+             "capacitance at the drives already chosen for them (`sizing.json`, `pin_fF`) plus "
+             "its net's wire (length from span and fan-out, capacitance per µm and per pin, "
+             "fitted on the routed 8-bit adders) plus the flip-flop D pin on an output; the "
+             "smallest drive whose electrical effort load / input capacitance is at most "
+             f"{drives.EFFORT:g} is taken (the largest when none is).  Cells with drives: the "
+             "dot operators and the sum XOR (drives 1, 2, 4; the odd/even even dot 1 and 2); "
+             "the buffers, generate and propagate cells stay at drive 1.  `DRIVE=1|2|4` "
+             "(`make adders`, `make adder`) forces one drive on all of them instead.", "",
+             "| tree | style | n | dot and sum cells at drive 1 / 2 / 4 |", "|---|---|---|---|"]
+    for a in adders:
+        lines.append(f"| {TREE_NAMES[a.tree]} | {STYLE_NAMES[a.kind]} | {a.n} | "
+                     f"{_drive_counts(a)} |")
+    lines += ["", "The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, "
+              "contention monitor on):", "", "| style | DRIVE | cells at 1 / 2 / 4 | simulation "
+              "| fights |", "|---|---|---|---|---|"]
+    for a in uniform:
+        r = results[a]
+        lines.append(f"| {STYLE_NAMES[a.kind]} | {a.drive} | {_drive_counts(a)} | "
+                     f"{_sim_text(r, a.n)} | {r.fights} |")
+    return lines + [""]
+
+
+def render(adders: list[build.Adder], results, cells: sim.Result,
+           uniform: list[build.Adder] = ()) -> str:
     dynamic = [a for a in adders if a.kind != "static"]
     static = [a for a in adders if a.kind == "static"]
     head = ["# Logic: prefix adders (Kogge-Stone, Brent-Kung, Han-Carlson), gate level", "",
@@ -99,7 +134,8 @@ def render(adders: list[build.Adder], results, cells: sim.Result) -> str:
             "on every dynamic stage.", "",
             f"Cell models against the catalogue's logic functions: "
             f"{'PASS' if cells.ok else 'FAIL'} ({cells.vectors} checks, {cells.errors} wrong).", ""]
-    body = _summary(dynamic, results) + _static_section(static, results) + ["## Details", ""]
+    body = _summary(dynamic, results) + _static_section(static, results)
+    body += _drives_section(dynamic, list(uniform), results) + ["## Details", ""]
     for a in dynamic:
         body += _dynamic_section(a, results[a])
     return "\n".join(head + body)
@@ -111,10 +147,14 @@ def main(argv=None) -> None:
     ap.add_argument("--build", type=Path, default=kit.BUILD / "adders")
     args = ap.parse_args(argv)
     adders = build.write_all(args.build)
-    results = build.simulate(adders, args.build / "sim", args.build / "vectors")
+    folder = args.build / "drives"
+    models.write(folder / build.MODELS)
+    uniform = [build.write_dynamic(8, s, folder, "ks", d) for s in ("dom", "d3l", "oe")
+               for d in DRIVES]
+    results = build.simulate(adders + uniform, args.build / "sim", args.build / "vectors")
     cells = cellsim.simulate(args.build / build.MODELS, args.build / "sim" / "cells")
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(render(adders, results, cells))
+    args.out.write_text(render(adders, results, cells, uniform))
     print(args.out)
 
 

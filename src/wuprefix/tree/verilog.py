@@ -3,8 +3,9 @@
 Stages: dual-rail input buffers (wp_st_bufdual_1), g/p cells, dot operators
 (gg always, gp only where ``prefix.needs_p`` says a later level reads P),
 static XOR2 sums s_i = p_i ^ G_{i-1,0} (carry-in 0, s_0 = p_0 through a
-buffer), carry-out G_{n-1,0} through a buffer.  Domino cells get their clock
-from ``clock.clock_tree``.  Ports: [CLK,] A[n-1:0], B[n-1:0], S[n-1:0], COUT.
+buffer), carry-out G_{n-1,0} through a buffer.  Each cell's drive is set by
+``drives.apply`` (``auto``: by logical effort; or one drive for all), before
+the domino cells get their clock from ``clock.clock_tree``.  Ports: [CLK,] A[n-1:0], B[n-1:0], S[n-1:0], COUT.
 Instances are written one per line, connected by port name; no supply pins.
 """
 from __future__ import annotations
@@ -12,6 +13,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..cells import cell
+from . import drives
 from .clock import clock_tree, sizing_caps
 from .prefix import Node, Signal, Tree, needs_p, variant
 from .trees import NAMES
@@ -23,15 +25,19 @@ class Inst:
     name: str
     pins: dict[str, str]
     level: int | None = None   # depth level whose clock net this cell takes
+    column: int | None = None  # bit column (wire estimate of the drive choice)
 
     def line(self) -> str:
         conns = ", ".join(f".{p}({n})" for p, n in self.pins.items())
         return f"  {self.cell} {self.name} ({conns});"
 
 
-def module_name(n: int, style: str, kind: str = "ks") -> str:
-    """``<tree><n>_<style>``, e.g. ``bk32_oe``; the static reference is ``ks<n>_static``."""
-    return f"{kind}{n}_{style}"
+def module_name(n: int, style: str, kind: str = "ks", drive: str | int = drives.AUTO) -> str:
+    """``<tree><n>_<style>``, e.g. ``bk32_oe`` (drives chosen by effort), and
+    ``<tree><n>_<style>_d<drive>`` for one forced drive, e.g. ``ks8_oe_d2``;
+    the static reference is ``ks<n>_static``."""
+    drive = drives.parse(drive)
+    return f"{kind}{n}_{style}" + ("" if drive == drives.AUTO else f"_d{drive}")
 
 
 def g_net(sig: Signal) -> str:
@@ -53,7 +59,8 @@ def _inputs(n: int) -> list[Inst]:
     for i in range(n):
         for bus, net in (("A", "a"), ("B", "b")):
             out.append(Inst("wp_st_bufdual_1", f"ubuf_{net}{i}",
-                            {"A": f"{bus}[{i}]", "X": f"{net}_{i}", "XN": f"{net}_{i}_n"}))
+                            {"A": f"{bus}[{i}]", "X": f"{net}_{i}", "XN": f"{net}_{i}_n"},
+                            column=i))
     return out
 
 
@@ -61,10 +68,10 @@ def _preprocess(tree: Tree) -> list[Inst]:
     out = []
     for i in range(tree.n):
         out.append(Inst(_cell_name(tree.style, "g"), f"ug_{i}",
-                        {"A": f"a_{i}", "B": f"b_{i}", "G": f"g_{i}"}, 0))
+                        {"A": f"a_{i}", "B": f"b_{i}", "G": f"g_{i}"}, 0, i))
         out.append(Inst(_cell_name(tree.style, "p"), f"up_{i}",
                         {"A": f"a_{i}", "AN": f"a_{i}_n", "B": f"b_{i}", "BN": f"b_{i}_n",
-                         "P": f"p_{i}"}, 0))
+                         "P": f"p_{i}"}, 0, i))
     return out
 
 
@@ -76,10 +83,10 @@ def _dot(tree: Tree, nd: Node, with_p: bool) -> list[Inst]:
         gg |= {"GIX": g_net(nd.precharge), "PIX": p_net(nd.precharge)}
         gp |= {"PIX": p_net(nd.precharge)}
     gg_cell = _cell_name(tree.style, "gg", variant(tree, nd, "gg"))
-    out = [Inst(gg_cell, f"ugg_{tag}", gg | {"G": g_net(nd.out)}, nd.depth)]
+    out = [Inst(gg_cell, f"ugg_{tag}", gg | {"G": g_net(nd.out)}, nd.depth, nd.column)]
     if with_p:
         gp_cell = _cell_name(tree.style, "gp", variant(tree, nd, "gp"))
-        out.append(Inst(gp_cell, f"ugp_{tag}", gp | {"P": p_net(nd.out)}, nd.depth))
+        out.append(Inst(gp_cell, f"ugp_{tag}", gp | {"P": p_net(nd.out)}, nd.depth, nd.column))
     return out
 
 
@@ -92,11 +99,13 @@ def _dots(tree: Tree) -> list[Inst]:
 
 
 def _outputs(tree: Tree) -> list[Inst]:
-    out = [Inst("wp_st_buf_1", "us_0", {"A": "p_0", "X": "S[0]"})]
+    out = [Inst("wp_st_buf_1", "us_0", {"A": "p_0", "X": "S[0]"}, column=0)]
     for i in range(1, tree.n):
         out.append(Inst("wp_st_xor2_1", f"us_{i}",
-                        {"A": f"p_{i}", "B": g_net(tree.carry(i - 1)), "Y": f"S[{i}]"}))
-    out.append(Inst("wp_st_buf_1", "ucout", {"A": g_net(tree.carry(tree.n - 1)), "X": "COUT"}))
+                        {"A": f"p_{i}", "B": g_net(tree.carry(i - 1)), "Y": f"S[{i}]"},
+                        column=i))
+    out.append(Inst("wp_st_buf_1", "ucout", {"A": g_net(tree.carry(tree.n - 1)), "X": "COUT"},
+                    column=tree.n - 1))
     return out
 
 
@@ -117,10 +126,11 @@ def _clock(insts: list[Inst]) -> list[Inst]:
     return [Inst(inv.cell, inv.name, {"A": inv.a, "Y": inv.y}) for inv in tree.inverters]
 
 
-def instances(tree: Tree, clock: bool = True) -> list[Inst]:
-    """Every cell of the adder; ``clock=False`` leaves out the domino clock tree
-    (its sizing needs the clocked cells first)."""
+def instances(tree: Tree, clock: bool = True, drive: str | int = drives.AUTO) -> list[Inst]:
+    """Every cell of the adder at ``drive`` (``drives.apply``); ``clock=False``
+    leaves out the domino clock tree (its sizing needs the clocked cells first)."""
     insts = _inputs(tree.n) + _preprocess(tree) + _dots(tree) + _outputs(tree)
+    drives.apply(insts, drive)
     if tree.style == "dom" and clock:
         insts = _clock(insts) + insts
     return insts
@@ -131,16 +141,17 @@ def _wires(insts: list[Inst], ports: set[str]) -> list[str]:
     return sorted(n for n in nets if "[" not in n and n not in ports)
 
 
-def adder_verilog(tree: Tree) -> str:
-    insts = instances(tree)
+def adder_verilog(tree: Tree, drive: str | int = drives.AUTO) -> str:
+    insts = instances(tree, drive=drive)
     n, ports = tree.n, ["A", "B", "S", "COUT"]
     decl = [f"  input [{n - 1}:0] A, B;", f"  output [{n - 1}:0] S;", "  output COUT;"]
     if tree.style == "dom":
         ports, decl = ["CLK"] + ports, ["  input CLK;"] + decl
     wires = _wires(insts, set(ports))
-    lines = [f"// {NAMES[tree.kind]} {n}-bit adder, style {tree.style}; "
+    lines = [f"// {NAMES[tree.kind]} {n}-bit adder, style {tree.style}, drive {drive}; "
              "generated by wuprefix.tree.verilog",
-             f"module {module_name(n, tree.style, tree.kind)} ({', '.join(ports)});", *decl]
+             f"module {module_name(n, tree.style, tree.kind, drive)} ({', '.join(ports)});",
+             *decl]
     lines += [f"  wire {w};" for w in wires]
     lines += [inst.line() for inst in insts] + ["endmodule", ""]
     return "\n".join(lines)

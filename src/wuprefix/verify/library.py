@@ -28,10 +28,18 @@ from .xor import kit_copies
 CELLS = kit.BUILD / "cells"
 OUT = kit.BUILD / "verify"
 CHECKS = ("drc", "lvs", "xor", "access")
-# Issue 12's area targets: the whole library, and each cell against the kit
-# cell of the same function.
+# Issue 12's area targets: the library it set them for (the drive-1 cells and
+# the clock inverters, 23 cells), and each cell against the kit cell of the
+# same function and drive.
 LIBRARY_AREA_MAX = 600.0        # µm²
 KIT_RATIO_MAX = 2.0
+
+
+def issue12_library() -> list[str]:
+    """The cells issue 12's 600 µm² target is for: every drive-1 cell and the clock
+    inverters (the larger drives of issues 15/16 came later, at their own area)."""
+    from ..cells import CELLS
+    return sorted(n for n, c in CELLS.items() if c.drive == 1 or c.function == "clkinv")
 
 
 def built_cells() -> list[str]:
@@ -117,12 +125,14 @@ def report(res: dict) -> str:
              "| cell | sites | W x H (µm) | area (µm²) | transistors | per µm² | kit cell | "
              "kit ratio | DRC errors | LVS | kit copy | access min per pin |",
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    total = devices = 0
+    total = devices = base = 0
+    first = set(issue12_library())
     for r in res["cells"]:
         w = cell_width(r["cell"])
         area = w * CELL_H
         devs = len(parse(netlist_text(r["cell"], form="lvs"))[2])
         total, devices = total + area, devices + devs
+        base += area if r["cell"] in first else 0
         kit_cell = KIT_COUNTERPART.get(r["cell"])
         ratio = f"{area / areas[kit_cell]:.2f}" if kit_cell else "–"
         acc = ", ".join(f"{p} {a['min']} ({a.get('on_track_min', 0)})"
@@ -132,8 +142,9 @@ def report(res: dict) -> str:
                      f"{r['drc']['errors']} | {'match' if r['lvs']['match'] else 'MISMATCH'} | "
                      f"{', '.join(r['xor']) or 'none'} | {acc} |")
     a = res["abutment"]
-    lines += ["", f"Library: {len(res['cells'])} cells, {total:.1f} µm² (target "
-              f"<= {LIBRARY_AREA_MAX:g}), {devices} transistors ({devices / total:.3f} per µm²); "
+    lines += ["", f"Library: {len(res['cells'])} cells, {total:.1f} µm², {devices} transistors "
+              f"({devices / total:.3f} per µm²); the {len(first)} cells of issue 12 (drive 1 and "
+              f"the clock inverters) {base:.1f} µm² (target <= {LIBRARY_AREA_MAX:g}); "
               f"kit ratio target <= {KIT_RATIO_MAX:g}.", "",
               f"Abutment array (every cell above, mirrored row, kit `sg13g2_inv_1`, "
               f"`sg13g2_fill_2`, `sg13g2_nand2_1` above, below and beside): "

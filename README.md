@@ -29,7 +29,8 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
 | schematic simulation (truth tables, skew), three corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
 | prefix trees (Kogge–Stone 8–64 bits; Brent–Kung, Han–Carlson 8–32), the odd/even precharge rule per tree (`src/wuprefix/tree/PRECHARGE.md`), Verilog, Icarus benches with a PUN/PDN contention monitor, level and precharge-chain checks, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
-| stick diagrams (format: `sticks/FORMAT.md`) | `sticks/<cell>.stick` | — | — |
+| each cell's drive: by logical effort from fan-out and wire load (`DRIVE=auto`, the default), or one drive forced (`DRIVE=1\|2\|4`, design `<tree><n>_<style>_d<drive>`) | `src/wuprefix/tree/drives.py` | `adders DRIVE=`, `adder DRIVE=` | drives section of `reports/logic.md` |
+| stick diagrams (format: `sticks/FORMAT.md`); drafts not yet in the catalogue in `sticks/drafts/` (not built) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler, grid router, pin shapes | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |
 | OpenROAD `pin_access` on every LEF view, 7 x phases × 4 y phases × R0/MX | `src/wuprefix/verify/router_access.py` | `router-access` | `build/verify/router_access/` |
@@ -41,11 +42,12 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | Magic against klayout-pex on one cell (needs Python 3.12 at `PY312`) | `src/wuprefix/liberty/pexcheck.py` | `pex-check` | `reports/pex_check.md` |
 | project cells against kit cells (area, delay, leakage) | `src/wuprefix/liberty/compare.py` | `views-report` | `reports/views.md` |
 | sizing sweeps by the paper's method (17 min); the chosen widths read back by `src/wuprefix/netlists/chosen.py` | `src/wuprefix/sizing/` | `size` | `sizing.json`, `reports/sizing.md` |
+| drives 2 and 4 (the last step of `make size`, 30 min alone): each style's pull-up measured on the chains of the adder built at that drive, domino check, equal-path check, every pin's input capacitance | `src/wuprefix/sizing/drive_sweep.py` | `size-drives` | `sizing.json` (`wpre_2`, `wpre_4`, `wclk_p_*`, `pin_fF`, `drive_evidence`), drives section of `reports/sizing.md` |
 | even-node contention at the precharge transition | `src/wuprefix/sizing/contention.py` | `contention` | `reports/contention.md` |
 | damage suite: planted faults on copies of cells of all three styles (input swap on an asymmetric cell, node cut inside a series stack), each caught by its check, with a control per cell and check | `src/wuprefix/verify/damage.py` | `damage` | `reports/damage.md` |
 | place and route: ORFS design folders (`config.mk`, `constraint.sdc`; shared settings `pnr/flow.mk`, pins `pnr/pins.tcl`); the four 8-bit adders and an every-cell block; netlist integrity, row parity, kit DRC and LVS on the merged GDS, OpenSTA with the SPEF (≈ 8 min on 3 cores) | `pnr/`, `src/wuprefix/pnr/` | `pnr` | `build/pnr/<design>/`, `reports/pnr.md`, `reports/pnr_<adder>.png` |
 | the answer: each routed 8-bit adder (domino, D3L, odd/even, static) simulated in ngspice with its extracted cells and the routed wiring's SPEF at typ, slow and fast (delays, energy per add with the clock tree apart, E·D, leakage, area); the 64-bit critical path of each dynamic style as a chain of extracted cells with wires estimated from the routed adders; even-node contention in the routed odd/even adder with its planted fault; the paper's Tables I and II beside them; CI's reduced bench on unrouted netlists with estimated wires | `src/wuprefix/compare/` | `compare` (`compare-report` rewrites the report from its results) | `reports/compare.md`, `reports/compare.json`, `reports/compare_energy_delay.png` |
-| one adder end to end: netlist, gate-level checks, place and route with sign-off (die grown from `pnr/adder/floorplan.mk`, folder from `pnr/adder/*.in`), comparison-row hook `ADDER_COMPARE` | `mk/adder.mk`, `src/wuprefix/tree/check.py`, `src/wuprefix/pnr/{adder,designs}.py`, `pnr/adder/` | `adder N= TREE= STYLE=` | `build/pnr/designs/<design>/`, `build/pnr/<design>/` |
+| one adder end to end: netlist, gate-level checks, place and route with sign-off (die grown from `pnr/adder/floorplan.mk`, folder from `pnr/adder/*.in`), comparison-row hook `ADDER_COMPARE` | `mk/adder.mk`, `src/wuprefix/tree/check.py`, `src/wuprefix/pnr/{adder,designs}.py`, `pnr/adder/` | `adder N= TREE= STYLE= [DRIVE=]` | `build/pnr/designs/<design>/`, `build/pnr/<design>/` |
 | the whole matrix (trees × n ∈ {8, 16, 32} × styles, static reference per n) | `src/wuprefix/pnr/matrix.py` | `matrix` (run by `release` after its gate) | matrix table of `reports/pnr.md`, `reports/logic.md` |
 | tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
@@ -100,7 +102,10 @@ access points in its worst placement (the router's view,
 inverters and buffers are single-row, as the kit's.  DRC-clean, LVS-matched,
 clean in an abutment array with kit cells, and reached by OpenROAD's
 `pin_access` in every placement (`verify/router_access.py`).
-Status in `reports/layout.md`: all 23 cells.
+Status in `reports/layout.md`: every cell of the catalogue.  A cell of drive
+2 or 4 draws each copy of its pull-down (and pull-up) with internal nodes of
+its own, one or two copies per half, every gate on a poly line through the
+rail, so the copies need no wiring between their stacks.
 
 ## Cells
 
@@ -119,6 +124,7 @@ non-inverting and low after precharge.
 | `wp_oe_{gg,gp}_even_1` | even position (Kogge–Stone: even depth) | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
 | `wp_st_xor2_1`, `wp_st_buf_1`, `wp_st_bufdual_1` | sum XOR (NOR + AOI21, as the kit's), input buffers (X, and X/XN) | static CMOS |
 | `wp_dom_clkinv_{1,2,4,8}` | domino clock-tree inverters | static CMOS |
+| `wp_{dom,d3l}_{gg,gp}_2`, `wp_oe_{gg,gp}_{first,odd,even}_2`, `wp_st_xor2_{2,4}` | the dot operators at drive 2 and the sum XOR at drives 2 and 4 (pull-down as *d* copies of the drive-1 one, pull-up measured per drive: `reports/sizing.md`); the propagate cells and the drive-4 dots are not drawn yet (`UNMET.md`, drafts in `sticks/drafts/`) | as their drive-1 cells |
 
 The propagate cell's hazard: with data precharge, A = B = 0 before every
 evaluation, so the complement inputs fall while A and B rise.  Domino

@@ -22,6 +22,6 @@ output, unrouted, measured 2026-12 for this list.
 | adders-16-32 | 16- and 32-bit Kogge–Stone adders in three styles routed, signed off and compared | 6 adders with rows in `reports/pnr.md` and `reports/compare.md` | routed and signed off on the pad-layout cells before the dense redraw (branch commit 0a72167: 0 router violations, kit DRC 0, LVS match, netlist intact; typ critical path ks16 dom/d3l/oe 1685/1695/1639 ps, ks32 2082/2132/1913 ps, static 1258/1672 ps); not yet re-run on the dense cells, so `reports/pnr.md` holds the 8-bit rows only; no rows in `reports/compare.md` (the comparison is 8-bit only) | `make matrix`, `reports/pnr.md` | 13, 15 |
 | make-adder | `make adder N= TREE= STYLE=` builds one adder through netlist, checks, place and route with sign-off and its comparison row | target present, comparison row included | target present up to sign-off (`make adder N=16 TREE=ks STYLE=oe`: gate-level checks pass, 164 instances routed, 0 router violations, kit DRC 0, LVS match, 5 min on 2 cores); the comparison row is the `ADDER_COMPARE` hook, empty: `make compare` covers the four 8-bit adders only | `mk/adder.mk`, `make adder` | 13, 15 |
 | release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built, `reports/pnr.md` and `reports/compare.md` extended | `make release` runs `make matrix` after its gate: all 30 designs (27 dynamic, 3 static) routed and signed off on the pre-dense cells; on the dense cells only the 8-bit rows so far; `reports/compare.md` not extended beyond 8 bits | `make matrix` (2026-12-16: 24 designs in 84 min on 2 cores, the 3 ks32 dynamic adders 50-66 min each on 1 core) | 13, 15 |
-| drives | drive-2 and drive-4 variants of the critical-path cells (propagate cells, every dot operator, `wp_st_xor2_1`, input buffers), each laid out, LVS-clean, extracted, in Liberty at every corner and LEF | each variant present and clean | drive 1 only (drives 1-8 exist for `wp_dom_clkinv_*` alone) | `src/wuprefix/cells.py`, `sticks/` | 15, 16 |
+| drives | drive-2 and drive-4 variants of the critical-path cells (propagate cells, every dot operator, `wp_st_xor2_1`, input buffers), each laid out, LVS-clean, extracted, in Liberty at every corner and LEF | each variant present and clean | 12 of 32 (6 propagate, 20 dot, 2 XOR, 4 buffer variants): the ten dot operators at drive 2 (`wp_{dom,d3l}_{gg,gp}_2`, `wp_oe_{gg,gp}_{first,odd,even}_2`) and `wp_st_xor2_{2,4}`, each laid out, kit DRC 0, LVS match, extracted, Liberty at three corners, LEF; missing: the propagate cells `wp_{dom,d3l,oe}_p_{2,4}` (no stick found whose XOR pull-up and pull-down route on one Metal1 layer), the dots at drive 4 (drafts that compile in `sticks/drafts/`, not in the catalogue: with drive-1 propagate cells the D3L adder built at drive 4 has no pull-up up to 12 µm meeting precharge <= evaluation, so they cannot be sized yet; `wp_oe_gg_even_4` not drawn), the input buffers (another worktree); measured at drive 2 with drive-1 propagate cells: pull-ups 3.7 µm (D3L) and 3.65 µm (odd/even), 8-bit chains 634/677 ps against 553/550 ps at drive 1 (uniform upsizing is slower while the propagate cells stay small) | `src/wuprefix/cells.py`, `sticks/`, `reports/sizing.md` | 15, 16 |
 | drive-selection | generator picks each cell's drive by fan-out and wire load; `DRIVE=` forces a uniform drive | present | every logic cell at drive 1 | `src/wuprefix/tree/verilog.py` | 16 |
 | front | `make front`: energy–delay fronts of each style and the static adder (kit drives 1, 2, 4), at least three sizings per style, typ and slow; `reports/front.md` with plot and the delay at which each dynamic style beats static in energy | >= 3 sizings per style | one sizing; evaluate (rising-input) path: domino 1.064 ns, D3L 1.061 ns, odd/even 0.973 ns against static 0.749 ns (1.30-1.42x slower) | OpenSTA on the generator's netlists (see above) | 16 |
