@@ -126,31 +126,33 @@ def _corner_table(corner: str, rows: list[tuple[Figures, Figures]]) -> list[str]
     return lines + [""]
 
 
-def drive_rows(corner: str = "typ") -> list[list[Figures]]:
-    """Each cell that has drives 2 and 4: its figures at every drive, same table point."""
+def drive_rows(corner: str = "typ") -> list[list[Figures | None]]:
+    """Each cell with larger drives: its figures at drives 1, 2 and 4 (None where the
+    catalogue has no such drive), at one table point."""
     from ..cells import CELLS
     slew, load = table_point(corner)
     path = project_lib(corner)
     names = [n for n, c in sorted(CELLS.items()) if c.drive == 1 and
-             all(c.with_drive(d) in CELLS for d in (2, 4))]
+             any(c.with_drive(d) in CELLS for d in (2, 4))]
     return [[figures(path, CELLS[n].with_drive(d), CELLS[n].outputs[0], slew, load)
-             for d in (1, 2, 4)] for n in names]
+             if CELLS[n].with_drive(d) in CELLS else None for d in (1, 2, 4)] for n in names]
 
 
-def _drive_table(rows: list[list[Figures]]) -> list[str]:
+def _drive_table(rows: list[list[Figures | None]]) -> list[str]:
     lines = ["## Drives 1, 2 and 4 (typ)", "",
              f"Each cell with larger drives, at the same table point (input slew "
              f"{rows[0][0].slew:g} ns, load {rows[0][0].load * 1e3:g} fF); rise is a dynamic "
-             "cell's evaluate arc, fall its precharge arc; in brackets the ratio to drive 1.", "",
+             "cell's evaluate arc, fall its precharge arc; in brackets the ratio to drive 1; "
+             "— where the catalogue has no such drive.", "",
              "| cell (drive 1) | area µm² d1 / d2 / d4 | rise ns d1 / d2 / d4 | "
              "fall ns d1 / d2 / d4 | leakage pW d1 / d2 / d4 |", "|---|---|---|---|---|"]
     for r in rows:
         cols = []
         for attr, fmt in (("area", "{:.2f}"), ("rise", "{:.4g}"), ("fall", "{:.4g}"),
                           ("leakage", "{:.4g}")):
-            v = [getattr(f, attr) for f in r]
-            cols.append(" / ".join(fmt.format(x) for x in v) +
-                        f" ({v[1] / v[0]:.2f}, {v[2] / v[0]:.2f})")
+            v = [None if f is None else getattr(f, attr) for f in r]
+            cols.append(" / ".join("—" if x is None else fmt.format(x) for x in v) + " (" +
+                        ", ".join(f"{x / v[0]:.2f}" for x in v[1:] if x is not None) + ")")
         lines.append(f"| `{r[0].cell}` | " + " | ".join(cols) + " |")
     return lines + [""]
 

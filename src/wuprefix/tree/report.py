@@ -10,11 +10,12 @@ import argparse
 from pathlib import Path
 
 from .. import kit
-from ..cells import DRIVEN_FUNCTIONS, DRIVES, cell
+from ..cells import CELL_DRIVES, DRIVEN_FUNCTIONS, DRIVES, cell
 from . import build, cellsim, drives, models, sim, static_ref
 from .netcheck import Netlist, cell_counts, level_errors, variant_errors
 from .trees import NAMES as TREE_NAMES
 
+FUNCTION_NAMES = {"gg": "generate dots", "gp": "propagate dots", "xor2": "sum XOR"}
 STYLE_NAMES = {"dom": "domino", "d3l": "conventional D3L", "oe": "odd/even D3L",
                "static": "static reference (Yosys)"}
 
@@ -102,10 +103,12 @@ def _drives_section(adders: list[build.Adder], uniform: list[build.Adder], resul
              "its net's wire (length from span and fan-out, capacitance per µm and per pin, "
              "fitted on the routed 8-bit adders) plus the flip-flop D pin on an output; the "
              "smallest drive whose electrical effort load / input capacitance is at most "
-             f"{drives.EFFORT:g} is taken (the largest when none is).  Cells with drives: the "
-             "dot operators and the sum XOR (drives 1, 2, 4; the odd/even even dot 1 and 2); "
-             "the buffers, generate and propagate cells stay at drive 1.  `DRIVE=1|2|4` "
-             "(`make adders`, `make adder`) forces one drive on all of them instead.", "",
+             f"{drives.EFFORT:g} is taken (the largest when none is).  Cells with drives: "
+             + "; ".join(f"{FUNCTION_NAMES[f]} {', '.join(map(str, ds))}"
+                         for f, ds in CELL_DRIVES.items())
+             + "; the buffers, generate and propagate cells stay at drive 1.  `DRIVE=1|2|4` "
+             "(`make adders`, `make adder`) forces one drive on all of them instead (a cell "
+             "drawn only up to a smaller drive takes its largest).", "",
              "| tree | style | n | dot and sum cells at drive 1 / 2 / 4 |", "|---|---|---|---|"]
     for a in adders:
         lines.append(f"| {TREE_NAMES[a.tree]} | {STYLE_NAMES[a.kind]} | {a.n} | "
