@@ -117,7 +117,39 @@ def _corner_table(corner: str, rows: list[tuple[Figures, Figures]]) -> list[str]
     return lines + [""]
 
 
-def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
+def drive_rows(corner: str = "typ") -> list[list[Figures | None]]:
+    """Each cell with larger drives: its figures at drives 1, 2 and 4 (None where the
+    catalogue has no such drive), at one table point."""
+    from ..cells import CELLS
+    slew, load = table_point(corner)
+    path = project_lib(corner)
+    names = [n for n, c in sorted(CELLS.items()) if c.drive == 1 and
+             any(c.with_drive(d) in CELLS for d in (2, 4))]
+    return [[figures(path, CELLS[n].with_drive(d), CELLS[n].outputs[0], slew, load)
+             if CELLS[n].with_drive(d) in CELLS else None for d in (1, 2, 4)] for n in names]
+
+
+def _drive_table(rows: list[list[Figures | None]]) -> list[str]:
+    lines = ["## Drives 1, 2 and 4 (typ)", "",
+             f"Each cell with larger drives, at the same table point (input slew "
+             f"{rows[0][0].slew:g} ns, load {rows[0][0].load * 1e3:g} fF); rise is a dynamic "
+             "cell's evaluate arc, fall its precharge arc; in brackets the ratio to drive 1; "
+             "— where the catalogue has no such drive.", "",
+             "| cell (drive 1) | area µm² d1 / d2 / d4 | rise ns d1 / d2 / d4 | "
+             "fall ns d1 / d2 / d4 | leakage pW d1 / d2 / d4 |", "|---|---|---|---|---|"]
+    for r in rows:
+        cols = []
+        for attr, fmt in (("area", "{:.2f}"), ("rise", "{:.4g}"), ("fall", "{:.4g}"),
+                          ("leakage", "{:.4g}")):
+            v = [None if f is None else getattr(f, attr) for f in r]
+            cols.append(" / ".join("—" if x is None else fmt.format(x) for x in v) + " (" +
+                        ", ".join(f"{x / v[0]:.2f}" for x in v[1:] if x is not None) + ")")
+        lines.append(f"| `{r[0].cell}` | " + " | ".join(cols) + " |")
+    return lines + [""]
+
+
+def report(by_corner: dict[str, list[tuple[Figures, Figures]]],
+           drives: list[list[Figures]] | None = None) -> str:
     lines = ["# Project cells against kit cells", "",
              "Written by `make views-report` (`wuprefix.liberty.compare`) from the committed "
              "Liberty views and the kit's standard-cell Liberty of the same corner. Same table "
@@ -127,6 +159,7 @@ def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
              "the evaluate arc and fall the precharge arc. Ratios are project / kit.", ""]
     for corner, rows in by_corner.items():
         lines += _corner_table(corner, rows)
+    lines += _drive_table(drives) if drives else []
     lines += ["Reading: the project's dynamic cells and XOR are double-height (7.56 µm); "
               "the dynamic AND cells (eight transistors: keeper, skewed inverter, clocked or "
               "data precharge) take two rows where the kit's and2_1 takes one, the clock "
@@ -138,13 +171,16 @@ def report(by_corner: dict[str, list[tuple[Figures, Figures]]]) -> str:
               "counterpart and are held against the kit buffer of their drive on X: their "
               "tables carry the load on XN as well (as in the adder, where XN feeds the "
               "complement inputs), and X waits for XN, so at drives 1 and 2 X is well behind "
-              "the kit buffer; at drive 4 it is as fast as `wp_st_buf_4`'s.", ""]
+              "the kit buffer; at drive 4 it is as fast as `wp_st_buf_4`'s. The kit has no "
+              "XOR2 of drive 2 or 4: `wp_st_xor2_2` and `wp_st_xor2_4` (every device 2 and 4 "
+              "times the drive-1 width) stand against `sg13g2_xor2_1`, so their area ratio is "
+              "not a like-for-like figure.", ""]
     return "\n".join(lines)
 
 
 def main(argv: list[str]) -> int:
     by_corner = {k: compare(k) for k in CORNER_NAMES}
-    (kit.REPO / "reports" / "views.md").write_text(report(by_corner))
+    (kit.REPO / "reports" / "views.md").write_text(report(by_corner, drive_rows("typ")))
     for k, rows in by_corner.items():
         for a, b in rows:
             print(f"{k}: {a.cell} vs {b.cell}: area {a.area / b.area:.2f}x, "

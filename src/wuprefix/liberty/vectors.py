@@ -70,7 +70,47 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
             'GIK=0 PIK=1 GKJ=rise',
         ),
     },
+    'wp_d3l_gg_2': {
+        'GIK_G_rise': (
+            'GIK=rise PIK=0 GKJ=0',
+            'GIK=rise PIK=0 GKJ=1',
+            'GIK=rise PIK=1 GKJ=0',
+        ),
+        'GIK_G_fall': (
+            'GIK=fall PIK=0 GKJ=0',
+            'GIK=fall PIK=0 GKJ=early',
+            'GIK=fall PIK=0 GKJ=with',
+            'GIK=fall PIK=early GKJ=0',
+            'GIK=fall PIK=early GKJ=early',
+            'GIK=fall PIK=early GKJ=with',
+        ),
+        'PIK_G_rise': (
+            'GIK=0 PIK=rise GKJ=1',
+        ),
+        'PIK_G_fall': (
+            'GIK=0 PIK=fall GKJ=early',
+            'GIK=0 PIK=fall GKJ=with',
+            'GIK=early PIK=fall GKJ=0',
+            'GIK=early PIK=fall GKJ=early',
+            'GIK=early PIK=fall GKJ=with',
+        ),
+        'GKJ_G_rise': (
+            'GIK=0 PIK=1 GKJ=rise',
+        ),
+    },
     'wp_d3l_gp_1': {
+        'PIK_P_rise': (
+            'PIK=rise PKJ=1',
+        ),
+        'PIK_P_fall': (
+            'PIK=fall PKJ=early',
+            'PIK=fall PKJ=with',
+        ),
+        'PKJ_P_rise': (
+            'PIK=1 PKJ=rise',
+        ),
+    },
+    'wp_d3l_gp_2': {
         'PIK_P_rise': (
             'PIK=rise PKJ=1',
         ),
@@ -169,7 +209,48 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
             'CLK=1 GIK=0 PIK=1 GKJ=rise',
         ),
     },
+    'wp_dom_gg_2': {
+        'CLK_G_rise': (
+            'CLK=rise GIK=0 PIK=1 GKJ=1',
+            'CLK=rise GIK=1 PIK=0 GKJ=0',
+            'CLK=rise GIK=1 PIK=0 GKJ=1',
+            'CLK=rise GIK=1 PIK=1 GKJ=0',
+            'CLK=rise GIK=1 PIK=1 GKJ=1',
+        ),
+        'CLK_G_fall': (
+            'CLK=fall GIK=0 PIK=1 GKJ=1',
+            'CLK=fall GIK=1 PIK=0 GKJ=0',
+            'CLK=fall GIK=1 PIK=0 GKJ=1',
+            'CLK=fall GIK=1 PIK=1 GKJ=0',
+            'CLK=fall GIK=1 PIK=1 GKJ=1',
+        ),
+        'GIK_G_rise': (
+            'CLK=1 GIK=rise PIK=0 GKJ=0',
+            'CLK=1 GIK=rise PIK=0 GKJ=1',
+            'CLK=1 GIK=rise PIK=1 GKJ=0',
+        ),
+        'PIK_G_rise': (
+            'CLK=1 GIK=0 PIK=rise GKJ=1',
+        ),
+        'GKJ_G_rise': (
+            'CLK=1 GIK=0 PIK=1 GKJ=rise',
+        ),
+    },
     'wp_dom_gp_1': {
+        'CLK_P_rise': (
+            'CLK=rise PIK=1 PKJ=1',
+        ),
+        'CLK_P_fall': (
+            'CLK=fall PIK=1 PKJ=1',
+        ),
+        'PIK_P_rise': (
+            'CLK=1 PIK=rise PKJ=1',
+        ),
+        'PKJ_P_rise': (
+            'CLK=1 PIK=1 PKJ=rise',
+        ),
+    },
+    'wp_dom_gp_2': {
         'CLK_P_rise': (
             'CLK=rise PIK=1 PKJ=1',
         ),
@@ -275,7 +356,99 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
             'GIK=1 PIK=1 GKJ=1 GIX=early PIX=fall',
         ),
     },
+    'wp_oe_gg_even_2': {
+        'GIK_G_rise': (
+            'GIK=rise PIK=0 GKJ=0 GIX=0 PIX=1',
+            'GIK=rise PIK=0 GKJ=1 GIX=0 PIX=1',
+            'GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1',
+            'GIK=rise PIK=0 GKJ=0 GIX=1 PIX=0',
+            'GIK=rise PIK=0 GKJ=1 GIX=1 PIX=0',
+            'GIK=rise PIK=0 GKJ=0 GIX=1 PIX=1',
+            'GIK=rise PIK=0 GKJ=1 GIX=1 PIX=1',
+            'GIK=rise PIK=1 GKJ=0 GIX=1 PIX=1',
+        ),
+        'PIK_G_rise': (
+            'GIK=0 PIK=rise GKJ=1 GIX=0 PIX=1',
+        ),
+        'GKJ_G_rise': (
+            'GIK=0 PIK=1 GKJ=rise GIX=0 PIX=1',
+        ),
+        'GIX_G_rise': (
+            'GIK=1 PIK=0 GKJ=0 GIX=rise PIX=0',
+            'GIK=1 PIK=0 GKJ=1 GIX=rise PIX=0',
+        ),
+        'GIX_G_fall': (
+            'GIK=1 PIK=0 GKJ=0 GIX=fall PIX=0',
+            'GIK=1 PIK=0 GKJ=early GIX=fall PIX=0',
+            'GIK=1 PIK=0 GKJ=with GIX=fall PIX=0',
+            'GIK=1 PIK=0 GKJ=1 GIX=fall PIX=0',
+            'GIK=1 PIK=0 GKJ=0 GIX=fall PIX=early',
+            'GIK=1 PIK=0 GKJ=early GIX=fall PIX=early',
+            'GIK=1 PIK=0 GKJ=with GIX=fall PIX=early',
+            'GIK=1 PIK=0 GKJ=1 GIX=fall PIX=early',
+            'GIK=1 PIK=1 GKJ=0 GIX=fall PIX=early',
+            'GIK=1 PIK=1 GKJ=early GIX=fall PIX=early',
+            'GIK=1 PIK=1 GKJ=with GIX=fall PIX=early',
+            'GIK=1 PIK=1 GKJ=1 GIX=fall PIX=early',
+        ),
+        'PIX_G_rise': (
+            'GIK=0 PIK=1 GKJ=1 GIX=0 PIX=rise',
+            'GIK=1 PIK=0 GKJ=0 GIX=0 PIX=rise',
+            'GIK=1 PIK=0 GKJ=1 GIX=0 PIX=rise',
+            'GIK=1 PIK=1 GKJ=0 GIX=0 PIX=rise',
+            'GIK=1 PIK=1 GKJ=1 GIX=0 PIX=rise',
+        ),
+        'PIX_G_fall': (
+            'GIK=0 PIK=1 GKJ=early GIX=0 PIX=fall',
+            'GIK=0 PIK=1 GKJ=with GIX=0 PIX=fall',
+            'GIK=0 PIK=1 GKJ=1 GIX=0 PIX=fall',
+            'GIK=1 PIK=0 GKJ=0 GIX=0 PIX=fall',
+            'GIK=1 PIK=0 GKJ=early GIX=0 PIX=fall',
+            'GIK=1 PIK=0 GKJ=with GIX=0 PIX=fall',
+            'GIK=1 PIK=0 GKJ=1 GIX=0 PIX=fall',
+            'GIK=1 PIK=1 GKJ=0 GIX=0 PIX=fall',
+            'GIK=1 PIK=1 GKJ=early GIX=0 PIX=fall',
+            'GIK=1 PIK=1 GKJ=with GIX=0 PIX=fall',
+            'GIK=1 PIK=1 GKJ=1 GIX=0 PIX=fall',
+            'GIK=1 PIK=0 GKJ=0 GIX=early PIX=fall',
+            'GIK=1 PIK=0 GKJ=early GIX=early PIX=fall',
+            'GIK=1 PIK=0 GKJ=with GIX=early PIX=fall',
+            'GIK=1 PIK=0 GKJ=1 GIX=early PIX=fall',
+            'GIK=1 PIK=1 GKJ=0 GIX=early PIX=fall',
+            'GIK=1 PIK=1 GKJ=early GIX=early PIX=fall',
+            'GIK=1 PIK=1 GKJ=with GIX=early PIX=fall',
+            'GIK=1 PIK=1 GKJ=1 GIX=early PIX=fall',
+        ),
+    },
     'wp_oe_gg_first_1': {
+        'GIK_G_rise': (
+            'GIK=rise PIK=0 GKJ=0',
+            'GIK=rise PIK=0 GKJ=1',
+            'GIK=rise PIK=1 GKJ=0',
+        ),
+        'GIK_G_fall': (
+            'GIK=fall PIK=0 GKJ=0',
+            'GIK=fall PIK=0 GKJ=early',
+            'GIK=fall PIK=0 GKJ=with',
+            'GIK=fall PIK=early GKJ=0',
+            'GIK=fall PIK=early GKJ=early',
+            'GIK=fall PIK=early GKJ=with',
+        ),
+        'PIK_G_rise': (
+            'GIK=0 PIK=rise GKJ=1',
+        ),
+        'PIK_G_fall': (
+            'GIK=0 PIK=fall GKJ=early',
+            'GIK=0 PIK=fall GKJ=with',
+            'GIK=early PIK=fall GKJ=0',
+            'GIK=early PIK=fall GKJ=early',
+            'GIK=early PIK=fall GKJ=with',
+        ),
+        'GKJ_G_rise': (
+            'GIK=0 PIK=1 GKJ=rise',
+        ),
+    },
+    'wp_oe_gg_first_2': {
         'GIK_G_rise': (
             'GIK=rise PIK=0 GKJ=0',
             'GIK=rise PIK=0 GKJ=1',
@@ -389,7 +562,107 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
             'GIK=with PIK=with GKJ=with GIX=early PIX=fall',
         ),
     },
+    'wp_oe_gg_odd_2': {
+        'GIK_G_rise': (
+            'GIK=rise PIK=0 GKJ=0 GIX=0 PIX=1',
+            'GIK=rise PIK=0 GKJ=1 GIX=0 PIX=1',
+            'GIK=rise PIK=1 GKJ=0 GIX=0 PIX=1',
+            'GIK=rise PIK=0 GKJ=0 GIX=1 PIX=0',
+            'GIK=rise PIK=0 GKJ=1 GIX=1 PIX=0',
+            'GIK=rise PIK=0 GKJ=0 GIX=1 PIX=1',
+            'GIK=rise PIK=0 GKJ=1 GIX=1 PIX=1',
+            'GIK=rise PIK=1 GKJ=0 GIX=1 PIX=1',
+        ),
+        'PIK_G_rise': (
+            'GIK=0 PIK=rise GKJ=1 GIX=0 PIX=1',
+        ),
+        'GKJ_G_rise': (
+            'GIK=0 PIK=1 GKJ=rise GIX=0 PIX=1',
+        ),
+        'GIX_G_fall': (
+            'GIK=early PIK=0 GKJ=0 GIX=fall PIX=0',
+            'GIK=with PIK=0 GKJ=0 GIX=fall PIX=0',
+            'GIK=early PIK=0 GKJ=early GIX=fall PIX=0',
+            'GIK=early PIK=0 GKJ=with GIX=fall PIX=0',
+            'GIK=with PIK=0 GKJ=early GIX=fall PIX=0',
+            'GIK=with PIK=0 GKJ=with GIX=fall PIX=0',
+            'GIK=early PIK=0 GKJ=0 GIX=fall PIX=early',
+            'GIK=with PIK=0 GKJ=0 GIX=fall PIX=early',
+            'GIK=early PIK=0 GKJ=early GIX=fall PIX=early',
+            'GIK=early PIK=0 GKJ=with GIX=fall PIX=early',
+            'GIK=with PIK=0 GKJ=early GIX=fall PIX=early',
+            'GIK=with PIK=0 GKJ=with GIX=fall PIX=early',
+            'GIK=early PIK=early GKJ=0 GIX=fall PIX=early',
+            'GIK=early PIK=with GKJ=0 GIX=fall PIX=early',
+            'GIK=with PIK=early GKJ=0 GIX=fall PIX=early',
+            'GIK=with PIK=with GKJ=0 GIX=fall PIX=early',
+            'GIK=early PIK=early GKJ=early GIX=fall PIX=early',
+            'GIK=early PIK=early GKJ=with GIX=fall PIX=early',
+            'GIK=early PIK=with GKJ=early GIX=fall PIX=early',
+            'GIK=early PIK=with GKJ=with GIX=fall PIX=early',
+            'GIK=with PIK=early GKJ=early GIX=fall PIX=early',
+            'GIK=with PIK=early GKJ=with GIX=fall PIX=early',
+            'GIK=with PIK=with GKJ=early GIX=fall PIX=early',
+            'GIK=with PIK=with GKJ=with GIX=fall PIX=early',
+        ),
+        'PIX_G_fall': (
+            'GIK=0 PIK=early GKJ=early GIX=0 PIX=fall',
+            'GIK=0 PIK=early GKJ=with GIX=0 PIX=fall',
+            'GIK=0 PIK=with GKJ=early GIX=0 PIX=fall',
+            'GIK=0 PIK=with GKJ=with GIX=0 PIX=fall',
+            'GIK=early PIK=0 GKJ=0 GIX=0 PIX=fall',
+            'GIK=with PIK=0 GKJ=0 GIX=0 PIX=fall',
+            'GIK=early PIK=0 GKJ=early GIX=0 PIX=fall',
+            'GIK=early PIK=0 GKJ=with GIX=0 PIX=fall',
+            'GIK=with PIK=0 GKJ=early GIX=0 PIX=fall',
+            'GIK=with PIK=0 GKJ=with GIX=0 PIX=fall',
+            'GIK=early PIK=early GKJ=0 GIX=0 PIX=fall',
+            'GIK=early PIK=with GKJ=0 GIX=0 PIX=fall',
+            'GIK=with PIK=early GKJ=0 GIX=0 PIX=fall',
+            'GIK=with PIK=with GKJ=0 GIX=0 PIX=fall',
+            'GIK=early PIK=early GKJ=early GIX=0 PIX=fall',
+            'GIK=early PIK=early GKJ=with GIX=0 PIX=fall',
+            'GIK=early PIK=with GKJ=early GIX=0 PIX=fall',
+            'GIK=early PIK=with GKJ=with GIX=0 PIX=fall',
+            'GIK=with PIK=early GKJ=early GIX=0 PIX=fall',
+            'GIK=with PIK=early GKJ=with GIX=0 PIX=fall',
+            'GIK=with PIK=with GKJ=early GIX=0 PIX=fall',
+            'GIK=with PIK=with GKJ=with GIX=0 PIX=fall',
+            'GIK=early PIK=0 GKJ=0 GIX=early PIX=fall',
+            'GIK=with PIK=0 GKJ=0 GIX=early PIX=fall',
+            'GIK=early PIK=0 GKJ=early GIX=early PIX=fall',
+            'GIK=early PIK=0 GKJ=with GIX=early PIX=fall',
+            'GIK=with PIK=0 GKJ=early GIX=early PIX=fall',
+            'GIK=with PIK=0 GKJ=with GIX=early PIX=fall',
+            'GIK=early PIK=early GKJ=0 GIX=early PIX=fall',
+            'GIK=early PIK=with GKJ=0 GIX=early PIX=fall',
+            'GIK=with PIK=early GKJ=0 GIX=early PIX=fall',
+            'GIK=with PIK=with GKJ=0 GIX=early PIX=fall',
+            'GIK=early PIK=early GKJ=early GIX=early PIX=fall',
+            'GIK=early PIK=early GKJ=with GIX=early PIX=fall',
+            'GIK=early PIK=with GKJ=early GIX=early PIX=fall',
+            'GIK=early PIK=with GKJ=with GIX=early PIX=fall',
+            'GIK=with PIK=early GKJ=early GIX=early PIX=fall',
+            'GIK=with PIK=early GKJ=with GIX=early PIX=fall',
+            'GIK=with PIK=with GKJ=early GIX=early PIX=fall',
+            'GIK=with PIK=with GKJ=with GIX=early PIX=fall',
+        ),
+    },
     'wp_oe_gp_even_1': {
+        'PIK_P_rise': (
+            'PIK=rise PKJ=1 PIX=1',
+        ),
+        'PKJ_P_rise': (
+            'PIK=1 PKJ=rise PIX=1',
+        ),
+        'PIX_P_rise': (
+            'PIK=1 PKJ=1 PIX=rise',
+        ),
+        'PIX_P_fall': (
+            'PIK=1 PKJ=1 PIX=fall',
+        ),
+    },
+    'wp_oe_gp_even_2': {
         'PIK_P_rise': (
             'PIK=rise PKJ=1 PIX=1',
         ),
@@ -415,7 +688,33 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
             'PIK=1 PKJ=rise',
         ),
     },
+    'wp_oe_gp_first_2': {
+        'PIK_P_rise': (
+            'PIK=rise PKJ=1',
+        ),
+        'PIK_P_fall': (
+            'PIK=fall PKJ=early',
+            'PIK=fall PKJ=with',
+        ),
+        'PKJ_P_rise': (
+            'PIK=1 PKJ=rise',
+        ),
+    },
     'wp_oe_gp_odd_1': {
+        'PIK_P_rise': (
+            'PIK=rise PKJ=1 PIX=1',
+        ),
+        'PKJ_P_rise': (
+            'PIK=1 PKJ=rise PIX=1',
+        ),
+        'PIX_P_fall': (
+            'PIK=early PKJ=early PIX=fall',
+            'PIK=early PKJ=with PIX=fall',
+            'PIK=with PKJ=early PIX=fall',
+            'PIK=with PKJ=with PIX=fall',
+        ),
+    },
+    'wp_oe_gp_odd_2': {
         'PIK_P_rise': (
             'PIK=rise PKJ=1 PIX=1',
         ),
@@ -452,28 +751,20 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
         ),
     },
     'wp_st_buf_2': {
-        'A_X_rise': (1, {
-            'typ': 'A=rise',
-            'slow': 'A=rise',
-            'fast': 'A=rise',
-        }),
-        'A_X_fall': (1, {
-            'typ': 'A=fall',
-            'slow': 'A=fall',
-            'fast': 'A=fall',
-        }),
+        'A_X_rise': (
+            'A=rise',
+        ),
+        'A_X_fall': (
+            'A=fall',
+        ),
     },
     'wp_st_buf_4': {
-        'A_X_rise': (1, {
-            'typ': 'A=rise',
-            'slow': 'A=rise',
-            'fast': 'A=rise',
-        }),
-        'A_X_fall': (1, {
-            'typ': 'A=fall',
-            'slow': 'A=fall',
-            'fast': 'A=fall',
-        }),
+        'A_X_rise': (
+            'A=rise',
+        ),
+        'A_X_fall': (
+            'A=fall',
+        ),
     },
     'wp_st_bufdual_1': {
         'A_X_rise': (
@@ -490,50 +781,86 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
         ),
     },
     'wp_st_bufdual_2': {
-        'A_X_rise': (1, {
-            'typ': 'A=rise',
-            'slow': 'A=rise',
-            'fast': 'A=rise',
-        }),
-        'A_X_fall': (1, {
-            'typ': 'A=fall',
-            'slow': 'A=fall',
-            'fast': 'A=fall',
-        }),
-        'A_XN_rise': (1, {
-            'typ': 'A=fall',
-            'slow': 'A=fall',
-            'fast': 'A=fall',
-        }),
-        'A_XN_fall': (1, {
-            'typ': 'A=rise',
-            'slow': 'A=rise',
-            'fast': 'A=rise',
-        }),
+        'A_X_rise': (
+            'A=rise',
+        ),
+        'A_X_fall': (
+            'A=fall',
+        ),
+        'A_XN_rise': (
+            'A=fall',
+        ),
+        'A_XN_fall': (
+            'A=rise',
+        ),
     },
     'wp_st_bufdual_4': {
-        'A_X_rise': (1, {
-            'typ': 'A=rise',
-            'slow': 'A=rise',
-            'fast': 'A=rise',
-        }),
-        'A_X_fall': (1, {
-            'typ': 'A=fall',
-            'slow': 'A=fall',
-            'fast': 'A=fall',
-        }),
-        'A_XN_rise': (1, {
-            'typ': 'A=fall',
-            'slow': 'A=fall',
-            'fast': 'A=fall',
-        }),
-        'A_XN_fall': (1, {
-            'typ': 'A=rise',
-            'slow': 'A=rise',
-            'fast': 'A=rise',
-        }),
+        'A_X_rise': (
+            'A=rise',
+        ),
+        'A_X_fall': (
+            'A=fall',
+        ),
+        'A_XN_rise': (
+            'A=fall',
+        ),
+        'A_XN_fall': (
+            'A=rise',
+        ),
     },
     'wp_st_xor2_1': {
+        'A_Y_rise_nB': (
+            'A=rise B=0',
+        ),
+        'A_Y_fall_nB': (
+            'A=fall B=0',
+        ),
+        'A_Y_rise_B': (
+            'A=fall B=1',
+        ),
+        'A_Y_fall_B': (
+            'A=rise B=1',
+        ),
+        'B_Y_rise_nA': (
+            'A=0 B=rise',
+        ),
+        'B_Y_fall_nA': (
+            'A=0 B=fall',
+        ),
+        'B_Y_rise_A': (
+            'A=1 B=fall',
+        ),
+        'B_Y_fall_A': (
+            'A=1 B=rise',
+        ),
+    },
+    'wp_st_xor2_2': {
+        'A_Y_rise_nB': (
+            'A=rise B=0',
+        ),
+        'A_Y_fall_nB': (
+            'A=fall B=0',
+        ),
+        'A_Y_rise_B': (
+            'A=fall B=1',
+        ),
+        'A_Y_fall_B': (
+            'A=rise B=1',
+        ),
+        'B_Y_rise_nA': (
+            'A=0 B=rise',
+        ),
+        'B_Y_fall_nA': (
+            'A=0 B=fall',
+        ),
+        'B_Y_rise_A': (
+            'A=1 B=fall',
+        ),
+        'B_Y_fall_A': (
+            'A=1 B=rise',
+        ),
+    },
+    'wp_st_xor2_4': {
         'A_Y_rise_nB': (
             'A=rise B=0',
         ),
