@@ -407,7 +407,7 @@ Not swept: static CMOS, every finger at `wst_n` / `wst_p` (one finger pair = 1x)
 
 ## Drives 2 and 4
 
-Written by `make size-drives` (the last step of `make size`, `sizing.drive_sweep`, 7 min). The paper's rules at each drive *d*: reference NMOS *d* × *W*n, so every evaluation path is still one reference device of that drive (series devices *k* × *d* × *W*n); output inverter *d* × the drive-1 inverter, PMOS/NMOS still 4; keeper at the kit minimum; the pull-up measured, not scaled: the smallest width on the 0.05 µm step with precharge ≤ evaluation on the 8- and 64-bit critical-path chains of the adder the generator builds with every cell that has the drive at *d* (`DRIVE=d`; its generate and propagate cells and input buffers stay at drive 1, as the catalogue draws them). Drawn as copies (`netlists.generate`): the pull-down of a drive-*d* cell is *d* copies of the drive-1 pull-down, the data-driven pull-up the smallest multiple of *d* copies of its network whose devices fit the template's 0.98 µm PMOS band, each copy with internal nodes of its own; the widths below are the totals.
+Written by `make size-drives` (the last step of `make size`, `sizing.drive_sweep`, 9 min). The paper's rules at each drive *d*: reference NMOS *d* × *W*n, so every evaluation path is still one reference device of that drive (series devices *k* × *d* × *W*n); output inverter *d* × the drive-1 inverter, PMOS/NMOS still 4; keeper at the kit minimum; the pull-up measured, not scaled: the smallest width on the 0.05 µm step with precharge ≤ evaluation on the 8- and 64-bit critical-path chains of the adder the generator builds with every cell that has the drive at *d* (`DRIVE=d`; its generate and propagate cells and input buffers stay at drive 1, as the catalogue draws them). Drawn as copies (`netlists.generate`): the pull-down of a drive-*d* cell is *d* copies of the drive-1 pull-down, the data-driven pull-up the smallest multiple of *d* copies of its network whose devices fit the template's 0.98 µm PMOS band, each copy with internal nodes of its own; the widths below are the totals.
 
 | style | drive | *W*n × d (µm) | inverter N / P (µm) | keeper (µm) | pull-up (µm) | ×drive-1 | 8-bit eval / pre (ps) | 64-bit eval / pre (ps) | one step smaller | slow minimum (µm) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -465,6 +465,8 @@ Input capacitance (fF, typ; `pin_fF`, what the generator's drive choice reads), 
 | `wp_oe_gp_even_1` | PIX | 2.68 / 8.13 | 3.03 |
 | `wp_oe_gp_first_1` | PIK | 1.79 / 6.35 | 3.55 |
 | `wp_oe_gp_odd_1` | PIX | 1.21 / 5.19 | 4.29 |
+| `wp_st_buf_1` | A | 3.49 / 3.49 / 3.49 | 1.00 / 1.00 |
+| `wp_st_bufdual_1` | A | 3.49 / 6.97 / 13.95 | 2.00 / 4.00 |
 | `wp_st_xor2_1` | B | 6.09 / 12.18 / 24.37 | 2.00 / 4.00 |
 
 ## What remains
