@@ -51,6 +51,15 @@ foreach name [lsort -command wp_by_bit $wp_ins] {
   wp_place $name Metal3 0 [expr {$wp_y0 + $wp_in_step * $k}]
   incr k
 }
+# Outputs wp_out_step apart where the right edge holds them at that step (every
+# adder: its die is grown for it, wuprefix.pnr.designs); a block with more
+# outputs than its fixed die holds (the every-cell block's flops) gets the
+# largest step on the Metal3 pitch that fits, so no pin leaves the die.
+set wp_n_out [llength $wp_outs]
+if {$wp_n_out > 1} {
+  set wp_fit [expr {floor(([lindex $wp_die 3] - 2 * $wp_y0) / ($wp_n_out - 1) / 0.48) * 0.48}]
+  if {$wp_fit < $wp_out_step} { set wp_out_step $wp_fit }
+}
 set k 0
 foreach name [lsort -command wp_by_bit $wp_outs] {
   wp_place $name Metal3 [lindex $wp_die 2] [expr {$wp_y0 + $wp_out_step * $k}]

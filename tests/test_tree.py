@@ -247,9 +247,14 @@ def _rewire(text: str, inst: str, pins: dict[str, str]) -> str:
     return text.replace(line, faulty)
 
 
+def _is(cell: str, name: str) -> bool:
+    """``cell`` is ``name`` (``wp_oe_gg_odd``) at any drive (the generator picks it)."""
+    return re.fullmatch(rf"{name}_\d+", cell) is not None
+
+
 def _deepest(nl: Netlist, name: str, lower: str):
-    """The deepest instance of ``name`` whose lower operand is a dot's output."""
-    return max((i for i in nl.insts if i.cell == name
+    """The deepest instance of ``name`` (any drive) whose lower operand is a dot's output."""
+    return max((i for i in nl.insts if _is(i.cell, name)
                 and len(nl.column_chain(i.pins[lower], "PIK")) >= 2),
                key=lambda i: (nl.cell_depth(i), i.name))
 
@@ -270,8 +275,8 @@ def test_planted_fault_odd_gg_precharged_from_the_lower_operand_column_is_caught
     then has them on its extra NMOS, and the check, rightly, passes it.)"""
     text = adder_verilog(build_tree(kind, n, "oe"))
     nl = Netlist(text)
-    victim = _deepest(nl, "wp_oe_gg_odd_1", "GKJ")
-    _caught(text, victim, "wp_oe_gg_odd_1",
+    victim = _deepest(nl, "wp_oe_gg_odd", "GKJ")
+    _caught(text, victim, victim.cell,
             {pin: nl.column_chain(victim.pins["GKJ"], ev)[1]
              for pin, ev in (("GIX", "GIK"), ("PIX", "PIK"))})
 
@@ -285,10 +290,10 @@ def test_planted_fault_odd_gp_precharged_from_the_g_net_is_caught(kind, n):
     dot then reads PIX.)"""
     text = adder_verilog(build_tree(kind, n, "oe"))
     nl = Netlist(text)
-    victim = _deepest(nl, "wp_oe_gp_odd_1", "PKJ")
+    victim = _deepest(nl, "wp_oe_gp_odd", "PKJ")
     g = next(i.pins["GIX"] for i in nl.insts
-             if i.cell == "wp_oe_gg_odd_1" and i.pins["PIX"] == victim.pins["PIX"])
-    _caught(text, victim, "wp_oe_gp_odd_1", {"PIX": g})
+             if _is(i.cell, "wp_oe_gg_odd") and i.pins["PIX"] == victim.pins["PIX"])
+    _caught(text, victim, victim.cell, {"PIX": g})
 
 
 # ------------------------------------------------------------ BK and HC shapes

@@ -354,8 +354,7 @@ def _with_drives(cells: list[Cell]) -> list[Cell]:
 # The kit cell of the same function, where there is one (area and timing are
 # compared against it).
 KIT_COUNTERPART = {
-    # The kit has one XOR2: the larger drives stand against it too.
-    **{f"wp_st_xor2_{d}": "sg13g2_xor2_1" for d in CELL_DRIVES["xor2"]},
+    "wp_st_xor2_1": "sg13g2_xor2_1",
     **{f"wp_st_buf_{d}": f"sg13g2_buf_{d}" for d in BUF_DRIVES},
     # The kit has no two-output buffer: the dual-rail one is held against its buffer.
     **{f"wp_st_bufdual_{d}": f"sg13g2_buf_{d}" for d in BUF_DRIVES},

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..cells import CELLS, KIT_COUNTERPART
+from ..cells import CELL_DRIVES, CELLS, KIT_COUNTERPART
 from .read import read
 from .views import CORNER_NAMES, liberty_path
 
@@ -28,6 +28,9 @@ from .views import CORNER_NAMES, liberty_path
 # buffer's X); the kit's inverters name their output Y, its other cells X.
 PAIRS = [(mine, theirs, CELLS[mine].outputs[0], "Y" if theirs.startswith("sg13g2_inv_") else "X")
          for mine, theirs in KIT_COUNTERPART.items()]
+# The kit has one XOR2, sg13g2_xor2_1: the larger drives stand against it too
+# (not their counterpart: their area ratio is not like for like).
+PAIRS += [(f"wp_st_xor2_{d}", "sg13g2_xor2_1", "Y", "X") for d in CELL_DRIVES["xor2"][1:]]
 POINT = (2, 2)          # (slew index, load index) in both grids
 
 

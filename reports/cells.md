@@ -10,9 +10,15 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 | wp_d3l_gg_1 | fast | 8 | pass | 65.3 | 63.8 |
 | wp_d3l_gg_1 | slow | 8 | pass | 158.9 | 147.6 |
 | wp_d3l_gg_1 | typ | 8 | pass | 98.4 | 95.1 |
+| wp_d3l_gg_2 | fast | 8 | pass | 66.1 | 50.1 |
+| wp_d3l_gg_2 | slow | 8 | pass | 162.4 | 110.9 |
+| wp_d3l_gg_2 | typ | 8 | pass | 99.1 | 73.1 |
 | wp_d3l_gp_1 | fast | 4 | pass | 53.7 | 41.2 |
 | wp_d3l_gp_1 | slow | 4 | pass | 121.4 | 91.8 |
 | wp_d3l_gp_1 | typ | 4 | pass | 77.4 | 59.8 |
+| wp_d3l_gp_2 | fast | 4 | pass | 50.0 | 32.7 |
+| wp_d3l_gp_2 | slow | 4 | pass | 114.6 | 70.3 |
+| wp_d3l_gp_2 | typ | 4 | pass | 72.0 | 46.6 |
 | wp_d3l_p_1 | fast | 4 | pass | 68.3 | 66.7 |
 | wp_d3l_p_1 | slow | 4 | pass | 159.5 | 160.3 |
 | wp_d3l_p_1 | typ | 4 | pass | 99.9 | 101.7 |
@@ -34,9 +40,15 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 | wp_dom_gg_1 | fast | 8 | pass | 55.3 | 120.9 |
 | wp_dom_gg_1 | slow | 8 | pass | 120.8 | 301.1 |
 | wp_dom_gg_1 | typ | 8 | pass | 78.4 | 171.4 |
+| wp_dom_gg_2 | fast | 8 | pass | 47.3 | 143.8 |
+| wp_dom_gg_2 | slow | 8 | pass | 102.3 | 359.9 |
+| wp_dom_gg_2 | typ | 8 | pass | 66.4 | 224.7 |
 | wp_dom_gp_1 | fast | 4 | pass | 51.6 | 102.7 |
 | wp_dom_gp_1 | slow | 4 | pass | 111.3 | 250.5 |
 | wp_dom_gp_1 | typ | 4 | pass | 72.8 | 144.9 |
+| wp_dom_gp_2 | fast | 4 | pass | 44.0 | 121.2 |
+| wp_dom_gp_2 | slow | 4 | pass | 93.9 | 295.1 |
+| wp_dom_gp_2 | typ | 4 | pass | 61.5 | 187.0 |
 | wp_dom_p_1 | fast | 4 | pass | 57.0 | 129.4 |
 | wp_dom_p_1 | slow | 4 | pass | 125.2 | 321.5 |
 | wp_dom_p_1 | typ | 4 | pass | 81.0 | 183.5 |
@@ -46,21 +58,39 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 | wp_oe_gg_even_1 | fast | 16 | pass | 60.6 | 82.9 |
 | wp_oe_gg_even_1 | slow | 16 | pass | 134.1 | 197.5 |
 | wp_oe_gg_even_1 | typ | 16 | pass | 86.1 | 126.2 |
+| wp_oe_gg_even_2 | fast | 16 | pass | 60.8 | 55.5 |
+| wp_oe_gg_even_2 | slow | 16 | pass | 137.0 | 125.5 |
+| wp_oe_gg_even_2 | typ | 16 | pass | 86.6 | 82.0 |
 | wp_oe_gg_first_1 | fast | 8 | pass | 60.6 | 71.6 |
 | wp_oe_gg_first_1 | slow | 8 | pass | 146.3 | 166.4 |
 | wp_oe_gg_first_1 | typ | 8 | pass | 91.0 | 107.2 |
+| wp_oe_gg_first_2 | fast | 8 | pass | 65.6 | 50.3 |
+| wp_oe_gg_first_2 | slow | 8 | pass | 161.1 | 111.5 |
+| wp_oe_gg_first_2 | typ | 8 | pass | 98.3 | 73.5 |
 | wp_oe_gg_odd_1 | fast | 16 | pass | 60.6 | 71.6 |
 | wp_oe_gg_odd_1 | slow | 16 | pass | 146.3 | 166.4 |
 | wp_oe_gg_odd_1 | typ | 16 | pass | 91.0 | 107.2 |
+| wp_oe_gg_odd_2 | fast | 16 | pass | 65.6 | 50.3 |
+| wp_oe_gg_odd_2 | slow | 16 | pass | 161.1 | 111.5 |
+| wp_oe_gg_odd_2 | typ | 16 | pass | 98.3 | 73.5 |
 | wp_oe_gp_even_1 | fast | 6 | pass | 57.8 | 48.5 |
 | wp_oe_gp_even_1 | slow | 6 | pass | 126.1 | 108.5 |
 | wp_oe_gp_even_1 | typ | 6 | pass | 81.6 | 70.8 |
+| wp_oe_gp_even_2 | fast | 6 | pass | 55.5 | 34.7 |
+| wp_oe_gp_even_2 | slow | 6 | pass | 123.5 | 74.4 |
+| wp_oe_gp_even_2 | typ | 6 | pass | 78.6 | 49.4 |
 | wp_oe_gp_first_1 | fast | 4 | pass | 52.1 | 44.7 |
 | wp_oe_gp_first_1 | slow | 4 | pass | 116.9 | 99.9 |
 | wp_oe_gp_first_1 | typ | 4 | pass | 74.9 | 65.1 |
+| wp_oe_gp_first_2 | fast | 4 | pass | 49.8 | 32.8 |
+| wp_oe_gp_first_2 | slow | 4 | pass | 114.2 | 70.6 |
+| wp_oe_gp_first_2 | typ | 4 | pass | 71.8 | 46.8 |
 | wp_oe_gp_odd_1 | fast | 6 | pass | 52.1 | 44.7 |
 | wp_oe_gp_odd_1 | slow | 6 | pass | 116.9 | 99.9 |
 | wp_oe_gp_odd_1 | typ | 6 | pass | 74.9 | 65.1 |
+| wp_oe_gp_odd_2 | fast | 6 | pass | 49.8 | 32.8 |
+| wp_oe_gp_odd_2 | slow | 6 | pass | 114.2 | 70.6 |
+| wp_oe_gp_odd_2 | typ | 6 | pass | 71.8 | 46.8 |
 | wp_oe_p_1 | fast | 4 | pass | 62.6 | 76.0 |
 | wp_oe_p_1 | slow | 4 | pass | 145.0 | 182.4 |
 | wp_oe_p_1 | typ | 4 | pass | 91.3 | 116.2 |
@@ -85,6 +115,12 @@ Load on every output: `sg13g2_dfrbp_1` pin D from the kit's Liberty: 1.5495 fF (
 | wp_st_xor2_1 | fast | 4 | pass | 53.5 | 59.3 |
 | wp_st_xor2_1 | slow | 4 | pass | 119.9 | 138.5 |
 | wp_st_xor2_1 | typ | 4 | pass | 78.3 | 89.8 |
+| wp_st_xor2_2 | fast | 4 | pass | 49.9 | 56.9 |
+| wp_st_xor2_2 | slow | 4 | pass | 111.8 | 133.3 |
+| wp_st_xor2_2 | typ | 4 | pass | 72.9 | 86.3 |
+| wp_st_xor2_4 | fast | 4 | pass | 48.1 | 55.6 |
+| wp_st_xor2_4 | slow | 4 | pass | 107.7 | 130.4 |
+| wp_st_xor2_4 | typ | 4 | pass | 70.1 | 84.4 |
 
 ## Propagate cells: A = B = 1 arriving with skew (B minus A)
 
@@ -104,4 +140,4 @@ Output peak during evaluation / lowest dynamic-node voltage, volts. "Ends low": 
 
 Domino applies its data while CLK is low (footed), so skew inside the setup window cannot discharge the node. The data-driven propagate cells have no clock: with single-rail inputs that are low in precharge, one XOR path conducts while the later input is still low, so a large skew discharges the node; their pull-up also conducts when A = B = 1 and restores it, so the cell always ends right. Downstream, a transient p = 1 occurs only where g = 1, which leaves every carry unchanged (p acts as the transmit a + b).
 
-Run time: 49 s.
+Run time: 30 s.

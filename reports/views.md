@@ -22,6 +22,8 @@ Written by `make views-report` (`wuprefix.liberty.compare`) from the committed L
 | `wp_dom_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2742 / 0.2374 (1.16) | 0.5314 / 0.2152 (2.47) | 77.11 / 137.6 (0.56) |
 | `wp_d3l_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2936 / 0.2374 (1.24) | 0.3526 / 0.2152 (1.64) | 95.42 / 137.6 (0.69) |
 | `wp_oe_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2899 / 0.2374 (1.22) | 0.3651 / 0.2152 (1.70) | 89.5 / 137.6 (0.65) |
+| `wp_st_xor2_2` | `sg13g2_xor2_1` | 29.03 / 14.52 (2.00) | 0.2512 / 0.3566 (0.70) | 0.1988 / 0.2814 (0.71) | 267.5 / 184.8 (1.45) |
+| `wp_st_xor2_4` | `sg13g2_xor2_1` | 50.8 / 14.52 (3.50) | 0.1844 / 0.3566 (0.52) | 0.1694 / 0.2814 (0.60) | 535 / 184.8 (2.89) |
 
 ## slow_1p08V_125C (1.08 V, 125 °C)
 
@@ -43,6 +45,8 @@ Written by `make views-report` (`wuprefix.liberty.compare`) from the committed L
 | `wp_dom_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.3909 / 0.3532 (1.11) | 0.8772 / 0.3183 (2.76) | 497 / 635.4 (0.78) |
 | `wp_d3l_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.4119 / 0.3532 (1.17) | 0.556 / 0.3183 (1.75) | 561.5 / 635.4 (0.88) |
 | `wp_oe_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.406 / 0.3532 (1.15) | 0.5713 / 0.3183 (1.79) | 537 / 635.4 (0.85) |
+| `wp_st_xor2_2` | `sg13g2_xor2_1` | 29.03 / 14.52 (2.00) | 0.371 / 0.5375 (0.69) | 0.2907 / 0.409 (0.71) | 1631 / 861.6 (1.89) |
+| `wp_st_xor2_4` | `sg13g2_xor2_1` | 50.8 / 14.52 (3.50) | 0.2672 / 0.5375 (0.50) | 0.243 / 0.409 (0.59) | 3262 / 861.6 (3.79) |
 
 ## fast_1p32V_m40C (1.32 V, -40 °C)
 
@@ -64,5 +68,28 @@ Written by `make views-report` (`wuprefix.liberty.compare`) from the committed L
 | `wp_dom_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2023 / 0.1635 (1.24) | 0.3727 / 0.1511 (2.47) | 82.2 / 284.8 (0.29) |
 | `wp_d3l_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.2186 / 0.1635 (1.34) | 0.2365 / 0.1511 (1.57) | 119.2 / 284.8 (0.42) |
 | `wp_oe_g_1` | `sg13g2_and2_1` | 18.14 / 9.072 (2.00) | 0.216 / 0.1635 (1.32) | 0.2475 / 0.1511 (1.64) | 110.4 / 284.8 (0.39) |
+| `wp_st_xor2_2` | `sg13g2_xor2_1` | 29.03 / 14.52 (2.00) | 0.1697 / 0.2384 (0.71) | 0.1408 / 0.214 (0.66) | 409.7 / 407.8 (1.00) |
+| `wp_st_xor2_4` | `sg13g2_xor2_1` | 50.8 / 14.52 (3.50) | 0.1278 / 0.2384 (0.54) | 0.1195 / 0.214 (0.56) | 819.3 / 407.8 (2.01) |
 
-Reading: the project's dynamic cells and XOR are double-height (7.56 µm); the dynamic AND cells (eight transistors: keeper, skewed inverter, clocked or data precharge) take two rows where the kit's and2_1 takes one, the clock inverters and buffers are single-height on the kit's CoreSite (3.78 µm) as the kit's are, and the static XOR is the kit's NOR + AOI21 form with kit-like widths (reports/layout.md). `wp_st_buf_2`/`_4` keep a 1x first stage (reports/sizing.md), so their input is `wp_st_buf_1`'s; at drive 4 the kit's larger first stage gives it the faster fall. The dual-rail buffers have no kit counterpart and are held against the kit buffer of their drive on X: their tables carry the load on XN as well (as in the adder, where XN feeds the complement inputs), and X waits for XN, so at drives 1 and 2 X is well behind the kit buffer; at drive 4 it is as fast as `wp_st_buf_4`'s.
+## Drives 1, 2 and 4 (typ)
+
+Each cell with larger drives, at the same table point (input slew 0.174 ns, load 39 fF); rise is a dynamic cell's evaluate arc, fall its precharge arc; in brackets the ratio to drive 1; — where the catalogue has no such drive.
+
+| cell (drive 1) | area µm² d1 / d2 / d4 | rise ns d1 / d2 / d4 | fall ns d1 / d2 / d4 | leakage pW d1 / d2 / d4 |
+|---|---|---|---|---|
+| `wp_d3l_gg_1` | 29.03 / 39.92 / — (1.38) | 0.3373 / 0.2494 / — (0.74) | 0.4071 / 0.2469 / — (0.61) | 91.05 / 231.3 / — (2.54) |
+| `wp_d3l_gp_1` | 18.14 / 32.66 / — (1.80) | 0.2936 / 0.2064 / — (0.70) | 0.3526 / 0.2117 / — (0.60) | 95.42 / 221.5 / — (2.32) |
+| `wp_dom_clkinv_1` | 5.44 / 7.26 / 10.89 (1.33, 2.00) | 0.2105 / 0.1474 / 0.1099 (0.70, 0.52) | 0.1741 / 0.1276 / 0.09722 (0.73, 0.56) | 43.2 / 86.4 / 172.8 (2.00, 4.00) |
+| `wp_dom_gg_1` | 21.77 / 36.29 / — (1.67) | 0.2842 / 0.1951 / — (0.69) | 0.5696 / 0.5447 / — (0.96) | 62.15 / 131 / — (2.11) |
+| `wp_dom_gp_1` | 18.14 / 32.66 / — (1.80) | 0.2742 / 0.1812 / — (0.66) | 0.5314 / 0.483 / — (0.91) | 77.11 / 155.7 / — (2.02) |
+| `wp_oe_gg_even_1` | 25.40 / 50.80 / — (2.00) | 0.2849 / 0.2195 / — (0.77) | 0.4723 / 0.2755 / — (0.58) | 82.89 / 240.3 / — (2.90) |
+| `wp_oe_gg_first_1` | 18.14 / 39.92 / — (2.20) | 0.3206 / 0.2486 / — (0.78) | 0.4215 / 0.2479 / — (0.59) | 81.56 / 229.4 / — (2.81) |
+| `wp_oe_gg_odd_1` | 21.77 / 50.80 / — (2.33) | 0.3218 / 0.2432 / — (0.76) | 0.4271 / 0.2485 / — (0.58) | 81.16 / 236.8 / — (2.92) |
+| `wp_oe_gp_even_1` | 18.14 / 36.29 / — (2.00) | 0.2787 / 0.2002 / — (0.72) | 0.3787 / 0.2228 / — (0.59) | 88.66 / 204.2 / — (2.30) |
+| `wp_oe_gp_first_1` | 18.14 / 32.66 / — (1.80) | 0.2899 / 0.206 / — (0.71) | 0.3651 / 0.2121 / — (0.58) | 89.5 / 220.3 / — (2.46) |
+| `wp_oe_gp_odd_1` | 18.14 / 36.29 / — (2.00) | 0.2882 / 0.1991 / — (0.69) | 0.3666 / 0.2118 / — (0.58) | 87.45 / 201.8 / — (2.31) |
+| `wp_st_buf_1` | 7.26 / 9.07 / 12.70 (1.25, 1.75) | 0.2225 / 0.1781 / 0.1756 (0.80, 0.79) | 0.198 / 0.1781 / 0.191 (0.90, 0.96) | 99.04 / 154.9 / 266.6 (1.56, 2.69) |
+| `wp_st_bufdual_1` | 7.26 / 10.89 / 18.14 (1.50, 2.50) | 0.3896 / 0.2479 / 0.1763 (0.64, 0.45) | 0.4308 / 0.2699 / 0.1898 (0.63, 0.44) | 99.04 / 198.1 / 396.2 (2.00, 4.00) |
+| `wp_st_xor2_1` | 18.14 / 29.03 / 50.80 (1.60, 2.80) | 0.3801 / 0.2512 / 0.1844 (0.66, 0.49) | 0.2573 / 0.1988 / 0.1694 (0.77, 0.66) | 133.7 / 267.5 / 535 (2.00, 4.00) |
+
+Reading: the project's dynamic cells and XOR are double-height (7.56 µm); the dynamic AND cells (eight transistors: keeper, skewed inverter, clocked or data precharge) take two rows where the kit's and2_1 takes one, the clock inverters and buffers are single-height on the kit's CoreSite (3.78 µm) as the kit's are, and the static XOR is the kit's NOR + AOI21 form with kit-like widths (reports/layout.md). `wp_st_buf_2`/`_4` keep a 1x first stage (reports/sizing.md), so their input is `wp_st_buf_1`'s; at drive 4 the kit's larger first stage gives it the faster fall. The dual-rail buffers have no kit counterpart and are held against the kit buffer of their drive on X: their tables carry the load on XN as well (as in the adder, where XN feeds the complement inputs), and X waits for XN, so at drives 1 and 2 X is well behind the kit buffer; at drive 4 it is as fast as `wp_st_buf_4`'s. The kit has no XOR2 of drive 2 or 4: `wp_st_xor2_2` and `wp_st_xor2_4` (every device 2 and 4 times the drive-1 width) stand against `sg13g2_xor2_1`, so their area ratio is not a like-for-like figure.
