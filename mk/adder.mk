@@ -3,7 +3,7 @@
 #
 #   make adder N=32 TREE=bk STYLE=oe     (STYLE=static: the static reference)
 #   make adder N=8 TREE=ks STYLE=oe DRIVE=2   (every cell that has it at drive 2;
-#                                        default DRIVE=auto: by logical effort)
+#                            default DRIVE=1; DRIVE=auto: each cell by logical effort)
 #
 # builds build/adders/<tree><n>_<style>.v, runs its gate-level checks
 # (wuprefix.tree.check), places, routes and signs it off (wuprefix.pnr.adder;
@@ -22,7 +22,7 @@ ADDER_COMPARE ?= $(PY) -m wuprefix.compare --design $(ADDER_DESIGN) --jobs $(ADD
 .PHONY: adder matrix
 adder: setup extract
 	@test -n "$(N)" -a -n "$(TREE)" -a -n "$(STYLE)" || \
-	  { echo "usage: make adder N=<width> TREE=<ks|bk|hc> STYLE=<dom|d3l|oe|static> [DRIVE=auto|1|2|4]"; exit 2; }
+	  { echo "usage: make adder N=<width> TREE=<ks|bk|hc> STYLE=<dom|d3l|oe|static> [DRIVE=1|2|4|auto]"; exit 2; }
 	TMPDIR=/tmp $(PY) -m wuprefix.pnr.adder --tree $(TREE) --n $(N) --style $(STYLE) --drive $(DRIVE) --cores $(ADDER_CORES)
 	$(ADDER_COMPARE)
 

@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 
 from wuprefix.cells import DRIVES
-from wuprefix.tree import build, cellsim, models, sim
+from wuprefix.tree import build, cellsim, drives, models, sim
 from wuprefix.tree.build import Adder
 from wuprefix.tree.netcheck import Netlist, variant_errors
 from wuprefix.tree.prefix import STYLES
@@ -77,16 +77,21 @@ def _faulty(root: Path) -> list[tuple[tuple[str, str, str], Adder, str]]:
     return out
 
 
+SETTINGS = (*DRIVES, drives.AUTO)
+
+
 def _uniform(root: Path) -> list[Adder]:
-    """The 8-bit Kogge–Stone adders of every style with every cell at one drive."""
+    """The 8-bit Kogge–Stone adders of every style at every drive setting but the
+    default (the default adders are those)."""
     models.write(root / build.MODELS)
-    return [build.write_dynamic(8, s, root, "ks", d) for s in STYLES for d in DRIVES]
+    return [build.write_dynamic(8, s, root, "ks", d) for s in STYLES for d in SETTINGS
+            if d != drives.DEFAULT]
 
 
 @pytest.fixture(scope="session")
 def simulated(tmp_path_factory):
-    """Every adder (drives chosen by the generator), the 8-bit adders at each
-    forced drive, and every planted fault, in one pool of benches."""
+    """Every adder (at the default drive), the 8-bit adders at every other drive
+    setting, and every planted fault, in one pool of benches."""
     root = tmp_path_factory.mktemp("adders")
     adders = build.write_all(root / "good", WIDTHS)
     uniform = _uniform(root / "drives")
@@ -97,7 +102,9 @@ def simulated(tmp_path_factory):
     results = build.simulate(adders + uniform + [a for _, a, _ in faulty], root / "sim", CASES,
                              files=files)
     return ({(a.tree, a.n, a.kind): results[a] for a in adders} |
-            {("ks", 8, a.kind, a.drive): results[a] for a in uniform},
+            {("ks", 8, a.kind, a.drive): results[a] for a in uniform} |
+            {("ks", 8, a.kind, drives.DEFAULT): results[a] for a in adders
+             if (a.tree, a.n) == ("ks", 8) and a.kind != "static"},
             {key: (a, inst, results[a]) for key, a, inst in faulty})
 
 
@@ -124,9 +131,9 @@ def test_8bit_exhaustive(runs, tree, n, kind):
     assert r.fights == (None if kind == "static" else 0)   # kit cells carry no monitor
 
 
-@pytest.mark.parametrize("drive", DRIVES)
+@pytest.mark.parametrize("drive", SETTINGS)
 @pytest.mark.parametrize("kind", STYLES)
-def test_8bit_exhaustive_at_each_forced_drive(runs, kind, drive):
+def test_8bit_exhaustive_at_each_drive_setting(runs, kind, drive):
     r = runs[("ks", 8, kind, drive)]
     assert r.vectors == 1 << 16
     assert r.ok and r.fights == 0, f"ks8 {kind} DRIVE={drive}: {r}\n{r.log[-1500:]}"

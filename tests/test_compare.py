@@ -127,6 +127,19 @@ def test_wire_model_columns_and_estimate():
     assert r == pytest.approx(74 + 0.4 * 160) and c == pytest.approx(0.8e-15 + 16e-15)
 
 
+@pytest.mark.parametrize("style", ["dom", "d3l", "oe"])
+def test_64_bit_chain_is_wired_from_its_own_style_cells(style):
+    """The paper's experiment as make compare builds it (no simulation): every
+    placed cell of the style, the domino chain clocked from its own tree."""
+    from wuprefix.compare import chain64
+    m = wireload.WireModel(10, 4, 11, 0.2e-15, 0.1e-15, 37, 0.4, 0.5, 0.9, 0.9, 100, 4)
+    w = chain64.wired_chain(style, m)
+    assert w.chain.style == style and w.chain.placed and w.wires
+    assert {cell(p.cell).style for p in w.chain.placed if p.cell.startswith("wp_")
+            and cell(p.cell).dynamic} == {style}
+    assert bool(w.clock) == (style == "dom")
+
+
 def test_estimated_wiring_is_a_pi_per_net_with_sinks_at_the_far_end():
     d = design.read(CASES / "pnr_small.v")
     m = wireload.WireModel(10, 4, 11, 0.2e-15, 0.1e-15, 37, 0.4, 0.5, 0.9, 0.9, 100, 4)

@@ -12,7 +12,8 @@ from wuprefix.tree.verilog import adder_verilog, instances, module_name
 
 
 def test_drive_option_is_auto_or_a_catalogue_drive():
-    assert drives.parse(None) == drives.parse("") == drives.parse("AUTO") == drives.AUTO
+    assert drives.parse(None) == drives.parse("") == drives.DEFAULT == 1
+    assert drives.parse("AUTO") == drives.parse("auto") == drives.AUTO
     assert [drives.parse(str(d)) for d in DRIVES] == list(DRIVES)
     for bad in ("3", "8", "two"):
         with pytest.raises(drives.DriveError, match=f"DRIVE={bad}: use auto or one of 1, 2, 4"):
@@ -20,10 +21,14 @@ def test_drive_option_is_auto_or_a_catalogue_drive():
 
 
 def test_a_forced_drive_names_the_design():
-    assert module_name(8, "oe") == "ks8_oe" and module_name(8, "oe", "ks", 2) == "ks8_oe_d2"
+    assert module_name(8, "oe") == module_name(8, "oe", "ks", 1) == "ks8_oe"
+    assert module_name(8, "oe", "ks", 2) == "ks8_oe_d2"
+    assert module_name(8, "oe", "ks", "auto") == "ks8_oe_auto"
     assert designs.parse_name("ks8_oe_d2") == designs.AdderName("ks", 8, "oe", 2)
     assert designs.parse_name("ks8_oe_d2").design == "ks8_oe_d2"
-    for bad in ("ks8_oe_d3", "ks8_static_d2"):
+    assert designs.parse_name("ks8_oe_auto") == designs.AdderName("ks", 8, "oe", drives.AUTO)
+    assert designs.parse_name("bk16_d3l") == designs.AdderName("bk", 16, "d3l", 1)
+    for bad in ("ks8_oe_d3", "ks8_static_d2", "ks8_oe_d1", "ks8_static_auto"):
         with pytest.raises(designs.DesignNameError):
             designs.parse_name(bad)
 
@@ -65,7 +70,7 @@ def test_auto_keeps_every_effort_at_most_four_or_takes_the_largest_drive():
 
 def test_auto_uses_larger_drives_where_the_fan_out_is():
     """Kogge-Stone: the low columns' G nets feed many readers, the last level only sums."""
-    insts = {i.name: i for i in instances(kogge_stone(32, "d3l"))}
+    insts = {i.name: i for i in instances(kogge_stone(32, "d3l"), drive=drives.AUTO)}
     counts = {d: sum(1 for i in insts.values() if cell(i.cell).drive == d
                      and cell(i.cell).function in ("gg", "gp")) for d in DRIVES}
     assert counts[1] > 0 and counts[2] + counts[4] > 0, counts

@@ -31,7 +31,7 @@ when each depth level of the chain has precharged, which is where the
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -67,8 +67,8 @@ class Wired:
 
 
 def _dom_name(name: str) -> str:
-    m = re.fullmatch(r"wp_d3l_(\w+)_1", name)
-    return f"wp_dom_{m.group(1)}_1" if m else name
+    m = re.fullmatch(r"wp_d3l_(\w+_\d+)", name)
+    return f"wp_dom_{m.group(1)}" if m else name
 
 
 def _features(insts: list[Inst]) -> dict[str, tuple[int, int]]:
@@ -102,8 +102,7 @@ def wired_chain(style: str, model: WireModel, n: int = N) -> Wired:
             if cell(c).clocked:
                 pins["CLK"] = "VSS" if p.load else spice_net(real[p.name[1:]].pins["CLK"])
             placed.append(Placed(p.name, c, pins, p.load))
-        chain = Chain(n, "dom", base.levels, placed, base.inputs, base.chain_nets, base.top,
-                      base.extra, base.loads)
+        chain = replace(base, style="dom", placed=placed)
     else:
         chain = build(n, style)
         insts = instances(kogge_stone(n, style))

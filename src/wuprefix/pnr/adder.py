@@ -50,8 +50,8 @@ def main(argv=None) -> int:
     ap.add_argument("--n", required=True, type=int)
     ap.add_argument("--style", required=True, choices=[*STYLES, "static"])
     ap.add_argument("--cores", type=int, default=2)
-    ap.add_argument("--drive", default=drives.AUTO,
-                    help="auto (each cell by logical effort, tree.drives) or 1, 2, 4 for all")
+    ap.add_argument("--drive", default=drives.DEFAULT,
+                    help="1 (the default), 2, 4 for all, or auto (each cell by logical effort, tree.drives)")
     a = ap.parse_args(argv)
     if a.n < 2:
         ap.error(f"--n {a.n}: an adder is at least 2 bits wide")
@@ -60,7 +60,7 @@ def main(argv=None) -> int:
     except drives.DriveError as err:
         ap.error(str(err))
     design = designs.AdderName("ks" if a.style == "static" else a.tree, a.n, a.style,
-                               drives.AUTO if a.style == "static" else drive).design
+                               drives.DEFAULT if a.style == "static" else drive).design
     bad = run(design, a.cores)
     print(f"{design}: {'signed off' if not bad else 'FAILED'}")
     for line in bad:

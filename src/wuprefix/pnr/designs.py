@@ -27,7 +27,7 @@ PNR = kit.REPO / "pnr"
 TEMPLATE = PNR / "adder"
 GENERATED = kit.BUILD / "pnr" / "designs"
 SITE_W, ROW_H = 0.48, 3.78          # CoreSite (FACTS: tech LEF)
-_NAME = re.compile(r"^(ks|bk|hc)(\d+)_(dom|d3l|oe|static)(?:_d(\d+))?$")
+_NAME = re.compile(r"^(ks|bk|hc)(\d+)_(dom|d3l|oe|static)(?:_(auto|d\d+))?$")
 
 
 class DesignNameError(ValueError):
@@ -39,7 +39,7 @@ class AdderName:
     tree: str
     n: int
     style: str                      # a style, or "static"
-    drive: str | int = drives.AUTO  # the generator's DRIVE (tree.drives)
+    drive: str | int = drives.DEFAULT  # the generator's DRIVE (tree.drives)
 
     @property
     def design(self) -> str:
@@ -62,9 +62,12 @@ def parse_name(design: str) -> AdderName:
     if style == "static":
         raise DesignNameError(f"'{design}': the static reference has no DRIVE (its cells are the kit's)")
     try:
-        return AdderName(tree, n, style, drives.parse(m.group(4)))
+        name = AdderName(tree, n, style, drives.parse(m.group(4).removeprefix("d")))
     except drives.DriveError as err:
         raise DesignNameError(f"'{design}': {err}") from None
+    if name.design != design:       # the default drive carries no suffix
+        raise DesignNameError(f"'{design}': at the default drive the design is '{name.design}'")
+    return name
 
 
 def matrix(widths=MATRIX_WIDTHS) -> list[str]:

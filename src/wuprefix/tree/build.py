@@ -41,7 +41,7 @@ class Adder:
     kind: str          # a style, or "static"
     netlist: Path
     tree: str = "ks"   # the static reference is Yosys's Kogge–Stone
-    drive: str | int = drives.AUTO   # the dynamic adders' DRIVE (tree.drives)
+    drive: str | int = drives.DEFAULT   # the dynamic adders' DRIVE (tree.drives)
 
     @property
     def top(self) -> str:
@@ -56,7 +56,7 @@ class Adder:
 
 
 def write_dynamic(n: int, style: str, outdir: Path, tree: str = "ks",
-                  drive: str | int = drives.AUTO) -> Adder:
+                  drive: str | int = drives.DEFAULT) -> Adder:
     drive = drives.parse(drive)
     path = outdir / f"{module_name(n, style, tree, drive)}.v"
     path.write_text(adder_verilog(build_tree(tree, n, style), drive))
@@ -68,7 +68,7 @@ def write_static(n: int, outdir: Path) -> Adder:
     return Adder(n, "static", static_ref.synthesize(n, outdir, top).netlist)
 
 
-def write_all(outdir: Path, widths=WIDTHS, drive: str | int = drives.AUTO) -> list[Adder]:
+def write_all(outdir: Path, widths=WIDTHS, drive: str | int = drives.DEFAULT) -> list[Adder]:
     outdir.mkdir(parents=True, exist_ok=True)
     models.write(outdir / MODELS)
     adders = [write_dynamic(n, s, outdir, t, drive) for t, n in tree_widths(widths)
@@ -102,8 +102,8 @@ def simulate(adders: list[Adder], workdir: Path, vectors: Path,
 def main(argv=None) -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("outdir", nargs="?", type=Path, default=kit.BUILD / "adders")
-    ap.add_argument("--drive", default=drives.AUTO,
-                    help="auto (each cell by logical effort, tree.drives) or 1, 2, 4 for all")
+    ap.add_argument("--drive", default=drives.DEFAULT,
+                    help="1 (the default), 2, 4 for all, or auto (each cell by logical effort, tree.drives)")
     args = ap.parse_args(argv)
     for a in write_all(args.outdir, drive=args.drive):
         print(a.netlist)

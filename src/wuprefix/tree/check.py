@@ -53,7 +53,7 @@ def _structure(c: Checked, tree: Tree) -> None:
 
 
 def check(tree: str, n: int, style: str, outdir: Path | None = None,
-          drive: str | int = drives.AUTO) -> Checked:
+          drive: str | int = drives.DEFAULT) -> Checked:
     outdir = outdir or kit.BUILD / "adders"
     outdir.mkdir(parents=True, exist_ok=True)
     models.write(outdir / build.MODELS)
@@ -80,7 +80,7 @@ def main(argv=None) -> int:
     ap.add_argument("--n", required=True, type=int)
     ap.add_argument("--style", required=True, choices=[*STYLES, "static"])
     ap.add_argument("--outdir", type=Path)
-    ap.add_argument("--drive", default=drives.AUTO, help="auto (by logical effort) or 1, 2, 4")
+    ap.add_argument("--drive", default=drives.DEFAULT, help="1 (the default), 2, 4, or auto (by logical effort)")
     a = ap.parse_args(argv)
     c = check(a.tree, a.n, a.style, a.outdir, a.drive)
     print("\n".join(c.lines + [f"FAIL: {f}" for f in c.failures]))

@@ -1,11 +1,16 @@
 """The drive of every instance of a generated adder (``DRIVE=`` of ``make adder``).
 
-``DRIVE=1``, ``2`` or ``4`` forces one drive on every cell that has it (the
-dot operators and the sum XOR, ``cells.DRIVES``; a cell not drawn at that
-drive takes its largest drive below); the input buffers, the generate and
-propagate cells and the clock inverters keep their own.
-``DRIVE=auto`` (the default) chooses each instance's drive by logical
-effort, from the outputs back to the inputs:
+``DRIVE=1`` (the default), ``2`` or ``4`` forces one drive on every cell
+that has it (the dot operators and the sum XOR, ``cells.DRIVES``; a cell not
+drawn at that drive takes its largest drive below); the input buffers, the
+generate and propagate cells and the clock inverters keep their own.
+Drive 1 is the default, the paper's sizing: the drive-2 odd/even even cells
+(minimum keeper, a pull-up 4.3 times the drive-1 one) let more current
+through their pull-up than their keeper's at the fast corner in the routed
+8-bit adder (``make compare``; UNMET.md ``drive2-even-contention``), so no
+adder takes them unless asked.
+``DRIVE=auto`` chooses each instance's drive by logical effort, from the
+outputs back to the inputs:
 
 * the load of a cell's output net is the input capacitance of every reader
   at the drive already chosen for it (``sizing.json``, ``pin_fF``: each pin
@@ -35,6 +40,7 @@ from ..errors import SizingError
 from ..netlists.chosen import section
 
 AUTO = "auto"
+DEFAULT = 1         # the drive of every cell when DRIVE= is not given (module doc)
 EFFORT = 4.0
 
 
@@ -72,8 +78,11 @@ class Instance(Protocol):
 
 
 def parse(value: str | int | None) -> str | int:
-    """``auto`` or a drive of ``cells.DRIVES``, from the command line or make."""
-    if value is None or str(value).strip().lower() in ("", AUTO):
+    """``auto`` or a drive of ``cells.DRIVES``, from the command line or make;
+    ``DEFAULT`` when none is given."""
+    if value is None or str(value).strip() == "":
+        return DEFAULT
+    if str(value).strip().lower() == AUTO:
         return AUTO
     try:
         drive = int(str(value))

@@ -97,8 +97,11 @@ def _drive_counts(a: build.Adder) -> str:
 
 def _drives_section(adders: list[build.Adder], uniform: list[build.Adder], results) -> list[str]:
     lines = ["## Drives", "",
-             "Each cell's drive is the generator's (`wuprefix.tree.drives`, `DRIVE=auto`, the "
-             "default): from the outputs back, a cell's load is its readers' input "
+             "Every adder above is built at drive 1, the default (the paper's sizing; "
+             "`DRIVE=1|2|4` forces one drive on every cell that has it, a cell drawn only up to a "
+             "smaller drive taking its largest). `DRIVE=auto` lets the generator "
+             "(`wuprefix.tree.drives`) choose each cell's drive, as counted below: from the "
+             "outputs back, a cell's load is its readers' input "
              "capacitance at the drives already chosen for them (`sizing.json`, `pin_fF`) plus "
              "its net's wire (length from span and fan-out, capacitance per µm and per pin, "
              "fitted on the routed 8-bit adders) plus the flip-flop D pin on an output; the "
@@ -106,14 +109,15 @@ def _drives_section(adders: list[build.Adder], uniform: list[build.Adder], resul
              f"{drives.EFFORT:g} is taken (the largest when none is).  Cells with drives: "
              + "; ".join(f"{FUNCTION_NAMES[f]} {', '.join(map(str, ds))}"
                          for f, ds in CELL_DRIVES.items())
-             + "; the buffers, generate and propagate cells stay at drive 1.  `DRIVE=1|2|4` "
-             "(`make adders`, `make adder`) forces one drive on all of them instead (a cell "
-             "drawn only up to a smaller drive takes its largest).", "",
-             "| tree | style | n | dot and sum cells at drive 1 / 2 / 4 |", "|---|---|---|---|"]
+             + "; the buffers, generate and propagate cells stay at drive 1.  Not the default "
+             "because the drive-2 odd/even even cells fail the even-node contention check at "
+             "the fast corner in the routed adder (`UNMET.md`, `drive2-even-contention`).", "",
+             "| tree | style | n | dot and sum cells at drive 1 / 2 / 4 with `DRIVE=auto` |",
+             "|---|---|---|---|"]
     for a in adders:
         lines.append(f"| {TREE_NAMES[a.tree]} | {STYLE_NAMES[a.kind]} | {a.n} | "
                      f"{_drive_counts(a)} |")
-    lines += ["", "The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, "
+    lines += ["", "The 8-bit Kogge–Stone adders at each drive setting (all 65,536 pairs, "
               "contention monitor on):", "", "| style | DRIVE | cells at 1 / 2 / 4 | simulation "
               "| fights |", "|---|---|---|---|---|"]
     for a in uniform:
@@ -124,7 +128,7 @@ def _drives_section(adders: list[build.Adder], uniform: list[build.Adder], resul
 
 
 def render(adders: list[build.Adder], results, cells: sim.Result,
-           uniform: list[build.Adder] = ()) -> str:
+           uniform: list[build.Adder] = (), auto: list[build.Adder] = ()) -> str:
     dynamic = [a for a in adders if a.kind != "static"]
     static = [a for a in adders if a.kind == "static"]
     head = ["# Logic: prefix adders (Kogge-Stone, Brent-Kung, Han-Carlson), gate level", "",
@@ -138,7 +142,7 @@ def render(adders: list[build.Adder], results, cells: sim.Result,
             f"Cell models against the catalogue's logic functions: "
             f"{'PASS' if cells.ok else 'FAIL'} ({cells.vectors} checks, {cells.errors} wrong).", ""]
     body = _summary(dynamic, results) + _static_section(static, results)
-    body += _drives_section(dynamic, list(uniform), results) + ["## Details", ""]
+    body += _drives_section(list(auto), list(uniform), results) + ["## Details", ""]
     for a in dynamic:
         body += _dynamic_section(a, results[a])
     return "\n".join(head + body)
@@ -152,12 +156,19 @@ def main(argv=None) -> None:
     adders = build.write_all(args.build)
     folder = args.build / "drives"
     models.write(folder / build.MODELS)
-    uniform = [build.write_dynamic(8, s, folder, "ks", d) for s in ("dom", "d3l", "oe")
-               for d in DRIVES]
-    results = build.simulate(adders + uniform, args.build / "sim", args.build / "vectors")
+    # What DRIVE=auto would choose for every adder (netlists only: the table
+    # counts cells); the 8-bit ones are simulated with every forced drive.
+    auto = [build.write_dynamic(a.n, a.kind, folder, a.tree, drives.AUTO)
+            for a in adders if a.kind != "static"]
+    # The 8-bit adders at every drive setting: the default ones are drive 1.
+    ks8 = [a for a in adders if (a.tree, a.n) == ("ks", 8) and a.kind != "static"]
+    others = [build.write_dynamic(8, a.kind, folder, "ks", d) for a in ks8
+              for d in (*DRIVES, drives.AUTO) if d != drives.DEFAULT]
+    uniform = sorted(ks8 + others, key=lambda a: (list(STYLE_NAMES).index(a.kind), str(a.drive)))
+    results = build.simulate(adders + others, args.build / "sim", args.build / "vectors")
     cells = cellsim.simulate(args.build / build.MODELS, args.build / "sim" / "cells")
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(render(adders, results, cells, uniform))
+    args.out.write_text(render(adders, results, cells, uniform, auto))
     print(args.out)
 
 

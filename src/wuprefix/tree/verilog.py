@@ -32,12 +32,15 @@ class Inst:
         return f"  {self.cell} {self.name} ({conns});"
 
 
-def module_name(n: int, style: str, kind: str = "ks", drive: str | int = drives.AUTO) -> str:
-    """``<tree><n>_<style>``, e.g. ``bk32_oe`` (drives chosen by effort), and
-    ``<tree><n>_<style>_d<drive>`` for one forced drive, e.g. ``ks8_oe_d2``;
-    the static reference is ``ks<n>_static``."""
+def module_name(n: int, style: str, kind: str = "ks", drive: str | int = drives.DEFAULT) -> str:
+    """``<tree><n>_<style>``, e.g. ``bk32_oe``, at the default drive;
+    ``<tree><n>_<style>_d<drive>`` for another forced drive, e.g. ``ks8_oe_d2``,
+    and ``<tree><n>_<style>_auto`` for drives chosen by effort; the static
+    reference is ``ks<n>_static``."""
     drive = drives.parse(drive)
-    return f"{kind}{n}_{style}" + ("" if drive == drives.AUTO else f"_d{drive}")
+    if drive == drives.DEFAULT:
+        return f"{kind}{n}_{style}"
+    return f"{kind}{n}_{style}_" + (drives.AUTO if drive == drives.AUTO else f"d{drive}")
 
 
 def g_net(sig: Signal) -> str:
@@ -126,7 +129,7 @@ def _clock(insts: list[Inst]) -> list[Inst]:
     return [Inst(inv.cell, inv.name, {"A": inv.a, "Y": inv.y}) for inv in tree.inverters]
 
 
-def instances(tree: Tree, clock: bool = True, drive: str | int = drives.AUTO) -> list[Inst]:
+def instances(tree: Tree, clock: bool = True, drive: str | int = drives.DEFAULT) -> list[Inst]:
     """Every cell of the adder at ``drive`` (``drives.apply``); ``clock=False``
     leaves out the domino clock tree (its sizing needs the clocked cells first)."""
     insts = _inputs(tree.n) + _preprocess(tree) + _dots(tree) + _outputs(tree)
@@ -141,7 +144,7 @@ def _wires(insts: list[Inst], ports: set[str]) -> list[str]:
     return sorted(n for n in nets if "[" not in n and n not in ports)
 
 
-def adder_verilog(tree: Tree, drive: str | int = drives.AUTO) -> str:
+def adder_verilog(tree: Tree, drive: str | int = drives.DEFAULT) -> str:
     insts = instances(tree, drive=drive)
     n, ports = tree.n, ["A", "B", "S", "COUT"]
     decl = [f"  input [{n - 1}:0] A, B;", f"  output [{n - 1}:0] S;", "  output COUT;"]

@@ -29,7 +29,7 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | Hdl21 netlists: SPICE (X) and LVS (M) forms | `src/wuprefix/netlists/` | `netlists` | `build/netlists/<cell>.{spice,cdl}` |
 | schematic simulation (truth tables, skew), three corners | `src/wuprefix/spice/` | `simcells` | `reports/cells.md` |
 | prefix trees (Kogge–Stone 8–64 bits; Brent–Kung, Han–Carlson 8–32), the odd/even precharge rule per tree (`src/wuprefix/tree/PRECHARGE.md`), Verilog, Icarus benches with a PUN/PDN contention monitor, level and precharge-chain checks, no evaluation against a pull-up, static reference | `src/wuprefix/tree/` | `adders`, `logic-report` | `build/adders/`, `reports/logic.md` |
-| each cell's drive: by logical effort from fan-out and wire load (`DRIVE=auto`, the default), or one drive forced (`DRIVE=1\|2\|4`, design `<tree><n>_<style>_d<drive>`) | `src/wuprefix/tree/drives.py` | `adders DRIVE=`, `adder DRIVE=` | drives section of `reports/logic.md` |
+| each cell's drive: one drive forced (`DRIVE=1\|2\|4`; 1, the paper's sizing, is the default: design `<tree><n>_<style>`, others `<tree><n>_<style>_d<drive>`), or by logical effort from fan-out and wire load (`DRIVE=auto`, design `<tree><n>_<style>_auto`) | `src/wuprefix/tree/drives.py` | `adders DRIVE=`, `adder DRIVE=` | drives section of `reports/logic.md` |
 | stick diagrams (format: `sticks/FORMAT.md`); drafts not yet in the catalogue in `sticks/drafts/` (not built) | `sticks/<cell>.stick` | — | — |
 | layout: template, stick compiler, grid router, pin shapes | `src/wuprefix/layout/` | `cells`, `pictures` | `build/cells/<cell>.{gds,cdl,png}`, `reports/cells_sheet.png` |
 | kit DRC, LVS, XOR vs kit cells, pin access, abutment | `src/wuprefix/verify/` | `drc`, `lvs`, `xor`, `access`, `layout-report` | `build/verify/`, `reports/layout.md` |

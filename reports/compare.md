@@ -6,102 +6,102 @@ Written by `make compare` (`wuprefix.compare`) from the run's own results (`comp
 
 | quantity | domino | D3L | odd/even | static (kit) | D3L/dom | odd/even/dom | static (kit)/dom | paper D3L/dom (T. I) | paper D3L/dom (T. II) | paper new/dom (T. II) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| evaluation delay (ps) | 979 | 947 | 911 | 892 | 0.97 | 0.93 | 0.91 | 1.16 | 1.16 | 1.05 |
-|   of which clock-tree insertion (ps) | 249 | — | — | — |  |  |  |  |  |  |
-| precharge delay (ps) | 641 | 880 | 874 | — | 1.37 | 1.36 | — | 1.20 | 1.18 | 1.06 |
-| outputs low after precharge (ps) | 791 | 1027 | 1024 | — | 1.30 | 1.29 | — |  |  |  |
-| energy per add (pJ) | 1.306 | 1.028 | 1.031 | 0.377 | 0.79 | 0.79 | 0.29 | 0.78 | 0.78 | 0.67 |
-|   of which clock tree (pJ) | 0.377 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 pJ | 0.00 pJ |
-|   clock tree share (%) | 28.9 | 0.0 | 0.0 | 0.0 |  |  |  | 0 % | 0 % | 0 % |
+| evaluation delay (ps) | 976 | 970 | 911 | 892 | 0.99 | 0.93 | 0.91 | 1.16 | 1.16 | 1.05 |
+|   of which clock-tree insertion (ps) | 243 | — | — | — |  |  |  |  |  |  |
+| precharge delay (ps) | 625 | 888 | 857 | — | 1.42 | 1.37 | — | 1.20 | 1.18 | 1.06 |
+| outputs low after precharge (ps) | 780 | 1038 | 1008 | — | 1.33 | 1.29 | — |  |  |  |
+| energy per add (pJ) | 1.280 | 1.026 | 1.017 | 0.377 | 0.80 | 0.79 | 0.29 | 0.78 | 0.78 | 0.67 |
+|   of which clock tree (pJ) | 0.360 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 pJ | 0.00 pJ |
+|   clock tree share (%) | 28.1 | 0.0 | 0.0 | 0.0 |  |  |  | 0 % | 0 % | 0 % |
 |   of which input drivers (pJ) | 0.000 | 0.000 | 0.000 | 0.113 |  |  |  |  |  |  |
-| E·D (pJ·ps) | 1279 | 974 | 939 | 337 | 0.76 | 0.73 | 0.26 | 0.91 | 0.91 | 0.71 |
+| E·D (pJ·ps) | 1250 | 995 | 926 | 337 | 0.80 | 0.74 | 0.27 | 0.91 | 0.91 | 0.71 |
 | leakage, outputs low (µA) | 0.007 | 0.007 | 0.007 | 0.006 | 1.06 | 1.03 | 0.97 |  | 1.04 | 0.96 |
-| leakage, outputs high (µA) | 0.014 | 0.047 | 0.033 | 0.063 | 3.38 | 2.38 | 4.49 |  |  |  |
+| leakage, outputs high (µA) | 0.014 | 0.045 | 0.033 | 0.063 | 3.24 | 2.37 | 4.48 |  |  |  |
 |   clock tree, outputs low (µA) | 0.001 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 µA | 0.00 µA |
-| cell area (µm²) | 1433.4 | 1585.8 | 1342.7 | 466.3 | 1.11 | 0.94 | 0.33 |  | 1.27 | 1.09 |
+| cell area (µm²) | 1230.2 | 1455.1 | 1212.0 | 466.3 | 1.18 | 0.99 | 0.38 |  | 1.27 | 1.09 |
 | routed core area (µm²) | 11278 | 11278 | 11278 | 11278 | 1.00 | 1.00 | 1.00 |  |  |  |
 
-- domino: evaluation worst for (0xff, 0x1) at COUT; precharge worst after (0x1, 0xff), last net G1_1.
+- domino: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x1, 0xff), last net G1_1.
 - D3L: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x7f, 0x1), last net G3_4.
-- odd/even: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x1, 0xff), last net G3_4.
+- odd/even: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x7f, 0x1), last net G3_4.
 - static (kit): evaluation worst for (0x7f, 0x1) at S[7].
 
 ## slow (mos_ss, 1.08 V, 125 °C)
 
 | quantity | domino | D3L | odd/even | static (kit) | D3L/dom | odd/even/dom | static (kit)/dom | paper D3L/dom (T. I) | paper D3L/dom (T. II) | paper new/dom (T. II) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| evaluation delay (ps) | 1524 | 1489 | 1425 | 1398 | 0.98 | 0.93 | 0.92 | 1.17 | 1.18 | 1.08 |
-|   of which clock-tree insertion (ps) | 384 | — | — | — |  |  |  |  |  |  |
-| precharge delay (ps) | 1069 | 1430 | 1419 | — | 1.34 | 1.33 | — | 1.17 | 1.19 | 1.08 |
-| outputs low after precharge (ps) | 1314 | 1667 | 1660 | — | 1.27 | 1.26 | — |  |  |  |
-| energy per add (pJ) | 1.037 | 0.813 | 0.810 | 0.300 | 0.78 | 0.78 | 0.29 | 0.82 | 0.82 | 0.73 |
-|   of which clock tree (pJ) | 0.300 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 pJ | 0.00 pJ |
-|   clock tree share (%) | 28.9 | 0.0 | 0.0 | 0.0 |  |  |  | 0 % | 0 % | 0 % |
+| evaluation delay (ps) | 1519 | 1525 | 1426 | 1398 | 1.00 | 0.94 | 0.92 | 1.17 | 1.18 | 1.08 |
+|   of which clock-tree insertion (ps) | 374 | — | — | — |  |  |  |  |  |  |
+| precharge delay (ps) | 1041 | 1445 | 1392 | — | 1.39 | 1.34 | — | 1.17 | 1.19 | 1.08 |
+| outputs low after precharge (ps) | 1295 | 1686 | 1634 | — | 1.30 | 1.26 | — |  |  |  |
+| energy per add (pJ) | 1.015 | 0.812 | 0.800 | 0.300 | 0.80 | 0.79 | 0.30 | 0.82 | 0.82 | 0.73 |
+|   of which clock tree (pJ) | 0.285 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 pJ | 0.00 pJ |
+|   clock tree share (%) | 28.1 | 0.0 | 0.0 | 0.0 |  |  |  | 0 % | 0 % | 0 % |
 |   of which input drivers (pJ) | 0.000 | 0.000 | 0.000 | 0.090 |  |  |  |  |  |  |
-| E·D (pJ·ps) | 1581 | 1211 | 1154 | 420 | 0.77 | 0.73 | 0.27 | 0.96 | 0.96 | 0.79 |
+| E·D (pJ·ps) | 1542 | 1239 | 1141 | 420 | 0.80 | 0.74 | 0.27 | 0.96 | 0.96 | 0.79 |
 | leakage, outputs low (µA) | 0.040 | 0.037 | 0.037 | 0.029 | 0.91 | 0.91 | 0.73 |  | 1.02 | 0.93 |
-| leakage, outputs high (µA) | 0.039 | 0.088 | 0.068 | 0.104 | 2.25 | 1.73 | 2.64 |  |  |  |
+| leakage, outputs high (µA) | 0.039 | 0.088 | 0.068 | 0.104 | 2.26 | 1.74 | 2.65 |  |  |  |
 |   clock tree, outputs low (µA) | 0.005 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 µA | 0.00 µA |
-| cell area (µm²) | 1433.4 | 1585.8 | 1342.7 | 466.3 | 1.11 | 0.94 | 0.33 |  | 1.27 | 1.09 |
+| cell area (µm²) | 1230.2 | 1455.1 | 1212.0 | 466.3 | 1.18 | 0.99 | 0.38 |  | 1.27 | 1.09 |
 | routed core area (µm²) | 11278 | 11278 | 11278 | 11278 | 1.00 | 1.00 | 1.00 |  |  |  |
 
-- domino: evaluation worst for (0xff, 0x1) at COUT; precharge worst after (0x1, 0xff), last net G1_1.
+- domino: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x1, 0xff), last net G1_1.
 - D3L: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x7f, 0x1), last net G3_4.
-- odd/even: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x1, 0xff), last net G3_4.
+- odd/even: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x7f, 0x1), last net G3_4.
 - static (kit): evaluation worst for (0x7f, 0x1) at S[7].
 
 ## fast (mos_ff, 1.32 V, −40 °C)
 
 | quantity | domino | D3L | odd/even | static (kit) | D3L/dom | odd/even/dom | static (kit)/dom | paper D3L/dom (T. I) | paper D3L/dom (T. II) | paper new/dom (T. II) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| evaluation delay (ps) | 658 | 632 | 609 | 603 | 0.96 | 0.93 | 0.92 | 1.18 | 1.18 | 1.06 |
-|   of which clock-tree insertion (ps) | 169 | — | — | — |  |  |  |  |  |  |
-| precharge delay (ps) | 438 | 576 | 571 | — | 1.31 | 1.30 | — | 1.18 | 1.17 | 1.08 |
-| outputs low after precharge (ps) | 532 | 671 | 668 | — | 1.26 | 1.26 | — |  |  |  |
-| energy per add (pJ) | 1.635 | 1.284 | 1.280 | 0.471 | 0.79 | 0.78 | 0.29 | 0.81 | 0.81 | 0.73 |
-|   of which clock tree (pJ) | 0.474 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 pJ | 0.00 pJ |
-|   clock tree share (%) | 29.0 | 0.0 | 0.0 | 0.0 |  |  |  | 0 % | 0 % | 0 % |
+| evaluation delay (ps) | 658 | 647 | 608 | 603 | 0.98 | 0.92 | 0.92 | 1.18 | 1.18 | 1.06 |
+|   of which clock-tree insertion (ps) | 166 | — | — | — |  |  |  |  |  |  |
+| precharge delay (ps) | 429 | 581 | 560 | — | 1.35 | 1.31 | — | 1.18 | 1.17 | 1.08 |
+| outputs low after precharge (ps) | 525 | 678 | 658 | — | 1.29 | 1.25 | — |  |  |  |
+| energy per add (pJ) | 1.601 | 1.281 | 1.264 | 0.471 | 0.80 | 0.79 | 0.29 | 0.81 | 0.81 | 0.73 |
+|   of which clock tree (pJ) | 0.453 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 pJ | 0.00 pJ |
+|   clock tree share (%) | 28.3 | 0.0 | 0.0 | 0.0 |  |  |  | 0 % | 0 % | 0 % |
 |   of which input drivers (pJ) | 0.000 | 0.000 | 0.000 | 0.140 |  |  |  |  |  |  |
-| E·D (pJ·ps) | 1075 | 811 | 780 | 284 | 0.75 | 0.73 | 0.26 | 0.96 | 0.96 | 0.77 |
+| E·D (pJ·ps) | 1054 | 829 | 769 | 284 | 0.79 | 0.73 | 0.27 | 0.96 | 0.96 | 0.77 |
 | leakage, outputs low (µA) | 0.010 | 0.011 | 0.011 | 0.013 | 1.19 | 1.14 | 1.31 |  | 1.03 | 0.96 |
-| leakage, outputs high (µA) | 0.023 | 0.046 | 0.035 | 0.056 | 1.99 | 1.50 | 2.44 |  |  |  |
+| leakage, outputs high (µA) | 0.023 | 0.046 | 0.033 | 0.056 | 2.01 | 1.46 | 2.48 |  |  |  |
 |   clock tree, outputs low (µA) | 0.002 | 0.000 | 0.000 | 0.000 |  |  |  |  | 0.00 µA | 0.00 µA |
-| cell area (µm²) | 1433.4 | 1585.8 | 1342.7 | 466.3 | 1.11 | 0.94 | 0.33 |  | 1.27 | 1.09 |
+| cell area (µm²) | 1230.2 | 1455.1 | 1212.0 | 466.3 | 1.18 | 0.99 | 0.38 |  | 1.27 | 1.09 |
 | routed core area (µm²) | 11278 | 11278 | 11278 | 11278 | 1.00 | 1.00 | 1.00 |  |  |  |
 
-- domino: evaluation worst for (0xff, 0x1) at COUT; precharge worst after (0x1, 0xff), last net G1_1.
+- domino: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x1, 0xff), last net G1_1.
 - D3L: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x7f, 0x1), last net G3_4.
-- odd/even: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x1, 0xff), last net G3_4.
+- odd/even: evaluation worst for (0x7f, 0x1) at S[7]; precharge worst after (0x7f, 0x1), last net G3_4.
 - static (kit): evaluation worst for (0x7f, 0x1) at S[7].
 
 ## Trends of the paper on SG13G2
 
 | trend (paper) | ratio here (over corners) | paper (Table II, normalised) | on SG13G2 |
 |---|---|---|---|
-| D3L evaluates slower than domino | 0.96–0.98 | 1.16–1.18 | **does not hold** |
-| the same, domino timed from the clock at its cells (tree insertion removed) | 1.29–1.31 | 1.16–1.18 | **holds** |
-| D3L precharges slower than domino | 1.31–1.37 | 1.17–1.19 | **holds** |
-| D3L uses less energy than domino | 0.78–0.79 | 0.78–0.82 | **holds** |
-| D3L E·D about domino's (0.85–1.10 here) | 0.75–0.77 | 0.91–0.96 | **does not hold** |
-| odd/even evaluates faster than D3L | 0.96 (oe/D3L) | 0.90–0.92 | **holds** |
-| odd/even at most 10 % slower than domino | 0.93 | 1.05–1.08 | **holds** |
-| odd/even uses less energy than D3L | 1.00 (oe/D3L) | 0.86–0.90 | **does not hold** |
-| odd/even has the lowest E·D | 0.73 | 0.71–0.79 | **holds** |
+| D3L evaluates slower than domino | 0.98–1.00 | 1.16–1.18 | **does not hold** |
+| the same, domino timed from the clock at its cells (tree insertion removed) | 1.32–1.33 | 1.16–1.18 | **holds** |
+| D3L precharges slower than domino | 1.35–1.42 | 1.17–1.19 | **holds** |
+| D3L uses less energy than domino | 0.80 | 0.78–0.82 | **holds** |
+| D3L E·D about domino's (0.85–1.10 here) | 0.79–0.80 | 0.91–0.96 | **does not hold** |
+| odd/even evaluates faster than D3L | 0.93–0.94 (oe/D3L) | 0.90–0.92 | **holds** |
+| odd/even at most 10 % slower than domino | 0.92–0.94 | 1.05–1.08 | **holds** |
+| odd/even uses less energy than D3L | 0.98–0.99 (oe/D3L) | 0.86–0.90 | **holds** |
+| odd/even has the lowest E·D | 0.73–0.74 | 0.71–0.79 | **holds** |
 | odd/even leaks least | 0.91–1.14 | 0.93–0.96 | **does not hold** |
 | 64-bit chain: D3L evaluates slower than domino | 0.87–0.89 | 1.16–1.18 | **does not hold** |
 | 64-bit chain: odd/even precharges faster than D3L (3- against 6-level chain) | 0.85–0.86 | 0.90–0.92 (oe/D3L) | **holds** |
 | 64-bit chain: odd/even evaluates faster than D3L | 0.96–0.97 | 0.90–0.92 (oe/D3L) | **holds** |
 
-Domino's clock tree takes 28.88–28.99 % of its energy per add here (paper, Table I: 27.00–31.00 %).
+Domino's clock tree takes 28.10–28.31 % of its energy per add here (paper, Table I: 27.00–31.00 %).
 
-Precharge delay over evaluation delay of the data-precharged 8-bit adders (at most 1 asked by issue 13): D3L typ 0.930, D3L slow 0.960, D3L fast 0.911, odd/even typ 0.960, odd/even slow 0.996, odd/even fast 0.937.
+Precharge delay over evaluation delay of the data-precharged 8-bit adders (at most 1 asked by issue 13): D3L typ 0.916, D3L slow 0.947, D3L fast 0.897, odd/even typ 0.942, odd/even slow 0.976, odd/even fast 0.921.
 
 Why, from the measurements:
 
 - Pull-up widths (`sizing.json`): D3L 1.1 µm, odd/even 0.85 µm, domino clocked PMOS 0.15 µm, keeper 0.15 µm, pull-down reference 0.3 µm (the paper's are in its Sections III and IV).
-- Routed wiring capacitance (SPEF, ground + coupling): domino 308 fF, D3L 248 fF, odd/even 275 fF, static (kit) 151 fF.
+- Routed wiring capacitance (SPEF, ground + coupling): domino 288 fF, D3L 244 fF, odd/even 261 fF, static (kit) 151 fF.
 - Transistor width in each adder (sum of W over its cells' netlists): domino 371 µm, D3L 352 µm, odd/even 353 µm, static (kit) 263 µm; domino's clock tree 31 µm of it.
-- 64-bit chain at typ: D3L precharge 1362 ps against odd/even 1162 ps; evaluation 1762 / 1695 ps. From depth 1 on, D3L's precharge front advances 156 ps per level (the six-level chain), odd/even's 92 ps (every second level precharges from two levels below, so the chain is three levels long).
+- 64-bit chain at typ: D3L precharge 1349 ps against odd/even 1151 ps; evaluation 1751 / 1684 ps. From depth 1 on, D3L's precharge front advances 155 ps per level (the six-level chain), odd/even's 91 ps (every second level precharges from two levels below, so the chain is three levels long).
 
 ![energy against delay](compare_energy_delay.png)
 
@@ -111,15 +111,15 @@ The sizing chain of `reports/sizing.md` (carry path, column 63's propagate chain
 
 | style | corner | evaluation (ps) | of which clock (ps) | precharge (ps) | eval / dom | pre / dom | last to precharge | depth 0 (ps) | depth 1 (ps) | depth 2 (ps) | depth 3 (ps) | depth 4 (ps) | depth 5 (ps) | depth 6 (ps) | cells / clock cells |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| domino | typ | 1999 | 411 | 899 | 1.00 | 1.00 | G1_1 | 854 | 899 | 889 | 866 | 847 | 836 | 695 | 17 / 21 |
-| domino | slow | 3122 | 637 | 1475 | 1.00 | 1.00 | G1_1 | 1404 | 1475 | 1460 | 1423 | 1402 | 1375 | 1146 | 17 / 21 |
-| domino | fast | 1325 | 278 | 613 | 1.00 | 1.00 | G1_1 | 573 | 613 | 605 | 590 | 572 | 570 | 473 | 17 / 21 |
-| D3L | typ | 1762 | — | 1362 | 0.88 | 1.52 | G6_63 | 377 | 719 | 872 | 1029 | 1186 | 1344 | 1362 | 17 / 0 |
-| D3L | slow | 2773 | — | 2227 | 0.89 | 1.51 | G6_63 | 608 | 1166 | 1420 | 1680 | 1940 | 2200 | 2227 | 17 / 0 |
-| D3L | fast | 1154 | — | 893 | 0.87 | 1.46 | G6_63 | 254 | 473 | 573 | 676 | 779 | 882 | 893 | 17 / 0 |
-| odd/even | typ | 1695 | — | 1162 | 0.85 | 1.29 | G5_31 | 395 | 794 | 838 | 972 | 1046 | 1162 | 1130 | 17 / 0 |
-| odd/even | slow | 2652 | — | 1893 | 0.85 | 1.28 | G5_31 | 629 | 1287 | 1354 | 1582 | 1696 | 1893 | 1830 | 17 / 0 |
-| odd/even | fast | 1118 | — | 766 | 0.84 | 1.25 | G5_31 | 264 | 523 | 553 | 641 | 691 | 766 | 745 | 17 / 0 |
+| domino | typ | 1986 | 407 | 891 | 1.00 | 1.00 | G1_1 | 847 | 891 | 881 | 858 | 840 | 829 | 689 | 17 / 21 |
+| domino | slow | 3102 | 631 | 1463 | 1.00 | 1.00 | G1_1 | 1393 | 1463 | 1448 | 1412 | 1392 | 1365 | 1136 | 17 / 21 |
+| domino | fast | 1317 | 275 | 607 | 1.00 | 1.00 | G1_1 | 569 | 607 | 599 | 584 | 568 | 565 | 469 | 17 / 21 |
+| D3L | typ | 1751 | — | 1349 | 0.88 | 1.51 | G6_63 | 373 | 713 | 864 | 1020 | 1176 | 1332 | 1349 | 17 / 0 |
+| D3L | slow | 2756 | — | 2204 | 0.89 | 1.51 | G6_63 | 601 | 1157 | 1408 | 1665 | 1922 | 2180 | 2204 | 17 / 0 |
+| D3L | fast | 1148 | — | 885 | 0.87 | 1.46 | G6_63 | 252 | 469 | 568 | 671 | 772 | 875 | 885 | 17 / 0 |
+| odd/even | typ | 1684 | — | 1151 | 0.85 | 1.29 | G5_31 | 392 | 787 | 831 | 964 | 1038 | 1151 | 1119 | 17 / 0 |
+| odd/even | slow | 2635 | — | 1874 | 0.85 | 1.28 | G5_31 | 622 | 1276 | 1343 | 1567 | 1681 | 1874 | 1811 | 17 / 0 |
+| odd/even | fast | 1112 | — | 759 | 0.84 | 1.25 | G5_31 | 262 | 518 | 549 | 635 | 685 | 759 | 737 | 17 / 0 |
 
 ## Even-node contention in the routed odd/even adder
 
@@ -127,18 +127,18 @@ Each even node on its own pull-up, keeper and pull-down supplies, in the routed 
 
 | corner | adder | even nodes | worst node | through current (µA) | its keeper peak (µA) | nodes over keeper | verdict |
 |---|---|---|---|---|---|---|---|
-| typ | as routed | 10 | ugg_2_7 (wp_oe_gg_even_1) | 14.21 | 43.32 | 0 | pass |
-| typ | no extra NMOS | 10 | ugp_2_7 (wp_oe_gp_even_1) | 76.56 | 43.59 | 10 | caught |
-| slow | as routed | 10 | ugg_2_7 (wp_oe_gg_even_1) | 7.04 | 23.56 | 0 | pass |
-| slow | no extra NMOS | 10 | ugg_2_2 (wp_oe_gg_even_1) | 42.06 | 22.49 | 10 | caught |
-| fast | as routed | 10 | ugg_2_7 (wp_oe_gg_even_1) | 26.34 | 64.23 | 0 | pass |
-| fast | no extra NMOS | 10 | ugg_2_7 (wp_oe_gg_even_1) | 127.16 | 65.08 | 10 | caught |
+| typ | as routed | 10 | ugg_2_5 (wp_oe_gg_even_1) | 14.12 | 43.18 | 0 | pass |
+| typ | no extra NMOS | 10 | ugp_2_6 (wp_oe_gp_even_1) | 80.06 | 44.79 | 10 | caught |
+| slow | as routed | 10 | ugg_2_2 (wp_oe_gg_even_1) | 7.66 | 22.20 | 0 | pass |
+| slow | no extra NMOS | 10 | ugg_2_3 (wp_oe_gg_even_1) | 42.47 | 22.24 | 10 | caught |
+| fast | as routed | 10 | ugg_2_2 (wp_oe_gg_even_1) | 27.98 | 65.12 | 0 | pass |
+| fast | no extra NMOS | 10 | ugp_2_5 (wp_oe_gp_even_1) | 116.14 | 59.18 | 10 | caught |
 
 ## Verdict
 
-- Against the other dynamic styles: odd/even E·D is 0.73× domino's and 0.95–0.96× D3L's over 3 corner(s), its evaluation 0.93× domino's; the data-precharged scheme pays off among dynamic adders.
-- Against the static adder of kit cells: odd/even takes 1.01–1.02× its evaluation delay and 2.70–2.73× its energy per add, in 2.88× its cell area. It is not faster, so for a fast 8-bit adder at drive 1 on SG13G2 dynamic logic of this library is not worth it; the drives of issue 16 are the remaining question.
-- Routing (quoted from `reports/pnr.md`): the odd/even adder routed with router violations 32 → 7 → 4 → 0, kit DRC 0, LVS match, 0 pins without access; its precharge pins add 66.2 µm of wiring (spanning-tree estimate) to 2697 µm routed: the extra precharge wiring routes cleanly.
+- Against the other dynamic styles: odd/even E·D is 0.73–0.74× domino's and 0.92–0.93× D3L's over 3 corner(s), its evaluation 0.92–0.94× domino's; the data-precharged scheme pays off among dynamic adders.
+- Against the static adder of kit cells: odd/even takes 1.01–1.02× its evaluation delay and 2.67–2.70× its energy per add, in 2.60× its cell area. It is not faster, so for a fast 8-bit adder at drive 1 on SG13G2 dynamic logic of this library is not worth it; the drives of issue 16 are the remaining question.
+- Routing (quoted from `reports/pnr.md`): the odd/even adder routed with router violations 50 → 2 → 0, kit DRC 0, LVS match, 0 pins without access; its precharge pins add 70.5 µm of wiring (spanning-tree estimate) to 2605 µm routed: the extra precharge wiring routes cleanly.
 
 ## How it was measured
 
@@ -149,8 +149,8 @@ Each even node on its own pull-up, keeper and pull-down supplies, in the routed 
 - **Delay vectors** (worst over them): (0xff, 0x1), (0x1, 0xff), (0xff, 0x0), (0x0, 0xff), (0xff, 0xff), (0x80, 0x80), (0x7f, 0x1), (0x0, 0x0) as (A, B): the carry generated at bit 0 through all bits (which also leaves the upper grouped propagates high, the longest precharge chain), all propagate, all generate, the top bit alone, a carry into the top sum bit; the static adder gets each preceded by its neighbour with B[0] flipped.
 - **Energy per add**: supply charge × VDD over 208 vectors (200 uniform random, seed 13, plus the delay vectors), each with its precharge, divided by the vector count; the domino clock tree's supply apart. E·D: energy per add × evaluation delay.
 - **Leakage**: mean supply current over the last 5 ns of a 20 ns hold in each output state: outputs low (precharged, A = B = 0, CLK low) and outputs high (A = B = 0xff, evaluated; CLK high).
-- **Steps**: ngspice print (and largest internal) step 20 ps for delays, 100 ps for energy and leakage; KLU solver, Gear integration (the trapezoidal rule stopped on the domino adder at the fast corner with a too small time step). Checked on the odd/even adder at typ: evaluation delay within 0.5 % of a trapezoidal run at a 5 ps step, energy per add within 0.3 % of a 20 ps run. A deck that stops early ("timestep too small") runs again at half its step; in this run: energy domino typ (1 of 4 parts), energy domino slow (1 of 4 parts), energy D3L typ (1 of 4 parts).
+- **Steps**: ngspice print (and largest internal) step 20 ps for delays, 100 ps for energy and leakage; KLU solver, Gear integration (the trapezoidal rule stopped on the domino adder at the fast corner with a too small time step). Checked on the odd/even adder at typ: evaluation delay within 0.5 % of a trapezoidal run at a 5 ps step, energy per add within 0.3 % of a 20 ps run. A deck that stops early ("timestep too small") runs again at half its step; in this run: energy domino slow (2 of 4 parts), energy odd/even typ (1 of 4 parts).
 - **Area**: cell and routed core area quoted from `reports/pnr.md`.
-- **Wire model of the 64-bit chain** (fitted on 270 routed nets of the three dynamic 8-bit adders): length = 14.2 µm + 4.80 µm × column span + 4.67 µm × (fan-out − 1), R² 0.27; C = 0.349 fF/pin + 0.0796 fF/µm (R² 0.91); R = 37.6 Ω/pin + 0.237 Ω/µm (R² 0.83). The 8-bit nets span at most 4 columns, the 64-bit ones up to 32: the span term is extrapolated. Each chain net is a π (C/2, R, C/2) with all its sinks at the far end (R of its length plus two pin accesses).
+- **Wire model of the 64-bit chain** (fitted on 270 routed nets of the three dynamic 8-bit adders): length = 13.0 µm + 4.87 µm × column span + 4.52 µm × (fan-out − 1), R² 0.33; C = 0.322 fF/pin + 0.0787 fF/µm (R² 0.91); R = 36.2 Ω/pin + 0.219 Ω/µm (R² 0.83). The 8-bit nets span at most 4 columns, the 64-bit ones up to 32: the span term is extrapolated. Each chain net is a π (C/2, R, C/2) with all its sinks at the far end (R of its length plus two pin accesses).
 
-Run: 1769 s with 5 ngspice processes at a time.
+Run: 867 s with 6 ngspice processes at a time.

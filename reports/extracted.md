@@ -122,4 +122,4 @@ Each cell's layout extracted by Magic (kit magicrc, `ext2spice cthresh 0`: every
 | wp_st_xor2_4 | slow | pass | 107.7 / 108.5 | 130.4 / 133.8 |
 | wp_st_xor2_4 | typ | pass | 70.1 / 71.3 | 84.4 / 87.3 |
 
-Run time: 38 s.
+Run time: 36 s.

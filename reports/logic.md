@@ -12,34 +12,34 @@ Precharge chain: dot levels a precharge wave ripples through (1 for domino: the 
 
 | tree | style | n | cells | levels | precharge chain | even cells | odd/even rule | simulation | fights |
 |---|---|---|---|---|---|---|---|---|---|
-| Kogge-Stone | domino | 8 | 81 | 3 | 1 | — | — | PASS | 0 |
+| Kogge-Stone | domino | 8 | 79 | 3 | 1 | — | — | PASS | 0 |
 | Kogge-Stone | conventional D3L | 8 | 68 | 3 | 3 | — | — | PASS | 0 |
 | Kogge-Stone | odd/even D3L | 8 | 68 | 3 | 2 | 10 | PASS | PASS | 0 |
-| Kogge-Stone | domino | 16 | 182 | 4 | 1 | — | — | PASS | 0 |
+| Kogge-Stone | domino | 16 | 180 | 4 | 1 | — | — | PASS | 0 |
 | Kogge-Stone | conventional D3L | 16 | 164 | 4 | 4 | — | — | PASS | 0 |
 | Kogge-Stone | odd/even D3L | 16 | 164 | 4 | 2 | 34 | PASS | PASS | 0 |
 | Kogge-Stone | domino | 32 | 409 | 5 | 1 | — | — | PASS | 0 |
 | Kogge-Stone | conventional D3L | 32 | 388 | 5 | 5 | — | — | PASS | 0 |
 | Kogge-Stone | odd/even D3L | 32 | 388 | 5 | 3 | 98 | PASS | PASS | 0 |
-| Kogge-Stone | domino | 64 | 936 | 6 | 1 | — | — | PASS | 0 |
+| Kogge-Stone | domino | 64 | 932 | 6 | 1 | — | — | PASS | 0 |
 | Kogge-Stone | conventional D3L | 64 | 900 | 6 | 6 | — | — | PASS | 0 |
 | Kogge-Stone | odd/even D3L | 64 | 900 | 6 | 3 | 258 | PASS | PASS | 0 |
-| Brent-Kung | domino | 8 | 69 | 4 | 1 | — | — | PASS | 0 |
+| Brent-Kung | domino | 8 | 68 | 4 | 1 | — | — | PASS | 0 |
 | Brent-Kung | conventional D3L | 8 | 56 | 4 | 3 | — | — | PASS | 0 |
 | Brent-Kung | odd/even D3L | 8 | 56 | 4 | 2 | 4 | PASS | PASS | 0 |
 | Brent-Kung | domino | 16 | 138 | 6 | 1 | — | — | PASS | 0 |
 | Brent-Kung | conventional D3L | 16 | 118 | 6 | 4 | — | — | PASS | 0 |
 | Brent-Kung | odd/even D3L | 16 | 118 | 6 | 2 | 11 | PASS | PASS | 0 |
-| Brent-Kung | domino | 32 | 267 | 8 | 1 | — | — | PASS | 0 |
+| Brent-Kung | domino | 32 | 269 | 8 | 1 | — | — | PASS | 0 |
 | Brent-Kung | conventional D3L | 32 | 244 | 8 | 5 | — | — | PASS | 0 |
 | Brent-Kung | odd/even D3L | 32 | 244 | 8 | 3 | 26 | PASS | PASS | 0 |
-| Han-Carlson | domino | 8 | 71 | 4 | 1 | — | — | PASS | 0 |
+| Han-Carlson | domino | 8 | 70 | 4 | 1 | — | — | PASS | 0 |
 | Han-Carlson | conventional D3L | 8 | 58 | 4 | 3 | — | — | PASS | 0 |
 | Han-Carlson | odd/even D3L | 8 | 58 | 4 | 2 | 5 | PASS | PASS | 0 |
 | Han-Carlson | domino | 16 | 149 | 5 | 1 | — | — | PASS | 0 |
 | Han-Carlson | conventional D3L | 16 | 130 | 5 | 4 | — | — | PASS | 0 |
 | Han-Carlson | odd/even D3L | 16 | 130 | 5 | 2 | 17 | PASS | PASS | 0 |
-| Han-Carlson | domino | 32 | 313 | 6 | 1 | — | — | PASS | 0 |
+| Han-Carlson | domino | 32 | 312 | 6 | 1 | — | — | PASS | 0 |
 | Han-Carlson | conventional D3L | 32 | 290 | 6 | 5 | — | — | PASS | 0 |
 | Han-Carlson | odd/even D3L | 32 | 290 | 6 | 3 | 49 | PASS | PASS | 0 |
 
@@ -58,9 +58,9 @@ The same flow with `-script "+strash;dch,-f;map;topo"` gives 9 a21o, 13 and2, 14
 
 ## Drives
 
-Each cell's drive is the generator's (`wuprefix.tree.drives`, `DRIVE=auto`, the default): from the outputs back, a cell's load is its readers' input capacitance at the drives already chosen for them (`sizing.json`, `pin_fF`) plus its net's wire (length from span and fan-out, capacitance per µm and per pin, fitted on the routed 8-bit adders) plus the flip-flop D pin on an output; the smallest drive whose electrical effort load / input capacitance is at most 4 is taken (the largest when none is).  Cells with drives: generate dots 1, 2; propagate dots 1, 2; sum XOR 1, 2, 4; the buffers, generate and propagate cells stay at drive 1.  `DRIVE=1|2|4` (`make adders`, `make adder`) forces one drive on all of them instead (a cell drawn only up to a smaller drive takes its largest).
+Every adder above is built at drive 1, the default (the paper's sizing; `DRIVE=1|2|4` forces one drive on every cell that has it, a cell drawn only up to a smaller drive taking its largest). `DRIVE=auto` lets the generator (`wuprefix.tree.drives`) choose each cell's drive, as counted below: from the outputs back, a cell's load is its readers' input capacitance at the drives already chosen for them (`sizing.json`, `pin_fF`) plus its net's wire (length from span and fan-out, capacitance per µm and per pin, fitted on the routed 8-bit adders) plus the flip-flop D pin on an output; the smallest drive whose electrical effort load / input capacitance is at most 4 is taken (the largest when none is).  Cells with drives: generate dots 1, 2; propagate dots 1, 2; sum XOR 1, 2, 4; the buffers, generate and propagate cells stay at drive 1.  Not the default because the drive-2 odd/even even cells fail the even-node contention check at the fast corner in the routed adder (`UNMET.md`, `drive2-even-contention`).
 
-| tree | style | n | dot and sum cells at drive 1 / 2 / 4 |
+| tree | style | n | dot and sum cells at drive 1 / 2 / 4 with `DRIVE=auto` |
 |---|---|---|---|
 | Kogge-Stone | domino | 8 | 13 / 21 / 0 |
 | Kogge-Stone | conventional D3L | 8 | 25 / 9 / 0 |
@@ -93,19 +93,22 @@ Each cell's drive is the generator's (`wuprefix.tree.drives`, `DRIVE=auto`, the 
 | Han-Carlson | conventional D3L | 32 | 101 / 59 / 0 |
 | Han-Carlson | odd/even D3L | 32 | 77 / 83 / 0 |
 
-The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contention monitor on):
+The 8-bit Kogge–Stone adders at each drive setting (all 65,536 pairs, contention monitor on):
 
 | style | DRIVE | cells at 1 / 2 / 4 | simulation | fights |
 |---|---|---|---|---|
 | domino | 1 | 34 / 0 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | domino | 2 | 0 / 34 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | domino | 4 | 0 / 27 / 7 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
+| domino | auto | 13 / 21 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | conventional D3L | 1 | 34 / 0 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | conventional D3L | 2 | 0 / 34 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | conventional D3L | 4 | 0 / 27 / 7 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
+| conventional D3L | auto | 25 / 9 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | odd/even D3L | 1 | 34 / 0 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | odd/even D3L | 2 | 0 / 34 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 | odd/even D3L | 4 | 0 / 27 / 7 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
+| odd/even D3L | auto | 21 / 13 / 0 | PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights) | 0 |
 
 ## Details
 
@@ -115,17 +118,16 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even rule: not applicable
 - simulation: PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights)
-- cells: 81 total
+- cells: 79 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 7 |
-| wp_dom_clkinv_2 | 5 |
+| wp_dom_clkinv_1 | 6 |
+| wp_dom_clkinv_2 | 4 |
 | wp_dom_clkinv_4 | 1 |
 | wp_dom_g_1 | 8 |
-| wp_dom_gg_1 | 6 |
-| wp_dom_gg_2 | 11 |
-| wp_dom_gp_2 | 10 |
+| wp_dom_gg_1 | 17 |
+| wp_dom_gp_1 | 10 |
 | wp_dom_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -142,10 +144,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 8 |
-| wp_d3l_gg_1 | 12 |
-| wp_d3l_gg_2 | 5 |
-| wp_d3l_gp_1 | 6 |
-| wp_d3l_gp_2 | 4 |
+| wp_d3l_gg_1 | 17 |
+| wp_d3l_gp_1 | 10 |
 | wp_d3l_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -162,14 +162,11 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 8 |
-| wp_oe_gg_even_1 | 4 |
-| wp_oe_gg_even_2 | 2 |
-| wp_oe_gg_first_1 | 4 |
-| wp_oe_gg_first_2 | 3 |
-| wp_oe_gg_odd_2 | 4 |
+| wp_oe_gg_even_1 | 6 |
+| wp_oe_gg_first_1 | 7 |
+| wp_oe_gg_odd_1 | 4 |
 | wp_oe_gp_even_1 | 4 |
-| wp_oe_gp_first_1 | 2 |
-| wp_oe_gp_first_2 | 4 |
+| wp_oe_gp_first_1 | 6 |
 | wp_oe_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -181,18 +178,16 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even rule: not applicable
 - simulation: PASS (random + corner: 3060 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights)
-- cells: 182 total
+- cells: 180 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 8 |
-| wp_dom_clkinv_2 | 6 |
-| wp_dom_clkinv_4 | 2 |
-| wp_dom_clkinv_8 | 2 |
+| wp_dom_clkinv_1 | 7 |
+| wp_dom_clkinv_2 | 5 |
+| wp_dom_clkinv_4 | 4 |
 | wp_dom_g_1 | 16 |
-| wp_dom_gg_1 | 14 |
-| wp_dom_gg_2 | 35 |
-| wp_dom_gp_2 | 34 |
+| wp_dom_gg_1 | 49 |
+| wp_dom_gp_1 | 34 |
 | wp_dom_p_1 | 16 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 32 |
@@ -209,10 +204,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 16 |
-| wp_d3l_gg_1 | 32 |
-| wp_d3l_gg_2 | 17 |
-| wp_d3l_gp_1 | 14 |
-| wp_d3l_gp_2 | 20 |
+| wp_d3l_gg_1 | 49 |
+| wp_d3l_gp_1 | 34 |
 | wp_d3l_p_1 | 16 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 32 |
@@ -229,15 +222,11 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 16 |
-| wp_oe_gg_even_1 | 20 |
-| wp_oe_gg_even_2 | 2 |
-| wp_oe_gg_first_1 | 10 |
-| wp_oe_gg_first_2 | 5 |
-| wp_oe_gg_odd_1 | 8 |
-| wp_oe_gg_odd_2 | 4 |
+| wp_oe_gg_even_1 | 22 |
+| wp_oe_gg_first_1 | 15 |
+| wp_oe_gg_odd_1 | 12 |
 | wp_oe_gp_even_1 | 12 |
-| wp_oe_gp_first_1 | 2 |
-| wp_oe_gp_first_2 | 12 |
+| wp_oe_gp_first_1 | 14 |
 | wp_oe_gp_odd_1 | 8 |
 | wp_oe_p_1 | 16 |
 | wp_st_buf_1 | 2 |
@@ -254,14 +243,13 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 4 |
-| wp_dom_clkinv_2 | 5 |
-| wp_dom_clkinv_4 | 7 |
-| wp_dom_clkinv_8 | 5 |
+| wp_dom_clkinv_1 | 7 |
+| wp_dom_clkinv_2 | 9 |
+| wp_dom_clkinv_4 | 2 |
+| wp_dom_clkinv_8 | 3 |
 | wp_dom_g_1 | 32 |
-| wp_dom_gg_1 | 30 |
-| wp_dom_gg_2 | 99 |
-| wp_dom_gp_2 | 98 |
+| wp_dom_gg_1 | 129 |
+| wp_dom_gp_1 | 98 |
 | wp_dom_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -278,10 +266,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 32 |
-| wp_d3l_gg_1 | 80 |
-| wp_d3l_gg_2 | 49 |
-| wp_d3l_gp_1 | 30 |
-| wp_d3l_gp_2 | 68 |
+| wp_d3l_gg_1 | 129 |
+| wp_d3l_gp_1 | 98 |
 | wp_d3l_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -298,16 +284,12 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 32 |
-| wp_oe_gg_even_1 | 36 |
-| wp_oe_gg_even_2 | 18 |
-| wp_oe_gg_first_1 | 4 |
-| wp_oe_gg_first_2 | 27 |
-| wp_oe_gg_odd_2 | 44 |
-| wp_oe_gp_even_1 | 20 |
-| wp_oe_gp_even_2 | 24 |
-| wp_oe_gp_first_1 | 2 |
-| wp_oe_gp_first_2 | 28 |
-| wp_oe_gp_odd_2 | 24 |
+| wp_oe_gg_even_1 | 54 |
+| wp_oe_gg_first_1 | 31 |
+| wp_oe_gg_odd_1 | 44 |
+| wp_oe_gp_even_1 | 44 |
+| wp_oe_gp_first_1 | 30 |
+| wp_oe_gp_odd_1 | 24 |
 | wp_oe_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -319,18 +301,17 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even rule: not applicable
 - simulation: PASS (random + corner: 3204 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights)
-- cells: 936 total
+- cells: 932 total
 
 | cell | count |
 |---|---|
 | wp_dom_clkinv_1 | 10 |
-| wp_dom_clkinv_2 | 5 |
-| wp_dom_clkinv_4 | 9 |
-| wp_dom_clkinv_8 | 12 |
+| wp_dom_clkinv_2 | 9 |
+| wp_dom_clkinv_4 | 7 |
+| wp_dom_clkinv_8 | 6 |
 | wp_dom_g_1 | 64 |
-| wp_dom_gg_1 | 62 |
-| wp_dom_gg_2 | 259 |
-| wp_dom_gp_2 | 258 |
+| wp_dom_gg_1 | 321 |
+| wp_dom_gp_1 | 258 |
 | wp_dom_p_1 | 64 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 128 |
@@ -347,10 +328,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 64 |
-| wp_d3l_gg_1 | 128 |
-| wp_d3l_gg_2 | 193 |
-| wp_d3l_gp_1 | 62 |
-| wp_d3l_gp_2 | 196 |
+| wp_d3l_gg_1 | 321 |
+| wp_d3l_gp_1 | 258 |
 | wp_d3l_p_1 | 64 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 128 |
@@ -367,18 +346,12 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 64 |
-| wp_oe_gg_even_1 | 100 |
-| wp_oe_gg_even_2 | 50 |
-| wp_oe_gg_first_1 | 10 |
-| wp_oe_gg_first_2 | 53 |
-| wp_oe_gg_odd_1 | 40 |
-| wp_oe_gg_odd_2 | 68 |
-| wp_oe_gp_even_1 | 20 |
-| wp_oe_gp_even_2 | 88 |
-| wp_oe_gp_first_1 | 2 |
-| wp_oe_gp_first_2 | 60 |
-| wp_oe_gp_odd_1 | 32 |
-| wp_oe_gp_odd_2 | 56 |
+| wp_oe_gg_even_1 | 150 |
+| wp_oe_gg_first_1 | 63 |
+| wp_oe_gg_odd_1 | 108 |
+| wp_oe_gp_even_1 | 108 |
+| wp_oe_gp_first_1 | 62 |
+| wp_oe_gp_odd_1 | 88 |
 | wp_oe_p_1 | 64 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 128 |
@@ -390,17 +363,16 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even rule: not applicable
 - simulation: PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights)
-- cells: 69 total
+- cells: 68 total
 
 | cell | count |
 |---|---|
 | wp_dom_clkinv_1 | 8 |
-| wp_dom_clkinv_2 | 4 |
+| wp_dom_clkinv_2 | 3 |
 | wp_dom_clkinv_4 | 1 |
 | wp_dom_g_1 | 8 |
-| wp_dom_gg_1 | 3 |
-| wp_dom_gg_2 | 8 |
-| wp_dom_gp_2 | 4 |
+| wp_dom_gg_1 | 11 |
+| wp_dom_gp_1 | 4 |
 | wp_dom_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -417,8 +389,7 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 8 |
-| wp_d3l_gg_1 | 9 |
-| wp_d3l_gg_2 | 2 |
+| wp_d3l_gg_1 | 11 |
 | wp_d3l_gp_1 | 4 |
 | wp_d3l_p_1 | 8 |
 | wp_st_buf_1 | 2 |
@@ -436,14 +407,11 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 8 |
-| wp_oe_gg_even_1 | 2 |
-| wp_oe_gg_even_2 | 1 |
-| wp_oe_gg_first_1 | 6 |
-| wp_oe_gg_first_2 | 1 |
-| wp_oe_gg_odd_2 | 1 |
+| wp_oe_gg_even_1 | 3 |
+| wp_oe_gg_first_1 | 7 |
+| wp_oe_gg_odd_1 | 1 |
 | wp_oe_gp_even_1 | 1 |
-| wp_oe_gp_first_1 | 2 |
-| wp_oe_gp_first_2 | 1 |
+| wp_oe_gp_first_1 | 3 |
 | wp_oe_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -459,13 +427,12 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 11 |
-| wp_dom_clkinv_2 | 7 |
-| wp_dom_clkinv_4 | 2 |
+| wp_dom_clkinv_1 | 14 |
+| wp_dom_clkinv_2 | 5 |
+| wp_dom_clkinv_4 | 1 |
 | wp_dom_g_1 | 16 |
-| wp_dom_gg_1 | 7 |
-| wp_dom_gg_2 | 19 |
-| wp_dom_gp_2 | 11 |
+| wp_dom_gg_1 | 26 |
+| wp_dom_gp_1 | 11 |
 | wp_dom_p_1 | 16 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 32 |
@@ -482,10 +449,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 16 |
-| wp_d3l_gg_1 | 21 |
-| wp_d3l_gg_2 | 5 |
-| wp_d3l_gp_1 | 9 |
-| wp_d3l_gp_2 | 2 |
+| wp_d3l_gg_1 | 26 |
+| wp_d3l_gp_1 | 11 |
 | wp_d3l_p_1 | 16 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 32 |
@@ -502,15 +467,11 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 16 |
-| wp_oe_gg_even_1 | 7 |
-| wp_oe_gg_even_2 | 1 |
-| wp_oe_gg_first_1 | 14 |
-| wp_oe_gg_first_2 | 1 |
-| wp_oe_gg_odd_1 | 1 |
-| wp_oe_gg_odd_2 | 2 |
+| wp_oe_gg_even_1 | 8 |
+| wp_oe_gg_first_1 | 15 |
+| wp_oe_gg_odd_1 | 3 |
 | wp_oe_gp_even_1 | 3 |
-| wp_oe_gp_first_1 | 4 |
-| wp_oe_gp_first_2 | 3 |
+| wp_oe_gp_first_1 | 7 |
 | wp_oe_gp_odd_1 | 1 |
 | wp_oe_p_1 | 16 |
 | wp_st_buf_1 | 2 |
@@ -523,18 +484,17 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even rule: not applicable
 - simulation: PASS (random + corner: 3108 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights)
-- cells: 267 total
+- cells: 269 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 12 |
-| wp_dom_clkinv_2 | 7 |
+| wp_dom_clkinv_1 | 18 |
+| wp_dom_clkinv_2 | 4 |
 | wp_dom_clkinv_4 | 2 |
-| wp_dom_clkinv_8 | 2 |
+| wp_dom_clkinv_8 | 1 |
 | wp_dom_g_1 | 32 |
-| wp_dom_gg_1 | 15 |
-| wp_dom_gg_2 | 42 |
-| wp_dom_gp_2 | 26 |
+| wp_dom_gg_1 | 57 |
+| wp_dom_gp_1 | 26 |
 | wp_dom_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -551,10 +511,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 32 |
-| wp_d3l_gg_1 | 45 |
-| wp_d3l_gg_2 | 12 |
-| wp_d3l_gp_1 | 17 |
-| wp_d3l_gp_2 | 9 |
+| wp_d3l_gg_1 | 57 |
+| wp_d3l_gp_1 | 26 |
 | wp_d3l_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -571,18 +529,12 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 32 |
-| wp_oe_gg_even_1 | 13 |
-| wp_oe_gg_even_2 | 5 |
-| wp_oe_gg_first_1 | 29 |
-| wp_oe_gg_first_2 | 2 |
-| wp_oe_gg_odd_1 | 1 |
-| wp_oe_gg_odd_2 | 7 |
-| wp_oe_gp_even_1 | 5 |
-| wp_oe_gp_even_2 | 3 |
-| wp_oe_gp_first_1 | 8 |
-| wp_oe_gp_first_2 | 7 |
-| wp_oe_gp_odd_1 | 1 |
-| wp_oe_gp_odd_2 | 2 |
+| wp_oe_gg_even_1 | 18 |
+| wp_oe_gg_first_1 | 31 |
+| wp_oe_gg_odd_1 | 8 |
+| wp_oe_gp_even_1 | 8 |
+| wp_oe_gp_first_1 | 15 |
+| wp_oe_gp_odd_1 | 3 |
 | wp_oe_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -594,17 +546,16 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even rule: not applicable
 - simulation: PASS (exhaustive: 65536 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights)
-- cells: 71 total
+- cells: 70 total
 
 | cell | count |
 |---|---|
 | wp_dom_clkinv_1 | 8 |
-| wp_dom_clkinv_2 | 4 |
+| wp_dom_clkinv_2 | 3 |
 | wp_dom_clkinv_4 | 1 |
 | wp_dom_g_1 | 8 |
-| wp_dom_gg_1 | 3 |
-| wp_dom_gg_2 | 9 |
-| wp_dom_gp_2 | 5 |
+| wp_dom_gg_1 | 12 |
+| wp_dom_gp_1 | 5 |
 | wp_dom_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -621,10 +572,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 8 |
-| wp_d3l_gg_1 | 9 |
-| wp_d3l_gg_2 | 3 |
-| wp_d3l_gp_1 | 3 |
-| wp_d3l_gp_2 | 2 |
+| wp_d3l_gg_1 | 12 |
+| wp_d3l_gp_1 | 5 |
 | wp_d3l_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -641,14 +590,11 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 8 |
-| wp_oe_gg_even_1 | 2 |
-| wp_oe_gg_even_2 | 1 |
-| wp_oe_gg_first_1 | 5 |
-| wp_oe_gg_first_2 | 2 |
-| wp_oe_gg_odd_2 | 2 |
+| wp_oe_gg_even_1 | 3 |
+| wp_oe_gg_first_1 | 7 |
+| wp_oe_gg_odd_1 | 2 |
 | wp_oe_gp_even_1 | 2 |
-| wp_oe_gp_first_1 | 1 |
-| wp_oe_gp_first_2 | 2 |
+| wp_oe_gp_first_1 | 3 |
 | wp_oe_p_1 | 8 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 16 |
@@ -664,13 +610,12 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 9 |
-| wp_dom_clkinv_2 | 7 |
-| wp_dom_clkinv_4 | 3 |
+| wp_dom_clkinv_1 | 12 |
+| wp_dom_clkinv_2 | 6 |
+| wp_dom_clkinv_4 | 1 |
 | wp_dom_g_1 | 16 |
-| wp_dom_gg_1 | 7 |
-| wp_dom_gg_2 | 25 |
-| wp_dom_gp_2 | 17 |
+| wp_dom_gg_1 | 32 |
+| wp_dom_gp_1 | 17 |
 | wp_dom_p_1 | 16 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 32 |
@@ -687,10 +632,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 16 |
-| wp_d3l_gg_1 | 23 |
-| wp_d3l_gg_2 | 9 |
-| wp_d3l_gp_1 | 7 |
-| wp_d3l_gp_2 | 10 |
+| wp_d3l_gg_1 | 32 |
+| wp_d3l_gp_1 | 17 |
 | wp_d3l_p_1 | 16 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 32 |
@@ -707,15 +650,11 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 16 |
-| wp_oe_gg_even_1 | 10 |
-| wp_oe_gg_even_2 | 1 |
-| wp_oe_gg_first_1 | 12 |
-| wp_oe_gg_first_2 | 3 |
-| wp_oe_gg_odd_1 | 4 |
-| wp_oe_gg_odd_2 | 2 |
+| wp_oe_gg_even_1 | 11 |
+| wp_oe_gg_first_1 | 15 |
+| wp_oe_gg_odd_1 | 6 |
 | wp_oe_gp_even_1 | 6 |
-| wp_oe_gp_first_1 | 1 |
-| wp_oe_gp_first_2 | 6 |
+| wp_oe_gp_first_1 | 7 |
 | wp_oe_gp_odd_1 | 4 |
 | wp_oe_p_1 | 16 |
 | wp_st_buf_1 | 2 |
@@ -728,18 +667,17 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 - precharge chain: 1 dot level(s) (clock precharges every level at once)
 - odd/even rule: not applicable
 - simulation: PASS (random + corner: 3108 vectors, 0 wrong, 0 with X, 0 bad precharges, 0 PUN/PDN fights)
-- cells: 313 total
+- cells: 312 total
 
 | cell | count |
 |---|---|
-| wp_dom_clkinv_1 | 10 |
-| wp_dom_clkinv_2 | 8 |
-| wp_dom_clkinv_4 | 2 |
-| wp_dom_clkinv_8 | 3 |
+| wp_dom_clkinv_1 | 12 |
+| wp_dom_clkinv_2 | 6 |
+| wp_dom_clkinv_4 | 3 |
+| wp_dom_clkinv_8 | 1 |
 | wp_dom_g_1 | 32 |
-| wp_dom_gg_1 | 15 |
-| wp_dom_gg_2 | 65 |
-| wp_dom_gp_2 | 49 |
+| wp_dom_gg_1 | 80 |
+| wp_dom_gp_1 | 49 |
 | wp_dom_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -756,10 +694,8 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_d3l_g_1 | 32 |
-| wp_d3l_gg_1 | 55 |
-| wp_d3l_gg_2 | 25 |
-| wp_d3l_gp_1 | 15 |
-| wp_d3l_gp_2 | 34 |
+| wp_d3l_gg_1 | 80 |
+| wp_d3l_gp_1 | 49 |
 | wp_d3l_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |
@@ -776,16 +712,12 @@ The 8-bit Kogge–Stone adders at each forced drive (all 65,536 pairs, contentio
 | cell | count |
 |---|---|
 | wp_oe_g_1 | 32 |
-| wp_oe_gg_even_1 | 18 |
-| wp_oe_gg_even_2 | 9 |
-| wp_oe_gg_first_1 | 17 |
-| wp_oe_gg_first_2 | 14 |
-| wp_oe_gg_odd_2 | 22 |
-| wp_oe_gp_even_1 | 10 |
-| wp_oe_gp_even_2 | 12 |
-| wp_oe_gp_first_1 | 1 |
-| wp_oe_gp_first_2 | 14 |
-| wp_oe_gp_odd_2 | 12 |
+| wp_oe_gg_even_1 | 27 |
+| wp_oe_gg_first_1 | 31 |
+| wp_oe_gg_odd_1 | 22 |
+| wp_oe_gp_even_1 | 22 |
+| wp_oe_gp_first_1 | 15 |
+| wp_oe_gp_odd_1 | 12 |
 | wp_oe_p_1 | 32 |
 | wp_st_buf_1 | 2 |
 | wp_st_bufdual_1 | 64 |

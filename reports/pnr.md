@@ -4,38 +4,38 @@ Written by `make pnr` and `make matrix` (`wuprefix.pnr`).  The 8-bit adders and 
 
 | | domino | D3L | odd/even | static (kit) | every-cell block |
 |---|---|---|---|---|---|
-| instances (no fill) | 79 | 68 | 68 | 38 | 40 |
+| instances (no fill) | 79 | 68 | 68 | 38 | 66 |
 | core area (µm²) | 11278 | 11278 | 11278 | 11278 | 11278 |
-| cell area (µm²) | 1230.2 | 1455.1 | 1212.0 | 466.3 | 1043.3 |
-| utilisation | 10.9 % | 12.9 % | 10.8 % | 4.1 % | 9.2 % |
-| #stdCellGenAp | 2502 | 2097 | 2080 | 927 | 1322 |
-| #stdCellValidViaAp | 1444 | 1302 | 1196 | 538 | 824 |
+| cell area (µm²) | 1230.2 | 1455.1 | 1212.0 | 466.3 | 2179.1 |
+| utilisation | 10.9 % | 12.9 % | 10.8 % | 4.1 % | 19.3 % |
+| #stdCellGenAp | 2502 | 2097 | 2080 | 927 | 1855 |
+| #stdCellValidViaAp | 1444 | 1302 | 1196 | 538 | 1186 |
 | #stdCellValidPlanarAp | 0 | 0 | 0 | 0 | 0 |
 | #stdCellPinNoAp | 0 | 0 | 0 | 0 | 0 |
-| #stdCellPinCnt | 300 | 235 | 259 | 125 | 152 |
-| wirelength (µm) | 2778 | 2510 | 2605 | 1753 | 1526 |
+| #stdCellPinCnt | 300 | 235 | 259 | 125 | 253 |
+| wirelength (µm) | 2778 | 2510 | 2605 | 1753 | 2738 |
 |   on Metal1 | 0 | 0 | 0 | 0 | 0 |
-|   on Metal2 | 948 | 825 | 901 | 282 | 610 |
-|   on Metal3 | 1804 | 1685 | 1703 | 1470 | 916 |
+|   on Metal2 | 948 | 825 | 901 | 282 | 1443 |
+|   on Metal3 | 1804 | 1685 | 1703 | 1470 | 1295 |
 |   on Metal4 | 25 | 0 | 0 | 0 | 0 |
 |   on Metal5 | 0 | 0 | 0 | 0 | 0 |
-| vias | 559 | 408 | 456 | 209 | 273 |
-|   Via1 | 301 | 236 | 260 | 125 | 155 |
-|   Via2 | 253 | 172 | 196 | 84 | 118 |
+| vias | 559 | 408 | 456 | 209 | 427 |
+|   Via1 | 301 | 236 | 260 | 125 | 254 |
+|   Via2 | 253 | 172 | 196 | 84 | 173 |
 |   Via3 | 5 | 0 | 0 | 0 | 0 |
 |   Via4 | 0 | 0 | 0 | 0 | 0 |
-| router violations per iteration | 50 → 8 → 2 → 0 | 38 → 0 | 50 → 2 → 0 | 11 → 0 | 25 → 3 → 1 → 0 |
+| router violations per iteration | 50 → 8 → 2 → 0 | 38 → 0 | 50 → 2 → 0 | 11 → 0 | 47 → 0 |
 | antenna violations (router check) | 0 | 0 | 0 | 0 | 0 |
 | netlist integrity | intact | intact | intact | intact | intact |
 | row parity | correct | correct | correct | correct | correct |
 | kit DRC, merged GDS | 0 | 0 | 0 | 0 | 0 |
 | kit LVS, merged GDS | match | match | match | match | match |
-| critical path typ | 941 ps (CLK → S[7]) | 1096 ps (A[4] → S[5]) | 1067 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
-| critical path slow | 1479 ps (CLK → S[7]) | 1787 ps (A[4] → S[5]) | 1732 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
-| ORFS runtime (s, cores) | 74 (1) | 65 (1) | 74 (1) | 55 (1) | 77 (1) |
-|   ORFS steps' own total (s) | 35 | 27 | 34 | 16 | 42 |
-|   of which global route / detailed route (s) | 12 / 16 | 10 / 11 | 11 / 14 | 4 / 6 | 17 / 19 |
-| sign-off runtime (s) | 42 | 44 | 41 | 40 | 118 |
+| critical path typ | 941 ps (CLK → S[7]) | 1097 ps (A[4] → S[5]) | 1068 ps (B[4] → S[5]) | 898 ps (A[1] → S[7]) | — |
+| critical path slow | 1480 ps (CLK → S[7]) | 1790 ps (A[4] → S[5]) | 1733 ps (B[4] → S[5]) | 1410 ps (A[1] → S[7]) | — |
+| ORFS runtime (s, cores) | 94 (1) | 84 (1) | 85 (1) | 67 (1) | 115 (1) |
+|   ORFS steps' own total (s) | 49 | 39 | 39 | 22 | 70 |
+|   of which global route / detailed route (s) | 18 / 23 | 15 / 17 | 14 / 18 | 6 / 8 | 31 / 31 |
+| sign-off runtime (s) | 42 | 43 | 44 | 42 | 182 |
 
 ## The odd/even adder's precharge wiring
 
@@ -50,10 +50,10 @@ One row per design routed from the netlist now in `build/adders/` (`make adder N
 
 | design | tree | n | style | instances | cell µm² | core µm² | utilisation | wirelength µm | router violations | kit DRC | kit LVS | netlist | typ ps | slow ps | ORFS + sign-off s (cores) | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `ks8_dom` | Kogge-Stone | 8 | domino | 79 | 1230 | 11278 | 10.9 % | 2778 | 50 → 8 → 2 → 0 | 0 | match | intact | 941 | 1479 | 74 + 42 (1) | signed off |
-| `ks8_d3l` | Kogge-Stone | 8 | D3L | 68 | 1455 | 11278 | 12.9 % | 2510 | 38 → 0 | 0 | match | intact | 1096 | 1787 | 65 + 44 (1) | signed off |
-| `ks8_oe` | Kogge-Stone | 8 | odd/even | 68 | 1212 | 11278 | 10.8 % | 2605 | 50 → 2 → 0 | 0 | match | intact | 1067 | 1732 | 74 + 41 (1) | signed off |
-| `ks8_static` | — | 8 | static (kit) | 38 | 466 | 11278 | 4.1 % | 1753 | 11 → 0 | 0 | match | intact | 898 | 1410 | 55 + 40 (1) | signed off |
+| `ks8_dom` | Kogge-Stone | 8 | domino | 79 | 1230 | 11278 | 10.9 % | 2778 | 50 → 8 → 2 → 0 | 0 | match | intact | 941 | 1480 | 94 + 42 (1) | signed off |
+| `ks8_d3l` | Kogge-Stone | 8 | D3L | 68 | 1455 | 11278 | 12.9 % | 2510 | 38 → 0 | 0 | match | intact | 1097 | 1790 | 84 + 43 (1) | signed off |
+| `ks8_oe` | Kogge-Stone | 8 | odd/even | 68 | 1212 | 11278 | 10.8 % | 2605 | 50 → 2 → 0 | 0 | match | intact | 1068 | 1733 | 85 + 44 (1) | signed off |
+| `ks8_static` | — | 8 | static (kit) | 38 | 466 | 11278 | 4.1 % | 1753 | 11 → 0 | 0 | match | intact | 898 | 1410 | 67 + 42 (1) | signed off |
 
 Not routed in this build: `bk8_dom`, `bk8_d3l`, `bk8_oe`, `hc8_dom`, `hc8_d3l`, `hc8_oe`, `ks16_dom`, `ks16_d3l`, `ks16_oe`, `bk16_dom`, `bk16_d3l`, `bk16_oe`, `hc16_dom`, `hc16_d3l`, `hc16_oe`, `ks32_dom`, `ks32_d3l`, `ks32_oe`, `bk32_dom`, `bk32_d3l`, `bk32_oe`, `hc32_dom`, `hc32_d3l`, `hc32_oe`, `ks16_static`, `ks32_static`.
 
@@ -63,8 +63,8 @@ Each damage on a copy of the merged GDS; the kit's tools exit 0 either way, the 
 
 | design | damage | kit DRC | kit LVS |
 |---|---|---|---|
-| every-cell block | Metal3 wire of net A[0] cut at (49.24, 23.90)-(49.34, 24.10) µm | 1 (M3.b: 1) | mismatch |
-| every-cell block | nets A[0] and RST_N shorted on Metal3 at (71.30, 24.00)-(71.50, 24.48) µm | 0 | mismatch |
+| every-cell block | Metal3 wire of net B[0] cut at (48.40, 28.22)-(48.50, 28.42) µm | 1 (M3.b: 1) | mismatch |
+| every-cell block | nets CLK and RST_N shorted on Metal3 at (72.14, 24.48)-(72.34, 24.96) µm | 0 | mismatch |
 
 ## Settings (pnr/flow.mk, the same for every design)
 
