@@ -91,7 +91,7 @@ def errors(lib: Path, name: str, corner: str, sim: dict) -> list[str]:
         for n, (i, j) in enumerate(sim["points"]):
             worst = float(sim[fig][:, n].max()) * 1e9
             m = int(sim[fig][:, n].argmax())
-            if abs(values[i, j] - worst) > TOLERANCE * worst:
+            if abs(values[i, j] - worst) > TOLERANCE * abs(worst):   # a delay may be negative
                 state = " ".join(f"{p}={t}" for p, t in sim["states"][m].items())
                 bad.append(f"{name} {sim['key']} {fig} at {corner}, slew {slews[i]:g} ns, load "
                            f"{loads[j]:g} pF: table {values[i, j]:.4g} ns, slowest of "

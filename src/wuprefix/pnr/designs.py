@@ -93,9 +93,20 @@ def _pin_setting(name: str) -> float:
 
 
 def cell_areas() -> dict[str, float]:
-    """Cell -> area (µm²) from the project's and the kit's typical Liberty."""
-    return static_ref.cell_areas() | \
-        static_ref.cell_areas(kit.REPO / "views" / "wuprefix_typ_1p20V_25C.lib")
+    """Cell -> area (µm²): the kit's from its typical Liberty, the project's from
+    their LEF views (what the placer places; a cell drawn since the Liberty was
+    last characterised has its LEF already)."""
+    return static_ref.cell_areas() | view_areas()
+
+
+def view_areas(views: Path = kit.REPO / "views") -> dict[str, float]:
+    """Area (µm²) of every MACRO of the project's LEF views, from its SIZE."""
+    out = {}
+    for lef in sorted(views.glob("wp_*/wp_*.lef")):
+        for m in re.finditer(r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                             lef.read_text(), re.S):
+            out[m[1]] = float(m[2]) * float(m[3])
+    return out
 
 
 def cell_area(netlist: Path) -> float:
