@@ -16,7 +16,11 @@
 # comparison rows of every design, COMPARE_JOBS ngspice processes at a time.
 
 ADDER_CORES ?= 2
-ADDER_DESIGN = $(if $(filter static,$(STYLE)),ks,$(TREE))$(N)_$(STYLE)
+# The design name wuprefix.pnr.designs gives: _d<drive> for a forced drive
+# (the static adder: its kit drive 2; drive 1 is ks<n>_static itself).
+ADDER_DRIVE  = $(filter-out auto AUTO,$(or $(DRIVE),auto))
+ADDER_SUFFIX = $(addprefix _d,$(if $(filter static,$(STYLE)),$(filter-out 1,$(ADDER_DRIVE)),$(ADDER_DRIVE)))
+ADDER_DESIGN = $(if $(filter static,$(STYLE)),ks,$(TREE))$(N)_$(STYLE)$(ADDER_SUFFIX)
 ADDER_COMPARE ?= $(PY) -m wuprefix.compare --design $(ADDER_DESIGN) --jobs $(ADDER_CORES)
 
 .PHONY: adder matrix

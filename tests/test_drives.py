@@ -23,7 +23,7 @@ def test_a_forced_drive_names_the_design():
     assert module_name(8, "oe") == "ks8_oe" and module_name(8, "oe", "ks", 2) == "ks8_oe_d2"
     assert designs.parse_name("ks8_oe_d2") == designs.AdderName("ks", 8, "oe", 2)
     assert designs.parse_name("ks8_oe_d2").design == "ks8_oe_d2"
-    for bad in ("ks8_oe_d3", "ks8_static_d2"):
+    for bad in ("ks8_oe_d3", "ks8_static_d4"):
         with pytest.raises(designs.DesignNameError):
             designs.parse_name(bad)
 

@@ -25,9 +25,15 @@ def energy_delay(res: dict, png: Path) -> Path:
                        label=f"{TITLE[style]}, {corner}")
             ax.annotate(f"{TITLE[style]}", (x, y), textcoords="offset points", xytext=(4, 3),
                         fontsize=7)
+    return save(fig, ax, "Routed 8-bit adders, ngspice (markers: style; colour: corner)", png)
+
+
+def save(fig, ax, title: str, png: Path) -> Path:
+    """Axes, title, grid and legend of the energy–delay plots; the PNG written
+    without a software stamp (the same bytes for the same figures)."""
     ax.set_xlabel("evaluation delay (ps)")
     ax.set_ylabel("energy per add (pJ)")
-    ax.set_title("Routed 8-bit adders, ngspice (markers: style; colour: corner)", fontsize=9)
+    ax.set_title(title, fontsize=9)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=6, ncol=2, loc="best")
     fig.tight_layout()

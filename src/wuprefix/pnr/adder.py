@@ -15,7 +15,7 @@ import argparse
 import sys
 
 from ..tree import check as tree_check
-from ..tree import drives
+from ..tree import drives, static_ref
 from ..tree.prefix import STYLES
 from ..tree.trees import TREES
 from . import designs, signoff
@@ -46,22 +46,37 @@ def run(design: str, cores: int) -> list[str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m wuprefix.pnr.adder", description=__doc__)
-    ap.add_argument("--tree", required=True, choices=list(TREES))
-    ap.add_argument("--n", required=True, type=int)
-    ap.add_argument("--style", required=True, choices=[*STYLES, "static"])
+    ap.add_argument("--design", help="a design name (designs.parse_name) instead of the four below")
+    ap.add_argument("--tree", choices=list(TREES))
+    ap.add_argument("--n", type=int)
+    ap.add_argument("--style", choices=[*STYLES, "static"])
     ap.add_argument("--cores", type=int, default=2)
     ap.add_argument("--drive", default=drives.AUTO,
                     help="auto (each cell by logical effort, tree.drives) or 1, 2, 4 for all")
     a = ap.parse_args(argv)
+    if a.design:
+        try:
+            designs.parse_name(a.design)
+        except designs.DesignNameError as err:
+            ap.error(str(err))
+        return _report(a.design, run(a.design, a.cores))
+    if None in (a.tree, a.n, a.style):
+        ap.error("give --design, or --tree, --n and --style")
     if a.n < 2:
         ap.error(f"--n {a.n}: an adder is at least 2 bits wide")
     try:
         drive = drives.parse(a.drive)
     except drives.DriveError as err:
         ap.error(str(err))
-    design = designs.AdderName("ks" if a.style == "static" else a.tree, a.n, a.style,
-                               drives.AUTO if a.style == "static" else drive).design
-    bad = run(design, a.cores)
+    try:
+        design = designs.AdderName("ks" if a.style == "static" else a.tree, a.n, a.style,
+                                   drive).design
+    except static_ref.StaticDriveError as err:
+        ap.error(str(err))
+    return _report(design, run(design, a.cores))
+
+
+def _report(design: str, bad: list[str]) -> int:
     print(f"{design}: {'signed off' if not bad else 'FAILED'}")
     for line in bad:
         print(f"  {line}")

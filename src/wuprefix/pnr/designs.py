@@ -2,7 +2,8 @@
 
 A design name says what it is: ``<tree><n>_<style>`` (``bk32_oe``, drives
 chosen by the generator), ``<tree><n>_<style>_d<drive>`` (``ks8_oe_d2``, one
-drive forced, ``make adder DRIVE=2``) or ``ks<n>_static``.  A design with a folder of its own under ``pnr/`` (the four
+drive forced, ``make adder DRIVE=2``), ``ks<n>_static`` (kit cells of drive 1)
+or ``ks<n>_static_d2`` (the kit's drive-2 cells, ``static_ref.allowed``).  A design with a folder of its own under ``pnr/`` (the four
 8-bit adders, the every-cell block) uses it; any other generated adder gets
 ``build/pnr/designs/<design>/`` written from ``pnr/adder/*.in``, with a die
 grown to its cells and pins by the settings of ``pnr/adder/floorplan.mk``.
@@ -44,7 +45,7 @@ class AdderName:
     @property
     def design(self) -> str:
         if self.style == "static":
-            return f"{self.tree}{self.n}_static"
+            return module_name(self.n, "static", self.tree, static_ref.name_drive(self.drive))
         return module_name(self.n, self.style, self.tree, self.drive)
 
 
@@ -60,11 +61,22 @@ def parse_name(design: str) -> AdderName:
     if m.group(4) is None:
         return AdderName(tree, n, style)
     if style == "static":
-        raise DesignNameError(f"'{design}': the static reference has no DRIVE (its cells are the kit's)")
+        return _static_name(design, n, m.group(4))
     try:
         return AdderName(tree, n, style, drives.parse(m.group(4)))
     except drives.DriveError as err:
         raise DesignNameError(f"'{design}': {err}") from None
+
+
+def _static_name(design: str, n: int, drive: str) -> AdderName:
+    """``ks<n>_static_d<k>``: a kit drive other than 1 (1 is ``ks<n>_static`` itself)."""
+    try:
+        d = static_ref.name_drive(drive)
+    except (drives.DriveError, static_ref.StaticDriveError) as err:
+        raise DesignNameError(f"'{design}': {err}") from None
+    if d == drives.AUTO:
+        raise DesignNameError(f"'{design}': the static adder of drive 1 is ks{n}_static")
+    return AdderName("ks", n, "static", d)
 
 
 def matrix(widths=MATRIX_WIDTHS) -> list[str]:
@@ -90,9 +102,20 @@ def _pin_setting(name: str) -> float:
 
 
 def cell_areas() -> dict[str, float]:
-    """Cell -> area (µm²) from the project's and the kit's typical Liberty."""
-    return static_ref.cell_areas() | \
-        static_ref.cell_areas(kit.REPO / "views" / "wuprefix_typ_1p20V_25C.lib")
+    """Cell -> area (µm²): the kit's from its typical Liberty, the project's from
+    their LEF views (what the placer places; a cell drawn since the Liberty was
+    last characterised has its LEF already)."""
+    return static_ref.cell_areas() | view_areas()
+
+
+def view_areas(views: Path = kit.REPO / "views") -> dict[str, float]:
+    """Area (µm²) of every MACRO of the project's LEF views, from its SIZE."""
+    out = {}
+    for lef in sorted(views.glob("wp_*/wp_*.lef")):
+        for m in re.finditer(r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
+                             lef.read_text(), re.S):
+            out[m[1]] = float(m[2]) * float(m[3])
+    return out
 
 
 def cell_area(netlist: Path) -> float:

@@ -4,7 +4,8 @@ Writes into one folder: ``wp_cells.v`` (models of every catalogue cell),
 ``<tree><n>_<style>.v`` for each tree, width and style (Kogge–Stone at 8 to
 64 bits, Brent–Kung and Han–Carlson at 8 to 32; ``--drive 2`` writes
 ``<tree><n>_<style>_d2.v`` with every cell that has it at drive 2, see
-``drives``), ``ks<n>_static.v`` (Yosys).
+``drives``), ``ks<n>_static.v`` (Yosys; ``ks<n>_static_d2.v`` of the kit's
+drive-2 cells, ``tree.check``/``make adder STYLE=static DRIVE=2`` only).
 ``simulate`` runs the Icarus benches of a set of written adders in parallel
 (each bench is a separate vvp process, so threads only wait on them).
 """
@@ -46,7 +47,7 @@ class Adder:
     @property
     def top(self) -> str:
         if self.kind == "static":
-            return module_name(self.n, self.kind, self.tree)
+            return module_name(self.n, self.kind, self.tree, static_ref.name_drive(self.drive))
         return module_name(self.n, self.kind, self.tree, self.drive)
 
     def sources(self) -> list[Path]:
@@ -63,9 +64,11 @@ def write_dynamic(n: int, style: str, outdir: Path, tree: str = "ks",
     return Adder(n, style, path, tree, drive)
 
 
-def write_static(n: int, outdir: Path) -> Adder:
-    top = module_name(n, "static")
-    return Adder(n, "static", static_ref.synthesize(n, outdir, top).netlist)
+def write_static(n: int, outdir: Path, drive: str | int = drives.AUTO) -> Adder:
+    """``drive``: the kit drive of its cells (``static_ref.allowed``; auto: 1)."""
+    drive = static_ref.name_drive(drive)
+    top = module_name(n, "static", drive=drive)
+    return Adder(n, "static", static_ref.synthesize(n, outdir, top, drive).netlist, drive=drive)
 
 
 def write_all(outdir: Path, widths=WIDTHS, drive: str | int = drives.AUTO) -> list[Adder]:

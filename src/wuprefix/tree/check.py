@@ -58,7 +58,7 @@ def check(tree: str, n: int, style: str, outdir: Path | None = None,
     outdir.mkdir(parents=True, exist_ok=True)
     models.write(outdir / build.MODELS)
     if style == "static":
-        a = build.write_static(n, outdir)
+        a = build.write_static(n, outdir, drive)
     else:
         a = build.write_dynamic(n, style, outdir, tree, drive)
     vectors = None if n <= 8 else sim.write_vectors(n, outdir / "vectors" / f"tree_vectors_{n}.txt")
