@@ -129,3 +129,22 @@ def test_plot_is_a_small_png(tmp_path):
     png = plot.energy_delay(_entries(), tmp_path / "front.png")
     data = png.read_bytes()
     assert data[:8] == b"\x89PNG\r\n\x1a\n" and 5_000 < len(data) < 150_000
+
+
+def test_committed_front_has_three_sizings_per_style_and_its_report_is_written_from_it(tmp_path):
+    """reports/front.json (make front's measured rows): every dynamic style at three
+    sizings or more and the static adder at every kit drive, each at typ and slow
+    with every output right; reports/front.md is what the writer makes of it."""
+    from wuprefix.compare import matrix
+    entries = json.loads((kit.REPO / "reports" / "front.json").read_text())
+    for style in ("dom", "d3l", "oe"):
+        mine = [d for d, e in entries.items() if e["style"] == style]
+        assert len(mine) >= 3, (style, mine)
+    assert sorted(d for d, e in entries.items() if e["style"] == "static") == \
+        sorted(sizings.style_designs("static"))
+    for d, e in entries.items():
+        assert set(sizings.CORNERS) <= set(e["corners"]), d
+        assert matrix.failures(e) == [], d
+        assert e["sizing"] == sizings.label(d)
+    text = report.write(entries, tmp_path / "front.md", "front_energy_delay.png")
+    assert text == (kit.REPO / "reports" / "front.md").read_text()

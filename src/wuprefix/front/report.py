@@ -32,8 +32,7 @@ def ordered(entries: dict[str, dict]) -> list[str]:
 
 
 def _drives(e: dict) -> str:
-    return ", ".join(f"{k} × {n}" if e["style"] == "static" else f"{n} at {k}"
-                     for k, n in e.get("drives", {}).items()) or "—"
+    return ", ".join(f"{n} at {k}" for k, n in e.get("drives", {}).items()) or "—"
 
 
 def corner_table(entries: dict[str, dict], corner: str) -> list[str]:
@@ -176,7 +175,10 @@ def write(entries: dict[str, dict], out: Path, png_name: str,
     for k in corners:
         lines += answer(entries, k)
     lines += ["### Fastest evaluation per style against the static adder's fastest, typ", ""]
-    lines += fastest_table(entries, "typ") + ["", "## Runs", ""] + runs_table(entries) + [""]
+    lines += fastest_table(entries, "typ") + ["", "## Runs", ""] + runs_table(entries)
+    lines += ["", "ngspice: the design's jobs' own run times added up; wall: from the start of "
+              "the batch its row was simulated in (every design of a batch shares one pool of "
+              "ngspice processes) to its last job.", ""]
     text = "\n".join(lines)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)

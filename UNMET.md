@@ -21,4 +21,3 @@ output, unrouted, measured 2026-12 for this list.
 | release-matrix | `make release` builds the whole matrix (trees x n x styles, static reference per n) and extends the reports | matrix built, `reports/pnr.md` and `reports/compare.md` extended | `make release` runs `make matrix` after its gate; `make matrix` routes every design, then runs every design's comparison row (COMPARE_JOBS ngspice processes) and rewrites the matrix section of `reports/compare.md`; all 30 designs routed and signed off on the pre-dense cells; on the dense cells only the 8-bit rows of `reports/pnr.md` and the four ks16 rows of branch wt-matrix (not committed); the comparison of the whole matrix not yet run: a 16-bit row costs 370-2440 s of ngspice (measured, static to odd/even), 8- and 32-bit rows not measured | `make matrix` (2026-12-16: 24 designs in 84 min on 2 cores, the 3 ks32 dynamic adders 50-66 min each on 1 core); `src/wuprefix/compare/matrix.py` | 13, 15 |
 | drives | drive-2 and drive-4 variants of the critical-path cells (propagate cells, every dot operator, `wp_st_xor2_1`, input buffers), each laid out, LVS-clean, extracted, in Liberty at every corner and LEF | each variant present and clean | 16 of 32 (6 propagate, 20 dot, 2 XOR, 4 buffer variants): the ten dot operators at drive 2 (`wp_{dom,d3l}_{gg,gp}_2`, `wp_oe_{gg,gp}_{first,odd,even}_2`), `wp_st_xor2_{2,4}` and the input buffers `wp_st_buf_{2,4}`, `wp_st_bufdual_{2,4}` (single-height; area 1.00x/0.88x `sg13g2_buf_2`/`_4`, dual-rail 1.20x/1.25x), each laid out, kit DRC 0, LVS match, extracted, Liberty at three corners, LEF; missing: the propagate cells `wp_{dom,d3l,oe}_p_{2,4}` (no stick found whose XOR pull-up and pull-down route on one Metal1 layer), the dots at drive 4 (drafts that compile in `sticks/drafts/`, not in the catalogue: with drive-1 propagate cells the D3L adder built at drive 4 has no pull-up up to 12 µm meeting precharge <= evaluation, so they cannot be sized yet; `wp_oe_gg_even_4` not drawn); measured at drive 2 with drive-1 propagate cells: pull-ups 3.7 µm (D3L) and 3.65 µm (odd/even), 8-bit chains 634/677 ps against 553/550 ps at drive 1 (uniform upsizing is slower while the propagate cells stay small) | `src/wuprefix/cells.py`, `sticks/`, `reports/sizing.md`, `reports/layout.md` | 15, 16 |
 | drive-selection | generator picks each cell's drive by fan-out and wire load; `DRIVE=` forces a uniform drive | present | every logic cell at drive 1 | `src/wuprefix/tree/verilog.py` | 16 |
-| front | `make front`: energy–delay fronts of each style and the static adder (kit drives 1, 2, 4), at least three sizings per style, typ and slow; `reports/front.md` with plot and the delay at which each dynamic style beats static in energy | >= 3 sizings per style | one sizing; evaluate (rising-input) path: domino 1.064 ns, D3L 1.061 ns, odd/even 0.973 ns against static 0.749 ns (1.30-1.42x slower) | OpenSTA on the generator's netlists (see above) | 16 |
