@@ -8,7 +8,7 @@ from ..compare.tables import ROWS
 from .crossing import Point
 
 _ROW = {r.label.strip(): r for r in ROWS}
-# Column -> (the comparison's row label, format)
+# Column -> the comparison's row (its label in compare.tables; the format is the row's)
 COLUMNS = {"eval": "evaluation delay (ps)", "pre": "precharge delay (ps)",
            "energy": "energy per add (pJ)", "clock": "of which clock tree (pJ)",
            "ed": "E·D (pJ·ps)", "cell_area": "cell area (µm²)"}
