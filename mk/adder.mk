@@ -16,7 +16,13 @@
 # comparison rows of every design, COMPARE_JOBS ngspice processes at a time.
 
 ADDER_CORES ?= 2
-ADDER_DESIGN = $(if $(filter static,$(STYLE)),ks,$(TREE))$(N)_$(STYLE)
+# The design name wuprefix.pnr.designs gives: none at drive 1 (the default),
+# _d<drive> for another forced drive (the static adder: its kit drive 2), _auto
+# for drives chosen by the generator (the static adder: its drive 1).
+ADDER_DRIVE  = $(filter-out 1,$(or $(DRIVE),1))
+ADDER_STATIC = $(if $(filter static,$(STYLE)),$(filter-out auto AUTO,$(ADDER_DRIVE)))
+ADDER_SUFFIX = $(if $(filter static,$(STYLE)),$(addprefix _d,$(ADDER_STATIC)),$(if $(filter auto AUTO,$(ADDER_DRIVE)),_auto,$(addprefix _d,$(ADDER_DRIVE))))
+ADDER_DESIGN = $(if $(filter static,$(STYLE)),ks,$(TREE))$(N)_$(STYLE)$(ADDER_SUFFIX)
 ADDER_COMPARE ?= $(PY) -m wuprefix.compare --design $(ADDER_DESIGN) --jobs $(ADDER_CORES)
 
 .PHONY: adder matrix

@@ -28,7 +28,7 @@ def test_a_forced_drive_names_the_design():
     assert designs.parse_name("ks8_oe_d2").design == "ks8_oe_d2"
     assert designs.parse_name("ks8_oe_auto") == designs.AdderName("ks", 8, "oe", drives.AUTO)
     assert designs.parse_name("bk16_d3l") == designs.AdderName("bk", 16, "d3l", 1)
-    for bad in ("ks8_oe_d3", "ks8_static_d2", "ks8_oe_d1", "ks8_static_auto"):
+    for bad in ("ks8_oe_d3", "ks8_oe_d1", "ks8_static_auto", "ks8_static_d4"):
         with pytest.raises(designs.DesignNameError):
             designs.parse_name(bad)
 

@@ -1,8 +1,10 @@
 """ORFS design folders of the generated adders, from one template.
 
-A design name says what it is: ``<tree><n>_<style>`` (``bk32_oe``, drives
-chosen by the generator), ``<tree><n>_<style>_d<drive>`` (``ks8_oe_d2``, one
-drive forced, ``make adder DRIVE=2``) or ``ks<n>_static``.  A design with a folder of its own under ``pnr/`` (the four
+A design name says what it is: ``<tree><n>_<style>`` (``bk32_oe``, every cell
+at drive 1, the default), ``<tree><n>_<style>_d<drive>`` (``ks8_oe_d2``, one
+drive forced, ``make adder DRIVE=2``), ``<tree><n>_<style>_auto`` (drives chosen
+by the generator, ``DRIVE=auto``), ``ks<n>_static`` (kit cells of drive 1)
+or ``ks<n>_static_d2`` (the kit's drive-2 cells, ``static_ref.allowed``).  A design with a folder of its own under ``pnr/`` (the four
 8-bit adders, the every-cell block) uses it; any other generated adder gets
 ``build/pnr/designs/<design>/`` written from ``pnr/adder/*.in``, with a die
 grown to its cells and pins by the settings of ``pnr/adder/floorplan.mk``.
@@ -44,7 +46,7 @@ class AdderName:
     @property
     def design(self) -> str:
         if self.style == "static":
-            return f"{self.tree}{self.n}_static"
+            return module_name(self.n, "static", self.tree, static_ref.name_drive(self.drive))
         return module_name(self.n, self.style, self.tree, self.drive)
 
 
@@ -60,7 +62,7 @@ def parse_name(design: str) -> AdderName:
     if m.group(4) is None:
         return AdderName(tree, n, style)
     if style == "static":
-        raise DesignNameError(f"'{design}': the static reference has no DRIVE (its cells are the kit's)")
+        return _static_name(design, n, m.group(4))
     try:
         name = AdderName(tree, n, style, drives.parse(m.group(4).removeprefix("d")))
     except drives.DriveError as err:
@@ -68,6 +70,17 @@ def parse_name(design: str) -> AdderName:
     if name.design != design:       # the default drive carries no suffix
         raise DesignNameError(f"'{design}': at the default drive the design is '{name.design}'")
     return name
+
+
+def _static_name(design: str, n: int, drive: str) -> AdderName:
+    """``ks<n>_static_d<k>``: a kit drive other than 1 (1 is ``ks<n>_static`` itself)."""
+    try:
+        d = static_ref.name_drive(drive.removeprefix("d"))
+    except (drives.DriveError, static_ref.StaticDriveError) as err:
+        raise DesignNameError(f"'{design}': {err}") from None
+    if d == drives.DEFAULT:
+        raise DesignNameError(f"'{design}': the static adder of drive 1 is ks{n}_static")
+    return AdderName("ks", n, "static", d)
 
 
 def matrix(widths=MATRIX_WIDTHS) -> list[str]:
