@@ -8,33 +8,61 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pytest  # noqa: E402
 
 
+def _jobs() -> int:
+    import os
+    return int(os.environ.get("JOBS", os.cpu_count() or 2))
+
+
+def _rules():
+    from wuprefix.rules import RuleTable, build
+    global _RULES
+    if _RULES is None:
+        _RULES = RuleTable(build())
+    return _RULES
+
+
+_RULES = None
+
+
+def _build(path) -> None:
+    from wuprefix.layout.__main__ import build_cell
+    build_cell(path, _rules())
+
+
+def _build_and_extract(name: str) -> None:
+    from wuprefix.layout.__main__ import STICKS
+    from wuprefix.verify import extract
+    _build(STICKS / f"{name}.stick")
+    extract.extract(name)
+
+
+def _each(fn, items) -> None:
+    """``fn`` on every item in JOBS processes (a clean clone builds every cell)."""
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(max(1, min(_jobs(), len(items)))) as pool:
+        list(pool.map(fn, items))
+
+
 @pytest.fixture(scope="session")
 def laid_out_netlists():
     """Every laid-out cell has its extracted netlist (built here if missing), so a
     Liberty test also runs on a clean clone without a prior make."""
-    from wuprefix.layout.__main__ import STICKS, build_cell
-    from wuprefix.rules import RuleTable, build
+    from wuprefix.layout.__main__ import STICKS
     from wuprefix.verify import extract
     laid = sorted(p.stem for p in STICKS.glob("*.stick"))
     missing = [n for n in laid if not extract.extracted_path(n).exists()]
     if missing:
-        rules = RuleTable(build())
-        for name in missing:
-            build_cell(STICKS / f"{name}.stick", rules)
-            extract.extract(name)
+        _each(_build_and_extract, missing)
     return laid
 
 
 @pytest.fixture(scope="session")
 def cells_gds():
     """The cells' GDS (ORFS's ADDITIONAL_GDS), built here on a clean clone."""
-    from wuprefix.layout.__main__ import CELLS_DIR, build_cell, stick_paths
-    from wuprefix.rules import RuleTable, build
+    from wuprefix.layout.__main__ import CELLS_DIR, stick_paths
     missing = [p for p in stick_paths([]) if not (CELLS_DIR / f"{p.stem}.gds").exists()]
     if missing:
-        rules = RuleTable(build())
-        for p in missing:
-            build_cell(p, rules)
+        _each(_build, missing)
     return CELLS_DIR
 
 

@@ -3,11 +3,13 @@
 from the project's arc or deck code), one copy of the cell per legal state in
 one transient, on the coupling-keeping extraction, with its own time step;
 the slowest state's delay is compared with the committed table (their
-envelope) within 10 %.  The three points of an arc run as parallel ngspice
-processes."""
+envelope) within 10 %.  Every arc's three decks run in one pool of JOBS
+ngspice processes before the checks."""
+import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -115,10 +117,9 @@ def delays(folder, t_edge: float, n: int, vdd: float) -> list[float]:
     return out
 
 
-def simulate(corner: str, cell: str, pin: str, out: str, states: list[dict],
-             points: list[tuple[float, float]], folder) -> list[float]:
-    """The slowest state's delay (s) at each (slew, load), one ngspice per point, in
-    parallel."""
+def prepare(corner: str, cell: str, pin: str, out: str, states: list[dict],
+            points: list[tuple[float, float]], folder) -> list[tuple]:
+    """One deck per (slew, load) point: (folder, edge time) of each."""
     runs = []
     for n, (slew, load) in enumerate(points):
         text, t_edge = deck(corner, cell, pin, out, states, slew, load)
@@ -126,14 +127,42 @@ def simulate(corner: str, cell: str, pin: str, out: str, states: list[dict],
         where.mkdir(parents=True, exist_ok=True)
         shutil.copy(kit.spiceinit(), where / ".spiceinit")
         (where / "deck.cir").write_text(text)
-        proc = subprocess.Popen([kit.tool("ngspice"), "-b", "deck.cir"], cwd=where,
-                                env=kit.tool_env(), stdout=subprocess.DEVNULL,
-                                stderr=subprocess.DEVNULL)
-        runs.append((proc, where, t_edge))
-    for proc, where, _ in runs:
-        assert proc.wait(timeout=600) == 0, f"ngspice failed in {where}"
+        runs.append((where, t_edge))
+    return runs
+
+
+def ngspice(where) -> int:
+    return subprocess.run([kit.tool("ngspice"), "-b", "deck.cir"], cwd=where, env=kit.tool_env(),
+                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL,
+                          timeout=1200).returncode
+
+
+def slowest(corner: str, states: list[dict], runs: list[tuple]) -> list[float]:
+    """The slowest state's delay (s) at each point."""
     vdd = kit.CORNERS[corner].vdd
-    return [max(delays(where, t_edge, len(states), vdd)) for _, where, t_edge in runs]
+    return [max(delays(where, t_edge, len(states), vdd)) for where, t_edge in runs]
+
+
+def points_of(corner: str, cell: str, pin: str, out: str) -> list[tuple[float, float]]:
+    slews, loads, _ = table(corner, cell, pin, out)
+    return [(slews[i] * 1e-9, loads[j] * 1e-12) for i, j in POINTS]
+
+
+@pytest.fixture(scope="module")
+def decks(laid_out_netlists, tmp_path_factory):
+    """Every arc's decks, run as one pool of JOBS ngspice processes (largest decks
+    first), so no core waits for an arc's last point: arc id -> (runs, exit codes)."""
+    root = tmp_path_factory.mktemp("header_deck")
+    runs = {_id(a): prepare(*a, points_of(*a[:4]), root / _id(a)) for a in ARCS}
+    order = sorted(((k, n) for k, r in runs.items() for n in range(len(r))),
+                   key=lambda kn: -len(next(a for a in ARCS if _id(a) == kn[0])[4]))
+    with ThreadPoolExecutor(int(os.environ.get("JOBS", os.cpu_count() or 2))) as pool:
+        codes = dict(zip(order, pool.map(lambda kn: ngspice(runs[kn[0]][kn[1]][0]), order)))
+    return {k: (r, [codes[(k, n)] for n in range(len(r))]) for k, r in runs.items()}
+
+
+def _id(arc) -> str:
+    return f"{arc[0]}-{arc[1]}-{arc[2]}"
 
 
 def table(corner: str, cell: str, pin: str, out: str):
@@ -150,13 +179,13 @@ def test_every_odd_even_cell_with_a_precharge_arc_is_covered(corner):
     assert {"wp_oe_gg_even_1", "wp_oe_gg_odd_1", "wp_oe_gp_even_1", "wp_oe_gp_odd_1"} <= cells
 
 
-@pytest.mark.parametrize("corner,cell,pin,out,states", ARCS,
-                         ids=[f"{a[0]}-{a[1]}-{a[2]}" for a in ARCS])
-def test_independent_deck_lands_within_10_percent_of_the_table(laid_out_netlists, tmp_path,
-                                                               corner, cell, pin, out, states):
+@pytest.mark.parametrize("corner,cell,pin,out,states", ARCS, ids=[_id(a) for a in ARCS])
+def test_independent_deck_lands_within_10_percent_of_the_table(decks, corner, cell, pin, out,
+                                                               states):
     assert states, (cell, pin)
-    slews, loads, values = table(corner, cell, pin, out)
-    got = simulate(corner, cell, pin, out, states,
-                   [(slews[i] * 1e-9, loads[j] * 1e-12) for i, j in POINTS], tmp_path)
+    _, _, values = table(corner, cell, pin, out)
+    runs, codes = decks[_id((corner, cell, pin))]
+    assert codes == [0] * len(runs), f"ngspice failed in {runs}"
+    got = slowest(corner, states, runs)
     for (i, j), worst in zip(POINTS, got):
         assert abs(worst * 1e9 - values[i, j]) <= 0.10 * values[i, j], (i, j, worst, values[i, j])
