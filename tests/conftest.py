@@ -1,3 +1,4 @@
+import functools
 import sys
 from pathlib import Path
 
@@ -13,15 +14,11 @@ def _jobs() -> int:
     return int(os.environ.get("JOBS", os.cpu_count() or 2))
 
 
+@functools.lru_cache(maxsize=None)
 def _rules():
+    """The rule table, once per worker process."""
     from wuprefix.rules import RuleTable, build
-    global _RULES
-    if _RULES is None:
-        _RULES = RuleTable(build())
-    return _RULES
-
-
-_RULES = None
+    return RuleTable(build())
 
 
 def _build(path) -> None:

@@ -154,11 +154,12 @@ def decks(laid_out_netlists, tmp_path_factory):
     first), so no core waits for an arc's last point: arc id -> (runs, exit codes)."""
     root = tmp_path_factory.mktemp("header_deck")
     runs = {_id(a): prepare(*a, points_of(*a[:4]), root / _id(a)) for a in ARCS}
-    order = sorted(((k, n) for k, r in runs.items() for n in range(len(r))),
-                   key=lambda kn: -len(next(a for a in ARCS if _id(a) == kn[0])[4]))
+    states = {_id(a): len(a[4]) for a in ARCS}
+    order = sorted(((k, where) for k, r in runs.items() for where, _ in r),
+                   key=lambda kw: -states[kw[0]])
     with ThreadPoolExecutor(int(os.environ.get("JOBS", os.cpu_count() or 2))) as pool:
-        codes = dict(zip(order, pool.map(lambda kn: ngspice(runs[kn[0]][kn[1]][0]), order)))
-    return {k: (r, [codes[(k, n)] for n in range(len(r))]) for k, r in runs.items()}
+        codes = dict(zip(order, pool.map(lambda kw: ngspice(kw[1]), order)))
+    return {k: (r, [codes[(k, where)] for where, _ in r]) for k, r in runs.items()}
 
 
 def _id(arc) -> str:
