@@ -32,7 +32,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..spice.bench import crossing, run_deck
+from ..spice.bench import TIMEOUT_S, crossing, run_deck
 from ..liberty.decks import SLEW_SPAN
 from ..liberty.views import grid as kit_grid
 from ..spice.kitlib import flop_load
@@ -214,6 +214,13 @@ class Waves:
     step: float = DELAY_STEP           # the print step the deck ran at
 
 
+def watchdog_s(blk: Block) -> float:
+    """Seconds before a deck of ``blk`` is taken for hung: the cell decks' watchdog
+    up to an 8-bit adder's 70-odd instances, in proportion above (a 32-bit
+    adder's contention deck ran past 600 s on a loaded machine, 2026-12-17)."""
+    return TIMEOUT_S * max(1.0, len(blk.design.insts) / 70)
+
+
 def run(blk: Block, sch: Schedule, corner: kit.Corner, folder: Path, tag: str,
         probes: dict[str, str], extra: list[str] = (), extra_cols: list[str] = (),
         step: float = DELAY_STEP) -> Waves:
@@ -223,7 +230,7 @@ def run(blk: Block, sch: Schedule, corner: kit.Corner, folder: Path, tag: str,
     cols = [f"v({probes[k]})" for k in names] + list(extra_cols)
     for s in (step, step / 2):
         text = deck(blk, sch, corner, f"{tag}.dat", cols, list(extra), s)
-        data = run_deck(text, folder, tag)
+        data = run_deck(text, folder, tag, watchdog_s(blk))
         t = data[:, 0]
         if t[-1] >= sch.end * (1 - 1e-6):
             break

@@ -132,9 +132,14 @@ def _port_order(netlist: str, c: Cell, extra: tuple[str, ...] = ()) -> list[str]
     return ports
 
 
-def run_ngspice(text: str, folder: Path, name: str, data: list[str]) -> Path:
+TIMEOUT_S = 600      # the watchdog of one deck: a cell or an 8-bit adder
+
+
+def run_ngspice(text: str, folder: Path, name: str, data: list[str],
+                timeout: float = TIMEOUT_S) -> Path:
     """Run a deck in ``folder/name`` beside the kit's .spiceinit; the run folder,
-    once every file of ``data`` is written.
+    once every file of ``data`` is written.  ``timeout``: seconds before the run
+    is taken for hung.
 
     Each run has its own folder: parallel runs must not rewrite the .spiceinit
     another ngspice is reading.
@@ -146,7 +151,8 @@ def run_ngspice(text: str, folder: Path, name: str, data: list[str]) -> Path:
     for f in data:
         (folder / f).unlink(missing_ok=True)
     proc = subprocess.run([kit.tool("ngspice"), "-b", f"{name}.cir"], cwd=folder,
-                          env=kit.tool_env(), capture_output=True, text=True, timeout=600)
+                          env=kit.tool_env(), capture_output=True, text=True,
+                          timeout=timeout)
     (folder / f"{name}.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not all((folder / f).exists() for f in data):
         raise SimError(f"ngspice failed on {folder / (name + '.cir')} "
@@ -154,9 +160,10 @@ def run_ngspice(text: str, folder: Path, name: str, data: list[str]) -> Path:
     return folder
 
 
-def run_deck(text: str, folder: Path, name: str) -> np.ndarray:
+def run_deck(text: str, folder: Path, name: str, timeout: float = TIMEOUT_S) -> np.ndarray:
     """Run a deck that writes ``<name>.dat``; return its data columns."""
-    return np.loadtxt(run_ngspice(text, folder, name, [f"{name}.dat"]) / f"{name}.dat", skiprows=1)
+    return np.loadtxt(run_ngspice(text, folder, name, [f"{name}.dat"], timeout) / f"{name}.dat",
+                      skiprows=1)
 
 
 @dataclass
