@@ -26,6 +26,7 @@ of VDD.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -43,6 +44,13 @@ from .netlist import Block, node
 # static vector).  Longer than the slowest delay measured at the corner
 # (checked: a transition still under way at the phase's end fails the run).
 PHASE = {"fast": 2.0e-9, "typ": 2.5e-9, "slow": 4.0e-9}
+
+
+def phase_s(corner: str, n: int) -> float:
+    """Each phase's length for an n-bit adder: PHASE up to 16 bits, half a base phase
+    more per doubling above (bk32_dom's evaluation took 2.24 ns of typ's 2.5 ns and
+    its energy deck read S[31] unsettled at the sample, 2026-12-17)."""
+    return PHASE[corner] * (1 + 0.5 * max(0.0, math.log2(n / 16)))
 SAMPLE = 0.95            # logic levels read at this fraction of each phase
 # Print step, which is also ngspice's largest internal step.  Delay decks:
 # 20 ps (within 0.5 ps of a 5 ps run on the 8-bit odd/even adder); energy
@@ -101,7 +109,7 @@ def dynamic_schedule(n: int, clocked: bool, seq, corner: str, warmup: bool = Tru
     """Precharge then evaluate for each vector; a last precharge is appended so
     the last vector's precharge is measured too.  ``warmup``: one uncounted
     cycle first (the DC operating point is not a state of the protocol)."""
-    sch = Schedule(n, clocked, phase or PHASE[corner], edge(corner))
+    sch = Schedule(n, clocked, phase or phase_s(corner, n), edge(corner))
     t = 0.0
     zero = vec.expected(n, 0, 0)
     if warmup:
@@ -119,7 +127,7 @@ def dynamic_schedule(n: int, clocked: bool, seq, corner: str, warmup: bool = Tru
 
 def static_schedule(n: int, seq, corner: str, warmup: bool = True,
                     phase: float | None = None) -> Schedule:
-    sch = Schedule(n, False, phase or PHASE[corner], edge(corner))
+    sch = Schedule(n, False, phase or phase_s(corner, n), edge(corner))
     if warmup:
         seq = [(0, 0)] + list(seq)
     for k, (a, b) in enumerate(seq):

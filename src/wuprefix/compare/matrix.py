@@ -118,7 +118,7 @@ def entry(design: str, plan: RowPlan, done: dict, facts: dict, ngspice_s: float,
          "vectors": {"delay": vectors.corner_vectors(name.n), "seed": vectors.SEED,
                      "energy": len(vectors.energy_vectors(name.n, plan.random_for(name.n))),
                      "leakage": vectors.leakage_states(name.n)},
-         "setup": {k: {"phase_s": bench.PHASE[k], "edge_s": bench.edge(k),
+         "setup": {k: {"phase_s": bench.phase_s(k, name.n), "edge_s": bench.edge(k),
                        "load_F": bench.flop_load(k)} for k in plan.corners}}
     for k in plan.corners:
         parts = [v for key, v in done.items() if key[1:3] == ("energy", k)]

@@ -282,7 +282,7 @@ def netlist_facts(blocks: dict[str, Block]) -> dict:
 def gather(plan: Plan, done: dict, model, seconds: float, jobs: int) -> dict:
     res = {"plan": asdict(plan), "seconds": round(seconds, 1), "jobs": jobs, "adders": {},
            "chain64": {}, "contention": {},
-           "setup": {k: {"phase_s": bench.PHASE[k], "edge_s": bench.edge(k),
+           "setup": {k: {"phase_s": bench.phase_s(k, plan.n), "edge_s": bench.edge(k),
                          "load_F": bench.flop_load(k), "vdd": kit.CORNERS[k].vdd,
                          "temp": kit.CORNERS[k].temp, "section": kit.CORNERS[k].section}
                      for k in plan.corners},
