@@ -332,7 +332,7 @@ BUF_DRIVES = (1, 2, 4)          # wp_st_buf_<d>, wp_st_bufdual_<d>
 # evaluation (the drive-1 propagate cell's inverter precharges the drive-4
 # dots' inputs last).
 DRIVES = (1, 2, 4)
-CELL_DRIVES = {"gg": (1, 2), "gp": (1, 2), "xor2": (1, 2, 4)}
+CELL_DRIVES = {"gg": (1, 2), "gp": (1, 2), "p": (1, 2), "xor2": (1, 2, 4)}
 DRIVEN_FUNCTIONS = tuple(CELL_DRIVES)
 
 
