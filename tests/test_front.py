@@ -120,6 +120,49 @@ def test_report_tables_and_answer_from_the_small_case(tmp_path):
     assert "| domino | `ks8_dom_d2` | 730 | `ks8_static_d2` | 720 | 1.01 |" in fastest
 
 
+def _node(through_uA, keeper_uA, cell="wp_oe_gg_even_2"):
+    return {"cell": cell, "through_A": through_uA * 1e-6, "keeper_A": keeper_uA * 1e-6,
+            "at_s": 1e-9, "passed": through_uA <= keeper_uA}
+
+
+def _run(nodes):
+    return {"nodes": nodes, "passed": all(n["passed"] for n in nodes.values())}
+
+
+def test_contention_section_names_the_worst_node_and_a_node_over_its_keeper(tmp_path):
+    entries = _entries()
+    fault = _run({"u1": _node(90, 60), "u2": _node(10, 60)})
+    entries["ks8_oe_d1"]["contention"] = {
+        k: {"intact": _run({"u1": _node(20, 60), "u2": _node(30, 60)}), "fault": fault}
+        for k in sizings.CONTENTION_CORNERS}
+    entries["ks8_oe_d2"]["contention"] = {
+        "typ": {"intact": _run({"u1": _node(40, 42), "u2": _node(10, 42)}), "fault": fault},
+        "fast": {"intact": _run({"u1": _node(71, 63), "u2": _node(10, 63)}), "fault": fault}}
+    text = report.write(entries, tmp_path / "front.md", "front.png")
+    section = text.split("## Even-node contention")[1].split("## Runs")[0]
+    assert "`ks8_oe_d1` (" in section and \
+        "every even node at or below its keeper at typ, slow, fast, the planted fault caught" \
+        in section
+    d2 = next(l for l in section.splitlines() if l.startswith("`ks8_oe_d2` ("))
+    assert d2.endswith("`ks8_oe_d2` contention fast: an even node of the intact adder "
+                       "exceeds its keeper.")
+    assert "| fast | as routed | 2 | u1 (wp_oe_gg_even_2) | 71.00 | 63.00 | 1 | fails |" in section
+    assert "| typ | as routed | 2 | u1 (wp_oe_gg_even_2) | 40.00 | 42.00 | 0 | pass |" in section
+    assert "| typ | no extra NMOS | 2 | u1 (wp_oe_gg_even_2) | 90.00 | 60.00 | 1 | caught |" \
+        in section
+    assert "`ks8_dom" not in section and "`ks8_static" not in section
+
+
+def test_front_rows_lacking_a_contention_corner_are_simulated_again(monkeypatch):
+    from wuprefix.front import rows
+    monkeypatch.setattr(rows.store, "stale", lambda d, e: None)
+    entries = _entries()
+    entries["ks8_oe_d1"]["contention"] = {"typ": {}}
+    need = rows.todo(["ks8_oe_d1", "ks8_dom_d1"], entries, sizings.CORNERS,
+                     sizings.CONTENTION_CORNERS)
+    assert need == {"ks8_oe_d1": "no contention at slow, fast"}
+
+
 def test_a_style_that_never_wins_is_said_so():
     static = [P("k1", 750, 1.6)]
     line = report.summary(crossing.verdicts([P("x", 800, 2.0), P("y", 760, 3.2)], static))
@@ -145,7 +188,16 @@ def test_committed_front_has_three_sizings_per_style_and_its_report_is_written_f
         sorted(sizings.style_designs("static"))
     for d, e in entries.items():
         assert set(sizings.CORNERS) <= set(e["corners"]), d
-        assert matrix.failures(e) == [], d
+        assert matrix.failures(e) == [], d          # outputs, and contention verdicts
         assert e["sizing"] == sizings.label(d)
+    # UNMET drive2-even-contention's check: every odd/even sizing, the ones with
+    # drive-2 even cells among them, has every even node at or below its keeper
+    # at every corner (and its planted fault caught: matrix.failures above).
+    oe = {d: e for d, e in entries.items() if e["style"] == "oe"}
+    for d, e in oe.items():
+        assert set(e["contention"]) == set(sizings.CONTENTION_CORNERS), d
+    evens2 = [d for d in oe if any(n["cell"].startswith("wp_oe_") and n["cell"].endswith("_2")
+                                   for n in oe[d]["contention"]["fast"]["intact"]["nodes"].values())]
+    assert len(evens2) >= 2, evens2
     text = report.write(entries, tmp_path / "front.md", "front_energy_delay.png")
     assert text == (kit.REPO / "reports" / "front.md").read_text()

@@ -23,12 +23,16 @@ DEVICES = {
     "wp_st_buf_2": 6, "wp_st_buf_4": 10, "wp_st_bufdual_2": 8, "wp_st_bufdual_4": 16,
     "wp_dom_clkinv_1": 2, "wp_dom_clkinv_2": 4, "wp_dom_clkinv_4": 8, "wp_dom_clkinv_8": 15,
     # Drive 2: two pull-down copies, the pull-up copies (domino: one 0.3 µm PMOS; data-driven:
-    # four, sizing.json's 3.7 / 3.65 µm in 0.98 µm fingers), keeper, inverter 1 N + 3 P.
+    # sizing.json's 2.6 / 1.95 µm in 0.98 µm fingers, a multiple of two: D3L four copies,
+    # odd/even two), keeper, inverter 1 N + 3 P.
     "wp_dom_gg_2": 2 * 4 + 1 + 1 + 4, "wp_dom_gp_2": 2 * 3 + 1 + 1 + 4,
+    "wp_dom_p_2": 2 * 5 + 1 + 1 + 4,
     "wp_d3l_gg_2": 2 * 3 + 4 * 2 + 1 + 4, "wp_d3l_gp_2": 2 * 2 + 4 + 1 + 4,
-    "wp_oe_gg_first_2": 2 * 3 + 4 * 2 + 1 + 4, "wp_oe_gp_first_2": 2 * 2 + 4 + 1 + 4,
-    "wp_oe_gg_odd_2": 2 * 3 + 4 * 2 + 1 + 4, "wp_oe_gp_odd_2": 2 * 2 + 4 + 1 + 4,
-    "wp_oe_gg_even_2": 2 * 5 + 4 * 2 + 1 + 4, "wp_oe_gp_even_2": 2 * 3 + 4 + 1 + 4,
+    "wp_d3l_p_2": 2 * 4 + 4 * 4 + 1 + 4,
+    "wp_oe_gg_first_2": 2 * 3 + 2 * 2 + 1 + 4, "wp_oe_gp_first_2": 2 * 2 + 2 + 1 + 4,
+    "wp_oe_gg_odd_2": 2 * 3 + 2 * 2 + 1 + 4, "wp_oe_gp_odd_2": 2 * 2 + 2 + 1 + 4,
+    "wp_oe_gg_even_2": 2 * 5 + 2 * 2 + 1 + 4, "wp_oe_gp_even_2": 2 * 3 + 2 + 1 + 4,
+    "wp_oe_p_2": 2 * 4 + 2 * 4 + 1 + 4,
     # The XOR at drives 2 and 4: every device as 2 and 4 fingers.
     "wp_st_xor2_2": 20, "wp_st_xor2_4": 40,
 }
@@ -39,9 +43,10 @@ def test_catalogue_is_the_expected_library():
 
 
 # The larger drives: the drive-1 cell's networks as copies (netlists.generate).
-LARGER = ["wp_dom_gg_2", "wp_dom_gp_2", "wp_d3l_gg_2", "wp_d3l_gp_2", "wp_oe_gg_first_2",
-          "wp_oe_gp_first_2", "wp_oe_gg_odd_2", "wp_oe_gp_odd_2", "wp_oe_gg_even_2",
-          "wp_oe_gp_even_2", "wp_st_xor2_2", "wp_st_xor2_4"]
+LARGER = ["wp_dom_gg_2", "wp_dom_gp_2", "wp_dom_p_2", "wp_d3l_gg_2", "wp_d3l_gp_2",
+          "wp_d3l_p_2", "wp_oe_gg_first_2", "wp_oe_gp_first_2", "wp_oe_gg_odd_2",
+          "wp_oe_gp_odd_2", "wp_oe_gg_even_2", "wp_oe_gp_even_2", "wp_oe_p_2", "wp_st_xor2_2",
+          "wp_st_xor2_4"]
 
 
 def _totals(name: str) -> dict[tuple[str, str], float]:
@@ -53,10 +58,10 @@ def _totals(name: str) -> dict[tuple[str, str], float]:
 
 
 @pytest.mark.parametrize("name", LARGER)
-def test_a_larger_drive_scales_pull_down_and_inverter_and_keeps_the_keeper(name):
+def test_a_larger_drive_scales_pull_down_inverter_and_keeper(name):
     """Drive d: every pull-down gate d times its drive-1 width (the equal-path rule at
-    d x wn), the inverter d times with its skew, the keeper at the minimum, the
-    pull-up the width sizing.json measured for that drive."""
+    d x wn), the inverter d times with its skew, the keeper d times the drive-1
+    (minimum) keeper, the pull-up the width sizing.json measured for that drive."""
     import json
     from wuprefix.netlists.chosen import SIZING_JSON
     c = cell(name)
@@ -72,7 +77,7 @@ def test_a_larger_drive_scales_pull_down_and_inverter_and_keeps_the_keeper(name)
         if kind == "n":                          # pull-down gates and the inverter NMOS
             assert mine[(kind, g)] == pytest.approx(d * w), g
     assert mine[("p", "X")] == pytest.approx(d * one[("p", "X")])       # inverter PMOS
-    assert mine[("p", out)] == pytest.approx(0.15)                     # keeper
+    assert mine[("p", out)] == pytest.approx(d * 0.15)                 # keeper
     sizing = json.loads(SIZING_JSON.read_text())["widths"][c.style]
     key = "wclk_p" if c.clocked else "wpre"
     for g in pun:                                 # each pull-up device's total width
@@ -104,11 +109,11 @@ def test_klayout_reads_lvs_form_as_mos_devices(name, tmp_path):
 
 def test_dynamic_cells_have_keeper_and_skewed_inverter():
     dyn = [c for c in CELLS.values() if c.dynamic]
-    assert len(dyn) == 16 + 10                 # drive 1, and the ten dots at drive 2
+    assert len(dyn) == 16 + 13      # drive 1; the ten dots and three propagate cells at 2
     for c in dyn:
         _, _, devs = parse(netlist_text(c))
         keeper = [d for d in devs if d.kind == "p" and d.g == c.outputs[0] and d.d == "X"]
-        assert len(keeper) == 1 and keeper[0].w == pytest.approx(0.15)
+        assert len(keeper) == 1 and keeper[0].w == pytest.approx(0.15 * c.drive)
         inv = {"n": 0.0, "p": 0.0}
         for d in devs:
             if d.g == "X" and d.d == c.outputs[0]:

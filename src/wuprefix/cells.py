@@ -3,8 +3,9 @@
 A cell is a list of stages.  A dynamic stage has a dynamic node precharged
 high by its pull-up (clocked PMOS for domino, data-driven PMOS network for
 D3L and odd/even) and discharged by its NMOS pull-down network (PDN); a
-minimum keeper holds it and a skewed inverter (PMOS/NMOS = 4) drives the
-output, so every dynamic cell is non-inverting.  A static stage is a
+keeper (the kit minimum at drive 1, d times that at drive d) holds it and a
+skewed inverter (PMOS/NMOS = 4) drives the output, so every dynamic cell is
+non-inverting.  A static stage is a
 complementary CMOS gate whose pull-up is the dual of its pull-down.
 
 Networks are series/parallel expressions of gate names.  The Hdl21
@@ -322,15 +323,16 @@ BUF_DRIVES = (1, 2, 4)          # wp_st_buf_<d>, wp_st_bufdual_<d>
 # Drives of the cells on the adder's critical path (issues 15, 16).  A drive-d
 # cell has d times the pull-down (every evaluation path still one reference
 # device of d x wn), d times the output inverter (skew kept at 4), its own
-# measured pull-up and the minimum keeper (``netlists.sizes.Sizes.scaled``).
-# Drawn so far (UNMET.md ``drives``): the dot operators at drive 2 and the sum
-# XOR at drives 2 and 4.  Not yet: the propagate cells (p) at drives 2 and 4,
-# whose XOR pull-up and pull-down cross on one Metal1 layer, and the dots at
-# drive 4 (drafts in sticks/drafts/), whose pull-up cannot be sized by the
-# paper's criterion while the propagate cells stay at drive 1: in the D3L
-# adder built at drive 4 no pull-up up to 12 µm gets the precharge within the
-# evaluation (the drive-1 propagate cell's inverter precharges the drive-4
-# dots' inputs last).
+# measured pull-up and d times the drive-1 (minimum) keeper
+# (``netlists.sizes.Sizes.scaled``).
+# Drawn so far (UNMET.md ``drives``): the dot operators and the propagate
+# cells at drive 2, the sum XOR at drives 2 and 4.  Not yet: the propagate
+# cells at drive 4 and the dots at drive 4 (drafts in sticks/drafts/), whose
+# pull-up could not be sized by the paper's criterion with drive-1 propagate
+# cells (in the D3L adder built at drive 4 no pull-up up to 12 µm got the
+# precharge within the evaluation: the drive-1 propagate cell's inverter
+# precharged the drive-4 dots' inputs last); they wait for the drive-4
+# propagate cells.
 DRIVES = (1, 2, 4)
 CELL_DRIVES = {"gg": (1, 2), "gp": (1, 2), "p": (1, 2), "xor2": (1, 2, 4)}
 DRIVEN_FUNCTIONS = tuple(CELL_DRIVES)

@@ -50,8 +50,9 @@ class RowPlan:
     random: int | None = None         # None: RANDOM of the width
     chunks: int = 2                   # energy decks per corner (they run side by side)
     # Odd/even designs: even-node contention (intact and planted fault) at these
-    # corners; typ only by default (two decks of 24 vectors at the delay step,
-    # about 230 s each at 16 bits: as much as the rest of a corner's row).
+    # corners (any of CORNERS, not only the row's); typ only by default (two
+    # decks of 24 vectors at the delay step, about 230 s each at 16 bits: as
+    # much as the rest of a corner's row).
     contention: tuple[str, ...] = ("typ",)
 
     def random_for(self, n: int) -> int:
@@ -99,10 +100,12 @@ def tasks(design: str, plan: RowPlan, blk) -> dict[tuple, callable]:
             out[(design, "energy", k, j)] = lambda k=k, p=part, j=j: run.energy_job(
                 blk, style, k, n, [tuple(v) for v in p], j, decks)
         out[(design, "leak", k)] = lambda k=k: run.leakage_job(blk, style, k, n, decks)
-        if k in plan.contention and style == "oe":
-            for fault in (False, True):
-                out[(design, "cont", k, fault)] = lambda k=k, f=fault: contention.adder(
-                    blk, k, n, f, decks)
+    # Contention at its own corners, which need not be the row's (the front
+    # checks it at all three while it times at two).
+    for k in plan.contention if style == "oe" else ():
+        for fault in (False, True):
+            out[(design, "cont", k, fault)] = lambda k=k, f=fault: contention.adder(
+                blk, k, n, f, decks)
     return out
 
 
@@ -124,6 +127,7 @@ def entry(design: str, plan: RowPlan, done: dict, facts: dict, ngspice_s: float,
         parts = [v for key, v in done.items() if key[1:3] == ("energy", k)]
         e["corners"][k] = {"delay": done[(design, "delay", k)], "energy": run.energy_of(parts),
                            "leakage": done[(design, "leak", k)]}
+    for k in plan.contention:
         for fault in (False, True):
             if (design, "cont", k, fault) in done:
                 e["contention"].setdefault(k, {})["fault" if fault else "intact"] = \

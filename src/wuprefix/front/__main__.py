@@ -30,7 +30,8 @@ def _args(argv):
 def main(argv=None) -> int:
     a = _args(argv)
     names = a.design or sizings.all_designs()
-    plan = matrix.RowPlan(corners=sizings.CORNERS, random=a.random)
+    plan = matrix.RowPlan(corners=sizings.CORNERS, random=a.random,
+                          contention=sizings.CONTENTION_CORNERS)
     if a.report_only:
         entries = {d: e for d, e in rows.store.load(rows.PATH).items() if d in names}
     else:

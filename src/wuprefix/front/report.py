@@ -8,6 +8,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..compare.report import contention_table
+from ..compare.run import contention_failures
 from ..compare.tables import TITLE
 from ..tree import static_ref
 from . import crossing, figures, sizings
@@ -125,6 +127,25 @@ def runs_table(entries: dict[str, dict]) -> list[str]:
                    "digest netlist / SPEF / cells"), rows)
 
 
+def contention(entries: dict[str, dict]) -> list[str]:
+    """The odd/even sizings' even nodes against their keepers, per corner."""
+    lines = ["## Even-node contention of the odd/even sizings", "",
+             "Each odd/even sizing as routed, every even node's pull-up, keeper and pull-down "
+             "on supplies of their own (`compare.contention`, the comparison's check: delay "
+             "vectors and 16 random ones, each with its precharge): the peak current through "
+             "pull-up and pull-down at once against the node's keeper peak, and a copy "
+             "without the extra NMOS (the planted fault), which must exceed it.", ""]
+    for d in ordered({d: e for d, e in entries.items() if e["style"] == "oe"}):
+        e = entries[d]
+        bad = contention_failures(e["contention"], f"`{d}` ")
+        verdict = "; ".join(bad) if bad else (
+            f"every even node at or below its keeper at {', '.join(e['contention'])}, the "
+            "planted fault caught" if e["contention"] else "not run")
+        lines += [f"`{d}` ({e.get('sizing', '—')}; {_drives(e)}): {verdict}.", ""]
+        lines += contention_table({"contention": e["contention"]}) + [""]
+    return lines
+
+
 def method(entries: dict[str, dict]) -> list[str]:
     kit = static_ref.kit_drives()
     return [
@@ -142,9 +163,9 @@ def method(entries: dict[str, dict]) -> list[str]:
         "",
         "Sizings: a dynamic style at drive 1 on every dot operator and sum XOR (`_d1`), by "
         "logical effort (`DRIVE=auto`, the design of `make pnr`, routed in `pnr/ks8_<style>/`'s "
-        "fixed die), at drive 2 (`_d2`) and at drive 4 (`_d4`: the dots stay at drive 2, the "
-        "largest drawn; the sum XOR at 4); the input buffers and the generate and propagate "
-        "cells stay at drive 1 (`tree.drives`).  The forced drives' design folders are "
+        "fixed die), at drive 2 (`_d2`) and at drive 4 (`_d4`: the dots and propagate cells "
+        "stay at drive 2, the largest drawn; the sum XOR at 4); the input buffers and the "
+        "generate cells stay at drive 1 (`tree.drives`).  The forced drives' design folders are "
         "generated (`pnr/adder/`), the others are `pnr/ks8_*`; every 8-bit design has the same "
         "die and core (the generated die's minimum, `pnr/adder/floorplan.mk`, is "
         "`pnr/flow.mk`'s: core areas in the runs table).  The static adder: Yosys's Kogge–Stone "
@@ -175,7 +196,8 @@ def write(entries: dict[str, dict], out: Path, png_name: str,
     for k in corners:
         lines += answer(entries, k)
     lines += ["### Fastest evaluation per style against the static adder's fastest, typ", ""]
-    lines += fastest_table(entries, "typ") + ["", "## Runs", ""] + runs_table(entries)
+    lines += fastest_table(entries, "typ") + [""] + contention(entries)
+    lines += ["## Runs", ""] + runs_table(entries)
     lines += ["", "ngspice: the design's jobs' own run times added up; wall: from the start of "
               "the batch its row was simulated in (every design of a batch shares one pool of "
               "ngspice processes) to its last job.", ""]

@@ -31,7 +31,8 @@ def signed_off(design: str) -> None:
         raise FrontError(f"{design}: sign-off failed: {'; '.join(bad)}")
 
 
-def todo(names: list[str], entries: dict, corners: tuple[str, ...]) -> dict[str, str]:
+def todo(names: list[str], entries: dict, corners: tuple[str, ...],
+         contention: tuple[str, ...] = ()) -> dict[str, str]:
     """Design -> why its row must be simulated (absent: the stored one stands)."""
     out = {}
     for d in names:
@@ -42,12 +43,15 @@ def todo(names: list[str], entries: dict, corners: tuple[str, ...]) -> dict[str,
             out[d] = why
         elif missing := [k for k in corners if k not in e["corners"]]:
             out[d] = f"no {', '.join(missing)} corner"
+        elif e["style"] == "oe" and (missing := [k for k in contention
+                                                 if k not in e["contention"]]):
+            out[d] = f"no contention at {', '.join(missing)}"
     return out
 
 
 def run(names: list[str], plan: matrix.RowPlan, jobs: int, path=PATH) -> dict[str, dict]:
     """Simulate what ``todo`` asks for; returns every stored entry of ``names``."""
-    need = todo(names, store.load(path), plan.corners)
+    need = todo(names, store.load(path), plan.corners, plan.contention)
     for d, why in need.items():
         signed_off(d)
         print(f"{d}: simulating ({why})", flush=True)

@@ -2,8 +2,9 @@
 
 A dynamic style's sizings are the generator's drives (``tree.drives``):
 drive 1 everywhere (the default: the design of ``make pnr``,
-``pnr/ks8_<style>/``), the logical-effort choice (``auto``), drive 2 and drive 4 (the dots stay at
-drive 2, the largest the catalogue draws; the sum XOR goes to 4).  The static
+``pnr/ks8_<style>/``), the logical-effort choice (``auto``), drive 2 and
+drive 4 (the dots and propagate cells stay at drive 2, the largest the
+catalogue draws; the sum XOR goes to 4).  The static
 adder's are the kit's drives of a21o/and2/xor2 (``static_ref.drives``: 1
 and 2; the kit has no drive 4 of them and no xor2 above drive 1).
 """
@@ -20,6 +21,10 @@ N, TREE = 8, "ks"
 STYLES = ("dom", "d3l", "oe", "static")
 DYNAMIC_DRIVES = (1, drives.AUTO, 2, 4)
 CORNERS = ("typ", "slow")
+# The odd/even sizings' even-node contention (intact, and the planted fault)
+# at every corner: the drive-2 even cells once exceeded their keeper at fast
+# alone (UNMET.md ``drive2-even-contention``, issue 16).
+CONTENTION_CORNERS = ("typ", "slow", "fast")
 
 
 def style_designs(style: str) -> list[str]:

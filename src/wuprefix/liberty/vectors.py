@@ -136,6 +136,20 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
             'A=0 B=fall',
         ),
     },
+    'wp_d3l_p_2': {
+        'A_P_rise': (
+            'A=rise B=0',
+        ),
+        'A_P_fall': (
+            'A=fall B=0',
+        ),
+        'B_P_rise': (
+            'A=0 B=rise',
+        ),
+        'B_P_fall': (
+            'A=0 B=fall',
+        ),
+    },
     'wp_dom_clkinv_1': {
         'A_Y_rise': (
             'A=fall',
@@ -265,6 +279,22 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
         ),
     },
     'wp_dom_p_1': {
+        'CLK_P_rise': (
+            'CLK=rise A=0 B=1',
+            'CLK=rise A=1 B=0',
+        ),
+        'CLK_P_fall': (
+            'CLK=fall A=0 B=1',
+            'CLK=fall A=1 B=0',
+        ),
+        'A_P_rise': (
+            'CLK=1 A=rise B=0',
+        ),
+        'B_P_rise': (
+            'CLK=1 A=0 B=rise',
+        ),
+    },
+    'wp_dom_p_2': {
         'CLK_P_rise': (
             'CLK=rise A=0 B=1',
             'CLK=rise A=1 B=0',
@@ -729,6 +759,20 @@ TABLE: dict[str, dict[str, tuple[str, ...]]] = {
         ),
     },
     'wp_oe_p_1': {
+        'A_P_rise': (
+            'A=rise B=0',
+        ),
+        'A_P_fall': (
+            'A=fall B=0',
+        ),
+        'B_P_rise': (
+            'A=0 B=rise',
+        ),
+        'B_P_fall': (
+            'A=0 B=fall',
+        ),
+    },
+    'wp_oe_p_2': {
         'A_P_rise': (
             'A=rise B=0',
         ),

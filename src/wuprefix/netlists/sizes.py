@@ -38,7 +38,7 @@ class Sizes:
     wn: h.Prefixed = 0.30 * µ        # reference evaluation NMOS (one device's resistance)
     wclk_p: h.Prefixed = 0.30 * µ    # domino clocked precharge PMOS
     wpre: h.Prefixed = 0.50 * µ      # each PMOS of a data-driven pull-up network
-    wkeep: h.Prefixed = 0.15 * µ     # keeper: the kit's minimum width
+    wkeep: h.Prefixed = 0.15 * µ     # keeper: the kit's minimum width (drive 1)
     winv_n: h.Prefixed = 0.30 * µ    # output inverter NMOS (PMOS = INV_RATIO x)
     wst_n: h.Prefixed = 0.74 * µ     # static gates, per series device
     wst_p: h.Prefixed = 0.98 * µ     # fits the template PMOS band (kit inv_1 has 1.12)
@@ -61,8 +61,10 @@ class Sizes:
         static gates times the drive; for a dynamic cell (``dynamic``) also the
         pull-down reference wn and the output inverter times the drive (every
         evaluation path one reference device of drive x wn, the inverter's
-        skew still INV_RATIO), the keeper at its minimum and the pull-up the
-        measured width of that drive."""
+        skew still INV_RATIO), the keeper times the drive (the keeper-to-pull-down
+        ratio of drive 1, so a drive-d node holds against the same noise and
+        fights a data-driven pull-up as the drive-1 node does) and the pull-up
+        the measured width of that drive."""
         if drive == 1:
             return self
         static = replace(self, wst_n=self.wst_n * drive, wst_p=self.wst_p * drive)
@@ -75,7 +77,7 @@ class Sizes:
             raise SizingError(f"no drive-{drive} {' or '.join(missing)} in these sizes "
                               "(sizing.json: run `make size-drives`)")
         return replace(static, wn=self.wn * drive, winv_n=self.winv_n * drive,
-                       wpre=pull["wpre"], wclk_p=pull["wclk_p"],
+                       wkeep=self.wkeep * drive, wpre=pull["wpre"], wclk_p=pull["wclk_p"],
                        wpre_drives=(), wclk_p_drives=())
 
 

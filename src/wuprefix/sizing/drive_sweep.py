@@ -4,7 +4,8 @@ The paper's rules at each drive d of ``cells.DRIVES`` (``Sizes.scaled``):
 the reference NMOS is d x wn, so every evaluation path is still one
 reference device of that drive (series devices k x d x wn); the output
 inverter is d times the drive-1 inverter with its skew kept at 4; the keeper
-stays at the kit minimum.  The pull-up is measured, not scaled:
+is d times the drive-1 (kit minimum) keeper, the drive-1 keeper-to-pull-down
+ratio.  The pull-up is measured, not scaled:
 
 * D3L and odd/even: the smallest width on the 0.05 µm step with precharge
   <= evaluation on the 8- and 64-bit critical-path chains of the adder the

@@ -1,9 +1,10 @@
 """The drive of every instance of a generated adder (``DRIVE=`` of ``make adder``).
 
 ``DRIVE=1`` (the default), ``2`` or ``4`` forces one drive on every cell
-that has it (the dot operators and the sum XOR, ``cells.DRIVES``; a cell not
-drawn at that drive takes its largest drive below); the input buffers, the
-generate and propagate cells and the clock inverters keep their own.
+that has it (the dot operators, the propagate cells and the sum XOR,
+``cells.CELL_DRIVES``; a cell not drawn at that drive takes its largest drive
+below); the input buffers, the generate cells and the clock inverters keep
+their own.
 Drive 1 is the default, the paper's sizing: the drive-2 odd/even even cells
 (minimum keeper, a pull-up 4.3 times the drive-1 one) let more current
 through their pull-up than their keeper's at the fast corner in the routed

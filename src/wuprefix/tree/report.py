@@ -15,7 +15,8 @@ from . import build, cellsim, drives, models, sim, static_ref
 from .netcheck import Netlist, cell_counts, level_errors, variant_errors
 from .trees import NAMES as TREE_NAMES
 
-FUNCTION_NAMES = {"gg": "generate dots", "gp": "propagate dots", "xor2": "sum XOR"}
+FUNCTION_NAMES = {"gg": "generate dots", "gp": "propagate dots", "p": "propagate cells",
+                  "xor2": "sum XOR"}
 STYLE_NAMES = {"dom": "domino", "d3l": "conventional D3L", "oe": "odd/even D3L",
                "static": "static reference (Yosys)"}
 
@@ -109,10 +110,10 @@ def _drives_section(adders: list[build.Adder], uniform: list[build.Adder], resul
              f"{drives.EFFORT:g} is taken (the largest when none is).  Cells with drives: "
              + "; ".join(f"{FUNCTION_NAMES[f]} {', '.join(map(str, ds))}"
                          for f, ds in CELL_DRIVES.items())
-             + "; the buffers, generate and propagate cells stay at drive 1.  Not the default "
-             "because the drive-2 odd/even even cells fail the even-node contention check at "
-             "the fast corner in the routed adder (`UNMET.md`, `drive2-even-contention`).", "",
-             "| tree | style | n | dot and sum cells at drive 1 / 2 / 4 with `DRIVE=auto` |",
+             + "; the buffers and generate cells stay at drive 1.  Not the default: drive 1 is "
+             "the paper's sizing and the lowest energy–delay product of the 8-bit adders "
+             "measured at each sizing (`reports/front.md`).", "",
+             "| tree | style | n | dot, propagate and sum cells at drive 1 / 2 / 4 with `DRIVE=auto` |",
              "|---|---|---|---|"]
     for a in adders:
         lines.append(f"| {TREE_NAMES[a.tree]} | {STYLE_NAMES[a.kind]} | {a.n} | "

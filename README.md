@@ -140,9 +140,10 @@ rail, so the copies need no wiring between their stacks.
 ## Cells
 
 Named `wp_<style>_<function>[_variant]_<drive>`.  Every dynamic cell: dynamic
-node `X` discharged by an NMOS pull-down network, a minimum keeper (0.15 µm
-PMOS) and a skewed output inverter (PMOS/NMOS = 4), so outputs are
-non-inverting and low after precharge.
+node `X` discharged by an NMOS pull-down network, a keeper (0.15 µm PMOS, the
+kit minimum, at drive 1; *d* times that at drive *d*) and a skewed output
+inverter (PMOS/NMOS = 4), so outputs are non-inverting and low after
+precharge.
 
 | cell | function | pull-up |
 |---|---|---|
@@ -154,7 +155,7 @@ non-inverting and low after precharge.
 | `wp_oe_{gg,gp}_even_1` | even position (Kogge–Stone: even depth) | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
 | `wp_st_xor2_1`, `wp_st_buf_{1,2,4}`, `wp_st_bufdual_{1,2,4}` | sum XOR (NOR + AOI21, as the kit's), input buffers (X, and X/XN); `buf_2`/`_4` keep a 1x first stage as the kit's, `bufdual` scales both stages (XN is an output) | static CMOS |
 | `wp_dom_clkinv_{1,2,4,8}` | domino clock-tree inverters | static CMOS |
-| `wp_{dom,d3l}_{gg,gp}_2`, `wp_oe_{gg,gp}_{first,odd,even}_2`, `wp_st_xor2_{2,4}` | the dot operators at drive 2 and the sum XOR at drives 2 and 4 (pull-down as *d* copies of the drive-1 one, pull-up measured per drive: `reports/sizing.md`); the propagate cells and the drive-4 dots are not drawn yet (`UNMET.md`, drafts in `sticks/drafts/`) | as their drive-1 cells |
+| `wp_{dom,d3l}_{gg,gp}_2`, `wp_oe_{gg,gp}_{first,odd,even}_2`, `wp_{dom,d3l,oe}_p_2`, `wp_st_xor2_{2,4}` | the dot operators and propagate cells at drive 2 and the sum XOR at drives 2 and 4 (pull-down as *d* copies of the drive-1 one, keeper *d* × the drive-1 one, pull-up measured per drive: `reports/sizing.md`); the drive-4 propagate cells and dots are not drawn yet (`UNMET.md`, drafts in `sticks/drafts/`) | as their drive-1 cells |
 
 The propagate cell's hazard: with data precharge, A = B = 0 before every
 evaluation, so the complement inputs fall while A and B rise.  Domino

@@ -407,14 +407,14 @@ Not swept: static CMOS, every finger at `wst_n` / `wst_p` (one finger pair = 1x)
 
 ## Drives 2 and 4
 
-Written by `make size-drives` (the last step of `make size`, `sizing.drive_sweep`, 9 min). The paper's rules at each drive *d*: reference NMOS *d* × *W*n, so every evaluation path is still one reference device of that drive (series devices *k* × *d* × *W*n); output inverter *d* × the drive-1 inverter, PMOS/NMOS still 4; keeper at the kit minimum; the pull-up measured, not scaled: the smallest width on the 0.05 µm step with precharge ≤ evaluation on the 8- and 64-bit critical-path chains of the adder the generator builds with every cell that has the drive at *d* (`DRIVE=d`; its generate and propagate cells and input buffers stay at drive 1, as the catalogue draws them). Drawn as copies (`netlists.generate`): the pull-down of a drive-*d* cell is *d* copies of the drive-1 pull-down, the data-driven pull-up the smallest multiple of *d* copies of its network whose devices fit the template's 0.98 µm PMOS band, each copy with internal nodes of its own; the widths below are the totals.
+Written by `make size-drives` (the last step of `make size`, `sizing.drive_sweep`, 8 min). The paper's rules at each drive *d*: reference NMOS *d* × *W*n, so every evaluation path is still one reference device of that drive (series devices *k* × *d* × *W*n); output inverter *d* × the drive-1 inverter, PMOS/NMOS still 4; keeper *d* × the drive-1 (kit minimum) keeper, so the keeper-to-pull-down ratio is drive 1's; the pull-up measured, not scaled: the smallest width on the 0.05 µm step with precharge ≤ evaluation on the 8- and 64-bit critical-path chains of the adder the generator builds with every cell that has the drive at *d* (`DRIVE=d`: the dots and propagate cells at the largest drive up to *d* the catalogue draws; its generate cells and input buffers stay at drive 1). Drawn as copies (`netlists.generate`): the pull-down of a drive-*d* cell is *d* copies of the drive-1 pull-down, the data-driven pull-up the smallest multiple of *d* copies of its network whose devices fit the template's 0.98 µm PMOS band, each copy with internal nodes of its own; the widths below are the totals.
 
 | style | drive | *W*n × d (µm) | inverter N / P (µm) | keeper (µm) | pull-up (µm) | ×drive-1 | 8-bit eval / pre (ps) | 64-bit eval / pre (ps) | one step smaller | slow minimum (µm) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | D3L | 1 | 0.3 | 0.3 / 1.2 | 0.15 | 1.1 | 1.00 | see above | see above | see above | see above |
-| D3L | 2 | 0.6 | 0.6 / 2.4 | 0.15 | **3.7** | 3.36 | 634 / 633 | 998 / 973 | 8-bit 631 / 632 fails; 64-bit 994 / 971 ok | 4.70 |
+| D3L | 2 | 0.6 | 0.6 / 2.4 | 0.3 | **2.6** | 2.36 | 567 / 566 | 927 / 892 | 8-bit 564 / 566 fails; 64-bit 924 / 892 ok | 2.60 |
 | odd/even | 1 | 0.3 | 0.3 / 1.2 | 0.15 | 0.85 | 1.00 | see above | see above | see above | see above |
-| odd/even | 2 | 0.6 | 0.6 / 2.4 | 0.15 | **3.65** | 4.29 | 677 / 677 | 1052 / 891 | 8-bit 675 / 676 fails; 64-bit 1049 / 890 ok | 4.95 |
+| odd/even | 2 | 0.6 | 0.6 / 2.4 | 0.3 | **1.95** | 2.29 | 552 / 548 | 911 / 763 | 8-bit 549 / 550 fails; 64-bit 908 / 766 ok | 1.95 |
 
 The pull-up does not scale with the drive: the ratio column is the measured factor over the drive-1 width.
 
@@ -422,49 +422,56 @@ Domino (clocked PMOS, checked as at drive 1):
 
 | drive | *W*clk,p (µm) | corner | slowest precharge (ps) | fastest evaluation (ps) | 8-bit evaluation ≥ (ps) | check |
 |---|---|---|---|---|---|---|
-| 2 | 0.3 | typ | 225 | 61 | 4 × 61 = 246 | precharge shorter |
-| 2 | 0.3 | slow | 360 | 94 | 4 × 94 = 376 | precharge shorter |
+| 2 | 0.3 | typ | 246 | 65 | 4 × 65 = 258 | precharge shorter |
+| 2 | 0.3 | slow | 391 | 100 | 4 × 100 = 400 | precharge shorter |
 
 Equal evaluation paths at each drive (as the drive-1 table above: node fall from the last input edge, flip-flop load; ratio over a reference cell with one NMOS of *d* × *W*n and the same pull-up, keeper and inverter):
 
 | cell | path | drive | node typ (ps) | ratio typ | node slow (ps) | ratio slow |
 |---|---|---|---|---|---|---|
-| `wp_d3l_gg_2` | GIK | 2 | 69.4 | 1.72 | 112.0 | 1.77 |
-| `wp_d3l_gg_2` | GIK (PIK=1 too, GKJ=0) | 2 | 50.0 | 1.24 | 79.4 | 1.25 |
-| `wp_d3l_gg_2` | PIK*GKJ | 2 | 46.6 | 1.15 | 71.9 | 1.13 |
-| `wp_d3l_gp_2` | PIK*PKJ | 2 | 45.1 | 1.12 | 69.7 | 1.10 |
-| `wp_dom_gg_2` | GIK, foot | 2 | 32.3 | 1.25 | 47.4 | 1.27 |
-| `wp_dom_gg_2` | PIK*GKJ, foot | 2 | 41.5 | 1.61 | 61.3 | 1.65 |
-| `wp_dom_gp_2` | PIK*PKJ, foot | 2 | 37.7 | 1.46 | 55.1 | 1.48 |
-| `wp_oe_gg_even_2` | GIK*GIX (GIX early) | 2 | 49.6 | 1.24 | 78.5 | 1.25 |
-| `wp_oe_gg_even_2` | GIK*PIX (PIX early) | 2 | 32.8 | 0.82 | 50.0 | 0.79 |
-| `wp_oe_gg_even_2` | PIK*GKJ*PIX (PIX early) | 2 | 45.6 | 1.14 | 70.1 | 1.11 |
-| `wp_oe_gg_first_2` | GIK | 2 | 68.7 | 1.71 | 110.8 | 1.76 |
-| `wp_oe_gg_first_2` | GIK (PIK=1 too, GKJ=0) | 2 | 49.7 | 1.24 | 78.8 | 1.25 |
-| `wp_oe_gg_first_2` | PIK*GKJ | 2 | 46.3 | 1.15 | 71.5 | 1.13 |
-| `wp_oe_gg_odd_2` | GIK (PIX early) | 2 | 37.5 | 0.94 | 58.7 | 0.93 |
-| `wp_oe_gg_odd_2` | PIK*GKJ (PIX early) | 2 | 41.6 | 1.04 | 63.6 | 1.01 |
-| `wp_oe_gp_even_2` | PIK*PKJ*PIX (PIX early) | 2 | 42.8 | 1.07 | 65.2 | 1.03 |
-| `wp_oe_gp_odd_2` | PIK*PKJ (PIX early) | 2 | 39.9 | 1.00 | 60.5 | 0.96 |
-| `wp_ref_d3l_2` | reference: one wn NMOS | 2 | 40.4 | 1.00 | 63.4 | 1.00 |
-| `wp_ref_dom_2` | reference: one wn NMOS (CLK) | 2 | 25.8 | 1.00 | 37.2 | 1.00 |
-| `wp_ref_oe_2` | reference: one wn NMOS | 2 | 40.1 | 1.00 | 63.0 | 1.00 |
+| `wp_d3l_gg_2` | GIK | 2 | 59.8 | 1.59 | 97.5 | 1.65 |
+| `wp_d3l_gg_2` | GIK (PIK=1 too, GKJ=0) | 2 | 45.7 | 1.22 | 72.6 | 1.23 |
+| `wp_d3l_gg_2` | PIK*GKJ | 2 | 43.6 | 1.16 | 67.1 | 1.14 |
+| `wp_d3l_gp_2` | PIK*PKJ | 2 | 42.4 | 1.13 | 65.3 | 1.10 |
+| `wp_d3l_p_2` | A*BN | 2 | 62.4 | 1.66 | 100.3 | 1.70 |
+| `wp_d3l_p_2` | AN*B | 2 | 59.3 | 1.58 | 95.9 | 1.62 |
+| `wp_dom_gg_2` | GIK, foot | 2 | 33.4 | 1.22 | 49.7 | 1.23 |
+| `wp_dom_gg_2` | PIK*GKJ, foot | 2 | 43.0 | 1.58 | 64.3 | 1.59 |
+| `wp_dom_gp_2` | PIK*PKJ, foot | 2 | 39.0 | 1.43 | 57.8 | 1.43 |
+| `wp_dom_p_2` | A*BN, foot | 2 | 44.9 | 1.64 | 67.5 | 1.67 |
+| `wp_dom_p_2` | AN*B, foot | 2 | 44.7 | 1.64 | 67.1 | 1.66 |
+| `wp_oe_gg_even_2` | GIK*GIX (GIX early) | 2 | 39.4 | 1.14 | 61.0 | 1.13 |
+| `wp_oe_gg_even_2` | GIK*PIX (PIX early) | 2 | 30.6 | 0.88 | 46.1 | 0.86 |
+| `wp_oe_gg_even_2` | PIK*GKJ*PIX (PIX early) | 2 | 43.1 | 1.24 | 65.7 | 1.22 |
+| `wp_oe_gg_first_2` | GIK | 2 | 52.1 | 1.50 | 84.0 | 1.56 |
+| `wp_oe_gg_first_2` | GIK (PIK=1 too, GKJ=0) | 2 | 42.1 | 1.21 | 66.2 | 1.23 |
+| `wp_oe_gg_first_2` | PIK*GKJ | 2 | 40.9 | 1.18 | 62.2 | 1.15 |
+| `wp_oe_gg_odd_2` | GIK (PIX early) | 2 | 35.0 | 1.01 | 54.5 | 1.01 |
+| `wp_oe_gg_odd_2` | PIK*GKJ (PIX early) | 2 | 38.9 | 1.12 | 59.1 | 1.10 |
+| `wp_oe_gp_even_2` | PIK*PKJ*PIX (PIX early) | 2 | 40.1 | 1.16 | 60.6 | 1.12 |
+| `wp_oe_gp_odd_2` | PIK*PKJ (PIX early) | 2 | 37.1 | 1.07 | 55.9 | 1.04 |
+| `wp_ref_d3l_2` | reference: one wn NMOS | 2 | 37.6 | 1.00 | 59.1 | 1.00 |
+| `wp_ref_dom_2` | reference: one wn NMOS (CLK) | 2 | 27.3 | 1.00 | 40.4 | 1.00 |
+| `wp_ref_oe_2` | reference: one wn NMOS | 2 | 34.7 | 1.00 | 53.9 | 1.00 |
 
 Input capacitance (fF, typ; `pin_fF`, what the generator's drive choice reads), largest pin of each cell at its drives:
 
 | cell (drive 1) | largest pin | fF at drive 1 / 2 / 4 | over drive 1 |
 |---|---|---|---|
-| `wp_d3l_gg_1` | GIK | 2.56 / 7.73 | 3.02 |
-| `wp_d3l_gp_1` | PIK | 2.13 / 6.43 | 3.01 |
+| `wp_d3l_gg_1` | GIK | 2.56 / 5.81 | 2.27 |
+| `wp_d3l_gp_1` | PIK | 2.13 / 4.85 | 2.27 |
+| `wp_d3l_p_1` | B | 3.30 / 7.35 | 2.23 |
 | `wp_dom_clkinv_1` | A | 3.49 / 6.97 / 13.95 | 2.00 / 4.00 |
 | `wp_dom_gg_1` | GKJ | 0.96 / 1.91 | 2.00 |
 | `wp_dom_gp_1` | PKJ | 0.89 / 1.78 | 2.00 |
-| `wp_oe_gg_even_1` | GIX | 2.70 / 8.17 | 3.03 |
-| `wp_oe_gg_first_1` | GIK | 2.14 / 7.62 | 3.56 |
-| `wp_oe_gg_odd_1` | GIX | 1.21 / 5.19 | 4.29 |
-| `wp_oe_gp_even_1` | PIX | 2.68 / 8.13 | 3.03 |
-| `wp_oe_gp_first_1` | PIK | 1.79 / 6.35 | 3.55 |
-| `wp_oe_gp_odd_1` | PIX | 1.21 / 5.19 | 4.29 |
+| `wp_dom_p_1` | B | 1.08 / 2.17 | 2.00 |
+| `wp_oe_gg_even_1` | GIX | 2.70 / 5.76 | 2.13 |
+| `wp_oe_gg_first_1` | GIK | 2.14 / 4.72 | 2.20 |
+| `wp_oe_gg_odd_1` | GIX | 1.21 / 2.78 | 2.30 |
+| `wp_oe_gp_even_1` | PIX | 2.68 / 5.72 | 2.13 |
+| `wp_oe_gp_first_1` | PIK | 1.79 / 3.94 | 2.20 |
+| `wp_oe_gp_odd_1` | PIX | 1.21 / 2.78 | 2.30 |
+| `wp_oe_p_1` | B | 2.85 / 6.17 | 2.16 |
 | `wp_st_buf_1` | A | 3.49 / 3.49 / 3.49 | 1.00 / 1.00 |
 | `wp_st_bufdual_1` | A | 3.49 / 6.97 / 13.95 | 2.00 / 4.00 |
 | `wp_st_xor2_1` | B | 6.09 / 12.18 / 24.37 | 2.00 / 4.00 |
