@@ -138,8 +138,9 @@ def contention(entries: dict[str, dict]) -> list[str]:
     for d in ordered({d: e for d, e in entries.items() if e["style"] == "oe"}):
         e = entries[d]
         bad = contention_failures(e["contention"], f"`{d}` ")
+        at = [k for k in CORNER_TITLE if k in e["contention"]]
         verdict = "; ".join(bad) if bad else (
-            f"every even node at or below its keeper at {', '.join(e['contention'])}, the "
+            f"every even node at or below its keeper at {', '.join(at)}, the "
             "planted fault caught" if e["contention"] else "not run")
         lines += [f"`{d}` ({e.get('sizing', '—')}; {_drives(e)}): {verdict}.", ""]
         lines += contention_table({"contention": e["contention"]}) + [""]

@@ -5,11 +5,12 @@ that has it (the dot operators, the propagate cells and the sum XOR,
 ``cells.CELL_DRIVES``; a cell not drawn at that drive takes its largest drive
 below); the input buffers, the generate cells and the clock inverters keep
 their own.
-Drive 1 is the default, the paper's sizing: the drive-2 odd/even even cells
-(minimum keeper, a pull-up 4.3 times the drive-1 one) let more current
-through their pull-up than their keeper's at the fast corner in the routed
-8-bit adder (``make compare``; UNMET.md ``drive2-even-contention``), so no
-adder takes them unless asked.
+Drive 1 is the default: the paper's sizing, and the lowest energy-delay
+product of each style among the 8-bit adders measured at each sizing
+(``make front``, ``reports/front.md``); the others are built on request.
+Every sizing holds the odd/even scheme's even nodes at or below their keeper
+at typ, slow and fast (the front's contention section; drive-2 cells carry
+twice the drive-1 keeper).
 ``DRIVE=auto`` chooses each instance's drive by logical effort, from the
 outputs back to the inputs:
 

@@ -50,7 +50,7 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | one adder end to end: netlist, gate-level checks, place and route with sign-off (die grown from `pnr/adder/floorplan.mk`, folder from `pnr/adder/*.in`), then its comparison row (`ADDER_COMPARE`) | `mk/adder.mk`, `src/wuprefix/tree/check.py`, `src/wuprefix/pnr/{adder,designs}.py`, `pnr/adder/` | `adder N= TREE= STYLE= [DRIVE=]` (`STYLE=static DRIVE=2`: the kit's drive-2 cells) | `build/pnr/designs/<design>/`, `build/pnr/<design>/` |
 | the comparison row of any routed generated adder: the 8-bit benches at typ, slow and fast on its extracted cells and SPEF, delay vectors checked on its netlist to reach every dot level and its longest precharge chain, energy over fewer random vectors at 16 and 32 bits (stated), odd/even contention at typ; one entry per design with the digests of what it simulated; the matrix section of the report (normalised to the same tree and width's domino and to the static adder of the width), traced to the entries | `src/wuprefix/compare/{matrix,sensitise,store,matrix_report,trace}.py` | `adder`, `matrix` (`python -m wuprefix.compare --design <design>`; `--matrix-report` rewrites the section) | `reports/compare_matrix.json`, matrix section of `reports/compare.md` |
 | the whole matrix (trees × n ∈ {8, 16, 32} × styles, static reference per n), then every design's comparison row | `src/wuprefix/pnr/matrix.py`, `src/wuprefix/compare/matrix.py` | `matrix` (run by `release` after its gate) | matrix table of `reports/pnr.md`, `reports/logic.md`, matrix section of `reports/compare.md` |
-| energy–delay fronts (issue 16): the 8-bit Kogge–Stone adder of each dynamic style at drive 1, by logical effort, at drive 2 and 4, and the static adder at the kit's drives 1 and 2 (`ks8_static_d2`: a21o_2, and2_2, xor2_1; the kit has no drive 4 of them), each routed and signed off by `make adder`'s steps and simulated by the comparison's row benches at typ and slow; each style's Pareto front and where a dynamic style beats the static adder in energy (not part of `make test`, which checks the logic: `tests/test_front.py`) | `src/wuprefix/front/`, `mk/front.mk` | `front` (`front-report` rewrites report and plot from the JSON) | `reports/front.md`, `reports/front.json`, `reports/front_energy_delay.png` |
+| energy–delay fronts (issue 16): the 8-bit Kogge–Stone adder of each dynamic style at drive 1, by logical effort, at drive 2 and 4, and the static adder at the kit's drives 1 and 2 (`ks8_static_d2`: a21o_2, and2_2, xor2_1; the kit has no drive 4 of them), each routed and signed off by `make adder`'s steps and simulated by the comparison's row benches at typ and slow, the odd/even sizings' even-node contention at typ, slow and fast; each style's Pareto front and where a dynamic style beats the static adder in energy (not part of `make test`, which checks the logic: `tests/test_front.py`) | `src/wuprefix/front/`, `mk/front.mk` | `front` (`front-report` rewrites report and plot from the JSON) | `reports/front.md`, `reports/front.json`, `reports/front_energy_delay.png` |
 | tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
