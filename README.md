@@ -50,7 +50,7 @@ OpenROAD-flow-scripts with platform `ihp-sg13g2`, and Python 3.11 at `PY_BASE` (
 | one adder end to end: netlist, gate-level checks, place and route with sign-off (die grown from `pnr/adder/floorplan.mk`, folder from `pnr/adder/*.in`), then its comparison row (`ADDER_COMPARE`) | `mk/adder.mk`, `src/wuprefix/tree/check.py`, `src/wuprefix/pnr/{adder,designs}.py`, `pnr/adder/` | `adder N= TREE= STYLE= [DRIVE=]` (`STYLE=static DRIVE=2`: the kit's drive-2 cells) | `build/pnr/designs/<design>/`, `build/pnr/<design>/` |
 | the comparison row of any routed generated adder: the 8-bit benches at typ, slow and fast on its extracted cells and SPEF, delay vectors checked on its netlist to reach every dot level and its longest precharge chain, energy over fewer random vectors at 16 and 32 bits (stated), odd/even contention at typ; one entry per design with the digests of what it simulated; the matrix section of the report (normalised to the same tree and width's domino and to the static adder of the width), traced to the entries | `src/wuprefix/compare/{matrix,sensitise,store,matrix_report,trace}.py` | `adder`, `matrix` (`python -m wuprefix.compare --design <design>`; `--matrix-report` rewrites the section) | `reports/compare_matrix.json`, matrix section of `reports/compare.md` |
 | the whole matrix (trees × n ∈ {8, 16, 32} × styles, static reference per n), then every design's comparison row | `src/wuprefix/pnr/matrix.py`, `src/wuprefix/compare/matrix.py` | `matrix` (run by `release` after its gate) | matrix table of `reports/pnr.md`, `reports/logic.md`, matrix section of `reports/compare.md` |
-| energy–delay fronts (issue 16): the 8-bit Kogge–Stone adder of each dynamic style at drive 1, by logical effort, at drive 2 and 4, and the static adder at the kit's drives 1 and 2 (`ks8_static_d2`: a21o_2, and2_2, xor2_1; the kit has no drive 4 of them), each routed and signed off by `make adder`'s steps and simulated by the comparison's row benches at typ and slow; each style's Pareto front and where a dynamic style beats the static adder in energy (not part of `make test`, which checks the logic: `tests/test_front.py`) | `src/wuprefix/front/`, `mk/front.mk` | `front` (`front-report` rewrites report and plot from the JSON) | `reports/front.md`, `reports/front.json`, `reports/front_energy_delay.png` |
+| energy–delay fronts (issue 16): the 8-bit Kogge–Stone adder of each dynamic style at drive 1, by logical effort, at drive 2 and 4, and the static adder at the kit's drives 1 and 2 (`ks8_static_d2`: a21o_2, and2_2, xor2_1; the kit has no drive 4 of them), each routed and signed off by `make adder`'s steps and simulated by the comparison's row benches at typ and slow, the odd/even sizings' even-node contention at typ, slow and fast; each style's Pareto front and where a dynamic style beats the static adder in energy (not part of `make test`, which checks the logic: `tests/test_front.py`) | `src/wuprefix/front/`, `mk/front.mk` | `front` (`front-report` rewrites report and plot from the JSON) | `reports/front.md`, `reports/front.json`, `reports/front_energy_delay.png` |
 | tests: every test, every marker, nothing skipped (`tests/test_skip_policy.py`) | `tests/` (inputs the project writes: `tests/cases/`; files from elsewhere: `tests/fixtures/`) | `test` (`test-fast` is a developer subset without the `tools` tests; CI never runs it) | — |
 | the one list of figures not yet met; CI (`.ci/run`) prints it after the tests | `UNMET.md`, `src/wuprefix/unmet.py` | `release` (refuses while it holds a row, naming the rows) | — |
 
@@ -140,9 +140,10 @@ rail, so the copies need no wiring between their stacks.
 ## Cells
 
 Named `wp_<style>_<function>[_variant]_<drive>`.  Every dynamic cell: dynamic
-node `X` discharged by an NMOS pull-down network, a minimum keeper (0.15 µm
-PMOS) and a skewed output inverter (PMOS/NMOS = 4), so outputs are
-non-inverting and low after precharge.
+node `X` discharged by an NMOS pull-down network, a keeper (0.15 µm PMOS, the
+kit minimum, at drive 1; *d* times that at drive *d*) and a skewed output
+inverter (PMOS/NMOS = 4), so outputs are non-inverting and low after
+precharge.
 
 | cell | function | pull-up |
 |---|---|---|
@@ -154,7 +155,7 @@ non-inverting and low after precharge.
 | `wp_oe_{gg,gp}_even_1` | even position (Kogge–Stone: even depth) | as odd, plus extra NMOS on GIX‖PIX (PIX) at the foot |
 | `wp_st_xor2_1`, `wp_st_buf_{1,2,4}`, `wp_st_bufdual_{1,2,4}` | sum XOR (NOR + AOI21, as the kit's), input buffers (X, and X/XN); `buf_2`/`_4` keep a 1x first stage as the kit's, `bufdual` scales both stages (XN is an output) | static CMOS |
 | `wp_dom_clkinv_{1,2,4,8}` | domino clock-tree inverters | static CMOS |
-| `wp_{dom,d3l}_{gg,gp}_2`, `wp_oe_{gg,gp}_{first,odd,even}_2`, `wp_st_xor2_{2,4}` | the dot operators at drive 2 and the sum XOR at drives 2 and 4 (pull-down as *d* copies of the drive-1 one, pull-up measured per drive: `reports/sizing.md`); the propagate cells and the drive-4 dots are not drawn yet (`UNMET.md`, drafts in `sticks/drafts/`) | as their drive-1 cells |
+| `wp_{dom,d3l}_{gg,gp}_2`, `wp_oe_{gg,gp}_{first,odd,even}_2`, `wp_{dom,d3l,oe}_p_2`, `wp_st_xor2_{2,4}` | the dot operators and propagate cells at drive 2 and the sum XOR at drives 2 and 4 (pull-down as *d* copies of the drive-1 one, keeper *d* × the drive-1 one, pull-up measured per drive: `reports/sizing.md`); the drive-4 propagate cells and dots are not drawn yet (`UNMET.md`, drafts in `sticks/drafts/`) | as their drive-1 cells |
 
 The propagate cell's hazard: with data precharge, A = B = 0 before every
 evaluation, so the complement inputs fall while A and B rise.  Domino
