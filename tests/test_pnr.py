@@ -418,3 +418,25 @@ def test_reduced_adder_ran_in_its_generated_folder_with_a_grown_die(reduced):
     die = designs.setting(flow.Run(REDUCED).config, "DIE_AREA")
     assert float(die[3]) > 143.64                      # the 8-bit die would not hold its pins
     assert s["instances"] == len(design.read(designs.netlist(REDUCED)).insts)
+
+
+def test_orfs_runs_without_a_parent_makes_job_server(monkeypatch, tmp_path):
+    """Under `make -j4 front` ORFS inherited the job server and stopped ("No rule to
+    make target ... 2_1_floorplan.sdc"): the flow gets no make flags of its caller."""
+    seen = {}
+
+    class Done:
+        returncode = 0
+
+    def fake_run(cmd, env, **kw):
+        seen.update(env)
+        return Done()
+    monkeypatch.setattr(flow, "_inputs", lambda run: None)
+    monkeypatch.setattr(flow.kit, "BUILD", tmp_path)
+    monkeypatch.setattr(flow.subprocess, "run", fake_run)
+    for k, v in (("MAKEFLAGS", "-j4 --jobserver-auth=fifo:/tmp/x"), ("MFLAGS", "-j4"),
+                 ("MAKELEVEL", "1"), ("MAKEOVERRIDES", "ADDER_CORES=2")):
+        monkeypatch.setenv(k, v)
+    flow.orfs("ks8_dom", 2, target="floorplan")
+    assert seen and not set(flow.MAKE_ENV) & set(seen)
+    assert seen["WUPREFIX_BUILD"] == str(tmp_path)

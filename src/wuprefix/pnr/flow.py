@@ -25,6 +25,9 @@ PNR = kit.REPO / "pnr"
 PLATFORM = "ihp-sg13g2"
 
 
+MAKE_ENV = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 class FlowError(RuntimeError):
     pass
 
@@ -97,6 +100,11 @@ def orfs(design: str, cores: int, target: str = "finish", variant: str = "",
     shutil.rmtree(run.work, ignore_errors=True)
     run.work.mkdir(parents=True)
     env = dict(os.environ, WUPREFIX_REPO=str(kit.REPO), WUPREFIX_BUILD=str(kit.BUILD))
+    # ORFS runs as a flow of its own: a parent make's job server and flags
+    # (`make -j4 front`) broke it ("No rule to make target ... 2_1_floorplan.sdc",
+    # 2026-12-17); its tools take NUM_CORES.
+    for k in MAKE_ENV:
+        env.pop(k, None)
     home = kit.flow_home()
     cmd = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={run.config}",
            f"FLOW_HOME={home}", f"WORK_HOME={run.work}", f"NUM_CORES={cores}",
