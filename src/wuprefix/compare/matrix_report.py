@@ -37,8 +37,8 @@ NORMALISED = tuple((f"{h.split(' (')[0]} /{ref}", label, ref)
                    for ref, cols in (("dom", (0, 1, 2, 4, 5, 7)), ("static", (0, 2, 4, 7)))
                    for h, label in (ABSOLUTE[i] for i in cols))
 RUNS_HEAD = ("design", "energy vectors", "carry levels / dot levels",
-             "precharge ripple / chain", "contention (intact; fault)", "ngspice (s)",
-             "wall (s)", "digest netlist / SPEF / cells")
+             "precharge ripple / chain", "contention (intact; fault)", "phase (ns)",
+             "ngspice (s)", "wall (s)", "digest netlist / SPEF / cells")
 
 
 def order(entries: dict[str, dict]) -> list[str]:
@@ -104,6 +104,12 @@ def _contention(e: dict) -> str:
                      for k, v in c.items())
 
 
+def _phases(e: dict) -> str:
+    """Each corner's phase length as the row ran it (``bench.phase_s``)."""
+    return ", ".join(f"{k} {e['setup'][k]['phase_s'] * 1e9:.3g}" for k in CORNER_TITLE
+                     if k in e.get("setup", {}))
+
+
 def runs_table(entries: dict) -> list[str]:
     rows = []
     for d in order(entries):
@@ -115,7 +121,7 @@ def runs_table(entries: dict) -> list[str]:
             if "precharge_chain" in cov else "—"
         rows.append([d, f"{e['vectors']['energy']} ({e['plan']['random']} random + "
                         f"{len(e['vectors']['delay'])} delay)", carry, pre, _contention(e),
-                     f"{e['ngspice_s']:.0f}", f"{e['wall_s']:.0f} ({e['jobs']} jobs)",
+                     _phases(e), f"{e['ngspice_s']:.0f}", f"{e['wall_s']:.0f} ({e['jobs']} jobs)",
                      " / ".join(e["digest"][k] for k in ("netlist", "spef", "cells"))])
     return _table(RUNS_HEAD, rows)
 
@@ -136,7 +142,8 @@ def section(entries: dict, stale: dict[str, str] | None = None) -> list[str]:
         "through every dot level and to ripple its longest precharge chain (*runs* table). "
         "Energy per add over the stated vectors (seeded random plus the delay vectors), each "
         "with its precharge; fewer random vectors than the 8-bit run's at 16 and 32 bits, "
-        "for cost. Normalised columns: /dom to the domino adder of the same tree and width, "
+        "for cost. Phases: the 8-bit comparison's up to 16 bits, half a base phase longer "
+        "per doubling above (`bench.phase_s`); each row's in the *runs* table. Normalised columns: /dom to the domino adder of the same tree and width, "
         "/static to the static reference (kit cells, Yosys Kogge–Stone) of the width; "
         "— where the reference has no row.", ""]
     for k in corners:
