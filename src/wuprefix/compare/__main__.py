@@ -95,7 +95,10 @@ def main(argv=None) -> int:
         res = json.loads(data.read_text())
         if "width_um" not in res:      # records written before these facts were kept
             res.update(run.netlist_facts({s: run.routed_block(s) for s in res["adders"]}))
-            data.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
+        # Areas are copied from reports/pnr.md, not simulated: the current ones (the
+        # every-cell block grows with the library).
+        res["area"] = tables.pnr_areas()
+        data.write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")
     else:
         res = run.run(plan, a.jobs)
         res["area"] = tables.pnr_areas()
