@@ -143,4 +143,4 @@ Written by `make lib` (`wuprefix.liberty.statereport`).  Every legal state of an
 | wp_oe_gp_odd_1 | PIX_P_fall | 4 | fast | 2 | PIK=with PKJ=early PIX=fall (28) | PIK=with PKJ=with PIX=fall | 6.8 ps (2.0 %) at 0.174 ns, 0.0648 pF |
 | wp_oe_gp_odd_2 | PIX_P_fall | 4 | fast | 2 | PIK=with PKJ=early PIX=fall (28) | PIK=with PKJ=with PIX=fall | 7.0 ps (1.6 %) at 0.174 ns, 0.18 pF |
 
-138 arc and corner pairs; in 107 no single state is the slowest at every point, in 7 the best single state falls more than 2 % short somewhere; the largest: wp_d3l_gg_2 PIK_G_fall at typ 8.4 %; wp_oe_gg_odd_2 PIX_G_fall at slow 8.0 %; wp_oe_gg_even_1 PIX_G_fall at fast 6.3 %; wp_oe_gg_even_2 PIX_G_fall at fast 5.7 %; wp_oe_gg_even_2 GIX_G_fall at fast 5.6 %.  Characterisation (1668 loop decks, three corners): 1160 s.
+138 arc and corner pairs; in 107 no single state is the slowest at every point, in 7 the best single state falls more than 2 % short somewhere; the largest: wp_d3l_gg_2 PIK_G_fall at typ 8.4 %; wp_oe_gg_odd_2 PIX_G_fall at slow 8.0 %; wp_oe_gg_even_1 PIX_G_fall at fast 6.3 %; wp_oe_gg_even_2 PIX_G_fall at fast 5.7 %; wp_oe_gg_even_2 GIX_G_fall at fast 5.6 %.  Characterisation (1668 loop decks, three corners): 1191 s.
