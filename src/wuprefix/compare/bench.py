@@ -222,11 +222,12 @@ class Waves:
     step: float = DELAY_STEP           # the print step the deck ran at
 
 
-def watchdog_s(blk: Block) -> float:
+def watchdog_s(blk: Block, sch: Schedule) -> float:
     """Seconds before a deck of ``blk`` is taken for hung: the cell decks' watchdog
-    up to an 8-bit adder's 70-odd instances, in proportion above (a 32-bit
-    adder's contention deck ran past 600 s on a loaded machine, 2026-12-17)."""
-    return TIMEOUT_S * max(1.0, len(blk.design.insts) / 70)
+    up to an 8-bit adder's 70-odd instances and 100 phases, in proportion above
+    (on a loaded machine, 2026-12-17, a 32-bit adder's contention deck ran past
+    600 s, and so did an 8-bit domino adder's energy deck of 100 vectors)."""
+    return TIMEOUT_S * max(1.0, len(blk.design.insts) / 70) * max(1.0, len(sch.phases) / 100)
 
 
 def run(blk: Block, sch: Schedule, corner: kit.Corner, folder: Path, tag: str,
@@ -238,7 +239,7 @@ def run(blk: Block, sch: Schedule, corner: kit.Corner, folder: Path, tag: str,
     cols = [f"v({probes[k]})" for k in names] + list(extra_cols)
     for s in (step, step / 2):
         text = deck(blk, sch, corner, f"{tag}.dat", cols, list(extra), s)
-        data = run_deck(text, folder, tag, watchdog_s(blk))
+        data = run_deck(text, folder, tag, watchdog_s(blk, sch))
         t = data[:, 0]
         if t[-1] >= sch.end * (1 - 1e-6):
             break
