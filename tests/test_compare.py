@@ -320,3 +320,22 @@ def test_reduced_bench_report_traces_to_its_own_run(reduced):
     res, text = reduced
     assert trace.check(text, res) == []
     assert "not routed" in text
+
+
+def test_phases_are_the_base_ones_up_to_16_bits_and_longer_above():
+    for k, base in bench.PHASE.items():
+        assert bench.phase_s(k, 8) == bench.phase_s(k, 16) == base
+        assert bench.phase_s(k, 32) == pytest.approx(1.5 * base)
+        assert bench.phase_s(k, 64) == pytest.approx(2 * base)
+        sch = bench.static_schedule(32, [(1, 2)], k)
+        assert sch.phase == pytest.approx(1.5 * base)
+
+
+def test_watchdog_grows_with_instances_and_phases_only_above_an_8_bit_adders():
+    from types import SimpleNamespace as NS
+    blk = lambda n: NS(design=NS(insts=dict.fromkeys(range(n))))
+    sch = lambda n: NS(phases=[None] * n)
+    assert bench.watchdog_s(blk(10), sch(20)) == bench.TIMEOUT_S
+    assert bench.watchdog_s(blk(70), sch(100)) == bench.TIMEOUT_S
+    assert bench.watchdog_s(blk(280), sch(50)) == pytest.approx(4 * bench.TIMEOUT_S)
+    assert bench.watchdog_s(blk(70), sch(250)) == pytest.approx(2.5 * bench.TIMEOUT_S)
