@@ -155,6 +155,23 @@ def test_committed_matrix_section_traces_to_the_committed_rows():
     assert trace.check_matrix((REPORTS / "compare.md").read_text(), entries) == []
 
 
+def test_committed_matrix_has_a_row_of_every_design_at_every_corner_with_no_failure():
+    """The release matrix measured (issue 15; UNMET adders-16-32 and make-adder): each
+    tree x n in {8, 16, 32} x style and the static adder per width, at typ, slow and
+    fast, every output right, odd/even contention passed and its fault caught, each
+    phase longer than the row's evaluation."""
+    from wuprefix.pnr import designs
+    entries = store.load()
+    assert sorted(entries) == sorted(designs.matrix())
+    for d, e in entries.items():
+        assert set(e["corners"]) == set(matrix.CORNERS), d
+        assert matrix.failures(e) == [], d
+        if e["style"] == "oe":
+            assert "typ" in e["contention"], d
+        for k, c in e["corners"].items():
+            assert c["delay"]["eval"]["s"] < e["setup"][k]["phase_s"], (d, k)
+
+
 # ---- the hook of make adder ------------------------------------------------------------
 def test_make_adder_ends_with_the_comparison_row_of_the_adder_it_built():
     def dry(*args):
