@@ -184,7 +184,7 @@ Written from `compare_matrix.json` beside this file: one entry per routed design
 | hc16_d3l | Han-Carlson | 16 | D3L | 1316 | 1085 | 2.102 | 0.000 | 2766 | 0.013 | 0.090 | 2801.4 | 16112 |
 | hc16_oe | Han-Carlson | 16 | odd/even | 1260 | 964 | 2.089 | 0.000 | 2632 | 0.013 | 0.064 | 2322.4 | 16112 |
 | ks32_dom | Kogge-Stone | 32 | domino | 1694 | 805 | 7.503 | 2.084 | 12710 | 0.034 | 0.067 | 7201.4 | 30613 |
-| ks32_d3l | Kogge-Stone | 32 | D3L | 1473 | 1436 | 5.906 | 0.000 | 8700 | 0.039 | 0.321 | 8654.7 | 30613 |
+| ks32_d3l | Kogge-Stone | 32 | D3L | 1473 | 1436 | 5.910 | 0.000 | 8705 | 0.039 | 0.321 | 8654.7 | 30613 |
 | ks32_oe | Kogge-Stone | 32 | odd/even | 1480 | 1149 | 6.085 | 0.000 | 9009 | 0.037 | 0.215 | 7337.4 | 30613 |
 | ks32_static | Kogge-Stone | 32 | static (kit) | 1645 | — | 1.782 | 0.000 | 2933 | 0.029 | 0.259 | 2164.6 | 30613 |
 | bk32_dom | Brent-Kung | 32 | domino | 2238 | 837 | 4.952 | 1.333 | 11081 | 0.023 | 0.053 | 4314.6 | 30613 |
@@ -217,7 +217,7 @@ Written from `compare_matrix.json` beside this file: one entry per routed design
 | hc16_d3l | 0.97 | 1.50 | 0.81 | 0.78 | 1.09 | 1.20 | 1.06 | 2.58 | 2.73 | 2.73 |
 | hc16_oe | 0.93 | 1.33 | 0.80 | 0.74 | 1.06 | 0.99 | 1.01 | 2.56 | 2.60 | 2.27 |
 | ks32_dom | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.03 | 4.21 | 4.33 | 3.33 |
-| ks32_d3l | 0.87 | 1.78 | 0.79 | 0.68 | 1.15 | 1.20 | 0.90 | 3.31 | 2.97 | 4.00 |
+| ks32_d3l | 0.87 | 1.78 | 0.79 | 0.68 | 1.15 | 1.20 | 0.90 | 3.32 | 2.97 | 4.00 |
 | ks32_oe | 0.87 | 1.43 | 0.81 | 0.71 | 1.11 | 1.02 | 0.90 | 3.41 | 3.07 | 3.39 |
 | ks32_static | 0.97 | — | 0.24 | 0.23 | 0.85 | 0.30 | 1.00 | 1.00 | 1.00 | 1.00 |
 | bk32_dom | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.36 | 2.78 | 3.78 | 1.99 |
@@ -252,7 +252,7 @@ Written from `compare_matrix.json` beside this file: one entry per routed design
 | hc16_d3l | Han-Carlson | 16 | D3L | 2073 | 1772 | 1.667 | 0.000 | 3455 | 0.070 | 0.169 | 2801.4 | 16112 |
 | hc16_oe | Han-Carlson | 16 | odd/even | 1972 | 1559 | 1.645 | 0.000 | 3245 | 0.070 | 0.131 | 2322.4 | 16112 |
 | ks32_dom | Kogge-Stone | 32 | domino | 2639 | 1337 | 5.913 | 1.624 | 15603 | 0.216 | 0.187 | 7201.4 | 30613 |
-| ks32_d3l | Kogge-Stone | 32 | D3L | 2317 | 2371 | 4.670 | 0.000 | 10821 | 0.206 | 0.573 | 8654.7 | 30613 |
+| ks32_d3l | Kogge-Stone | 32 | D3L | 2317 | 2372 | 4.675 | 0.000 | 10833 | 0.206 | 0.573 | 8654.7 | 30613 |
 | ks32_oe | Kogge-Stone | 32 | odd/even | 2323 | 1877 | 4.786 | 0.000 | 11119 | 0.206 | 0.421 | 7337.4 | 30613 |
 | ks32_static | Kogge-Stone | 32 | static (kit) | 2580 | — | 1.417 | 0.000 | 3655 | 0.132 | 0.433 | 2164.6 | 30613 |
 | bk32_dom | Brent-Kung | 32 | domino | 3481 | 1401 | 3.918 | 1.061 | 13641 | 0.139 | 0.141 | 4314.6 | 30613 |
@@ -320,7 +320,7 @@ Written from `compare_matrix.json` beside this file: one entry per routed design
 | hc16_d3l | Han-Carlson | 16 | D3L | 876 | 709 | 2.628 | 0.000 | 2301 | 0.022 | 0.087 | 2801.4 | 16112 |
 | hc16_oe | Han-Carlson | 16 | odd/even | 842 | 634 | 2.593 | 0.000 | 2184 | 0.021 | 0.067 | 2322.4 | 16112 |
 | ks32_dom | Kogge-Stone | 32 | domino | 1128 | 544 | 9.432 | 2.614 | 10636 | 0.045 | 0.127 | 7201.4 | 30613 |
-| ks32_d3l | Kogge-Stone | 32 | D3L | 974 | 930 | 7.367 | 0.000 | 7179 | 0.061 | 0.299 | 8654.7 | 30613 |
+| ks32_d3l | Kogge-Stone | 32 | D3L | 975 | 930 | 7.371 | 0.000 | 7184 | 0.061 | 0.299 | 8654.7 | 30613 |
 | ks32_oe | Kogge-Stone | 32 | odd/even | 970 | 750 | 7.575 | 0.000 | 7349 | 0.058 | 0.219 | 7337.4 | 30613 |
 | ks32_static | Kogge-Stone | 32 | static (kit) | 1107 | — | 2.223 | 0.000 | 2460 | 0.057 | 0.236 | 2164.6 | 30613 |
 | bk32_dom | Brent-Kung | 32 | domino | 1497 | 565 | 6.187 | 1.664 | 9263 | 0.034 | 0.083 | 4314.6 | 30613 |
@@ -353,7 +353,7 @@ Written from `compare_matrix.json` beside this file: one entry per routed design
 | hc16_d3l | 0.96 | 1.44 | 0.81 | 0.77 | 1.22 | 1.20 | 1.04 | 2.58 | 2.70 | 2.73 |
 | hc16_oe | 0.92 | 1.29 | 0.80 | 0.73 | 1.17 | 0.99 | 1.00 | 2.55 | 2.56 | 2.27 |
 | ks32_dom | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.02 | 4.24 | 4.32 | 3.33 |
-| ks32_d3l | 0.86 | 1.71 | 0.78 | 0.67 | 1.35 | 1.20 | 0.88 | 3.31 | 2.92 | 4.00 |
+| ks32_d3l | 0.86 | 1.71 | 0.78 | 0.68 | 1.35 | 1.20 | 0.88 | 3.32 | 2.92 | 4.00 |
 | ks32_oe | 0.86 | 1.38 | 0.80 | 0.69 | 1.28 | 1.02 | 0.88 | 3.41 | 2.99 | 3.39 |
 | ks32_static | 0.98 | — | 0.24 | 0.23 | 1.26 | 0.30 | 1.00 | 1.00 | 1.00 | 1.00 |
 | bk32_dom | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.35 | 2.78 | 3.77 | 1.99 |
@@ -388,7 +388,7 @@ Written from `compare_matrix.json` beside this file: one entry per routed design
 | hc16_d3l | 72 (64 random + 8 delay) | 5 / 5 | 4 / 4 | — | typ 2.5, slow 4, fast 2 | 1596 | 802 (2 jobs) | 6d9138c53ed5 / 8ba7245f9fcf / bf0b83464c9a |
 | hc16_oe | 72 (64 random + 8 delay) | 5 / 5 | 2 / 2 | typ: pass; caught | typ 2.5, slow 4, fast 2 | 4229 | 2123 (2 jobs) | 14203d7b6ccc / 4179d5f4cfb3 / ae140fa93c5d |
 | ks32_dom | 40 (32 random + 8 delay) | 5 / 5 | 1 / 1 | — | typ 3.75, slow 6, fast 3 | 7427 | 3718 (2 jobs) | cda73b7b03c6 / 954fdb13b3a5 / 11b446ea972a |
-| ks32_d3l | 40 (32 random + 8 delay) | 5 / 5 | 5 / 5 | — | typ 2.5, slow 4, fast 2 | 3206 | 1613 (2 jobs) | b96e448aa9f8 / 5f9bfa814f9e / bf0b83464c9a |
+| ks32_d3l | 40 (32 random + 8 delay) | 5 / 5 | 5 / 5 | — | typ 3.75, slow 6, fast 3 | 7628 | 3824 (2 jobs) | b96e448aa9f8 / 5f9bfa814f9e / bf0b83464c9a |
 | ks32_oe | 40 (32 random + 8 delay) | 5 / 5 | 3 / 3 | typ: pass; caught | typ 3.75, slow 6, fast 3 | 8955 | 4507 (2 jobs) | 943d2b52c41e / 33dadf26d5e8 / ae140fa93c5d |
 | ks32_static | 40 (32 random + 8 delay) | carry from bit 0 through all bits | — | — | typ 3.75, slow 6, fast 3 | 1368 | 692 (2 jobs) | 4cc158a00775 / 49adbf903995 / 4a20300c8165 |
 | bk32_dom | 40 (32 random + 8 delay) | 8 / 8 | 1 / 1 | — | typ 3.75, slow 6, fast 3 | 2681 | 1372 (2 jobs) | c3b043408dfa / 8ac6e6576776 / 11b446ea972a |
