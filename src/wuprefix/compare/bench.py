@@ -44,13 +44,6 @@ from .netlist import Block, node
 # static vector).  Longer than the slowest delay measured at the corner
 # (checked: a transition still under way at the phase's end fails the run).
 PHASE = {"fast": 2.0e-9, "typ": 2.5e-9, "slow": 4.0e-9}
-
-
-def phase_s(corner: str, n: int) -> float:
-    """Each phase's length for an n-bit adder: PHASE up to 16 bits, half a base phase
-    more per doubling above (bk32_dom's evaluation took 2.24 ns of typ's 2.5 ns and
-    its energy deck read S[31] unsettled at the sample, 2026-12-17)."""
-    return PHASE[corner] * (1 + 0.5 * max(0.0, math.log2(n / 16)))
 SAMPLE = 0.95            # logic levels read at this fraction of each phase
 # Print step, which is also ngspice's largest internal step.  Delay decks:
 # 20 ps (within 0.5 ps of a 5 ps run on the 8-bit odd/even adder); energy
@@ -220,6 +213,13 @@ class Waves:
     supply: dict[str, np.ndarray]      # supply -> current drawn (A, positive)
     v: dict[str, np.ndarray]           # probe -> voltage
     step: float = DELAY_STEP           # the print step the deck ran at
+
+
+def phase_s(corner: str, n: int) -> float:
+    """Each phase's length for an n-bit adder: PHASE up to 16 bits, half a base phase
+    more per doubling above (bk32_dom's evaluation took 2.24 ns of typ's 2.5 ns and
+    its energy deck read S[31] unsettled at the sample, 2026-12-17)."""
+    return PHASE[corner] * (1 + 0.5 * max(0.0, math.log2(n / 16)))
 
 
 def watchdog_s(blk: Block, sch: Schedule) -> float:

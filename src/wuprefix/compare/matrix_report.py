@@ -15,7 +15,7 @@ import re
 from pathlib import Path
 
 from ..tree.trees import NAMES as TREE_NAMES
-from .report import CORNER_TITLE, _fmt
+from .report import CORNER_TITLE, _fmt, corner_order
 from .tables import NORM, ROWS, TITLE
 
 HEADING = "## Matrix of adders: every routed generated adder"
@@ -106,8 +106,8 @@ def _contention(e: dict) -> str:
 
 def _phases(e: dict) -> str:
     """Each corner's phase length as the row ran it (``bench.phase_s``)."""
-    return ", ".join(f"{k} {e['setup'][k]['phase_s'] * 1e9:.3g}" for k in CORNER_TITLE
-                     if k in e.get("setup", {}))
+    setup = e.get("setup", {})
+    return ", ".join(f"{k} {setup[k]['phase_s'] * 1e9:.3g}" for k in corner_order(setup))
 
 
 def runs_table(entries: dict) -> list[str]:
@@ -121,7 +121,8 @@ def runs_table(entries: dict) -> list[str]:
             if "precharge_chain" in cov else "—"
         rows.append([d, f"{e['vectors']['energy']} ({e['plan']['random']} random + "
                         f"{len(e['vectors']['delay'])} delay)", carry, pre, _contention(e),
-                     _phases(e), f"{e['ngspice_s']:.0f}", f"{e['wall_s']:.0f} ({e['jobs']} jobs)",
+                     _phases(e), f"{e['ngspice_s']:.0f}",
+                     f"{e['wall_s']:.0f} ({e['jobs']} jobs)",
                      " / ".join(e["digest"][k] for k in ("netlist", "spef", "cells"))])
     return _table(RUNS_HEAD, rows)
 
@@ -143,7 +144,8 @@ def section(entries: dict, stale: dict[str, str] | None = None) -> list[str]:
         "Energy per add over the stated vectors (seeded random plus the delay vectors), each "
         "with its precharge; fewer random vectors than the 8-bit run's at 16 and 32 bits, "
         "for cost. Phases: the 8-bit comparison's up to 16 bits, half a base phase longer "
-        "per doubling above (`bench.phase_s`); each row's in the *runs* table. Normalised columns: /dom to the domino adder of the same tree and width, "
+        "per doubling above (`bench.phase_s`); each row's in the *runs* table. Normalised "
+        "columns: /dom to the domino adder of the same tree and width, "
         "/static to the static reference (kit cells, Yosys Kogge–Stone) of the width; "
         "— where the reference has no row.", ""]
     for k in corners:

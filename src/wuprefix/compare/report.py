@@ -191,7 +191,7 @@ def chain_trends(res: dict, t, corners: list[str]) -> list[str]:
                 " (oe/D3L)", all(x < 1 for x in ev_oe))]
 
 
-def _corners(by: dict) -> list[str]:
+def corner_order(by: dict) -> list[str]:
     """The corners of ``by`` in the report's order (a JSON record comes back sorted)."""
     return [k for k in CORNER_TITLE if k in by] + sorted(set(by) - set(CORNER_TITLE))
 
@@ -201,7 +201,7 @@ def pre_within_eval(res: dict) -> str:
     parts = []
     for s in ("d3l", "oe"):
         by = res["adders"].get(s, {})
-        for k in _corners(by):
+        for k in corner_order(by):
             d = by[k]["delay"]
             x = d["pre"]["s"] / d["eval"]["s"]
             parts.append(f"{TITLE[s]} {k} {x:.3f}" + (" (over)" if x > 1 else ""))
@@ -416,12 +416,12 @@ def method(res: dict) -> list[str]:
         "own four-stage tree on its own supply. Every output loaded with `sg13g2_dfrbp_1`'s D "
         "pin from the kit Liberty of the corner: " + ", ".join(
             f"{k} {s[k]['load_F'] * 1e15:.4f} fF, edge {s[k]['edge_s'] * 1e12:.1f} ps"
-            for k in _corners(s)) + ".",
+            for k in corner_order(s)) + ".",
         "- **Protocol**: each vector of a dynamic adder is preceded by a precharge phase "
         "(A = B = 0; CLK low for domino, whose operands change half a phase after CLK falls); "
         "the static adder gets the same vectors back to back. Phase length: " + ", ".join(
-            f"{k} {s[k]['phase_s'] * 1e9:.1f} ns" for k in _corners(s)) + " (a net still switching at "
-        "95 % of a phase fails the run). Each run starts with one uncounted cycle after the "
+            f"{k} {s[k]['phase_s'] * 1e9:.1f} ns" for k in corner_order(s)) +
+        " (a net still switching at 95 % of a phase fails the run). Each run starts with one uncounted cycle after the "
         "DC operating point.",
         "- **Thresholds**: delays from the 50 % point of the launching edge (the operands; "
         "CLK at the domino adder's port, so its clock tree is inside the delay) to the last "

@@ -8,7 +8,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..compare.report import contention_table
+from ..compare.report import contention_table, corner_order
 from ..compare.run import contention_failures
 from ..compare.tables import TITLE
 from ..tree import static_ref
@@ -138,7 +138,7 @@ def contention(entries: dict[str, dict]) -> list[str]:
     for d in ordered({d: e for d, e in entries.items() if e["style"] == "oe"}):
         e = entries[d]
         bad = contention_failures(e["contention"], f"`{d}` ")
-        at = [k for k in CORNER_TITLE if k in e["contention"]]
+        at = corner_order(e["contention"])
         verdict = "; ".join(bad) if bad else (
             f"every even node at or below its keeper at {', '.join(at)}, the "
             "planted fault caught" if e["contention"] else "not run")
